@@ -1,0 +1,59 @@
+# ==============================================================================
+# design.py : design inputs of the OTA
+# ==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    gm_top_us: float
+    tuning_span: float
+    linear_range_v: float
+    load_pf: float
+    supply_v: float
+    common_mode_v: float
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML ({error})") from None
+
+    names = [field.name for field in fields(Design)]
+    unknown = sorted(set(raw) - set(names))
+    missing = [name for name in names if name not in raw]
+    if unknown:
+        raise DesignError(f"{path}: unknown input {', '.join(unknown)}")
+    if missing:
+        raise DesignError(f"{path}: missing input {', '.join(missing)}")
+
+    values = {}
+    for name in names:
+        value = raw[name]
+        # TOML booleans are ints to Python, so they are refused by type first
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise DesignError(f"{path}: {name} = {value!r} is not a number")
+        if not math.isfinite(value) or value <= 0:
+            raise DesignError(f"{path}: {name} = {value} must be a positive number")
+        values[name] = float(value)
+
+    design = Design(**values)
+    if design.tuning_span <= 1:
+        raise DesignError(f"{path}: tuning_span = {design.tuning_span} must exceed 1")
+    if design.common_mode_v >= design.supply_v:
+        raise DesignError(f"{path}: common_mode_v must lie below supply_v")
+    return design
