@@ -1,0 +1,47 @@
+# ==============================================================================
+# attenuator_post.py : attenuation error and full scale
+# ==============================================================================
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+from aegle_size.attenuator import eta_of  # noqa: E402
+from aegle_size.fullscale import TransferError, analyse, read_columns  # noqa: E402
+
+SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
+
+
+def drawn_b(path):
+    sizes = json.loads(Path(path).read_text())["sizes"]
+    w1 = 2 * sizes["m1_fingers"] * sizes["m1_finger_um"]
+    w2 = sizes["m2_fingers"] * sizes["m2_finger_um"]
+    return (w1 / sizes["l_um"]) / (w2 / sizes["l_um"])
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vid, vout = read_columns(run_dir / "attenuator_transfer.txt", ["vid", "vout"])
+        transfer = analyse(vid, vout)
+        eta = eta_of(drawn_b(SIZES))
+    except (TransferError, OSError, KeyError, ValueError) as error:
+        print(f"attenuator_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"eta = {transfer.slope:.5g}")
+    print(f"eta_drawn = {eta:.5g}")
+    print(f"null_mv = {1e3 * transfer.null_v:.4f}")
+    print(f"eta_error_pct = {100 * (transfer.slope / eta - 1):.4g}")
+    print(f"full_scale_v = {transfer.full_scale_v:.4g}")
+    if transfer.bounded:
+        print("note: the 5% point lies beyond the sweep, so full_scale_v is its lower bound")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

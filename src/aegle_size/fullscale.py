@@ -1,0 +1,111 @@
+# ==============================================================================
+# fullscale.py : null, small-signal slope and full scale
+# ==============================================================================
+#
+# Full scale is measured from the null, never from the origin, because any
+# offset Vos otherwise trips the 5% test for every input below 20 Vos.
+
+from dataclasses import dataclass
+
+import numpy as np
+
+DEVIATION  = 0.05
+FIT_POINTS = 8           # each side of the null, for the slope
+FIT_ORDER  = 3
+
+
+class TransferError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transfer:
+    null_v: float
+    slope: float
+    full_scale_v: float
+    bounded: bool        # the sweep's end came first, so a lower bound
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise TransferError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise TransferError(f"{path}: empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise TransferError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise TransferError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise TransferError(f"{path}:{number}: not a number: {line.strip()}") from None
+    data = np.array(rows)
+    return [data[:, header.index(name)] for name in names]
+
+
+def _check(vin, out):
+    vin = np.asarray(vin, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if vin.ndim != 1 or vin.shape != out.shape:
+        raise TransferError("input and output sweeps differ in shape")
+    if len(vin) < 2 * FIT_POINTS + 1:
+        raise TransferError(f"sweep has {len(vin)} points, needs {2 * FIT_POINTS + 1}")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(out))):
+        raise TransferError("sweep holds a value that is not finite")
+    if np.any(np.diff(vin) <= 0):
+        raise TransferError("input sweep is not strictly rising")
+    return vin, out
+
+
+def find_null(vin, out):
+    sign = np.sign(out)
+    crossings = [index for index in range(len(out) - 1)
+                 if sign[index] != sign[index + 1] and sign[index + 1] != 0]
+    if not crossings:
+        raise TransferError("output never crosses zero")
+    if len(crossings) > 1:
+        places = ", ".join(f"{vin[index]:.4g}" for index in crossings)
+        raise TransferError(f"output crosses zero more than once (near {places} V)")
+    index = crossings[0]
+    if out[index] == 0:
+        return vin[index], index
+    fraction = out[index] / (out[index] - out[index + 1])
+    return vin[index] + fraction * (vin[index + 1] - vin[index]), index
+
+
+def analyse(vin, out):
+    vin, out = _check(vin, out)
+    null, index = find_null(vin, out)
+
+    low, high = index - FIT_POINTS + 1, index + FIT_POINTS + 1
+    if low < 0 or high > len(vin):
+        raise TransferError(f"null at {null:.4g} V is too close to the sweep's end")
+    coefficients = np.polyfit(vin[low:high] - null, out[low:high], FIT_ORDER)
+    slope = coefficients[-2]
+    if slope == 0:
+        raise TransferError("slope at the null is zero")
+
+    dv = vin - null
+    line = slope * dv
+    tripped = np.abs(out - line) >= DEVIATION * np.abs(line)
+    tripped[np.abs(dv) < 1e-12 * max(1.0, np.max(np.abs(vin)))] = False
+
+    # nearest trip on each side, else that side's end as a lower bound
+    candidates = []
+    for side in (dv > 0, dv < 0):
+        hits = np.abs(dv[side & tripped])
+        if hits.size:
+            candidates.append((hits.min(), False))
+        else:
+            candidates.append((np.abs(dv[side]).max(), True))
+    full_scale, bounded = min(candidates)
+    return Transfer(null_v=float(null), slope=float(slope),
+                    full_scale_v=float(full_scale), bounded=bounded)
