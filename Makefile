@@ -2,49 +2,67 @@
 # Makefile : aegle-size build, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
+SHELL   := bash
+PYTHON3 ?= python3
 KLAYOUT ?= klayout
-export PYTHONPATH := $(CURDIR)/src
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+
+export PDK_ROOT     ?= /opt/pdk
+export PATH         := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONPATH   := $(CURDIR)/src
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export TIMEFORMAT   := wall time %R s
 
 DESIGN  := design/ota.toml
+SIZES   := build/netlist/ota_attenuator.json
 NETLIST := build/netlist/ota_attenuator.spice
+PCELLS  := build/gds/ota_attenuator_pcells.gds
 GDS     := build/gds/ota_attenuator.gds
 
-.PHONY: all netlist layout signoff test clean
+.PHONY: all setup netlist layout signoff pytest test clean
 
-all: netlist layout signoff
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+setup: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST)
 
-$(NETLIST): src/aegle_size/attenuator.py src/aegle_size/design.py $(DESIGN)
-	$(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
+$(NETLIST) $(SIZES) &: $(VENV)/ready src/aegle_size/attenuator.py src/aegle_size/design.py $(DESIGN)
+	time $(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 layout: $(GDS)
 
-$(GDS): $(NETLIST) layout/pcells.py layout/render.py src/aegle_size/layout.py
+$(GDS): $(SIZES) layout/pcells.py layout/render.py src/aegle_size/layout.py
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/pcells.py -rd sizes=build/netlist/ota_attenuator.json \
-	    -rd out=build/gds/ota_attenuator_pcells.gds
-	$(PYTHON) -m aegle_size.layout build/netlist/ota_attenuator.json \
-	    build/gds/ota_attenuator_pcells.gds $(GDS)
-	$(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=build/ota_attenuator.png
+	time { $(KLAYOUT) -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=$(PCELLS) && \
+	  $(PYTHON) -m aegle_size.layout $(SIZES) $(PCELLS) $(GDS) && \
+	  $(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=build/ota_attenuator.png; }
 
 # ------------------------------------------------------------------------------
-# Sign-off and tests
+# Tests and sign-off
 # ------------------------------------------------------------------------------
-signoff: netlist layout
-	signoff run signoff/ota.toml
+pytest: $(NETLIST) $(GDS)
+	time { $(PYTHON) -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ]; }
 
-test: netlist layout
-	$(PYTHON) -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ]
-	signoff run signoff/ota.toml
+signoff: $(NETLIST) $(GDS)
+	time signoff run signoff/ota.toml
+
+test: pytest signoff
 
 clean:
 	rm -rf build

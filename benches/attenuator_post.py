@@ -10,26 +10,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
-from aegle_size.attenuator import eta_of  # noqa: E402
+from aegle_size.attenuator import Sizes, eta_of  # noqa: E402
 from aegle_size.fullscale import TransferError, analyse, read_columns  # noqa: E402
 
 SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
 
 
 def drawn_b(path):
-    sizes = json.loads(Path(path).read_text())["sizes"]
-    w1 = 2 * sizes["m1_fingers"] * sizes["m1_finger_um"]
-    w2 = sizes["m2_fingers"] * sizes["m2_finger_um"]
-    return (w1 / sizes["l_um"]) / (w2 / sizes["l_um"])
+    return Sizes(**json.loads(Path(path).read_text())["sizes"]).b
 
 
-def main():
+def main(argv):
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    sizes = Path(argv[0]) if argv else SIZES
     try:
         vid, vout = read_columns(run_dir / "attenuator_transfer.txt", ["vid", "vout"])
         transfer = analyse(vid, vout)
-        eta = eta_of(drawn_b(SIZES))
-    except (TransferError, OSError, KeyError, ValueError) as error:
+        eta = eta_of(drawn_b(sizes))
+    except (TransferError, OSError, KeyError, TypeError, ValueError, ZeroDivisionError) as error:
         print(f"attenuator_post: {error}", file=sys.stderr)
         return 1
 
@@ -44,4 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,57 @@
+# aegle-size
+
+aegle-size sizes, draws and signs off a tunable operational transconductance amplifier (OTA) for
+gm-C channel filters on the IHP SG13G2 process, with 3.3 V thick-oxide devices. The OTA follows
+"A CMOS OTA for Voltage-Controlled Analog Signal Processing" (Van Horn and Geiger): an active
+attenuator, a differential voltage amplifier, a source-coupled transconductance pair and Wilson
+output mirrors. An npn13G2 bandgap biases it.
+
+The first built cell is the differential active attenuator, ota_attenuator. Its sizes come from the
+hand calculation in src/aegle_size/attenuator.py, which also writes its netlist. The layout is
+generated from the kit's PCells and signed off with its testbench at seven corners.
+
+## 1. Commands
+
+Two commands do all the set-up on a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | builds the embedded default design (design/ota.toml): Python environment, netlist, layout, and `signoff run signoff/ota.toml` |
+| `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
+
+The steps also run alone as `make setup`, `make netlist`, `make layout`, `make pytest` and
+`make signoff`. Everything generated is written under build/. The layout is drawn to
+build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
+
+Continuous integration runs `.ci/run`, which installs the system packages, calls `make test`,
+prints each step's wall time and prints signoff/pending.
+
+## 2. Tools
+
+The project needs the following tools on the machine, with the ihp-sg13g2 kit under $PDK_ROOT
+(default /opt/pdk).
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | numpy, scipy, sympy, gdstk and pytest, installed into build/venv by `make setup` |
+| ngspice | testbenches and the project's own simulations |
+| KLayout | PCell generation (`klayout -zz`) and the layout picture |
+| Magic, netgen | extraction and matching, called by signoff |
+| signoff | the project's sign-off |
+
+Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending, the list of open items. Every package that the project names
+is served as named.
+
+## 3. Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/ | design inputs |
+| src/aegle_size/ | design reader, attenuator sizes and netlist, layout, figure extraction |
+| netlist/ | generated netlists, committed with their generator named |
+| benches/ | ngspice testbenches and their post-processing |
+| layout/ | PCell generation and picture scripts for `klayout -zz` |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| tests/ | pytest tests |
+| doc/ | design review |
