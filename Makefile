@@ -47,7 +47,7 @@ $(NETLIST) $(SIZES) &: $(VENV)/ready src/aegle_size/attenuator.py src/aegle_size
 # ------------------------------------------------------------------------------
 layout: $(GDS)
 
-$(GDS): $(SIZES) layout/pcells.py layout/render.py src/aegle_size/layout.py
+$(GDS): $(SIZES) layout/pcells.py layout/render.py src/aegle_size/floorplan.py src/aegle_size/layout.py
 	mkdir -p build/gds
 	time { $(KLAYOUT) -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=$(PCELLS) && \
 	  $(PYTHON) -m aegle_size.layout $(SIZES) $(PCELLS) $(GDS) && \

@@ -194,3 +194,26 @@ def test_measured_eta_matches_hand_calculation(tmp_path, built):
 
     assert 0.2 < hand < 0.4
     assert measured == pytest.approx(hand, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Single-ended input swing
+# ------------------------------------------------------------------------------
+# In a gm-C filter one input sits at 1.65 V while the other swings from 1.05 V
+# to 2.25 V. Beyond the 1.95 V of balanced drive, VA rises by about
+# eta * 0.3 V more, which the DVA pair's headroom must absorb.
+
+def test_single_ended_swing_raises_va(tmp_path, built):
+    folder, record = built
+    lines = ["* attenuator with one input swept, the other at 1.65 V",
+             *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
+             "VDD vdd 0 {vdd}", "VSS vss 0 0", "VINN inn 0 1.65", "VINP inp 0 1.65",
+             "XDUT vdd vss inp inn va_p va_n ota_attenuator",
+             ".control", *spice.control_preamble(), "dc VINP 1.0 2.3 0.01",
+             "meas dc va_low find v(va_p) at=1.95", "meas dc va_high find v(va_p) at=2.25",
+             ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path, "swing")
+    rise = spice.printed(log, "va_high") - spice.printed(log, "va_low")
+    hand = record["estimate"]["eta"] * 0.3
+    assert rise == pytest.approx(hand, rel=0.25)
+    assert spice.printed(log, "va_high") < 3.3

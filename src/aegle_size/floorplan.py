@@ -1,0 +1,454 @@
+# ==============================================================================
+# floorplan.py : placement and routing of the attenuator
+# ==============================================================================
+#
+# Pure Python, so that the KLayout PCell step and the gdstk step compute the
+# same plan. Every rule value is read by name from the kit's tech table
+# (sg13g2_tech.json) and every layer by name from the kit's layer properties
+# (sg13g2.lyp).
+#
+# Rows, bottom to top: M1PA M1NA M2 M1NB M1PB. The M1 halves form the A B B A
+# common centroid about the M2 row, and every row is centred on x = 0. The M2
+# row holds M2P and M2N as finger pairs in the order A B B A with their
+# sources on VDD. Each row has a dummy gate at both ends, tied to its source,
+# an ntap1 at both ends and its own n-well. Metal2 runs along the rows, Metal3
+# trunks on the left carry the pins, and a ptap1 ring on VSS surrounds all.
+
+import json
+import math
+import os
+import xml.dom.minidom
+from dataclasses import dataclass, field
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Kit rules and layers
+# ------------------------------------------------------------------------------
+@dataclass
+class Tech:
+    rules: dict
+    layers: dict
+    dbu: float = 0.001
+
+    @classmethod
+    def from_kit(cls, pdk_root=None):
+        pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise LayoutError("PDK_ROOT is not set")
+        klayout = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout")
+        table = os.path.join(klayout, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+        properties = os.path.join(klayout, "tech", "sg13g2.lyp")
+        for path in (table, properties):
+            if not os.path.isfile(path):
+                raise LayoutError(f"kit file missing: {path}")
+        with open(table) as handle:
+            rules = json.load(handle)["techParams"]
+        layers = {}
+        for entry in xml.dom.minidom.parse(properties).getElementsByTagName("properties"):
+            names = entry.getElementsByTagName("name")
+            sources = entry.getElementsByTagName("source")
+            if not names or not sources or names[0].firstChild is None:
+                continue
+            layer, datatype = sources[0].firstChild.nodeValue.split("@")[0].split("/")
+            layers[names[0].firstChild.nodeValue] = (int(layer), int(datatype))
+        return cls(rules=rules, layers=layers)
+
+    def __getitem__(self, name):
+        try:
+            return float(self.rules[name])
+        except KeyError:
+            raise LayoutError(f"rule {name} is not in the kit's tech table") from None
+        except (TypeError, ValueError):
+            raise LayoutError(f"rule {name} is not a number: {self.rules[name]!r}") from None
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise LayoutError(f"layer {name} is not in the kit's layer properties")
+        return self.layers[name]
+
+    def layer_name(self, layer, datatype):
+        for name, key in self.layers.items():
+            if key == (layer, datatype):
+                return name
+        return None
+
+    @property
+    def grid(self):
+        return self["grid"]
+
+    def snap(self, value, up=False):
+        steps = value / self.grid
+        steps = math.ceil(steps - 1e-6) if up else round(steps)
+        return round(steps * self.grid, 6)
+
+
+# ------------------------------------------------------------------------------
+# Boxes
+# ------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Box:
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def grown(self, margin):
+        return Box(self.x0 - margin, self.y0 - margin, self.x1 + margin, self.y1 + margin)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0),
+                   max(self.x1, other.x1), max(self.y1, other.y1))
+
+
+def centred(cx, cy, width, height):
+    return Box(cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
+
+
+# ------------------------------------------------------------------------------
+# PCell variants
+# ------------------------------------------------------------------------------
+CELL = "ota_attenuator"
+M1_CELL = f"{CELL}_m1"
+M2_CELL = f"{CELL}_m2"
+TAP_CELLS = {M1_CELL: f"{CELL}_ntap_m1", M2_CELL: f"{CELL}_ntap_m2"}
+RING_CELLS = (f"{CELL}_ring_h", f"{CELL}_ring_v")
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def tap_width(tech):
+    # The kit's ntap1 draws nBuLay; a tap as wide as NBL.a keeps the deck quiet
+    return tech["NBL_a"]
+
+
+def m1_fingers(sizes):
+    fingers = int(sizes["m1_fingers"])
+    if fingers < 2 or fingers % 2:
+        raise LayoutError(f"m1_fingers must be even, got {fingers}")
+    return fingers
+
+
+def m2_pairs(sizes):
+    fingers = int(sizes["m2_fingers"])
+    if fingers < 2 or fingers % 2:
+        raise LayoutError(f"m2_fingers must be even, got {fingers}")
+    order = ["P" if "ABBA"[index % 4] == "A" else "N" for index in range(fingers)]
+    if order.count("P") != order.count("N"):
+        raise LayoutError(f"m2_fingers = {fingers} gives no A B B A order")
+    return order
+
+
+def pcell_variants(sizes, tech):
+    """Device and tap PCells as (pcell, parameters), parameters as strings."""
+    length = float(sizes["l_um"])
+    gates1 = m1_fingers(sizes) + 2
+    gates2 = 2 * len(m2_pairs(sizes)) + 2
+    finger1 = float(sizes["m1_finger_um"])
+    finger2 = float(sizes["m2_finger_um"])
+    tap = tap_width(tech)
+    return {
+        M1_CELL: ("pmosHV", {"w": um(gates1 * finger1), "l": um(length), "ng": str(gates1)}),
+        M2_CELL: ("pmosHV", {"w": um(gates2 * finger2), "l": um(length), "ng": str(gates2)}),
+        TAP_CELLS[M1_CELL]: ("ntap1", {"w": um(tap), "l": um(finger1)}),
+        TAP_CELLS[M2_CELL]: ("ntap1", {"w": um(tap), "l": um(finger2)}),
+    }
+
+
+def ring_variants(plan):
+    horizontal, vertical = plan.ring_sizes
+    return {
+        RING_CELLS[0]: ("ptap1", {"w": um(horizontal[0]), "l": um(horizontal[1])}),
+        RING_CELLS[1]: ("ptap1", {"w": um(vertical[0]), "l": um(vertical[1])}),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Row nets
+# ------------------------------------------------------------------------------
+def m1_row(side, sizes):
+    source = f"VA_{side}"
+    gate = f"IN{side}"
+    active = [source if index % 2 == 0 else "VSS" for index in range(m1_fingers(sizes) + 1)]
+    gates = [source] + [gate] * m1_fingers(sizes) + [source]
+    return gates, [source] + active + [source]
+
+
+def m2_row(sizes):
+    gates, strips = ["VDD"], ["VDD", "VDD"]
+    for side in m2_pairs(sizes):
+        gates += [f"IN{side}"] * 2
+        strips += [f"VA_{side}", "VDD"]
+    return gates + ["VDD"], strips + ["VDD"]
+
+
+def rows(sizes):
+    """(name, cell, gate nets, strip nets), bottom to top."""
+    plan = [("M1PA", M1_CELL, *m1_row("P", sizes)),
+            ("M1NA", M1_CELL, *m1_row("N", sizes)),
+            ("M2", M2_CELL, *m2_row(sizes)),
+            ("M1NB", M1_CELL, *m1_row("N", sizes)),
+            ("M1PB", M1_CELL, *m1_row("P", sizes))]
+    return plan
+
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+@dataclass
+class Plan:
+    instances: list = field(default_factory=list)     # (cell, x, y)
+    shapes: list = field(default_factory=list)        # (layer name, Box)
+    labels: list = field(default_factory=list)        # (layer name, text, x, y)
+    rows: dict = field(default_factory=dict)          # row name: Activ box
+    ring_sizes: tuple = ()
+    ring: Box = None
+
+    def add(self, layer, box):
+        self.shapes.append((layer, box))
+
+
+def largest(boxes):
+    return max(boxes, key=lambda box: box.width * box.height)
+
+
+def cell_shapes(shapes, cell, layer):
+    found = shapes.get(cell, {}).get(layer, [])
+    if not found:
+        raise LayoutError(f"cell {cell} has no {layer} shapes")
+    return found
+
+
+def device_geometry(shapes, cell, gate_count, finger, length):
+    active = largest(cell_shapes(shapes, cell, "Activ.drawing"))
+    gates = sorted(cell_shapes(shapes, cell, "GatPoly.drawing"), key=lambda box: box.x0)
+    strips = sorted((box for box in cell_shapes(shapes, cell, "Metal1.drawing")
+                     if box.height >= active.height - 1e-6), key=lambda box: box.x0)
+    if len(gates) != gate_count or len(strips) != gate_count + 1:
+        raise LayoutError(f"cell {cell}: expected {gate_count} gates and {gate_count + 1} "
+                          f"strips, found {len(gates)} and {len(strips)}")
+    drawn = {round(gate.width, 4) for gate in gates}
+    if drawn != {round(length, 4)} or abs(active.height - finger) > 1e-4:
+        raise LayoutError(f"cell {cell} draws L {sorted(drawn)} um and fingers of "
+                          f"{active.height:g} um, the sizes give {length:g} and {finger:g} um: "
+                          f"rebuild the PCells")
+    return active, gates, strips
+
+
+def plan(sizes, tech, shapes):
+    """Placement and routing from the PCells' own shapes (cell: layer: [Box])."""
+    snap = tech.snap
+    out = Plan()
+
+    # Spacings, all from named rules
+    via1 = tech["V1_a"]
+    via2 = tech["Vn_a"]
+    contact = tech["Cnt_a"]
+    pad1 = snap(via1 + 2 * tech["V1_c1"], up=True)
+    pad2 = snap(via2 + 2 * tech["Vn_c1"], up=True)
+    wire2 = snap(max(tech["Mn_a"], via1 + 2 * tech["Mn_c"]), up=True)
+    contact_offset = snap(max(tech["Gat_c"] + tech["Cnt_d"], tech["Cnt_e"],
+                              tech["M1_b"] + (pad1 - contact) / 2), up=True)
+    tap = tap_width(tech)
+    tap_gap = snap(max(tech["NW_e"] + tech["NBL_f"], tech["pSD_c"] + tech["pSD_d"],
+                       tech["Act_b"]), up=True)
+    well_over_active = tech["NW_c1"]
+    well_over_tap = tech["NW_e1"]
+    buried_inset = well_over_active - tech["NW_e"]
+    row_gap = snap(max(tech["NW_b1"], tech["NBL_c"] - 2 * buried_inset,
+                       tech["NBL_d"] - buried_inset), up=True)
+    trunk_pitch = snap(pad2 + 2 * tech["Mn_b"], up=True)
+    ring_clear = snap(max(tech["NW_f1"], tech["TGO_b"], tech["NBL_f"]), up=True)
+    ring_width = tap
+
+    # Rows
+    row_list = rows(sizes)
+    y_cursor = 0.0
+    connections = {}          # net: [(x of the row end, y)] for the trunks
+    right_ends = []           # (y, x) of VSS tracks, joined to the ring later
+    wells = []
+    for name, cell, gate_nets, strip_nets in row_list:
+        finger = float(sizes["m1_finger_um" if cell == M1_CELL else "m2_finger_um"])
+        active, gates, strips = device_geometry(shapes, cell, len(gate_nets), finger,
+                                                float(sizes["l_um"]))
+        dx = snap(-active.cx)
+        dy = snap(y_cursor + well_over_active - active.y0)
+        out.instances.append((cell, dx, dy))
+        active = active.moved(dx, dy)
+        gates = [gate.moved(dx, dy) for gate in gates]
+        strips = [strip.moved(dx, dy) for strip in strips]
+        out.rows[name] = active
+
+        # Taps at both ends
+        tap_cell = TAP_CELLS[cell]
+        tap_active = largest(cell_shapes(shapes, tap_cell, "Activ.drawing"))
+        if abs(tap_active.height - active.height) > 1e-6:
+            raise LayoutError(f"{tap_cell} is {tap_active.height} um high, row {name} "
+                              f"{active.height} um")
+        taps = []
+        for x0 in (active.x0 - tap_gap - tap, active.x1 + tap_gap):
+            out.instances.append((tap_cell, snap(x0 - tap_active.x0),
+                                  snap(active.y0 - tap_active.y0)))
+            taps.append(Box(x0, active.y0, x0 + tap, active.y1))
+
+        # Well and thick oxide over the whole row
+        well = Box(taps[0].x0 - well_over_tap, active.y0 - well_over_active,
+                   taps[1].x1 + well_over_tap, active.y1 + well_over_active)
+        out.add("NWell.drawing", well)
+        out.add("ThickGateOx.drawing", well)
+        wells.append(well)
+        y_cursor = well.y1 + row_gap
+
+        # Metal2 tracks along the row
+        nets = list(dict.fromkeys(strip_nets))
+        pitch = active.height / (len(nets) + 1)
+        if pitch - wire2 < tech["Mn_b"]:
+            raise LayoutError(f"row {name}: {len(nets)} tracks do not fit in {active.height} um")
+        for index, net in enumerate(nets):
+            y = snap(active.y0 + (index + 1) * pitch)
+            points = [strip.cx for strip, strip_net in zip(strips, strip_nets) if strip_net == net]
+            if net == strip_nets[0]:
+                points += [box.cx for box in taps]
+            for x in points:
+                out.add("Metal1.drawing", centred(x, y, pad1, pad1))
+                out.add("Via1.drawing", centred(x, y, via1, via1))
+            if net == "VSS":
+                x0, x1 = min(points) - pad1 / 2, taps[1].x1
+                right_ends.append((y, x1))
+            else:
+                x0, x1 = taps[0].x0, max(points) + pad1 / 2
+                connections.setdefault(net, []).append((x0, y))
+            out.add("Metal2.drawing", Box(x0, y - wire2 / 2, x1, y + wire2 / 2))
+
+        # Gates: inputs on bars above (and a second input below), dummies tied below
+        inputs = list(dict.fromkeys(net for net in gate_nets if net.startswith("IN")))
+        sides = {net: ("top" if index == 0 else "bottom") for index, net in enumerate(inputs)}
+        vias = {}
+        for start, stop, net in runs(gate_nets):
+            side = sides.get(net, "bottom")
+            run = gates[start:stop]
+            if side == "top":
+                poly = Box(run[0].x0, active.y1 + tech["Gat_c"], run[-1].x1, 0)
+                c0 = active.y1 + contact_offset
+            else:
+                poly = Box(run[0].x0, 0, run[-1].x1, active.y0 - tech["Gat_c"])
+                c0 = active.y0 - contact_offset - contact
+            cy = c0 + contact / 2
+            if side == "top":
+                poly = Box(poly.x0, poly.y0, poly.x1, c0 + contact + tech["Cnt_d"])
+            else:
+                poly = Box(poly.x0, c0 - tech["Cnt_d"], poly.x1, poly.y1)
+            out.add("GatPoly.drawing", poly)
+            xs = []
+            for gate in run:
+                xs += contacts_across(gate, tech)
+            for x in xs:
+                out.add("Cont.drawing", centred(x, cy, contact, contact))
+            bar = Box(xs[0] - contact / 2 - tech["M1_c1"], cy - pad1 / 2,
+                      xs[-1] + contact / 2 + tech["M1_c1"], cy + pad1 / 2)
+            if net in inputs:
+                out.add("Metal1.drawing", bar)
+                for gate in run:
+                    x = snap(gate.cx)
+                    out.add("Via1.drawing", centred(x, cy, via1, via1))
+                    vias.setdefault((net, cy), []).append(x)
+            else:
+                # Dummy: join the pad to the outer strip of the row end
+                outer = strips[0] if start == 0 else strips[-1]
+                if start not in (0, len(gate_nets) - 1) or strip_nets[0 if start == 0 else -1] != net:
+                    raise LayoutError(f"row {name}: gate {start} on {net} is neither an input "
+                                      f"nor an end dummy tied to its strip")
+                out.add("Metal1.drawing", bar.union(Box(outer.x0, bar.y0, outer.x1, bar.y1)))
+                out.add("Metal1.drawing", Box(outer.x0, bar.y1, outer.x1, active.y0))
+        for (net, cy), xs in vias.items():
+            out.add("Metal2.drawing", Box(taps[0].x0, cy - wire2 / 2,
+                                          max(xs) + via1 / 2 + tech["Mn_c1"], cy + wire2 / 2))
+            connections.setdefault(net, []).append((taps[0].x0, cy))
+
+    # Metal3 trunks on the left, one per net, pins on them
+    left = min(well.x0 for well in wells)
+    trunk_nets = ["VDD", "VA_P", "INP", "INN", "VA_N"]
+    missing = sorted(set(connections) - set(trunk_nets))
+    if missing:
+        raise LayoutError(f"nets with no trunk: {', '.join(missing)}")
+    absent = [net for net in trunk_nets if net not in connections]
+    if absent:
+        raise LayoutError(f"trunks with no connection: {', '.join(absent)}")
+    ys = [y for net in trunk_nets for _, y in connections[net]]
+    bottom, top = min(ys) - pad2 / 2, max(ys) + pad2 / 2
+    trunks = {}
+    for index, net in enumerate(trunk_nets):
+        x = snap(left - ring_clear - pad2 / 2 - index * trunk_pitch)
+        trunk = Box(x - pad2 / 2, bottom, x + pad2 / 2, top)
+        trunks[net] = trunk
+        out.add("Metal3.drawing", trunk)
+        out.add("Metal3.pin", trunk)
+        out.labels.append(("Metal3.text", net, x, snap(trunk.cy)))
+        for x_row, y in connections[net]:
+            out.add("Metal2.drawing", Box(x - pad2 / 2, y - wire2 / 2, x_row, y + wire2 / 2))
+            out.add("Metal2.drawing", centred(x, y, pad2, pad2))
+            out.add("Via2.drawing", centred(x, y, via2, via2))
+
+    # VSS ring of ptap1 bars
+    inner = wells[0]
+    for box in wells[1:] + list(trunks.values()):
+        inner = inner.union(box)
+    inner = inner.grown(ring_clear)
+    inner = Box(snap(inner.x0), snap(inner.y0), snap(inner.x1, up=True), snap(inner.y1, up=True))
+    outer = inner.grown(ring_width)
+    out.ring = outer
+    out.ring_sizes = ((round(outer.width, 6), ring_width), (ring_width, round(inner.height, 6)))
+    out.instances += [(RING_CELLS[0], outer.x0, outer.y0), (RING_CELLS[0], outer.x0, inner.y1),
+                      (RING_CELLS[1], outer.x0, inner.y0), (RING_CELLS[1], inner.x1, inner.y0)]
+    ring_x = snap(inner.x1 + ring_width / 2)
+    for y, x_row in right_ends:
+        out.add("Metal2.drawing", Box(x_row, y - wire2 / 2, ring_x + pad1 / 2, y + wire2 / 2))
+        out.add("Metal1.drawing", centred(ring_x, y, pad1, pad1))
+        out.add("Via1.drawing", centred(ring_x, y, via1, via1))
+    y = right_ends[len(right_ends) // 2][0]
+    out.labels.append(("Metal1.text", "VSS", ring_x, y))
+    out.add("Metal1.pin", centred(ring_x, y, pad1, pad1))
+    return out
+
+
+def runs(nets):
+    start = 0
+    for index in range(1, len(nets) + 1):
+        if index == len(nets) or nets[index] != nets[start]:
+            yield start, index, nets[start]
+            start = index
+
+
+def contacts_across(gate, tech):
+    """Contact centres along a gate, centred, with poly enclosure Cnt.d."""
+    contact, space, enclosure = tech["Cnt_a"], tech["Cnt_b"], tech["Cnt_d"]
+    count = int((gate.width - 2 * enclosure + space) // (contact + space) + 1e-9)
+    if count < 1:
+        raise LayoutError(f"gate {gate.width} um long holds no contact")
+    span = count * contact + (count - 1) * space
+    first = tech.snap(gate.cx - span / 2 + contact / 2)
+    return [tech.snap(first + index * (contact + space)) for index in range(count)]

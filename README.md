@@ -8,7 +8,10 @@ output mirrors. An npn13G2 bandgap biases it.
 
 The first built cell is the differential active attenuator, ota_attenuator. Its sizes come from the
 hand calculation in src/aegle_size/attenuator.py, which also writes its netlist. The layout is
-generated from the kit's PCells and signed off with its testbench at seven corners.
+generated from the kit's pmosHV, ntap1 and ptap1 PCells and placed and routed with gdstk. The M1
+halves sit in four n-wells in the order A B B A about the M2 row, M2P and M2N are interdigitated in
+one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell. The cell
+is signed off with its testbench at seven corners, on the extracted netlist.
 
 ## 1. Commands
 
@@ -24,7 +27,8 @@ The steps also run alone as `make setup`, `make netlist`, `make layout`, `make p
 build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
 
 Continuous integration runs `.ci/run`, which installs the system packages, calls `make test`,
-prints each step's wall time and prints signoff/pending.
+prints each step's wall time, prints signoff/pending and prints the figures of every
+specification row at each corner (build/signoff/ota/spec/values.csv).
 
 ## 2. Tools
 
@@ -39,19 +43,25 @@ The project needs the following tools on the machine, with the ihp-sg13g2 kit un
 | Magic, netgen | extraction and matching, called by signoff |
 | signoff | the project's sign-off |
 
-Only the last line SIGNOFF PASS of `signoff run` is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending, the list of open items. Every package that the project names
-is served as named.
+`signoff` is the project's sign-off. Only the last line SIGNOFF PASS of `signoff run` is signed
+off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the list of open
+items, and is not signed off. The locked limits signoff/ota.limits.toml and
+signoff/bandgap.limits.toml are copies of the specification's files, made with
+
+    cp ../shared/lock/signoff/ota.limits.toml ../shared/lock/signoff/bandgap.limits.toml signoff/
+
+and `signoff lock` compares them with the originals. Every package that the project names is served
+as named.
 
 ## 3. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | design/ | design inputs |
-| src/aegle_size/ | design reader, attenuator sizes and netlist, layout, figure extraction |
+| src/aegle_size/ | design reader, attenuator sizes and netlist, floorplan and layout, figure extraction, ngspice runs |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests |
-| doc/ | design review |
+| doc/ | design review table |
