@@ -203,10 +203,11 @@ def test_measured_eta_matches_hand_calculation(tmp_path, built):
 # to 2.25 V. Beyond the 1.95 V of balanced drive, VA rises by about
 # eta * 0.3 V more, which the DVA pair's headroom must absorb.
 
-def test_single_ended_swing_raises_va(tmp_path, built):
+@pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", 125), ("ff", -40)])
+def test_single_ended_swing_raises_va(tmp_path, built, corner, temp):
     folder, record = built
     lines = ["* attenuator with one input swept, the other at 1.65 V",
-             *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
+             *spice.header(corner, temp), f".include {folder / 'ota_attenuator.spice'}",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VINN inn 0 1.65", "VINP inp 0 1.65",
              "XDUT vdd vss inp inn va_p va_n ota_attenuator",
              ".control", *spice.control_preamble(), "dc VINP 1.0 2.3 0.01",
@@ -214,6 +215,7 @@ def test_single_ended_swing_raises_va(tmp_path, built):
              ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", tmp_path, "swing")
     rise = spice.printed(log, "va_high") - spice.printed(log, "va_low")
+    print(f"{corner} {temp} C: VA_P rises {1000 * rise:.1f} mV from 1.95 V to 2.25 V")
     hand = record["estimate"]["eta"] * 0.3
     assert rise == pytest.approx(hand, rel=0.25)
     assert spice.printed(log, "va_high") < 3.3

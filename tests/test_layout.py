@@ -216,3 +216,9 @@ def test_layout_rejects_pcells_of_other_sizes(tmp_path):
 
 def test_layout_fails_on_missing_pcells(tmp_path):
     assert layout.main([str(BUILT_SIZES), str(tmp_path / "none.gds"), str(tmp_path / "out.gds")]) == 1
+
+
+def test_largest_box_in_either_order():
+    small, big = Box(0, 0, 1, 1), Box(0, 0, 2, 3)
+    assert floorplan.largest([small, big]) == big
+    assert floorplan.largest([big, small]) == big
