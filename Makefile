@@ -10,7 +10,6 @@ PYTHON  := $(VENV)/bin/python
 
 export PDK_ROOT     ?= /opt/pdk
 export PATH         := $(CURDIR)/$(VENV)/bin:$(PATH)
-export PYTHONPATH   := $(CURDIR)/src
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TIMEFORMAT   := wall time %R s
 
@@ -31,7 +30,7 @@ setup: $(VENV)/ready
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON3) -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check ".[test]"
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -7,11 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "src"))
+from aegle_size.attenuator import Sizes, eta_of
+from aegle_size.fullscale import TransferError, analyse, read_columns
 
-from aegle_size.attenuator import Sizes, eta_of  # noqa: E402
-from aegle_size.fullscale import TransferError, analyse, read_columns  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
 

@@ -208,12 +208,11 @@ def m2_row(sizes):
 
 def rows(sizes):
     """(name, cell, gate nets, strip nets), bottom to top."""
-    plan = [("M1PA", M1_CELL, *m1_row("P", sizes)),
+    return [("M1PA", M1_CELL, *m1_row("P", sizes)),
             ("M1NA", M1_CELL, *m1_row("N", sizes)),
             ("M2", M2_CELL, *m2_row(sizes)),
             ("M1NB", M1_CELL, *m1_row("N", sizes)),
             ("M1PB", M1_CELL, *m1_row("P", sizes))]
-    return plan
 
 
 # ------------------------------------------------------------------------------
@@ -352,16 +351,13 @@ def plan(sizes, tech, shapes):
             side = sides.get(net, "bottom")
             run = gates[start:stop]
             if side == "top":
-                poly = Box(run[0].x0, active.y1 + tech["Gat_c"], run[-1].x1, 0)
                 c0 = active.y1 + contact_offset
+                poly = Box(run[0].x0, active.y1 + tech["Gat_c"], run[-1].x1,
+                           c0 + contact + tech["Cnt_d"])
             else:
-                poly = Box(run[0].x0, 0, run[-1].x1, active.y0 - tech["Gat_c"])
                 c0 = active.y0 - contact_offset - contact
+                poly = Box(run[0].x0, c0 - tech["Cnt_d"], run[-1].x1, active.y0 - tech["Gat_c"])
             cy = c0 + contact / 2
-            if side == "top":
-                poly = Box(poly.x0, poly.y0, poly.x1, c0 + contact + tech["Cnt_d"])
-            else:
-                poly = Box(poly.x0, c0 - tech["Cnt_d"], poly.x1, poly.y1)
             out.add("GatPoly.drawing", poly)
             xs = []
             for gate in run:
@@ -414,6 +410,8 @@ def plan(sizes, tech, shapes):
             out.add("Via2.drawing", centred(x, y, via2, via2))
 
     # VSS ring of ptap1 bars
+    if not right_ends:
+        raise LayoutError("no row has a VSS track to join to the ring")
     inner = wells[0]
     for box in wells[1:] + list(trunks.values()):
         inner = inner.union(box)

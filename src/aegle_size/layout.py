@@ -33,10 +33,8 @@ def read_cells(path, tech):
 
 
 def check_ring(plan, shapes, tech):
-    for name, (_, params) in floorplan.ring_variants(plan).items():
+    for name, (width, length) in zip(floorplan.RING_CELLS, plan.ring_sizes):
         active = floorplan.largest(floorplan.cell_shapes(shapes, name, "Activ.drawing"))
-        width = float(params["w"].rstrip("u"))
-        length = float(params["l"].rstrip("u"))
         if abs(active.width - width) > tech.grid / 2 or abs(active.height - length) > tech.grid / 2:
             raise LayoutError(f"{name} is {active.width} x {active.height} um, the plan "
                               f"needs {width} x {length} um: rebuild the PCells")
