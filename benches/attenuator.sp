@@ -1,6 +1,6 @@
-* ota_attenuator transfer at the 1.65 V input common mode
+* ota_attenuator transfer at the common mode of the sizing
 
-.param vcm = 1.65
+.include $ROOT/build/netlist/ota_attenuator.param
 
 VDD  vdd 0 {vdd}
 VSS  vss 0 0

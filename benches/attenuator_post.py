@@ -16,7 +16,13 @@ SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
 
 
 def drawn_b(path):
-    return Sizes(**json.loads(Path(path).read_text())["sizes"]).b
+    try:
+        record = json.loads(Path(path).read_text())
+        return Sizes(**record["sizes"]).b
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no sizes file, run make netlist") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: not a sizes record ({error})") from None
 
 
 def main(argv):

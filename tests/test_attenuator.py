@@ -5,7 +5,7 @@
 import json
 import math
 import subprocess
-import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +15,8 @@ from aegle_size import attenuator, design, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "attenuator.sp"
-POST = ROOT / "benches" / "attenuator_post.py"
+BUILT_SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
+VCM = design.load().common_mode_v
 
 
 @pytest.fixture(scope="module")
@@ -67,9 +68,16 @@ def test_committed_netlist_names_generator():
 # Post-processing of the testbench
 # ------------------------------------------------------------------------------
 
-def run_post(run_dir, sizes):
+def post_command():
+    benches = tomllib.loads((ROOT / "signoff" / "ota.toml").read_text())["bench"]
+    return next(bench["post"] for bench in benches if bench["name"] == "attenuator")
+
+
+def run_post(run_dir, sizes=None):
+    """The post as signoff starts it: its command line in bash, from the project root."""
+    command = post_command() + ("" if sizes is None else f" {sizes}")
     env = {"SIGNOFF_DIR": str(run_dir), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, str(POST), str(sizes)], env=env,
+    return subprocess.run(["bash", "-e", "-o", "pipefail", "-c", command], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
 
@@ -87,12 +95,13 @@ def write_transfer(run_dir, vid, vout):
     (run_dir / "attenuator_transfer.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_post_reports_low_eta_as_negative(tmp_path, built):
-    folder, record = built
-    eta = attenuator.Sizes(**record["sizes"]).eta
+def test_post_reports_low_eta_as_negative(tmp_path):
+    if not BUILT_SIZES.is_file():
+        pytest.fail(f"{BUILT_SIZES} is missing: run make netlist first")
+    eta = attenuator.Sizes(**json.loads(BUILT_SIZES.read_text())["sizes"]).eta
     vid = np.round(np.arange(-2400, 2401) * 5e-4, 9)
     write_transfer(tmp_path, vid, 0.9 * eta * np.tanh(vid))
-    result = run_post(tmp_path, folder / "ota_attenuator.json")
+    result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["eta_error_pct"] == pytest.approx(-10, abs=0.01)
@@ -129,6 +138,8 @@ def test_post_fails_without_sizes(tmp_path):
     write_transfer(tmp_path, vid, 0.3 * vid)
     result = run_post(tmp_path, tmp_path / "absent.json")
     assert result.returncode == 1
+    assert "absent.json: no sizes file" in result.stderr
+    assert "eta_error_pct" not in result.stdout
 
 
 def test_post_fails_on_garbled_sizes(tmp_path):
@@ -136,7 +147,10 @@ def test_post_fails_on_garbled_sizes(tmp_path):
     write_transfer(tmp_path, vid, 0.3 * vid)
     sizes = tmp_path / "sizes.json"
     sizes.write_text(json.dumps({"sizes": {"l_um": 3}}))
-    assert run_post(tmp_path, sizes).returncode == 1
+    result = run_post(tmp_path, sizes)
+    assert result.returncode == 1
+    assert "sizes.json: not a sizes record" in result.stderr
+    assert "eta_error_pct" not in result.stdout
 
 
 # ------------------------------------------------------------------------------
@@ -151,20 +165,20 @@ PROBES = {name: f"@n.xdut.{device}.nsg13_hv_pmos[{quantity}]"
               ("gds1a", "xm1pa", "gds"), ("gds1b", "xm1pb", "gds"),
               ("gm2", "xm2p", "gm"), ("gds2", "xm2p", "gds"))}
 
-SOURCES = """\
-VDD  vdd 0 {vdd}
+SOURCES = f"""\
+VDD  vdd 0 {{vdd}}
 VSS  vss 0 0
-VCM  cm  0 1.65
+VCM  cm  0 {VCM:g}
 VDP  inp cm 0
 EDN  inn cm inp cm -1
 XDUT vdd vss inp inn va_p va_n ota_attenuator
 """
 
 
-def bench_deck(netlist):
-    title, *body = BENCH.read_text().splitlines()
+def bench_deck(folder):
+    title, *body = BENCH.read_text().replace("$ROOT/build/netlist", str(folder)).splitlines()
     preamble = "\n".join(spice.control_preamble())
-    return "\n".join([title, *spice.header(), f".include {netlist}",
+    return "\n".join([title, *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
                       ".control", preamble, ".endc", *body]) + "\n"
 
 
@@ -181,7 +195,7 @@ def test_measured_eta_matches_hand_calculation(tmp_path, built):
     folder, _ = built
     netlist = folder / "ota_attenuator.spice"
 
-    spice.run(bench_deck(netlist), tmp_path, "bench")
+    spice.run(bench_deck(folder), tmp_path, "bench")
     result = run_post(tmp_path, folder / "ota_attenuator.json")
     assert result.returncode == 0, result.stderr
     measured = figures(result.stdout)["eta"]
@@ -199,23 +213,159 @@ def test_measured_eta_matches_hand_calculation(tmp_path, built):
 # ------------------------------------------------------------------------------
 # Single-ended input swing
 # ------------------------------------------------------------------------------
-# In a gm-C filter one input sits at 1.65 V while the other swings from 1.05 V
-# to 2.25 V. Beyond the 1.95 V of balanced drive, VA rises by about
-# eta * 0.3 V more, which the DVA pair's headroom must absorb.
+# In a gm-C filter one input sits at the common mode while the other swings
+# 0.6 V either side of it. Over the last 0.3 V, beyond balanced drive at full
+# scale, VA rises by about eta * 0.3 V more, which the DVA pair's headroom must
+# absorb.
 
 @pytest.mark.parametrize("corner, temp", [("tt", 27), ("ss", 125), ("ff", -40)])
 def test_single_ended_swing_raises_va(tmp_path, built, corner, temp):
     folder, record = built
-    lines = ["* attenuator with one input swept, the other at 1.65 V",
+    lines = ["* attenuator with one input swept, the other at the common mode",
              *spice.header(corner, temp), f".include {folder / 'ota_attenuator.spice'}",
-             "VDD vdd 0 {vdd}", "VSS vss 0 0", "VINN inn 0 1.65", "VINP inp 0 1.65",
+             "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VINN inn 0 {VCM:g}", f"VINP inp 0 {VCM:g}",
              "XDUT vdd vss inp inn va_p va_n ota_attenuator",
-             ".control", *spice.control_preamble(), "dc VINP 1.0 2.3 0.01",
-             "meas dc va_low find v(va_p) at=1.95", "meas dc va_high find v(va_p) at=2.25",
+             ".control", *spice.control_preamble(),
+             f"dc VINP {VCM - 0.7:.3f} {VCM + 0.7:.3f} 0.01",
+             f"meas dc va_low find v(va_p) at={VCM + 0.3:.3f}",
+             f"meas dc va_high find v(va_p) at={VCM + 0.6:.3f}",
              ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", tmp_path, "swing")
     rise = spice.printed(log, "va_high") - spice.printed(log, "va_low")
-    print(f"{corner} {temp} C: VA_P rises {1000 * rise:.1f} mV from 1.95 V to 2.25 V")
+    print(f"{corner} {temp} C: VA_P rises {1000 * rise:.1f} mV from VCM + 0.3 V to VCM + 0.6 V")
     hand = record["estimate"]["eta"] * 0.3
     assert rise == pytest.approx(hand, rel=0.25)
     assert spice.printed(log, "va_high") < 3.3
+
+
+# ------------------------------------------------------------------------------
+# k'p of the hand calculation
+# ------------------------------------------------------------------------------
+# The hand sizes use an effective k'p. It is derived again here from the leg
+# current of the drawn cell at tt, 27 C, with the inputs at the common mode.
+
+def test_kp_from_leg_current(tmp_path, built):
+    folder, record = built
+    lines = ["* attenuator leg current at the common mode",
+             *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
+             "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VINP inp 0 {VCM:g}", f"VINN inn 0 {VCM:g}",
+             "XDUT vdd vss inp inn va_p va_n ota_attenuator",
+             ".control", *spice.control_preamble(), "op",
+             "print @n.xdut.xm2p.nsg13_hv_pmos[ids]", ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", tmp_path, "leg")
+    leg_ua = 1e6 * abs(spice.printed(log, "@n.xdut.xm2p.nsg13_hv_pmos[ids]"))
+
+    sizes = attenuator.Sizes(**record["sizes"])
+    overdrive = record["estimate"]["overdrive_v"]
+    kp = 2 * leg_ua / ((sizes.w1_um / sizes.l_um) * overdrive ** 2)
+    print(f"leg current {leg_ua:.2f} uA, k'p {kp:.1f} uA/V^2")
+    assert kp == pytest.approx(attenuator.KP_UA_V2, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Testbench parameters
+# ------------------------------------------------------------------------------
+
+def test_bench_reads_common_mode_of_the_sizing(built):
+    folder, record = built
+    assert record["common_mode_v"] == VCM
+    text = (folder / "ota_attenuator.param").read_text()
+    assert f".param vcm = {VCM:g}" in text.splitlines()
+    deck = BENCH.read_text()
+    assert ".include $ROOT/build/netlist/ota_attenuator.param" in deck.splitlines()
+    assert not [line for line in deck.splitlines() if line.startswith(".param vcm")]
+
+
+# ------------------------------------------------------------------------------
+# Designs that cannot be sized
+# ------------------------------------------------------------------------------
+# The overdrive is (VDD - VCM - |Vtp|)(1 - eta), so at VDD 3.3 V its limits of
+# 0.15 V and 1.2 V fall at VCM 2.3828 V and 0.7226 V.
+
+def design_file(tmp_path, **inputs):
+    text = (ROOT / "design" / "ota.toml").read_text()
+    for name, value in inputs.items():
+        text = "\n".join(f"{name} = {value}" if line.split("=")[0].strip() == name else line
+                         for line in text.splitlines()) + "\n"
+    path = tmp_path / "mine.toml"
+    path.write_text(text)
+    return path
+
+
+def size(tmp_path, path):
+    out = tmp_path / "out"
+    result = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), "-m",
+                             "aegle_size.attenuator", str(out), str(path)],
+                            capture_output=True, text=True)
+    return result, out
+
+
+@pytest.mark.parametrize("inputs, reason", [
+    pytest.param({"supply_v": 1.8}, "overdrive = -0.3352 V, outside 0.15 to 1.2 V", id="low supply"),
+    pytest.param({"common_mode_v": 2.62}, "overdrive = 0 V, outside 0.15 to 1.2 V", id="high common mode"),
+    pytest.param({"common_mode_v": 2.384}, "overdrive = 0.1493 V", id="just past the floor"),
+    pytest.param({"common_mode_v": 0.722}, "overdrive = 1.2 V", id="just past the ceiling"),
+])
+def test_design_that_cannot_be_sized_fails(tmp_path, inputs, reason):
+    path = design_file(tmp_path, **inputs)
+    result, out = size(tmp_path, path)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [result.stderr.strip()]
+    assert str(path) in result.stderr and reason in result.stderr
+    name, value = next(iter(inputs.items()))
+    assert f"{name} = {value:g}" in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("common_mode_v", [2.382, 0.723])
+def test_design_just_inside_overdrive_is_sized(tmp_path, common_mode_v):
+    result, out = size(tmp_path, design_file(tmp_path, common_mode_v=common_mode_v))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in out.iterdir()) == [
+        "ota_attenuator.json", "ota_attenuator.param", "ota_attenuator.spice"]
+
+
+def test_failed_sizing_removes_earlier_outputs(tmp_path):
+    result, out = size(tmp_path, design_file(tmp_path))
+    assert result.returncode == 0, result.stderr
+    result, out = size(tmp_path, design_file(tmp_path, supply_v=1.8))
+    assert result.returncode == 1
+    assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("text, reason", [
+    pytest.param("supply_v 3.3\n", "not valid TOML", id="garbled"),
+    pytest.param(None, "no such design file", id="missing"),
+])
+def test_bad_design_file_prints_one_line(tmp_path, text, reason):
+    path = tmp_path / "mine.toml"
+    if text is not None:
+        path.write_text(text)
+    result, out = size(tmp_path, path)
+    assert result.returncode == 1
+    assert "Traceback" not in result.stderr
+    assert result.stderr.startswith(f"attenuator: {path}: {reason}")
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name, bounds, message", [
+    pytest.param("LENGTH_UM", (0.5, 2.995), "L = 3 um", id="length"),
+    pytest.param("FINGER_UM", (0.5, 2.995), "M1 finger width = 3 um", id="finger ceiling"),
+    pytest.param("FINGER_UM", (2.005, 20.0), "M2 finger width = 2 um", id="finger floor"),
+    pytest.param("LEG_RANGE_UA", (15.0, 25.5), "leg current = 25.59 uA", id="current"),
+])
+def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
+    inputs = design.load()
+    attenuator.hand_sizes(inputs)
+    monkeypatch.setattr(attenuator, name, bounds)
+    with pytest.raises(attenuator.SizingError, match=message):
+        attenuator.hand_sizes(inputs)
+
+
+@pytest.mark.parametrize("name, bounds", [
+    ("LENGTH_UM", (0.5, 3.0)), ("FINGER_UM", (2.0, 3.0)), ("LEG_RANGE_UA", (25.5, 25.6)),
+])
+def test_size_at_its_range_passes(monkeypatch, name, bounds):
+    monkeypatch.setattr(attenuator, name, bounds)
+    assert attenuator.hand_sizes(design.load()).l_um == 3.0

@@ -46,10 +46,22 @@ def test_good_file_loads(tmp_path):
     pytest.param(GOOD.replace("= 10", "= 1"), "tuning_span = 1.0 must exceed 1", id="span of one"),
     pytest.param(GOOD.replace("= 1.65", "= 3.4"), "common_mode_v must lie below supply_v",
                  id="common mode above supply"),
+    pytest.param(GOOD.replace("= 1.65", "= 3.3"), "common_mode_v must lie below supply_v",
+                 id="common mode at the supply"),
+    pytest.param(GOOD.replace("= 0.5", "= 0"), "load_pf = 0 must be a positive number",
+                 id="zero capacitance"),
+    pytest.param(GOOD.replace("= 10", "= 0.9999"), "tuning_span = 0.9999 must exceed 1",
+                 id="span below one"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     with pytest.raises(design.DesignError, match=message):
         design.load(write(tmp_path, text))
+
+
+def test_limits_just_inside_load(tmp_path):
+    text = GOOD.replace("= 10", "= 1.0001").replace("= 1.65", "= 3.2999").replace("= 0.5", "= 1e-9")
+    inputs = design.load(write(tmp_path, text))
+    assert (inputs.tuning_span, inputs.common_mode_v, inputs.load_pf) == (1.0001, 3.2999, 1e-9)
 
 
 def test_missing_file_fails(tmp_path):

@@ -19,9 +19,10 @@
 #      needs A1 >= 2 (4.5 mV um)^2 (m1^2 + B m2^2) / (2.0 mV)^2 = 33 um2.
 #   3. Current. The saturated device runs at an overdrive of
 #      u = (VDD - VCM - |Vtp|)(1 - eta) = 0.61 V, with |Vtp| = 0.68 V. For
-#      25 uA a leg at k'p = 34 uA/V^2 (operating-point probe of one leg at
-#      tt, 27 C), W1/L1 = 2 I / (k'p u^2) = 3.9. With A1 = 33 um2 this gives
-#      L = 2.9 um, drawn as 3 um, and W1 = 12 um.
+#      25 uA a leg at k'p = 34 uA/V^2, W1/L1 = 2 I / (k'p u^2) = 3.9. With
+#      A1 = 33 um2 this gives L = 2.9 um, drawn as 3 um, and W1 = 12 um.
+#      The k'p is 2 I / ((W1/L1) u^2) of the drawn cell's leg current at tt,
+#      27 C, and tests/test_attenuator.py derives it again from that run.
 #   4. The VA node conductance is (2 I / u)(1 + B) / B, about 140 uS, which
 #      puts the VA pole near 100 MHz with about 220 fF on the node.
 #
@@ -53,6 +54,14 @@ ETA_TARGET     = 0.37
 GRID_UM        = 0.5      # drawn lengths and finger widths
 M1_FINGERS     = 2        # per half
 M2_FINGERS     = 4
+
+# Ranges in which the hand calculation holds. The overdrive floor keeps M1 in
+# strong inversion, and the leg current is half the attenuator's share of the
+# supply budget (30 to 80 uA at tt for both legs).
+OVERDRIVE_V    = (0.15, 1.2)
+LENGTH_UM      = (GRID_UM, 20.0)
+FINGER_UM      = (GRID_UM, 20.0)
+LEG_RANGE_UA   = (15.0, 40.0)
 
 
 @dataclass(frozen=True)
@@ -94,7 +103,28 @@ def snap(value, up=False):
     return GRID_UM * (math.ceil(steps) if up else round(steps))
 
 
-def hand_sizes(inputs):
+class SizingError(ValueError):
+    pass
+
+
+def overdrive(inputs, eta):
+    return (inputs.supply_v - inputs.common_mode_v - VTP_V) * (1 - eta)
+
+
+def leg_current_ua(sizes, inputs):
+    return KP_UA_V2 / 2 * (sizes.w1_um / sizes.l_um) * overdrive(inputs, sizes.eta) ** 2
+
+
+def hand_sizes(inputs, source="design"):
+    """Sizes for the design inputs; a design outside the stated ranges raises."""
+    cause = f"{source}: supply_v = {inputs.supply_v:g}, common_mode_v = {inputs.common_mode_v:g}"
+
+    def within(name, value, bounds, unit):
+        low, high = bounds
+        if not low <= value <= high:
+            raise SizingError(f"{cause} give the attenuator {name} = {round(value, 6) + 0.0:.4g} {unit}, "
+                              f"outside {low:g} to {high:g} {unit}")
+
     b = snap(1 / (1 - ETA_TARGET) ** 2 - 1)
     eta = eta_of(b)
     m1, m2 = multipliers(b)
@@ -102,13 +132,20 @@ def hand_sizes(inputs):
     share_mv = OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES)
     area1 = 2 * AVT_MV_UM ** 2 * (m1 ** 2 + b * m2 ** 2) / share_mv ** 2
 
-    overdrive = (inputs.supply_v - inputs.common_mode_v - VTP_V) * (1 - eta)
-    aspect1 = 2 * LEG_CURRENT_UA / (KP_UA_V2 * overdrive ** 2)
+    within("overdrive", overdrive(inputs, eta), OVERDRIVE_V, "V")
+    aspect1 = 2 * LEG_CURRENT_UA / (KP_UA_V2 * overdrive(inputs, eta) ** 2)
 
     length = snap(math.sqrt(area1 / aspect1), up=True)
+    within("L", length, LENGTH_UM, "um")
     finger1 = snap(aspect1 * length / (2 * M1_FINGERS))
-    return Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
-                 m2_finger_um=finger1 / b, m2_fingers=M2_FINGERS)
+    within("M1 finger width", finger1, FINGER_UM, "um")
+    finger2 = snap(finger1 / b)
+    within("M2 finger width", finger2, FINGER_UM, "um")
+
+    sizes = Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
+                  m2_finger_um=finger2, m2_fingers=M2_FINGERS)
+    within("leg current", leg_current_ua(sizes, inputs), LEG_RANGE_UA, "uA")
+    return sizes
 
 
 def estimate(sizes, inputs):
@@ -116,8 +153,6 @@ def estimate(sizes, inputs):
     area1 = sizes.w1_um * sizes.l_um
     area2 = sizes.w2_um * sizes.l_um
     sigma_mv = math.sqrt(2) * AVT_MV_UM * math.hypot(m1 / math.sqrt(area1), m2 / math.sqrt(area2))
-    overdrive = (inputs.supply_v - inputs.common_mode_v - VTP_V) * (1 - sizes.eta)
-    current_ua = KP_UA_V2 / 2 * (sizes.w1_um / sizes.l_um) * overdrive ** 2
     share_mv = OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES)
     area_needed = 2 * AVT_MV_UM ** 2 * (m1 ** 2 + sizes.b * m2 ** 2) / share_mv ** 2
     return {
@@ -129,8 +164,8 @@ def estimate(sizes, inputs):
         "offset_share_mv": share_mv,
         "m1_area_needed_um2": area_needed,
         "m1_area_um2": area1,
-        "overdrive_v": overdrive,
-        "leg_current_ua": current_ua,
+        "overdrive_v": overdrive(inputs, sizes.eta),
+        "leg_current_ua": leg_current_ua(sizes, inputs),
     }
 
 
@@ -160,24 +195,52 @@ def netlist(sizes):
     return "\n".join(lines)
 
 
-def write(out_dir, inputs):
-    sizes = hand_sizes(inputs)
+def outputs(out_dir):
     out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / f"{CELL}.spice").write_text(netlist(sizes))
-    record = {"cell": CELL, "sizes": asdict(sizes), "estimate": estimate(sizes, inputs)}
-    (out_dir / f"{CELL}.json").write_text(json.dumps(record, indent=2) + "\n")
+    return {"netlist": out_dir / f"{CELL}.spice", "sizes": out_dir / f"{CELL}.json",
+            "bench": out_dir / f"{CELL}.param"}
+
+
+def write(out_dir, inputs, source="design"):
+    """Write the netlist, sizes and bench parameters, or nothing if sizing fails."""
+    paths = outputs(out_dir)
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    sizes = hand_sizes(inputs, source)
+    record = {"cell": CELL, "common_mode_v": inputs.common_mode_v,
+              "sizes": asdict(sizes), "estimate": estimate(sizes, inputs)}
+
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
+    paths["netlist"].write_text(netlist(sizes))
+    paths["sizes"].write_text(json.dumps(record, indent=2) + "\n")
+    paths["bench"].write_text(bench_parameters(inputs))
     return record
+
+
+def bench_parameters(inputs):
+    return "\n".join([
+        f"* {CELL}.param : testbench parameters of the sized design",
+        "* Generated by src/aegle_size/attenuator.py (make netlist).",
+        f".param vcm = {inputs.common_mode_v:g}",
+        ""])
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    out_dir = Path(argv[0]) if argv else TOP / "build" / "netlist"
-    inputs = design_inputs.load(argv[1] if len(argv) > 1 else design_inputs.DEFAULT)
-    record = write(out_dir, inputs)
+    if len(argv) not in (1, 2):
+        print("usage: python -m aegle_size.attenuator OUT_DIR [DESIGN.toml]", file=sys.stderr)
+        return 2
+    out_dir = Path(argv[0])
+    source = argv[1] if len(argv) > 1 else design_inputs.DEFAULT
+    try:
+        record = write(out_dir, design_inputs.load(source), str(source))
+    except (design_inputs.DesignError, SizingError) as error:
+        print(f"attenuator: {error}", file=sys.stderr)
+        return 1
     for name, value in record["estimate"].items():
         print(f"{name:20s} = {value:.4g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
