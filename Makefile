@@ -13,13 +13,20 @@ export PATH         := $(CURDIR)/$(VENV)/bin:$(PATH)
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TIMEFORMAT   := wall time %R s
 
-DESIGN  := design/ota.toml
+DESIGN  ?= design/ota.toml
+VIEWS   ?= netlist
+INPUTS  := build/design.toml
 SIZES   := build/netlist/ota_attenuator.json
 NETLIST := build/netlist/ota_attenuator.spice
+PARAMS  := build/netlist/ota_attenuator.param
 PCELLS  := build/gds/ota_attenuator_pcells.gds
 GDS     := build/gds/ota_attenuator.gds
+PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup netlist layout signoff pytest test clean
+.PHONY: all setup netlist layout signoff pytest test clean FORCE
+
+# A recipe that fails takes its half-written target with it
+.DELETE_ON_ERROR:
 
 all: signoff
 
@@ -34,32 +41,46 @@ $(VENV)/ready: pyproject.toml
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Design inputs
+# ------------------------------------------------------------------------------
+# The copy changes only when the design's content does, so every built file
+# follows DESIGN= and a design file older than the build still counts.
+$(INPUTS): FORCE
+	@test -f $(DESIGN) || { echo "make: no design file $(DESIGN)" >&2; exit 1; }
+	@mkdir -p $(@D)
+	@cmp -s $(DESIGN) $@ || { cp $(DESIGN) $@ && echo "design inputs from $(DESIGN)"; }
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST)
 
-$(NETLIST) $(SIZES) &: $(VENV)/ready src/aegle_size/attenuator.py src/aegle_size/design.py $(DESIGN)
+$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) src/aegle_size/attenuator.py src/aegle_size/design.py
 	time $(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) $(PICTURE)
 
-$(GDS): $(SIZES) layout/pcells.py layout/render.py src/aegle_size/floorplan.py src/aegle_size/layout.py
-	mkdir -p build/gds
-	time { $(KLAYOUT) -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=$(PCELLS) && \
-	  $(PYTHON) -m aegle_size.layout $(SIZES) $(PCELLS) $(GDS) && \
-	  $(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=build/ota_attenuator.png; }
+$(PCELLS): $(SIZES) layout/pcells.py src/aegle_size/floorplan.py
+	mkdir -p $(@D)
+	time $(KLAYOUT) -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=$@
+
+$(GDS): $(SIZES) $(PCELLS) src/aegle_size/floorplan.py src/aegle_size/layout.py
+	time $(PYTHON) -m aegle_size.layout $(SIZES) $(PCELLS) $@
+
+$(PICTURE): $(GDS) layout/render.py
+	time $(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=$@
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 pytest: $(NETLIST) $(GDS)
-	time { $(PYTHON) -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ]; }
+	time $(PYTHON) -m pytest -q tests
 
-signoff: $(NETLIST) $(GDS)
-	time signoff run signoff/ota.toml
+signoff: $(NETLIST) $(PARAMS) $(GDS)
+	time signoff run signoff/ota.toml -D views=$(VIEWS)
 
 test: pytest signoff
 

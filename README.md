@@ -10,8 +10,13 @@ The first built cell is the differential active attenuator, ota_attenuator. Its 
 hand calculation in src/aegle_size/attenuator.py, which also writes its netlist. The layout is
 generated from the kit's pmosHV, ntap1 and ptap1 PCells and placed and routed with gdstk. The M1
 halves sit in four n-wells in the order A B B A about the M2 row, M2P and M2N are interdigitated in
-one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell. The cell
-is signed off with its testbench at seven corners, on the extracted netlist.
+one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell.
+
+The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
+netlist at the eleven corners of the specification. Its two rows, attenuation and
+attenuator_full_scale, are stretch rows, which are printed and gate nothing. The binding rows belong
+to the whole OTA, which is not built yet, so they stand open in signoff/pending with every other
+unbuilt part, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off yet.
 
 ## 1. Commands
 
@@ -30,6 +35,25 @@ Continuous integration runs `.ci/run`, which installs the system packages, calls
 prints each step's wall time, prints signoff/pending and prints the figures of every
 specification row at each corner (build/signoff/ota/spec/values.csv).
 
+### 1.1 Other designs
+
+`make DESIGN=FILE` builds and signs off the design inputs in FILE instead of the default. Every
+built file follows the content of the design file, so switching DESIGN, or editing the file, rebuilds
+what depends on it, and a plain `make` afterwards rebuilds the default again. A design that the
+sizing cannot serve stops the build with one line naming the file, the inputs and the reason, and
+leaves no netlist in build/.
+
+`signoff run signoff/ota.toml` judges whatever build/ holds, so run it through make, or after a
+`make netlist layout` of the design meant. Its rebuilt check compares the committed netlists in
+netlist/, which are the default design's, with the built ones. A design of one's own therefore keeps
+its committed netlists in a folder of its own, named with VIEWS:
+
+    make DESIGN=mine/ota.toml netlist
+    mkdir -p mine/netlist && cp build/netlist/*.spice mine/netlist/
+    make DESIGN=mine/ota.toml VIEWS=mine/netlist
+
+The last command passes `-D views=mine/netlist` to signoff.
+
 ## 2. Tools
 
 The project needs the following tools on the machine, with the ihp-sg13g2 kit under $PDK_ROOT
@@ -37,7 +61,7 @@ The project needs the following tools on the machine, with the ihp-sg13g2 kit un
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | numpy, scipy, sympy, gdstk and pytest, installed into build/venv by `make setup` |
+| Python 3.11 | numpy, gdstk and pytest, installed into build/venv by `make setup` |
 | ngspice | testbenches and the project's own simulations |
 | KLayout | PCell generation (`klayout -zz`) and the layout picture |
 | Magic, netgen | extraction and matching, called by signoff |
