@@ -5,10 +5,12 @@
 import numpy as np
 import pytest
 
-from aegle_size.fullscale import TransferError, analyse, read_columns
+from aegle_size.fullscale import FIT_POINTS, TransferError, analyse, read_columns
 
-STEP = 1e-3
-GRID = np.round(np.arange(-1200, 1201) * STEP, 9)
+STEP            = 1e-3
+GRID            = np.round(np.arange(-1200, 1201) * STEP, 9)
+CENTRE          = len(GRID) // 2
+SHORT           = GRID[CENTRE - FIT_POINTS:CENTRE + FIT_POINTS + 1]
 TANH_FULL_SCALE = 0.39946       # tanh(x) / x = 0.95
 
 
@@ -107,6 +109,20 @@ def test_null_at_sweep_end_fails():
         analyse(GRID, GRID - 1.199)
 
 
+# nulls on the grid need FIT_POINTS samples each side, nulls between points one fewer
+@pytest.mark.parametrize("null", [1.192, -1.192, 1.1925, -1.1925])
+def test_null_just_inside_sweep_end(null):
+    transfer = analyse(GRID, GRID - null)
+    assert transfer.null_v == pytest.approx(null, abs=1e-9)
+    assert transfer.slope == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("null", [1.193, -1.193, 1.1935, -1.1935])
+def test_null_just_past_sweep_end_fails(null):
+    with pytest.raises(TransferError, match="too close to the sweep's end"):
+        analyse(GRID, GRID - null)
+
+
 def test_unsorted_input_fails():
     with pytest.raises(TransferError, match="not strictly rising"):
         analyse(GRID[::-1], GRID[::-1])
@@ -124,6 +140,19 @@ def test_short_sweep_fails():
         analyse(GRID[:10], GRID[:10])
 
 
+def test_shortest_sweep_holds():
+    assert len(SHORT) == 2 * FIT_POINTS + 1
+    transfer = analyse(SHORT, np.tanh(SHORT))
+    assert transfer.null_v == 0.0
+    assert transfer.slope == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("vin", [SHORT[1:], SHORT[:-1]])
+def test_sweep_one_point_short_fails(vin):
+    with pytest.raises(TransferError, match="sweep has 16 points, needs 17"):
+        analyse(vin, np.tanh(vin - 0.5e-3))
+
+
 def test_shape_mismatch_fails():
     with pytest.raises(TransferError, match="differ in shape"):
         analyse(GRID, GRID[:-1])
@@ -133,6 +162,93 @@ def test_zero_output_fails():
     with pytest.raises(TransferError, match="never crosses zero"):
         analyse(GRID, 0 * GRID)
 
+
+# ------------------------------------------------------------------------------
+# Touching or sitting at zero
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("out", [GRID ** 2, np.abs(GRID), -np.abs(GRID),
+                                 np.where(np.abs(GRID) < 0.1, 0, GRID ** 2)],
+                         ids=["square", "abs", "minus_abs", "square_dead_zone"])
+def test_touching_zero_without_sign_change_fails(out):
+    with pytest.raises(TransferError, match="never crosses zero"):
+        analyse(GRID, out)
+
+
+def test_dead_zone_fails():
+    with pytest.raises(TransferError, match="sits at zero from -0.099 to 0.099 V"):
+        analyse(GRID, np.where(np.abs(GRID) < 0.1, 0, GRID))
+
+
+def test_one_zero_at_null_holds():
+    out = np.tanh(GRID)
+    assert np.count_nonzero(out == 0) == 1
+    transfer = analyse(GRID, out)
+    assert transfer.null_v == 0.0
+    assert abs(transfer.full_scale_v - TANH_FULL_SCALE) <= STEP
+
+
+def test_two_zeros_at_null_fail():
+    out = np.tanh(GRID)
+    out[CENTRE + 1] = 0.0
+    with pytest.raises(TransferError, match="sits at zero from 0 to 0.001 V"):
+        analyse(GRID, out)
+
+
+def test_zero_span_away_from_null_fails():
+    out = np.tanh(GRID)
+    out[-5:] = 0.0
+    with pytest.raises(TransferError, match="sits at zero from 1.196 to 1.2 V"):
+        analyse(GRID, out)
+
+
+def test_zero_touch_away_from_null_fails():
+    out = np.tanh(GRID)
+    out[0] = 0.0
+    with pytest.raises(TransferError, match="touches zero at -1.2 V without crossing"):
+        analyse(GRID, out)
+
+
+# ------------------------------------------------------------------------------
+# Slope at the null against the crossing and the chord
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign, direction", [(1, "rises"), (-1, "falls")])
+def test_slope_against_crossing_fails(sign, direction):
+    # a cubic fit to x**5 has a negative linear term
+    with pytest.raises(TransferError, match=f"wrong sign, the output {direction}"):
+        analyse(GRID, sign * GRID ** 5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cubic_has_no_slope_fails(sign):
+    with pytest.raises(TransferError, match="slope at the null"):
+        analyse(GRID, sign * GRID ** 3)
+
+
+def bent(slope, chord_ratio):
+    """Exact cubic on SHORT, chord over the window chord_ratio times the slope."""
+    half = SHORT[-1]
+    return slope * (SHORT + (chord_ratio - 1) * SHORT ** 3 / half ** 2)
+
+
+@pytest.mark.parametrize("slope", [1.0, -0.3])
+@pytest.mark.parametrize("chord_ratio", [1.99, 0.51])
+def test_slope_just_inside_chord_bound_holds(slope, chord_ratio):
+    transfer = analyse(SHORT, bent(slope, chord_ratio))
+    assert transfer.slope == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [1.0, -0.3])
+@pytest.mark.parametrize("chord_ratio", [2.01, 0.49])
+def test_slope_just_past_chord_bound_fails(slope, chord_ratio):
+    with pytest.raises(TransferError, match="not within a factor of 2 of the chord"):
+        analyse(SHORT, bent(slope, chord_ratio))
+
+
+# ------------------------------------------------------------------------------
+# Reading ngspice columns
+# ------------------------------------------------------------------------------
 
 def test_read_columns_round_trip(tmp_path):
     path = tmp_path / "transfer.txt"

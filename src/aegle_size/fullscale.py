@@ -9,9 +9,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-DEVIATION  = 0.05
-FIT_POINTS = 8           # each side of the null, for the slope
-FIT_ORDER  = 3
+DEVIATION    = 0.05
+FIT_POINTS   = 8         # each side of the null, for the slope
+FIT_ORDER    = 3
+SLOPE_SPREAD = 2.0       # fitted slope against the chord, either way
 
 
 class TransferError(ValueError):
@@ -65,34 +66,66 @@ def _check(vin, out):
     return vin, out
 
 
+def _zero_runs(out):
+    zeros = np.flatnonzero(out == 0)
+    if not zeros.size:
+        return []
+    breaks = np.flatnonzero(np.diff(zeros) > 1) + 1
+    return np.split(zeros, breaks)
+
+
 def find_null(vin, out):
-    sign = np.sign(out)
-    crossings = [index for index in range(len(out) - 1)
-                 if sign[index] != sign[index + 1] and sign[index + 1] != 0]
-    if not crossings:
+    """Null, with the nonzero samples either side of the crossing."""
+    nonzero = np.flatnonzero(out)
+    sign = np.sign(out[nonzero])
+    flips = np.flatnonzero(sign[:-1] != sign[1:])
+    if not flips.size:
         raise TransferError("output never crosses zero")
-    if len(crossings) > 1:
-        places = ", ".join(f"{vin[index]:.4g}" for index in crossings)
+    if flips.size > 1:
+        places = ", ".join(f"{vin[nonzero[flip]]:.4g}" for flip in flips)
         raise TransferError(f"output crosses zero more than once (near {places} V)")
-    index = crossings[0]
-    if out[index] == 0:
-        return vin[index], index
-    fraction = out[index] / (out[index] - out[index + 1])
-    return vin[index] + fraction * (vin[index + 1] - vin[index]), index
+    before, after = nonzero[flips[0]], nonzero[flips[0] + 1]
+
+    # one exact zero at the crossing is the null, any other zero is refused
+    for run in _zero_runs(out):
+        if run.size > 1:
+            raise TransferError(f"output sits at zero from {vin[run[0]]:.4g} "
+                                f"to {vin[run[-1]]:.4g} V")
+        if not before < run[0] < after:
+            raise TransferError(f"output touches zero at {vin[run[0]]:.4g} V "
+                                f"without crossing it")
+
+    if after - before == 2:
+        return vin[before + 1], before, after
+    fraction = out[before] / (out[before] - out[after])
+    return vin[before] + fraction * (vin[after] - vin[before]), before, after
 
 
 def analyse(vin, out):
     vin, out = _check(vin, out)
-    null, index = find_null(vin, out)
+    null, before, after = find_null(vin, out)
 
-    low, high = index - FIT_POINTS + 1, index + FIT_POINTS + 1
+    # slope fit
+    low, high = before - FIT_POINTS + 1, after + FIT_POINTS
     if low < 0 or high > len(vin):
-        raise TransferError(f"null at {null:.4g} V is too close to the sweep's end")
+        raise TransferError(f"null at {null:.4g} V is too close to the sweep's end, "
+                            f"the fit needs {FIT_POINTS} samples each side")
     coefficients = np.polyfit(vin[low:high] - null, out[low:high], FIT_ORDER)
     slope = coefficients[-2]
     if slope == 0:
         raise TransferError("slope at the null is zero")
 
+    # slope against the crossing and the chord
+    if np.sign(slope) != np.sign(out[after]):
+        direction = "rises" if out[after] > 0 else "falls"
+        raise TransferError(f"slope at the null ({slope:.4g}) has the wrong sign, "
+                            f"the output {direction} through zero")
+    chord = (out[high - 1] - out[low]) / (vin[high - 1] - vin[low])
+    if not (chord * slope > 0 and 1 / SLOPE_SPREAD <= slope / chord <= SLOPE_SPREAD):
+        raise TransferError(f"slope at the null ({slope:.4g}) is not within a factor of "
+                            f"{SLOPE_SPREAD:g} of the chord across the fit window ({chord:.4g})")
+
+    # full scale
     dv = vin - null
     line = slope * dv
     tripped = np.abs(out - line) >= DEVIATION * np.abs(line)
