@@ -120,7 +120,9 @@ signoff/pending that holds it open.
 ===============================
 
 A second reading of the plan raised three more cases. The table below gives those that held, with
-the shortest run that shows them where a built block serves.
+the shortest run that shows them where a built block serves. Each case is now held by rows of the
+locked limits in signoff/ota.limits.toml and signoff/bandgap.limits.toml, named with their
+conditions in the fix column.
 
 .. list-table::
    :header-rows: 1
@@ -132,27 +134,238 @@ the shortest run that shows them where a built block serves.
      - Fix or reason
      - Covered by
    * - 13
-     - The bandgap's binding rows only bound collector-emitter voltage. A core left in its
+     - The bandgap's binding rows bounded only collector-emitter voltage. A core left in its
        zero-current state, or a live one whose IREF is twice the intended value, passes all of
        them, and a start-up that relies on the 1 us ramp fails on a slow lab supply.
      - high
-     - The bandgap benches must fail unless VREF and IREF settle inside stated windows at every
-       corner after 1 us and 10 ms ramps, and the OTA rows run at both ends of the IREF window.
-     - Not built yet: the rule stands in the aegle:bandgap row of signoff/pending.
+     - signoff/bandgap.limits.toml adds the binding rows vref_low, vref_high and iref_startup,
+       each at ramp_us 1 and 10000, and iref_temperature. In signoff/ota.limits.toml the rows
+       supply_current, gm_linearity, full_scale, gm_bandwidth and output_resistance run at
+       iref_fraction 0.85 and 1.15. Only offset and gm_error run at nominal IREF.
+     - Not built yet. The bandgap rows are judged once the bandgap schematic, its start-up and
+       temperature benches and signoff/bandgap.toml exist (aegle:bandgap). A fault that doubles
+       the IREF mirror ratio comes with them and must fail iref_startup. The OTA rows at both IREF
+       ends come with the whole-OTA benches (ota:spec:supply_current, ota:spec:gm_linearity,
+       ota:spec:full_scale, ota:spec:gm_bandwidth, ota:spec:output_resistance).
    * - 14
-     - In a filter one input sits at 1.65 V while the other swings from 1.05 V to 2.25 V, but every
-       bench drives the inputs balanced to 1.95 V at most. The single-ended swing test shows VA_P
-       rising by 89 mV between 1.95 V and 2.25 V at tt, 27 C (87 mV at ss, 125 C and 92 mV at ff,
-       -40 C), beyond the DVA pair's 50 mV margin.
+     - In a filter one input sits at VCM while the other input and OUT swing 0.6 V either side of
+       it. Balanced drive at the 0.6 V full scale moves each input only 0.3 V from VCM, and no
+       signoff bench holds one input at VCM or moves OUT. The attenuator bench sweeps INP - VCM
+       from -1.2 V to 1.2 V with INN mirrored about 1.65 V, so Vid runs from -2.4 V to 2.4 V and
+       each input from 0.45 V to 2.85 V, always in antiphase. With INN at 1.65 V the single-ended
+       swing test, a pytest deck outside signoff, shows VA_P rising by 89 mV as INP goes from
+       1.95 V to 2.25 V at tt, 27 C (87 mV at ss, 125 C and 92 mV at ff, -40 C), beyond the DVA
+       pair's 50 mV margin.
      - high
-     - Solver constraints and benches with one input at 1.65 V, the other and OUT swept from
-       1.05 V to 2.25 V, with full scale and output resistance required to hold.
-     - tests/test_attenuator.py (single-ended swing against eta * 0.3 V). The DVA, the Wilson
-       output and the whole-OTA benches are not built yet (aegle:solver, aegle:benches-full).
+     - signoff/ota.limits.toml runs full_scale at single_ended 0 and 1 and at out_delta_v -0.6,
+       0 and 0.6, and output_resistance at out_delta_v -0.6, 0 and 0.6. The solver holds its
+       margins with INN at VCM and with INP and OUT at 0.6 V either side of it.
+     - tests/test_attenuator.py::test_single_ended_swing_raises_va, run by pytest, holds VA_P's
+       rise to eta * 0.3 V within 25% at three corners with INN at 1.65 V. The stretch rows
+       attenuation and attenuator_full_scale use balanced drive only and do not cover the case.
+       Not built yet: the whole-OTA transfer and dc benches (ota:spec:full_scale,
+       ota:spec:output_resistance, aegle:benches-full) and the solver's margins (aegle:solver).
    * - 15
      - Headroom is checked only at tt, ss and ff, where NMOS and PMOS threshold shifts cancel. At
        a skewed corner the DVA pair loses about 115 mV and the transconductance pair about 100 mV.
      - high
-     - The kit's sf and fs sections at -40 C and 125 C become solver constraints, and every OTA
-       bench runs there before layout. The attenuator is PMOS only, so it has no skew of its own.
-     - Not built yet: the rule stands in the aegle:solver and aegle:benches-full rows.
+     - signoff/ota.limits.toml has eleven corners, with sf and fs at -40 C and 125 C added
+       (sf_cold, sf_hot, fs_cold, fs_hot). Every row but gm_error holds at all of them, offset
+       through its own corner list. The same corners are solver constraints. The attenuator is
+       PMOS only, so it has no skew of its own.
+     - signoff runs the attenuator bench at the eleven corners, so the stretch rows attenuation
+       and attenuator_full_scale show the attenuator alone at sf and fs. Not built yet: the OTA
+       benches at those corners (ota:spec:supply_current, ota:spec:gm_linearity,
+       ota:spec:full_scale, ota:spec:gm_bandwidth, ota:spec:offset, ota:spec:output_resistance,
+       aegle:benches-full) and the solver's margins there (aegle:solver).
+
+3. Cases from the reading of the changed plan
+=============================================
+
+The plan and the specification as changed by cases 13 to 15 were read once more, with hand
+calculation only, and five cases were raised. Their figures are estimates of that reading. The
+table below gives each with the part that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 16
+     - At fs, -40 C, VCM 1.65 V and INP at VCM + 0.6 V, MA1's headroom caps the DVA load's Vov3
+       near 0.21 V, so at Av = 1 the N-side load turns off from Vid = 0.47 V (0.40 V at IREF
+       0.85). A diode load passes every Vds - Vdsat check. The margins of MA1 and MI2 add to a
+       sum in which VB cancels, 0.06 to 0.13 V short of 0.10 V at Av = 1.
+     - high
+     - Solver constraints hold the load's peak signal current to half of its DC current at every
+       corner, both span ends, both IREF ends and both single-ended extremes, and take the MA1
+       plus MI2 margin sum from a large-signal operating point. If that leaves Av below about
+       0.5, a wide-swing PMOS input mirror becomes the baseline before the stage cells are drawn.
+     - Not built yet. The solver's constraint table (aegle:solver) and the transfer bench with
+       single_ended = 1 at fs_cold (ota:spec:full_scale, aegle:benches-full).
+   * - 17
+     - At IBIAS_TOP/10 the multipliers of the transconductance pair and of the DVA load grow by
+       sqrt(10). A design with 4.5 mV (1 sigma) at the top reaches about 8.75 mV at the bottom,
+       26 mV at 3 sigma, while the bottom of the span was a stretch row at tt only.
+     - high
+     - The offset row holds at ibias_fraction 0.1 and 1.0 at all eleven corners, binding, and
+       the stretch row is gone. gm_bandwidth and output_resistance run at both span ends as
+       well, and only supply_current names the top. The solver budgets offset at IBIAS_TOP/10.
+     - Not built yet. The offset bench, 30 samples at each span end and each of the eleven
+       corners (ota:spec:offset), and the solver's offset budget (aegle:solver).
+   * - 18
+     - With INP at VCM + 0.6 V the attenuator's conductance at VA_P falls to 0.25 to 0.39 of its
+       value at the null (EKV estimate), while the DVA gate capacitance stays. A VA pole at
+       100 MHz at the null falls to 25 to 40 MHz.
+     - medium
+     - The gm_bandwidth row runs at input_delta_v -0.6, 0 and 0.6 with INN at VCM and the AC
+       drive on INP.
+     - Not built yet. The ac bench at the eleven corners (ota:spec:gm_bandwidth,
+       aegle:benches-full). The attenuator bench is DC only and has no AC figure.
+   * - 19
+     - A core that rings or restarts between 1.15 V and 1.25 V lies inside both windows at any
+       single instant.
+     - medium
+     - vref_low, vref_high and iref_startup take the lowest and highest values from 20 us to
+       40 us after the ramp ends, and the binding row vref_ripple bounds VREF peak to peak over
+       the same window, at ramp_us 1 and 10000.
+     - Not built yet. The bandgap start-up bench at both ramps, with its largest time step
+       scaled with ramp_us (aegle:bandgap).
+   * - 20
+     - The kit's Magic extraction leaves n-well capacitance unvalued, and PSP's junctions end at
+       the bulk, which is the well. Each M1 half-row well of ota_attenuator (about 88 um2 and
+       50 um of edge) adds about 17 fF to VA at 3.05 V, so the extracted bench reads the VA pole
+       about 13% high. Every stacked PMOS well adds the same to a mirror node.
+     - medium
+     - The project's extraction adds one junction diode for every n-well not on VDD, from the
+       well's area and edge read with klayout.db and the kit's n-well data, to Magic's netlist,
+       and the cells are signed off on that netlist (extracted = "path"). The solver's node
+       capacitances include the wells.
+     - Not built yet. The extraction report lists every well with its capacitance and compares
+       one with a hand calculation (aegle:extraction-report), and the solver adds the wells to
+       its poles (aegle:solver). ota_attenuator is signed off today on Magic's netlist without
+       the well diodes, which its DC bench does not see.
+
+4. Cases from the attenuator probe
+==================================
+
+While cases 16 and 17 were checked together, a grid search probed the committed attenuator
+driving a DVA of kit devices (ideal tail and bias sources, 200 uA) at tt, fs and ss at -40 C and
+ff at 125 C, with single-ended drive at VCM 1.65 V. The probe raised two more cases, and its
+single-ended figures were reproduced with a second deck. The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 21
+     - The probe found eta * Av of at most 0.265. At IBIAS_TOP/10 the transconductance pair's
+       threshold then reaches the input multiplied by about 12, so a 5.5 mV (1 sigma) share
+       needs about 460 um2 per device, about 1.5 pF on each VB node (3.2 fF/um2 measured at tt)
+       and puts the VB pole near 23 MHz at gm3 of 213 uS.
+     - high
+     - None inside the baseline. The feasibility study confirms or refutes the case with the
+       solver, then evaluates a lower VCM with the attenuator's B and L chosen by the solver, more
+       DVA load current, a DVA load of lower threshold and last the mirrored polarity. The same
+       probe starved the attenuator when supplied one diode drop below VDD (1 to 16 uA, full
+       scale 0.06 to 0.37 V), so that lever is dropped unless the attenuator is resized with a
+       lower VCM.
+     - Not built yet. The solver's constraint table for the baseline and for each lever in the
+       feasibility study (aegle:solver), then the offset and ac benches at IBIAS_TOP/10 on the
+       chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
+   * - 22
+     - With INN at 1.65 V and INP swept alone, both attenuator devices leave strong inversion as
+       INP nears VDD - abs(Vtp). The probe put the committed attenuator's 5% point at 0.592 V
+       (tt, 27 C), 0.542 V (fs, -40 C), 0.518 V (ss, -40 C) and 0.680 V (ff, 125 C), so the
+       whole OTA cannot reach 0.6 V single-ended at VCM 1.65 V. The same cell gives 0.65 to
+       0.86 V at VCM 1.4 V and 0.70 to 0.90 V at 1.3 V.
+     - high
+     - VCM is the design's own, chosen by the solver between 1.2 and 1.65 V, and single_ended,
+       input_delta_v and out_delta_v are offsets from it. Where the solver's VCM puts OUT's low
+       end below the improved Wilson's reach, the NMOS output becomes the wide-swing variant.
+     - The stretch row attenuator_full_scale measures the attenuator's 5% point with balanced
+       drive at 1.65 V only, and the single-ended swing test measures VA_P's rise but no 5%
+       point. Not built yet: the attenuator bench with single_ended = 1 at every corner at the
+       solver's VCM (aegle:solver, aegle:benches-full), the whole-OTA transfer bench with
+       single_ended = 1 (ota:spec:full_scale) and the dc bench at out_delta_v -0.6
+       (ota:spec:output_resistance).
+
+5. Cases from the common-mode review
+====================================
+
+The change that leaves VCM to the solver was read on its own, with two short ngspice checks of the
+committed attenuator, and raised five cases. Their figures are the ones that review gives, from
+hand estimates and from those two checks. The table below gives each with the part that will cover
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 23
+     - With INN held and INP at VCM + 0.6 V, the attenuator's even-order error alone is -3.1 to
+       -4.5% at VCM 1.2 to 1.4 V, and a DVA pair and a transconductance pair each sized to their
+       own 5% add to it. Full scale is then about 0.32 V at ss, -40 C, VCM 1.3 V and the bottom
+       of the span, and about 0.57 V at tt and the top of the span.
+     - high
+     - The solver checks the composed transfer of all four stages with an explicit share for each
+       stage, and derives the DVA floor, the mirror multiplier and the areas from the shares.
+     - Not built yet. The solver's composed full scale (aegle:solver) against the transfer bench
+       at tt and ss_cold, both span ends, single_ended = 1 (ota:spec:full_scale,
+       aegle:benches-full). The stretch row attenuator_full_scale measures the attenuator's share
+       with balanced drive only.
+   * - 24
+     - The committed W/L drawn as an NMOS attenuator with M1's bulk on its source reaches its 5%
+       point at 0.35 to 0.49 V at tt and the cold corners, for VCM 1.2, 1.4 and 1.65 V. The kit
+       has no nmosiHV PCell or model. The LVS deck extracts an nmosHV inside an isolbox as a
+       device of its own, and Magic leaves the isolated p-well capacitance (about 70 fF per VA
+       node) unvalued.
+     - high
+     - The mirrored polarity is the last lever. It is evaluated only once an NMOS attenuator with
+       B and L chosen by the solver meets its single-ended share at five corners.
+     - Not built yet. The solver's constraint table for that alternative in the feasibility
+       study (aegle:solver).
+   * - 25
+     - In a lossy integrator the input OTA sources its peak current with OUT at VCM + 0.6 V. The
+       sourcing device's overdrive rises by about 27%, which lowers the PMOS Wilson's ceiling by
+       about 0.11 V, so a sizing with 50 mV of margin at rest passes every row and is 60 mV short
+       of saturation at each positive peak.
+     - high
+     - The full_scale row runs at out_delta_v -0.6, 0 and 0.6 as well, 264 transfer runs over
+       the eleven corners.
+     - Not built yet. The transfer bench at those conditions at every corner
+       (ota:spec:full_scale, aegle:benches-full). The attenuator has no OUT, so its bench does
+       not bear on the case.
+   * - 26
+     - design/ota.toml sets common_mode_v = 1.65 and benches/attenuator.sp fixes the same value.
+       The design that CI builds sits at the one VCM shown to fail, and the attenuator's gain is
+       measured at a VCM other than the OTA's (0.323 at 1.65 V and 0.336 at 1.3 V, tt, in the
+       ngspice checks of this review).
+     - medium
+     - The embedded default leaves VCM to the solver, and every bench reads VCM from the sizing.
+     - Not built yet. A test that every bench's VCM equals the sizing's comes with the solver
+       and the whole-OTA benches (aegle:solver, aegle:benches-full). Until then the stretch rows
+       attenuation and attenuator_full_scale and the single-ended swing test all run at 1.65 V.
+   * - 27
+     - The grid search of case 21 gave the DVA 200 uA. With the attenuator (68 uA at ff, -40 C,
+       VCM 1.65 V and 122 uA at 1.3 V) and the budget's minimum for the other branches, the total
+       is 408 to 480 uA over VCM 1.65 to 1.2 V.
+     - medium
+     - Every search holds the supply limit, and the VB pole and the lever order are recomputed
+       from the current that is left.
+     - Not built yet. The solver's supply constraint at ff_cold (aegle:solver) and the dc bench's
+       supply_current row at both IREF ends (ota:spec:supply_current).
