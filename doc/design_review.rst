@@ -72,13 +72,13 @@ signoff/pending that holds it open.
      - Full scale is measured from the null, outward in both directions, excluding the null.
        Fixed in src/aegle_size/fullscale.py.
      - tests/test_fullscale.py (tanh transfer with 0, +1, -1 and 10 mV of offset on a 1 mV grid
-       agrees within one step) and the attenuator_full_scale row at seven corners.
+       agrees within one step) and the attenuator_full_scale row at the eleven corners.
    * - 7
      - A three-device Wilson's drains differ by one Vgs, about 10 mV of systematic offset at the
        input against 1 mV.
      - high
      - Improved four-device Wilson mirrors.
-     - Not built yet: the offset testbench with no mismatch at all seven corners
+     - Not built yet: the offset testbench with no mismatch at all eleven corners
        (ota:spec:offset).
    * - 8
      - Sigma 5.9 mV with 2 mV systematic gives mean plus 3 sigma above 20 mV for about 43% of seed
@@ -151,8 +151,8 @@ conditions in the fix column.
      - In a filter one input sits at VCM while the other input and OUT swing 0.6 V either side of
        it. Balanced drive at the 0.6 V full scale moves each input only 0.3 V from VCM, and no
        signoff bench holds one input at VCM or moves OUT. The attenuator bench sweeps INP - VCM
-       from -1.2 V to 1.2 V with INN mirrored about 1.65 V, so Vid runs from -2.4 V to 2.4 V and
-       each input from 0.45 V to 2.85 V, always in antiphase. With INN at 1.65 V the single-ended
+       from -1.2 V to 1.2 V with INN mirrored about VCM, so Vid runs from -2.4 V to 2.4 V and each
+       input from 0.45 V to 2.85 V at VCM 1.65 V, always in antiphase. With INN at 1.65 V the single-ended
        swing test, a pytest deck outside signoff, shows VA_P rising by 89 mV as INP goes from
        1.95 V to 2.25 V at tt, 27 C (87 mV at ss, 125 C and 92 mV at ff, -40 C), beyond the DVA
        pair's 50 mV margin.
@@ -247,8 +247,8 @@ table below gives each with the part that will cover it.
        capacitances include the wells.
      - Not built yet. The extraction report lists every well with its capacitance and compares
        one with a hand calculation (aegle:extraction-report), and the solver adds the wells to
-       its poles (aegle:solver). ota_attenuator is signed off today on Magic's netlist without
-       the well diodes, which its DC bench does not see.
+       its poles (aegle:solver). ota_attenuator is judged today on Magic's netlist without the
+       well diodes, which its DC bench does not see.
 
 4. Cases from the attenuator probe
 ==================================
@@ -357,9 +357,11 @@ it.
        ngspice checks of this review).
      - medium
      - The embedded default leaves VCM to the solver, and every bench reads VCM from the sizing.
-     - Not built yet. A test that every bench's VCM equals the sizing's comes with the solver
-       and the whole-OTA benches (aegle:solver, aegle:benches-full). Until then the stretch rows
-       attenuation and attenuator_full_scale and the single-ended swing test all run at 1.65 V.
+     - benches/attenuator.sp reads VCM from build/netlist/ota_attenuator.param, which the sizing
+       writes from the design inputs, and the single-ended swing test reads it from the same
+       inputs (tests/test_attenuator.py::test_bench_reads_common_mode_of_the_sizing). The
+       embedded default still fixes 1.65 V until the solver chooses VCM (aegle:solver), and the
+       whole-OTA benches take the same rule (aegle:benches-full).
    * - 27
      - The grid search of case 21 gave the DVA 200 uA. With the attenuator (68 uA at ff, -40 C,
        VCM 1.65 V and 122 uA at 1.3 V) and the budget's minimum for the other branches, the total
