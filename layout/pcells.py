@@ -16,18 +16,25 @@ import sys
 
 import pya
 
+
+def fail(message):
+    # klayout -zz ends with status 0 and prints nothing on sys.exit("text")
+    print(f"pcells.py: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 # Variables given with -rd on the command line
 sizes_path = globals().get("sizes")
 out_path = globals().get("out")
 if not sizes_path or not out_path:
-    sys.exit("pcells.py: give -rd sizes=SIZES.json -rd out=PCELLS.gds")
+    fail("give -rd sizes=SIZES.json -rd out=PCELLS.gds")
 
 pdk_root = os.environ.get("PDK_ROOT")
 if not pdk_root:
-    sys.exit("pcells.py: PDK_ROOT is not set")
+    fail("PDK_ROOT is not set")
 kit_python = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "klayout", "python")
 if not os.path.isdir(os.path.join(kit_python, "sg13g2_pycell_lib")):
-    sys.exit(f"pcells.py: kit PCell library missing: {kit_python}/sg13g2_pycell_lib")
+    fail(f"kit PCell library missing: {kit_python}/sg13g2_pycell_lib")
 
 sys.path.append(kit_python)
 sys.path.append(os.path.join(kit_python, "pycell4klayout-api", "source", "python"))
@@ -37,20 +44,22 @@ sys.path.append(os.path.join(here, "..", "src"))
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 from aegle_size import floorplan  # noqa: E402
 
-with open(sizes_path) as handle:
-    record = json.load(handle)
-tech = floorplan.Tech.from_kit(pdk_root)
-variants = floorplan.pcell_variants(record["sizes"], tech)
-
+try:
+    with open(sizes_path) as handle:
+        record = json.load(handle)
+    tech = floorplan.Tech.from_kit(pdk_root)
+    variants = floorplan.pcell_variants(record["sizes"], tech)
+except (OSError, ValueError, KeyError, floorplan.LayoutError) as error:
+    fail(f"{sizes_path}: {error}")
 
 
 def make(lay, variants):
     for name, (pcell, params) in variants.items():
         proxy = lay.create_cell(pcell, "SG13_dev", params)
         if proxy is None:
-            sys.exit(f"pcells.py: library SG13_dev has no PCell {pcell}")
+            fail(f"library SG13_dev has no PCell {pcell}")
         if proxy.bbox().empty():
-            sys.exit(f"pcells.py: PCell {pcell} {params} drew nothing")
+            fail(f"PCell {pcell} {params} drew nothing")
         cell = lay.create_cell(name)
         cell.copy_tree(proxy)
         print(f"{name:28s} {pcell:7s} {params}")
@@ -76,7 +85,10 @@ def shapes_of(lay, names):
 lay = pya.Layout()
 lay.dbu = tech.dbu
 make(lay, variants)
-plan = floorplan.plan(record["sizes"], tech, shapes_of(lay, variants))
+try:
+    plan = floorplan.plan(record["sizes"], tech, shapes_of(lay, variants))
+except floorplan.LayoutError as error:
+    fail(error)
 ring = floorplan.ring_variants(plan)
 make(lay, ring)
 

@@ -13,6 +13,8 @@
 # sources on VDD. Each row has a dummy gate at both ends, tied to its source,
 # an ntap1 at both ends and its own n-well. Metal2 runs along the rows, Metal3
 # trunks on the left carry the pins, and a ptap1 ring on VSS surrounds all.
+# The ptap1 bars' Metal1 stops short of the corners, so Metal1 pieces close
+# the ring, and every VSS track of the rows ends on its right bar.
 
 import json
 import math
@@ -23,6 +25,10 @@ from dataclasses import dataclass, field
 
 class LayoutError(RuntimeError):
     pass
+
+
+# Float noise on um values, far below the 1 nm database unit
+EPSILON = 1e-9
 
 
 # ------------------------------------------------------------------------------
@@ -163,13 +169,36 @@ def m2_pairs(sizes):
     return order
 
 
+GRID_SIZES = ("l_um", "m1_finger_um", "m2_finger_um")
+
+
+def grid_sizes(sizes, tech):
+    """Lengths the PCells draw, each a multiple of the kit grid."""
+    grid = tech.grid
+    values = {}
+    for name in GRID_SIZES:
+        if name not in sizes:
+            raise LayoutError(f"the sizes have no {name}")
+        try:
+            value = float(sizes[name])
+        except (TypeError, ValueError):
+            raise LayoutError(f"{name} is not a number: {sizes[name]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise LayoutError(f"{name} = {value:g} um is not a positive length")
+        if abs(value - round(value / grid) * grid) > EPSILON:
+            raise LayoutError(f"{name} = {value:g} um is off the {grid:g} um grid")
+        values[name] = value
+    return values
+
+
 def pcell_variants(sizes, tech):
     """Device and tap PCells as (pcell, parameters), parameters as strings."""
-    length = float(sizes["l_um"])
+    lengths = grid_sizes(sizes, tech)
+    length = lengths["l_um"]
     gates1 = m1_fingers(sizes) + 2
     gates2 = 2 * len(m2_pairs(sizes)) + 2
-    finger1 = float(sizes["m1_finger_um"])
-    finger2 = float(sizes["m2_finger_um"])
+    finger1 = lengths["m1_finger_um"]
+    finger2 = lengths["m2_finger_um"]
     tap = tap_width(tech)
     return {
         M1_CELL: ("pmosHV", {"w": um(gates1 * finger1), "l": um(length), "ng": str(gates1)}),
@@ -226,6 +255,10 @@ class Plan:
     rows: dict = field(default_factory=dict)          # row name: Activ box
     ring_sizes: tuple = ()
     ring: Box = None
+    ring_bars: dict = field(default_factory=dict)     # side: (cell, x, y)
+    ring_ties: list = field(default_factory=list)     # Metal1 pads of the VSS tracks
+    ring_metal: dict = field(default_factory=dict)    # side: placed Metal1 of the bar
+    ring_corners: list = field(default_factory=list)  # Metal1 across the corners
 
     def add(self, layer, box):
         self.shapes.append((layer, box))
@@ -261,6 +294,7 @@ def device_geometry(shapes, cell, gate_count, finger, length):
 def plan(sizes, tech, shapes):
     """Placement and routing from the PCells' own shapes (cell: layer: [Box])."""
     snap = tech.snap
+    lengths = grid_sizes(sizes, tech)
     out = Plan()
 
     # Spacings, all from named rules
@@ -291,9 +325,9 @@ def plan(sizes, tech, shapes):
     right_ends = []           # (y, x) of VSS tracks, joined to the ring later
     wells = []
     for name, cell, gate_nets, strip_nets in row_list:
-        finger = float(sizes["m1_finger_um" if cell == M1_CELL else "m2_finger_um"])
+        finger = lengths["m1_finger_um" if cell == M1_CELL else "m2_finger_um"]
         active, gates, strips = device_geometry(shapes, cell, len(gate_nets), finger,
-                                                float(sizes["l_um"]))
+                                                lengths["l_um"])
         dx = snap(-active.cx)
         dy = snap(y_cursor + well_over_active - active.y0)
         out.instances.append((cell, dx, dy))
@@ -325,7 +359,7 @@ def plan(sizes, tech, shapes):
         # Metal2 tracks along the row
         nets = list(dict.fromkeys(strip_nets))
         pitch = active.height / (len(nets) + 1)
-        if pitch - wire2 < tech["Mn_b"]:
+        if pitch - wire2 < tech["Mn_b"] - EPSILON:
             raise LayoutError(f"row {name}: {len(nets)} tracks do not fit in {active.height} um")
         for index, net in enumerate(nets):
             y = snap(active.y0 + (index + 1) * pitch)
@@ -403,7 +437,10 @@ def plan(sizes, tech, shapes):
         trunks[net] = trunk
         out.add("Metal3.drawing", trunk)
         out.add("Metal3.pin", trunk)
-        out.labels.append(("Metal3.text", net, x, snap(trunk.cy)))
+
+        # Labels step up the trunks because the trunks are closer than a label is long
+        y = snap(bottom + (index + 1) * trunk.height / (len(trunk_nets) + 1))
+        out.labels.append(("Metal3.text", net, x, y))
         for x_row, y in connections[net]:
             out.add("Metal2.drawing", Box(x - pad2 / 2, y - wire2 / 2, x_row, y + wire2 / 2))
             out.add("Metal2.drawing", centred(x, y, pad2, pad2))
@@ -420,17 +457,93 @@ def plan(sizes, tech, shapes):
     outer = inner.grown(ring_width)
     out.ring = outer
     out.ring_sizes = ((round(outer.width, 6), ring_width), (ring_width, round(inner.height, 6)))
-    out.instances += [(RING_CELLS[0], outer.x0, outer.y0), (RING_CELLS[0], outer.x0, inner.y1),
-                      (RING_CELLS[1], outer.x0, inner.y0), (RING_CELLS[1], inner.x1, inner.y0)]
+    out.ring_bars = {"bottom": (RING_CELLS[0], outer.x0, outer.y0),
+                     "top": (RING_CELLS[0], outer.x0, inner.y1),
+                     "left": (RING_CELLS[1], outer.x0, inner.y0),
+                     "right": (RING_CELLS[1], inner.x1, inner.y0)}
+    out.instances += list(out.ring_bars.values())
+
+    # VSS tracks end on the right bar
     ring_x = snap(inner.x1 + ring_width / 2)
     for y, x_row in right_ends:
         out.add("Metal2.drawing", Box(x_row, y - wire2 / 2, ring_x + pad1 / 2, y + wire2 / 2))
         out.add("Metal1.drawing", centred(ring_x, y, pad1, pad1))
         out.add("Via1.drawing", centred(ring_x, y, via1, via1))
+        out.ring_ties.append(centred(ring_x, y, pad1, pad1))
     y = right_ends[len(right_ends) // 2][0]
     out.labels.append(("Metal1.text", "VSS", ring_x, y))
     out.add("Metal1.pin", centred(ring_x, y, pad1, pad1))
     return out
+
+
+# ------------------------------------------------------------------------------
+# Ring Metal1
+# ------------------------------------------------------------------------------
+RING_CORNERS = (("bottom", "left"), ("bottom", "right"), ("top", "left"), ("top", "right"))
+
+
+def touching(first, second):
+    """Boxes that overlap or share an edge of some length, not a mere point."""
+    dx = min(first.x1, second.x1) - max(first.x0, second.x0)
+    dy = min(first.y1, second.y1) - max(first.y0, second.y0)
+    return dx >= -EPSILON and dy >= -EPSILON and max(dx, dy) > EPSILON
+
+
+def open_corners(bars, pieces):
+    """Corners where the two bars' Metal1 is not joined without the other two bars."""
+    found = []
+    for horizontal, vertical in RING_CORNERS:
+        boxes = [bars[horizontal], bars[vertical]] + list(pieces)
+        reached, queue = {0}, [0]
+        while queue:
+            current = queue.pop()
+            for index, box in enumerate(boxes):
+                if index not in reached and touching(boxes[current], box):
+                    reached.add(index)
+                    queue.append(index)
+        if 1 not in reached:
+            found.append(f"{horizontal} {vertical}")
+    return found
+
+
+def close_ring(out, shapes, tech):
+    """Metal1 across the ring's corners, where the ptap1 bars' own Metal1 stops short."""
+    if not out.ring_bars:
+        raise LayoutError("the plan has no ring")
+    bars = {}
+    for side, (cell, x, y) in out.ring_bars.items():
+        bars[side] = largest(cell_shapes(shapes, cell, "Metal1.drawing")).moved(x, y)
+
+    # Each piece is as wide as the side bar's Metal1 and overlaps it by M1.a
+    overlap = tech["M1_a"]
+    out.ring_corners = []
+    for horizontal, vertical in RING_CORNERS:
+        across, along = bars[horizontal], bars[vertical]
+        if horizontal == "bottom":
+            piece = Box(along.x0, across.y0, along.x1, max(across.y1, along.y0 + overlap))
+        else:
+            piece = Box(along.x0, min(across.y0, along.y1 - overlap), along.x1, across.y1)
+        if piece.width < tech["M1_a"] - EPSILON:
+            raise LayoutError(f"ring Metal1 at the {horizontal} {vertical} corner is "
+                              f"{piece.width:g} um wide, under M1.a")
+        out.add("Metal1.drawing", piece)
+        out.ring_corners.append(piece)
+    out.ring_metal = bars
+
+    gaps = open_corners(bars, out.ring_corners)
+    if gaps:
+        raise LayoutError(f"ring Metal1 is open at the {', '.join(gaps)} corner")
+    if not out.ring_ties:
+        raise LayoutError("no VSS track is tied to the ring")
+    loose = [tie for tie in out.ring_ties if not any(contains(bar, tie) for bar in bars.values())]
+    if loose:
+        raise LayoutError(f"{len(loose)} of {len(out.ring_ties)} VSS ties miss the ring Metal1")
+    return out
+
+
+def contains(outer, inner):
+    return (outer.x0 <= inner.x0 + EPSILON and inner.x1 <= outer.x1 + EPSILON
+            and outer.y0 <= inner.y0 + EPSILON and inner.y1 <= outer.y1 + EPSILON)
 
 
 def runs(nets):

@@ -3,9 +3,13 @@
 # ==============================================================================
 #
 # python -m aegle_size.layout SIZES.json PCELLS.gds OUT.gds
+#
+# Also writes OUT.plan.json beside OUT.gds, the row boxes and pins that
+# layout/render.py names in the picture.
 
 import json
 import sys
+from pathlib import Path
 
 import gdstk
 
@@ -47,6 +51,7 @@ def build(sizes_path, pcells_path, out_path, tech=None):
     library, cells, shapes = read_cells(pcells_path, tech)
     plan = floorplan.plan(record["sizes"], tech, shapes)
     check_ring(plan, shapes, tech)
+    floorplan.close_ring(plan, shapes, tech)
 
     top = gdstk.Cell(floorplan.CELL)
     for name, x, y in plan.instances:
@@ -65,7 +70,31 @@ def build(sizes_path, pcells_path, out_path, tech=None):
     out.add(*(cells[name] for name in sorted(used)))
     out.add(top)
     out.write_gds(str(out_path))
+    notes = plan_notes(plan)
+    notes_path(out_path).write_text(json.dumps(notes, indent=2) + "\n")
     return plan
+
+
+# ------------------------------------------------------------------------------
+# Notes for the picture
+# ------------------------------------------------------------------------------
+def notes_path(gds_path):
+    path = Path(gds_path)
+    return path.with_name(path.stem + ".plan.json")
+
+
+def plan_notes(plan):
+    def corners(box):
+        return [round(box.x0, 6), round(box.y0, 6), round(box.x1, 6), round(box.y1, 6)]
+
+    return {
+        "cell": floorplan.CELL,
+        "width_um": round(plan.ring.width, 6),
+        "height_um": round(plan.ring.height, 6),
+        "ring": corners(plan.ring),
+        "rows": {name: corners(box) for name, box in plan.rows.items()},
+        "pins": {text: [x, y] for _, text, x, y in plan.labels},
+    }
 
 
 def main(argv=None):
