@@ -21,6 +21,7 @@ NETLIST := build/netlist/ota_attenuator.spice
 PARAMS  := build/netlist/ota_attenuator.param
 PCELLS  := build/gds/ota_attenuator_pcells.gds
 GDS     := build/gds/ota_attenuator.gds
+NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
 .PHONY: all setup netlist layout signoff pytest test clean FORCE
@@ -55,7 +56,8 @@ $(INPUTS): FORCE
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST)
 
-$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) src/aegle_size/attenuator.py src/aegle_size/design.py
+$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) src/aegle_size/attenuator.py \
+                                  src/aegle_size/design.py src/aegle_size/floorplan.py
 	time $(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------
@@ -67,10 +69,10 @@ $(PCELLS): $(SIZES) layout/pcells.py src/aegle_size/floorplan.py
 	mkdir -p $(@D)
 	time $(KLAYOUT) -zz -r layout/pcells.py -rd sizes=$(SIZES) -rd out=$@
 
-$(GDS): $(SIZES) $(PCELLS) src/aegle_size/floorplan.py src/aegle_size/layout.py
+$(GDS) $(NOTES) &: $(SIZES) $(PCELLS) src/aegle_size/floorplan.py src/aegle_size/layout.py
 	time $(PYTHON) -m aegle_size.layout $(SIZES) $(PCELLS) $@
 
-$(PICTURE): $(GDS) layout/render.py
+$(PICTURE): $(GDS) $(NOTES) layout/render.py
 	time $(KLAYOUT) -zz -r layout/render.py -rd gds=$(GDS) -rd out=$@
 
 # ------------------------------------------------------------------------------

@@ -369,3 +369,33 @@ def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
 def test_size_at_its_range_passes(monkeypatch, name, bounds):
     monkeypatch.setattr(attenuator, name, bounds)
     assert attenuator.hand_sizes(design.load()).l_um == 3.0
+
+
+# ------------------------------------------------------------------------------
+# Fingers wide enough for their rows' tracks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("common_mode_v", [1.2, 1.3, 1.4, 1.5, 1.6, 1.65])
+def test_fingers_hold_their_tracks(tmp_path, common_mode_v):
+    inputs = design.load(design_file(tmp_path, common_mode_v=common_mode_v))
+    floors = attenuator.finger_floors()
+    sizes = attenuator.hand_sizes(inputs)
+    assert sizes.m1_finger_um >= floors["m1_finger_um"]
+    assert sizes.m2_finger_um >= floors["m2_finger_um"]
+    assert sizes.b == pytest.approx(1.5)
+    estimate = attenuator.estimate(sizes, inputs)
+    assert estimate["m1_area_um2"] >= estimate["m1_area_needed_um2"]
+
+
+@pytest.mark.parametrize("floor, m2_finger, length", [(2.0, 2.0, 3.0), (2.005, 3.0, 4.5)])
+def test_finger_floor_just_inside_and_past(floor, m2_finger, length):
+    sizes = attenuator.hand_sizes(design.load(), floors={"m1_finger_um": 1.0,
+                                                         "m2_finger_um": floor})
+    assert (sizes.m2_finger_um, sizes.l_um) == (m2_finger, length)
+    assert sizes.m1_finger_um / sizes.m2_finger_um == pytest.approx(1.5)
+
+
+def test_sizing_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(attenuator.SizingError, match="sg13g2_tech.json"):
+        attenuator.hand_sizes(design.load())

@@ -96,6 +96,12 @@ def test_design_that_cannot_be_sized_stops_make(project):
     assert not (project / NETLIST).exists()
 
 
+def test_other_design_lays_out(project):
+    result = make(project, "layout", DESIGN=OTHER)
+    assert result.returncode == 0, result.stderr
+    assert (project / GDS).is_file() and (project / PICTURE).is_file()
+
+
 def test_failed_picture_leaves_layout_unfinished(project):
     render = project / "layout" / "render.py"
     original = render.read_text()

@@ -36,6 +36,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import design as design_inputs
+from . import floorplan
 
 TOP = Path(__file__).resolve().parents[2]
 CELL = "ota_attenuator"
@@ -115,7 +116,15 @@ def leg_current_ua(sizes, inputs):
     return KP_UA_V2 / 2 * (sizes.w1_um / sizes.l_um) * overdrive(inputs, sizes.eta) ** 2
 
 
-def hand_sizes(inputs, source="design"):
+def finger_floors():
+    try:
+        tech = floorplan.Tech.from_kit()
+    except floorplan.LayoutError as error:
+        raise SizingError(str(error)) from None
+    return floorplan.finger_floors(tech, M1_FINGERS, M2_FINGERS)
+
+
+def hand_sizes(inputs, source="design", floors=None):
     """Sizes for the design inputs; a design outside the stated ranges raises."""
     cause = f"{source}: supply_v = {inputs.supply_v:g}, common_mode_v = {inputs.common_mode_v:g}"
 
@@ -136,10 +145,22 @@ def hand_sizes(inputs, source="design"):
     aspect1 = 2 * LEG_CURRENT_UA / (KP_UA_V2 * overdrive(inputs, eta) ** 2)
 
     length = snap(math.sqrt(area1 / aspect1), up=True)
-    within("L", length, LENGTH_UM, "um")
     finger1 = snap(aspect1 * length / (2 * M1_FINGERS))
-    within("M1 finger width", finger1, FINGER_UM, "um")
     finger2 = snap(finger1 / b)
+
+    # Fingers too narrow for their row's tracks are widened at the ratio B,
+    # and L grows with them to keep W1/L1
+    floors = finger_floors() if floors is None else floors
+    floor2 = max(snap(floors["m2_finger_um"], up=True), snap(floors["m1_finger_um"] / b, up=True))
+    if finger2 < floor2 or finger1 < floors["m1_finger_um"]:
+        finger2 = floor2
+        while abs(finger2 * b - snap(finger2 * b)) > 1e-9 and finger2 < FINGER_UM[1]:
+            finger2 += GRID_UM
+        finger1 = snap(finger2 * b)
+        length = max(length, snap(2 * M1_FINGERS * finger1 / aspect1))
+
+    within("L", length, LENGTH_UM, "um")
+    within("M1 finger width", finger1, FINGER_UM, "um")
     within("M2 finger width", finger2, FINGER_UM, "um")
 
     sizes = Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,

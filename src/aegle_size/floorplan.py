@@ -244,6 +244,20 @@ def rows(sizes):
             ("M1PB", M1_CELL, *m1_row("P", sizes))]
 
 
+def metal2_width(tech):
+    return tech.snap(max(tech["Mn_a"], tech["V1_a"] + 2 * tech["Mn_c"]), up=True)
+
+
+def finger_floors(tech, m1_count, m2_count):
+    """Narrowest finger of each device whose row holds its Metal2 tracks."""
+    floors = {}
+    for _, cell, _, strip_nets in rows({"m1_fingers": m1_count, "m2_fingers": m2_count}):
+        key = "m1_finger_um" if cell == M1_CELL else "m2_finger_um"
+        tracks = len(set(strip_nets))
+        floors[key] = max(floors.get(key, 0.0), (tracks + 1) * (metal2_width(tech) + tech["Mn_b"]))
+    return floors
+
+
 # ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
@@ -303,7 +317,7 @@ def plan(sizes, tech, shapes):
     contact = tech["Cnt_a"]
     pad1 = snap(via1 + 2 * tech["V1_c1"], up=True)
     pad2 = snap(via2 + 2 * tech["Vn_c1"], up=True)
-    wire2 = snap(max(tech["Mn_a"], via1 + 2 * tech["Mn_c"]), up=True)
+    wire2 = metal2_width(tech)
     contact_offset = snap(max(tech["Gat_c"] + tech["Cnt_d"], tech["Cnt_e"],
                               tech["M1_b"] + (pad1 - contact) / 2), up=True)
     tap = tap_width(tech)

@@ -87,5 +87,5 @@ as named.
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests |
+| tests/ | pytest tests, with the design inputs they use in tests/cases/ |
 | doc/ | design review table |
