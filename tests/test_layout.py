@@ -65,10 +65,15 @@ def ring_shapes(plan, grow=(0.0, 0.0, 0.0, 0.0)):
     }
 
 
-def closed_plan(tech, sizes=SIZES):
+def open_plan(tech, sizes=SIZES):
     shapes = shapes_for(sizes, tech)
     plan = floorplan.plan(sizes, tech, shapes)
     shapes.update(ring_shapes(plan))
+    return plan, shapes
+
+
+def closed_plan(tech, sizes=SIZES):
+    plan, shapes = open_plan(tech, sizes)
     return floorplan.close_ring(plan, shapes, tech), shapes
 
 
@@ -404,27 +409,21 @@ def test_every_vss_track_ends_on_the_ring(tech):
 
 
 def test_vss_tie_off_the_ring_fails(tech):
-    shapes = shapes_for(SIZES, tech)
-    plan = floorplan.plan(SIZES, tech, shapes)
-    shapes.update(ring_shapes(plan))
+    plan, shapes = open_plan(tech)
     plan.ring_ties[0] = plan.ring_ties[0].moved(-floorplan.tap_width(tech), 0)
     with pytest.raises(LayoutError, match="1 of 4 VSS ties miss"):
         floorplan.close_ring(plan, shapes, tech)
 
 
 def test_ring_with_no_vss_tie_fails(tech):
-    shapes = shapes_for(SIZES, tech)
-    plan = floorplan.plan(SIZES, tech, shapes)
-    shapes.update(ring_shapes(plan))
+    plan, shapes = open_plan(tech)
     plan.ring_ties = []
     with pytest.raises(LayoutError, match="no VSS track"):
         floorplan.close_ring(plan, shapes, tech)
 
 
 def test_ring_cell_with_no_metal1_fails(tech):
-    shapes = shapes_for(SIZES, tech)
-    plan = floorplan.plan(SIZES, tech, shapes)
-    shapes.update(ring_shapes(plan))
+    plan, shapes = open_plan(tech)
     del shapes[floorplan.RING_CELLS[1]]["Metal1.drawing"]
     with pytest.raises(LayoutError, match="ring_v has no Metal1"):
         floorplan.close_ring(plan, shapes, tech)
@@ -432,9 +431,7 @@ def test_ring_cell_with_no_metal1_fails(tech):
 
 def test_ring_metal_that_cannot_be_joined_fails(tech):
     # Top and bottom Metal1 held back past the side bars, so no corner piece reaches it
-    shapes = shapes_for(SIZES, tech)
-    plan = floorplan.plan(SIZES, tech, shapes)
-    shapes.update(ring_shapes(plan))
+    plan, shapes = open_plan(tech)
     (width, length), _ = plan.ring_sizes
     shapes[floorplan.RING_CELLS[0]] = ring_bar(width, length, width / 4, 0.03)
     corners = "bottom left, bottom right, top left, top right"

@@ -131,7 +131,8 @@ def hand_sizes(inputs, source="design", floors=None):
     def within(name, value, bounds, unit):
         low, high = bounds
         if not low <= value <= high:
-            raise SizingError(f"{cause} give the attenuator {name} = {round(value, 6) + 0.0:.4g} {unit}, "
+            shown = round(value, 6) + 0.0
+            raise SizingError(f"{cause} give the attenuator {name} = {shown:.4g} {unit}, "
                               f"outside {low:g} to {high:g} {unit}")
 
     b = snap(1 / (1 - ETA_TARGET) ** 2 - 1)
