@@ -458,28 +458,28 @@ def test_touching_in_both_orders(first, second, joined):
 # ------------------------------------------------------------------------------
 # Ring PCell sizes
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("axis", range(4))
-@pytest.mark.parametrize("error", [0.0024, -0.0024])
-def test_ring_pcell_just_inside_half_grid_passes(tech, axis, error):
+def ring_off_by(tech, axis, error):
+    """Plan and shapes with one ring PCell dimension drawn off by error."""
     shapes = shapes_for(SIZES, tech)
     plan = floorplan.plan(SIZES, tech, shapes)
     grow = [0.0] * 4
     grow[axis] = error
     shapes.update(ring_shapes(plan, grow))
-    layout.check_ring(plan, shapes, tech)
+    return plan, shapes
+
+
+@pytest.mark.parametrize("axis", range(4))
+@pytest.mark.parametrize("error", [0.0024, -0.0024])
+def test_ring_pcell_just_inside_half_grid_passes(tech, axis, error):
+    layout.check_ring(*ring_off_by(tech, axis, error), tech)
 
 
 @pytest.mark.parametrize("axis", range(4))
 @pytest.mark.parametrize("error", [0.0026, -0.0026, 0.5])
 def test_ring_pcell_past_half_grid_fails(tech, axis, error):
-    shapes = shapes_for(SIZES, tech)
-    plan = floorplan.plan(SIZES, tech, shapes)
-    grow = [0.0] * 4
-    grow[axis] = error
-    shapes.update(ring_shapes(plan, grow))
     name = floorplan.RING_CELLS[axis // 2]
     with pytest.raises(LayoutError, match=f"{name} is .*rebuild the PCells"):
-        layout.check_ring(plan, shapes, tech)
+        layout.check_ring(*ring_off_by(tech, axis, error), tech)
 
 
 # ------------------------------------------------------------------------------
