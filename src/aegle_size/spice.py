@@ -26,7 +26,8 @@ def kit_files():
         raise SpiceError("PDK_ROOT is not set")
     ngspice = Path(root) / KIT / "libs.tech" / "ngspice"
     files = {"corners": ngspice / "models" / "cornerMOShv.lib",
-             "osdi": ngspice / "osdi" / "psp103.osdi"}
+             "osdi": ngspice / "osdi" / "psp103.osdi",
+             "osdi_nqs": ngspice / "osdi" / "psp103_nqs.osdi"}
     for path in files.values():
         if not path.is_file():
             raise SpiceError(f"kit model file missing: {path}")
@@ -43,7 +44,8 @@ def header(corner="tt", temp=27, supply_v=3.3):
 
 
 def control_preamble():
-    return [f"pre_osdi {kit_files()['osdi']}", "set num_threads = 1"]
+    files = kit_files()
+    return [f"pre_osdi {files['osdi']}", f"pre_osdi {files['osdi_nqs']}", "set num_threads = 1"]
 
 
 def run(deck, folder, name="run"):
