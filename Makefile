@@ -16,6 +16,8 @@ export TIMEFORMAT   := wall time %R s
 DESIGN  ?= design/ota.toml
 VIEWS   ?= netlist
 INPUTS  := build/design.toml
+TABLES  := build/tables/index.json
+GMLAW   := build/tables/gm_law.txt
 SIZES   := build/netlist/ota_attenuator.json
 NETLIST := build/netlist/ota_attenuator.spice
 PARAMS  := build/netlist/ota_attenuator.param
@@ -24,7 +26,7 @@ GDS     := build/gds/ota_attenuator.gds
 NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup netlist layout signoff pytest test clean FORCE
+.PHONY: all setup tables netlist layout signoff pytest test clean FORCE
 
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
@@ -50,6 +52,20 @@ $(INPUTS): FORCE
 	@test -f $(DESIGN) || { echo "make: no design file $(DESIGN)" >&2; exit 1; }
 	@mkdir -p $(@D)
 	@cmp -s $(DESIGN) $@ || { cp $(DESIGN) $@ && echo "design inputs from $(DESIGN)"; }
+
+# ------------------------------------------------------------------------------
+# Device tables
+# ------------------------------------------------------------------------------
+# Each deck loads the kit's corner library and OSDI files by path. PDK names
+# another kit on this machine, so it is set to one that does not exist here to
+# keep any run from leaning on it.
+tables: $(TABLES) $(GMLAW)
+
+$(TABLES): $(VENV)/ready src/aegle_size/tables.py src/aegle_size/spice.py
+	time env PDK=nokit $(PYTHON) -m aegle_size.tables $(@D)
+
+$(GMLAW): $(TABLES) src/aegle_size/gmlaw.py signoff/ota.limits.toml
+	$(PYTHON) -m aegle_size.gmlaw $(@D)
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -78,7 +94,7 @@ $(PICTURE): $(GDS) $(NOTES) layout/render.py
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-pytest: $(NETLIST) $(GDS)
+pytest: $(TABLES) $(GMLAW) $(NETLIST) $(GDS)
 	time $(PYTHON) -m pytest -q tests
 
 signoff: $(NETLIST) $(PARAMS) $(GDS)

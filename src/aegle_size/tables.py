@@ -25,10 +25,11 @@ WIDTH_UM       = 10.0
 LENGTHS_UM     = (0.45, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
 VGS_STEP       = 0.05
 VDS_STEP       = 0.075
-VSB_STEP       = 0.25
 VGS_MAX        = 3.3
 VDS_MAX        = 3.3
-VSB_MAX        = 1.5
+
+# Back bias moves the threshold fastest near zero, so its points are closer there
+VSB            = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5)
 
 # Model outputs kept for each point, and the name each has in the table.
 # Currents, conductances and capacitances are stored per um of width.
@@ -47,7 +48,7 @@ def axis(step, stop):
 
 VGS = axis(VGS_STEP, VGS_MAX)
 VDS = axis(VDS_STEP, VDS_MAX)
-VSB = axis(VSB_STEP, VSB_MAX)
+VSB = np.array(VSB)
 
 
 class TableError(RuntimeError):
