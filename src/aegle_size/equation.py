@@ -9,8 +9,11 @@
 
 import functools
 import math
+import numbers
 
 import sympy
+
+from . import tables
 
 # ------------------------------------------------------------------------------
 # Derivation
@@ -61,22 +64,33 @@ def b_function():
 # ------------------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------------------
+def real(value, label):
+    """A finite real number; booleans, text and NaN raise."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise EquationError(f"{label} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def check_sizes(*sizes_um):
+    for value in sizes_um:
+        if not real(value, "device size") > 0:
+            raise EquationError(f"device sizes must be positive, got {value!r}")
+
+
 def ratio_b(w1_um, l1_um, w2_um, l2_um):
     """B = (W1/L1) / (W2/L2), saturated device 1 over triode device 2."""
-    for value in (w1_um, l1_um, w2_um, l2_um):
-        if not value > 0:
-            raise EquationError(f"device sizes must be positive, got {value!r}")
+    check_sizes(w1_um, l1_um, w2_um, l2_um)
     return (w1_um * l2_um) / (w2_um * l1_um)
 
 
 def eta_of_b(b):
-    if not b > 0:
+    if not real(b, "B") > 0:
         raise EquationError(f"B must be positive, got {b!r}")
     return float(eta_function()(b))
 
 
 def b_for_eta(eta):
-    if not 0 < eta < 1:
+    if not 0 < real(eta, "eta") < 1:
         raise EquationError(f"eta must lie between 0 and 1, got {eta!r}")
     return float(b_function()(eta))
 
@@ -86,3 +100,65 @@ def multipliers(b):
     eta = eta_of_b(b)
     return b / ((1 + b) * eta), (b / (1 + b) - eta) / eta
 
+
+# ------------------------------------------------------------------------------
+# Table-based operating point
+# ------------------------------------------------------------------------------
+# The tables hold the pmos in magnitudes, so M1 reads source-gate VA - VIN and
+# source-drain VA, and M2 reads VDD - VIN and VDD - VA. Both wells sit on
+# their sources, so both read zero bulk-source voltage.
+
+BISECTIONS = 60
+
+
+def leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va):
+    """Drain currents in A of the saturated M1 and the triode M2 at one VA."""
+    try:
+        saturated = w1_um * table.at("id", l1_um, va - vin, va, 0.0)
+        triode = w2_um * table.at("id", l2_um, vdd - vin, vdd - va, 0.0)
+    except tables.TableError as error:
+        raise EquationError(f"{table.name}: VDD = {vdd:g} V, VIN = {vin:g} V, "
+                            f"VA = {va:.4f} V: {error}") from None
+    return saturated, triode
+
+
+def table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin):
+    """VA and the leg current in A where the two drain currents of a leg agree."""
+    check_sizes(w1_um, l1_um, w2_um, l2_um)
+    vdd, vin = real(vdd, "VDD"), real(vin, "VIN")
+    if not vin < vdd:
+        raise EquationError(f"VIN = {vin:g} V must lie below VDD = {vdd:g} V")
+
+    def excess(va):
+        saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va)
+        return saturated - triode
+
+    # M1 is off with VA on VIN and M2 carries nothing with VA on VDD
+    low, high = vin, vdd
+    if not excess(low) < 0 < excess(high):
+        raise EquationError(f"{table.name}: no VA between VIN = {vin:g} V and VDD = {vdd:g} V "
+                            f"balances the leg currents")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+
+    va = (low + high) / 2
+    saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va)
+    return va, (saturated + triode) / 2
+
+
+def table_eta(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, step_v=0.01):
+    """Small-signal dVA/dVIN from two table operating points about VIN.
+
+    The look-up is linear between grid points, so the slope is that of the
+    cells the two points fall in, and it moves by a few percent with the step.
+    The default matches the 10 mV either side of the ngspice slope.
+    """
+    if not real(step_v, "step") > 0:
+        raise EquationError(f"step must be positive, got {step_v!r}")
+    va_low, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin - step_v)
+    va_high, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin + step_v)
+    return (va_high - va_low) / (2 * step_v)
