@@ -72,8 +72,10 @@ $(GMLAW): $(TABLES) src/aegle_size/gmlaw.py signoff/ota.limits.toml
 # ------------------------------------------------------------------------------
 netlist: $(NETLIST)
 
-$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) src/aegle_size/attenuator.py \
-                                  src/aegle_size/design.py src/aegle_size/floorplan.py
+$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) $(TABLES) src/aegle_size/attenuator.py \
+                                  src/aegle_size/design.py src/aegle_size/floorplan.py \
+                                  src/aegle_size/equation.py src/aegle_size/tables.py \
+                                  src/aegle_size/gmlaw.py signoff/ota.limits.toml
 	time $(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------

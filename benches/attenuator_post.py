@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from aegle_size.attenuator import Sizes, eta_of
+from aegle_size.attenuator import Sizes
 from aegle_size.fullscale import TransferError, analyse, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,10 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
 
 
-def drawn_b(path):
+def drawn_eta(path):
     try:
         record = json.loads(Path(path).read_text())
-        return Sizes(**record["sizes"]).b
+        return Sizes(**record["sizes"]).eta
     except FileNotFoundError:
         raise ValueError(f"{path}: no sizes file, run make netlist") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
@@ -31,7 +31,7 @@ def main(argv):
     try:
         vid, vout = read_columns(run_dir / "attenuator_transfer.txt", ["vid", "vout"])
         transfer = analyse(vid, vout)
-        eta = eta_of(drawn_b(sizes))
+        eta = drawn_eta(sizes)
     except (TransferError, OSError, KeyError, TypeError, ValueError, ZeroDivisionError) as error:
         print(f"attenuator_post: {error}", file=sys.stderr)
         return 1

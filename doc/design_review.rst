@@ -37,8 +37,9 @@ signoff/pending that holds it open.
        27 to 39 MHz, lower at 125 C. The transconductance pair puts 0.5 to 0.6 pF on VB.
      - high
      - The attenuator is sized for its pole at the hot corners and its current is counted at
-       ff_cold. The hand calculation of ota_attenuator gives 140 uS on VA at 25 uA a leg, about
-       100 MHz with 220 fF.
+       ff_cold. At the operating point of its sizes, the pmos tables give ota_attenuator
+       131 uS on VA at tt, 27 C and 95 uS at ss_hot (gm1 + gds1 + gds2), about 95 MHz and 69 MHz
+       with 220 fF.
      - Not built yet: AC probes of VA and VB at tt_hot and ss_hot come with the whole OTA
        (aegle:benches-full), the supply_current row at ff_cold (ota:spec:supply_current).
    * - 3
@@ -84,7 +85,7 @@ signoff/pending that holds it open.
      - Sigma 5.9 mV with 2 mV systematic gives mean plus 3 sigma above 20 mV for about 43% of seed
        sets.
      - medium
-     - The offset budget is 4.5 mV (1 sigma) with at most 1 mV systematic. The attenuator's hand
+     - The offset budget is 4.5 mV (1 sigma) with at most 1 mV systematic. The attenuator's
        sizes take a 2.0 mV share of it.
      - Not built yet: the solver's sigma against the offset row (aegle:solver, ota:spec:offset).
    * - 9

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_attenuator.py : hand sizes, netlist and measured eta
+# test_attenuator.py : sizes, netlist and measured eta
 # ==============================================================================
 
 import json
@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import attenuator, design, spice
+from aegle_size import attenuator, design, equation, gmlaw, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "attenuator.sp"
@@ -27,23 +27,26 @@ def built(tmp_path_factory):
 
 
 # ------------------------------------------------------------------------------
-# Hand sizes
+# Sizes from the tables
 # ------------------------------------------------------------------------------
 
-def test_hand_sizes_within_plan(built):
+def test_sizes_within_plan(built):
     _, record = built
     sizes = attenuator.Sizes(**record["sizes"])
-    assert 0.2 <= sizes.eta <= 0.4
-    assert sizes.l_um >= 0.40
     estimate = record["estimate"]
+    assert estimate["eta_table"] == pytest.approx(attenuator.ETA_TARGET, rel=0.05)
+    assert estimate["leg_current_ua"] == pytest.approx(attenuator.LEG_CURRENT_UA, rel=0.1)
+    assert sizes.l_um >= 0.45
     assert estimate["m1_area_um2"] >= estimate["m1_area_needed_um2"]
     assert estimate["offset_sigma_mv"] <= estimate["offset_share_mv"]
+    assert len(estimate["corners"]) == 11
 
 
-def test_eta_formula_points():
-    assert attenuator.eta_of(0) == 0
-    assert attenuator.eta_of(3) == pytest.approx(0.5)
-    assert attenuator.eta_of(1.5) == pytest.approx(1 - 1 / math.sqrt(2.5))
+def test_drawn_b_is_the_finger_ratio(built):
+    _, record = built
+    sizes = attenuator.Sizes(**record["sizes"])
+    assert sizes.b == pytest.approx(sizes.m1_finger_um / sizes.m2_finger_um)
+    assert sizes.b > equation.b_for_eta(attenuator.ETA_TARGET)
 
 
 def test_netlist_ports_and_devices(built):
@@ -175,10 +178,10 @@ XDUT vdd vss inp inn va_p va_n ota_attenuator
 """
 
 
-def bench_deck(folder):
+def bench_deck(folder, corner="tt", temp=27):
     title, *body = BENCH.read_text().replace("$ROOT/build/netlist", str(folder)).splitlines()
     preamble = "\n".join(spice.control_preamble())
-    return "\n".join([title, *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
+    return "\n".join([title, *spice.header(corner, temp), f".include {folder / 'ota_attenuator.spice'}",
                       ".control", preamble, ".endc", *body]) + "\n"
 
 
@@ -233,33 +236,43 @@ def test_single_ended_swing_raises_va(tmp_path, built, corner, temp):
     log = spice.run("\n".join(lines) + "\n", tmp_path, "swing")
     rise = spice.printed(log, "va_high") - spice.printed(log, "va_low")
     print(f"{corner} {temp} C: VA_P rises {1000 * rise:.1f} mV from VCM + 0.3 V to VCM + 0.6 V")
-    hand = record["estimate"]["eta"] * 0.3
-    assert rise == pytest.approx(hand, rel=0.25)
+    expected = record["estimate"]["eta_table"] * 0.3
+    assert rise == pytest.approx(expected, rel=0.25)
     assert spice.printed(log, "va_high") < 3.3
 
 
 # ------------------------------------------------------------------------------
-# k'p of the hand calculation
+# Operating point of the tables against ngspice
 # ------------------------------------------------------------------------------
-# The hand sizes use an effective k'p. It is derived again here from the leg
-# current of the drawn cell at tt, 27 C, with the inputs at the common mode.
 
-def test_kp_from_leg_current(tmp_path, built):
+def test_leg_current_and_va_against_table(tmp_path, built):
     folder, record = built
-    lines = ["* attenuator leg current at the common mode",
+    lines = ["* attenuator leg at the common mode",
              *spice.header(), f".include {folder / 'ota_attenuator.spice'}",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VINP inp 0 {VCM:g}", f"VINN inn 0 {VCM:g}",
              "XDUT vdd vss inp inn va_p va_n ota_attenuator",
              ".control", *spice.control_preamble(), "op",
-             "print @n.xdut.xm2p.nsg13_hv_pmos[ids]", ".endc", ".end"]
+             "print @n.xdut.xm2p.nsg13_hv_pmos[ids]", "print v(va_p)", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", tmp_path, "leg")
     leg_ua = 1e6 * abs(spice.printed(log, "@n.xdut.xm2p.nsg13_hv_pmos[ids]"))
+    print(f"leg current {leg_ua:.2f} uA, table {record['estimate']['leg_current_ua']:.2f} uA")
+    # The tables are swept with one 10 um finger, and the drawn fingers of 2 um
+    # and 3.5 um carry 3.7% and 1.7% more current per um at tt, 27 C
+    assert record["estimate"]["leg_current_ua"] == pytest.approx(leg_ua, rel=0.05)
+    assert record["estimate"]["va_v"] == pytest.approx(spice.printed(log, "v(va_p)"), abs=0.01)
 
-    sizes = attenuator.Sizes(**record["sizes"])
-    overdrive = record["estimate"]["overdrive_v"]
-    kp = 2 * leg_ua / ((sizes.w1_um / sizes.l_um) * overdrive ** 2)
-    print(f"leg current {leg_ua:.2f} uA, k'p {kp:.1f} uA/V^2")
-    assert kp == pytest.approx(attenuator.KP_UA_V2, rel=0.05)
+
+@pytest.mark.parametrize("corner", [name for name, _, _ in gmlaw.spec_corners()])
+def test_predicted_eta_against_bench(tmp_path, built, corner):
+    """The table's eta at each corner against the testbench's slope on the schematic."""
+    folder, record = built
+    process, temp = {name: (process, temp) for name, process, temp in gmlaw.spec_corners()}[corner]
+    spice.run(bench_deck(folder, process, temp), tmp_path, "bench")
+    result = run_post(tmp_path, folder / "ota_attenuator.json")
+    assert result.returncode == 0, result.stderr
+    measured = figures(result.stdout)["eta"]
+    predicted = record["estimate"]["corners"][corner]["eta"]
+    assert predicted == pytest.approx(measured, rel=0.05), f"{corner}: table {predicted:.4f}, bench {measured:.4f}"
 
 
 # ------------------------------------------------------------------------------
@@ -279,8 +292,14 @@ def test_bench_reads_common_mode_of_the_sizing(built):
 # ------------------------------------------------------------------------------
 # Designs that cannot be sized
 # ------------------------------------------------------------------------------
-# The overdrive is (VDD - VCM - |Vtp|)(1 - eta), so at VDD 3.3 V its limits of
-# 0.15 V and 1.2 V fall at VCM 2.3828 V and 0.7226 V.
+# The overdrive available to M1 is (VDD - VCM - |Vtp|)(1 - eta), with |Vtp| from
+# the tt, 27 C table, so its limits of 0.15 V and 1.2 V fall at the common
+# modes below.
+
+THRESHOLD = attenuator.threshold(attenuator.device_tables().get("pmos", "tt", 27))
+FLOOR_VCM = 3.3 - THRESHOLD - 0.15 / (1 - attenuator.ETA_TARGET)
+CEILING_VCM = 3.3 - THRESHOLD - 1.2 / (1 - attenuator.ETA_TARGET)
+
 
 def design_file(tmp_path, **inputs):
     text = (ROOT / "design" / "ota.toml").read_text()
@@ -301,10 +320,10 @@ def size(tmp_path, path):
 
 
 @pytest.mark.parametrize("inputs, reason", [
-    pytest.param({"supply_v": 1.8}, "overdrive = -0.3352 V, outside 0.15 to 1.2 V", id="low supply"),
-    pytest.param({"common_mode_v": 2.62}, "overdrive = 0 V, outside 0.15 to 1.2 V", id="high common mode"),
-    pytest.param({"common_mode_v": 2.384}, "overdrive = 0.1493 V", id="just past the floor"),
-    pytest.param({"common_mode_v": 0.722}, "overdrive = 1.2 V", id="just past the ceiling"),
+    pytest.param({"supply_v": 1.8}, "overdrive = -0.3384 V, outside 0.15 to 1.2 V", id="low supply"),
+    pytest.param({"common_mode_v": 2.62}, "overdrive = -0.0045 V, outside 0.15 to 1.2 V", id="high common mode"),
+    pytest.param({"common_mode_v": round(FLOOR_VCM + 0.001, 4)}, "overdrive = 0.149", id="just past the floor"),
+    pytest.param({"common_mode_v": round(CEILING_VCM - 0.001, 4)}, "overdrive = 1.201 V", id="just past the ceiling"),
 ])
 def test_design_that_cannot_be_sized_fails(tmp_path, inputs, reason):
     path = design_file(tmp_path, **inputs)
@@ -317,7 +336,7 @@ def test_design_that_cannot_be_sized_fails(tmp_path, inputs, reason):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("common_mode_v", [2.382, 0.723])
+@pytest.mark.parametrize("common_mode_v", [round(FLOOR_VCM - 0.001, 4), round(CEILING_VCM + 0.001, 4)])
 def test_design_just_inside_overdrive_is_sized(tmp_path, common_mode_v):
     result, out = size(tmp_path, design_file(tmp_path, common_mode_v=common_mode_v))
     assert result.returncode == 0, result.stderr
@@ -350,25 +369,81 @@ def test_bad_design_file_prints_one_line(tmp_path, text, reason):
 
 
 @pytest.mark.parametrize("name, bounds, message", [
-    pytest.param("LENGTH_UM", (0.5, 2.995), "L = 3 um", id="length"),
-    pytest.param("FINGER_UM", (0.5, 2.995), "M1 finger width = 3 um", id="finger ceiling"),
+    pytest.param("FINGER_UM", (0.5, 3.495), "M1 finger width = 3.5 um", id="finger ceiling"),
     pytest.param("FINGER_UM", (2.005, 20.0), "M2 finger width = 2 um", id="finger floor"),
-    pytest.param("LEG_RANGE_UA", (15.0, 25.5), "leg current = 25.59 uA", id="current"),
+    pytest.param("LEG_RANGE_UA", (15.0, 26.86), "leg current = 26.87 uA", id="current"),
+    pytest.param("LENGTH_UM", (0.5, 0.4), "no L on the 0.5 um grid", id="no length"),
 ])
 def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
     inputs = design.load()
-    attenuator.hand_sizes(inputs)
+    attenuator.sizes_for(inputs)
     monkeypatch.setattr(attenuator, name, bounds)
     with pytest.raises(attenuator.SizingError, match=message):
-        attenuator.hand_sizes(inputs)
+        attenuator.sizes_for(inputs)
 
 
 @pytest.mark.parametrize("name, bounds", [
-    ("LENGTH_UM", (0.5, 3.0)), ("FINGER_UM", (2.0, 3.0)), ("LEG_RANGE_UA", (25.5, 25.6)),
+    ("FINGER_UM", (2.0, 3.5)), ("LEG_RANGE_UA", (26.86, 26.87)), ("LENGTH_UM", (3.0, 3.0)),
 ])
 def test_size_at_its_range_passes(monkeypatch, name, bounds):
     monkeypatch.setattr(attenuator, name, bounds)
-    assert attenuator.hand_sizes(design.load()).l_um == 3.0
+    assert attenuator.sizes_for(design.load()).l_um == 3.0
+
+
+def test_length_range_bounds_the_choice(monkeypatch):
+    monkeypatch.setattr(attenuator, "LENGTH_UM", (0.5, 2.5))
+    assert attenuator.sizes_for(design.load()).l_um == 2.5
+
+
+# ------------------------------------------------------------------------------
+# L nearest the target current
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("currents, length", [({3.0: 25.6, 3.5: 24.5}, 3.5), ({3.0: 24.5, 3.5: 25.6}, 3.0)])
+def test_length_of_nearest_current_in_either_order(monkeypatch, currents, length):
+    def stand_in(table, sizes, inputs):
+        return 2.9, 1e-6 * currents.get(sizes.l_um, 100.0)
+    monkeypatch.setattr(attenuator, "operating_point", stand_in)
+    table = attenuator.device_tables().get("pmos", "tt", 27)
+    sizes = attenuator.draw(table, 2.0, design.load(), {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    assert sizes.l_um == length
+
+
+@pytest.mark.parametrize("etas, finger1", [({3.5: 0.36, 4.0: 0.375}, 4.0), ({3.5: 0.375, 4.0: 0.36}, 3.5)])
+def test_finger_nearest_the_target_eta_in_either_order(monkeypatch, etas, finger1):
+    monkeypatch.setattr(attenuator, "table_eta", lambda table, b, length, inputs: etas[round(2.0 * b, 6)])
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, design.load(),
+                            {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    assert sizes.m1_finger_um == finger1
+
+
+@pytest.mark.parametrize("eta, m2_finger", [(0.37 * 1.0499, 2.0), (0.37 * 1.0501, 2.5)])
+def test_eta_tolerance_just_inside_and_past(monkeypatch, eta, m2_finger):
+    def stand_in(table, b, length, inputs):
+        return eta if b < 1.8 or b > 1.95 else 0.37
+    monkeypatch.setattr(attenuator, "table_eta", stand_in)
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, design.load(),
+                            {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    assert sizes.m2_finger_um == m2_finger
+
+
+def test_too_little_area_widens_the_fingers(monkeypatch):
+    monkeypatch.setattr(attenuator, "area_needed", lambda b: 16 * 3.5 + 0.01)
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 2.0, design.load(),
+                            {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    assert sizes.m2_finger_um > 2.0
+    assert sizes.w1_um * sizes.l_um >= 16 * 3.5 + 0.01
+
+
+def test_b_out_of_reach_fails(monkeypatch):
+    monkeypatch.setattr(attenuator, "ETA_TARGET", 0.7)
+    with pytest.raises(attenuator.SizingError, match="no B from"):
+        attenuator.sizes_for(design.load())
+
+
+def test_sizing_without_tables_fails(tmp_path):
+    with pytest.raises(attenuator.SizingError, match="run make tables"):
+        attenuator.sizes_for(design.load(), folder=tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -379,23 +454,21 @@ def test_size_at_its_range_passes(monkeypatch, name, bounds):
 def test_fingers_hold_their_tracks(tmp_path, common_mode_v):
     inputs = design.load(design_file(tmp_path, common_mode_v=common_mode_v))
     floors = attenuator.finger_floors()
-    sizes = attenuator.hand_sizes(inputs)
+    sizes = attenuator.sizes_for(inputs)
     assert sizes.m1_finger_um >= floors["m1_finger_um"]
     assert sizes.m2_finger_um >= floors["m2_finger_um"]
-    assert sizes.b == pytest.approx(1.5)
     estimate = attenuator.estimate(sizes, inputs)
     assert estimate["m1_area_um2"] >= estimate["m1_area_needed_um2"]
+    assert estimate["eta_table"] == pytest.approx(attenuator.ETA_TARGET, rel=0.05)
 
 
-@pytest.mark.parametrize("floor, m2_finger, length", [(2.0, 2.0, 3.0), (2.005, 3.0, 4.5)])
-def test_finger_floor_just_inside_and_past(floor, m2_finger, length):
-    sizes = attenuator.hand_sizes(design.load(), floors={"m1_finger_um": 1.0,
-                                                         "m2_finger_um": floor})
-    assert (sizes.m2_finger_um, sizes.l_um) == (m2_finger, length)
-    assert sizes.m1_finger_um / sizes.m2_finger_um == pytest.approx(1.5)
+@pytest.mark.parametrize("floor, m2_finger", [(2.0, 2.0), (2.005, 2.5)])
+def test_finger_floor_just_inside_and_past(floor, m2_finger):
+    sizes = attenuator.sizes_for(design.load(), floors={"m1_finger_um": 1.0, "m2_finger_um": floor})
+    assert sizes.m2_finger_um == m2_finger
 
 
 def test_sizing_without_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(attenuator.SizingError, match="sg13g2_tech.json"):
-        attenuator.hand_sizes(design.load())
+        attenuator.sizes_for(design.load())

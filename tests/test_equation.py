@@ -239,7 +239,7 @@ def test_equation_eta_matches_ngspice(legs, b):
 
 @pytest.mark.parametrize("b", RATIOS)
 def test_table_eta_matches_ngspice(legs, pmos_table, b):
-    from_table = equation.table_eta(pmos_table, *sizes(b), SUPPLY_V, VCM, step_v=HALF_STEP_V)
+    from_table = equation.table_eta(pmos_table, *sizes(b), SUPPLY_V, VCM)
     predicted = square_law_eta(b)
     measured = legs[b]["eta"]
     message = (f"eta at B = {b:g}: equation {predicted:.4f}, table {from_table:.4f}, "
@@ -277,7 +277,7 @@ def test_table_operating_point_matches_ngspice(legs, pmos_table, b):
         f"ngspice {1e6 * legs[b]['leg_a']:.3f} uA")
 
 
-@pytest.mark.parametrize("vdd, length_um", [(3.31, 3.0), (4.0, 3.0), (3.3, 10.5), (3.3, 0.44)])
+@pytest.mark.parametrize("vdd, length_um", [(3.31, 3.0), (4.0, 3.0), (3.3, 20.5), (3.3, 0.44)])
 def test_point_off_the_table_raises(pmos_table, vdd, length_um):
     with pytest.raises(equation.EquationError, match="off the table"):
         equation.table_operating_point(pmos_table, 16, length_um, 8, length_um, vdd, VCM)

@@ -19,7 +19,7 @@ PICTURE = "build/ota_attenuator.png"
 
 @pytest.fixture
 def project(tmp_path):
-    """A copy of the sources, sharing the project's Python environment."""
+    """A copy of the sources, sharing the project's Python environment and device tables."""
     venv = ROOT / "build" / "venv"
     if not (venv / "ready").is_file():
         pytest.fail(f"{venv} is missing: run make setup first")
@@ -28,11 +28,16 @@ def project(tmp_path):
                                                                "*.egg-info", ".pytest_cache"))
     (copy / "build").mkdir()
     (copy / "build" / "venv").symlink_to(venv)
+    tables = ROOT / "build" / "tables"
+    if not (tables / "index.json").is_file():
+        pytest.fail(f"{tables} is missing: run make tables first")
+    (copy / "build" / "tables").symlink_to(tables)
     return copy
 
 
 def make(project, *goals, env=None, **variables):
-    command = ["make", "-C", str(project), "-o", "build/venv/ready", *goals]
+    command = ["make", "-C", str(project), "-o", "build/venv/ready", "-o", "build/tables/index.json",
+               "-o", "build/tables/gm_law.txt", *goals]
     command += [f"{name}={value}" for name, value in variables.items()]
     return subprocess.run(command, capture_output=True, text=True,
                           env={**os.environ, **(env or {})})

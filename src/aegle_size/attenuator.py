@@ -3,28 +3,21 @@
 # ==============================================================================
 #
 # Each leg is a PMOS pair sharing its gate (the input). M2 is in triode with
-# its source on VDD, M1 is saturated with its source and well on VA. Equating
-# the two drain currents gives VDD - VA = eta * (VDD - VIN - |Vtp|) with
+# its source on VDD, M1 is saturated with its source and well on VA, and
+# eta = 1 - 1/sqrt(1 + B) follows from the square law (equation.py).
 #
-#   eta = 1 - 1/sqrt(1 + B),   B = (W1/L1) / (W2/L2)
+# The sizes come from the pmos table at tt, 27 C, with the inputs at the
+# common mode:
 #
-# Hand calculation of the first sizes, before the solver takes over:
-#
-#   1. eta near 0.37 needs B = 1/(1 - eta)^2 - 1 = 1.5. Equal lengths and
-#      finger widths of 3 um and 2 um draw exactly that ratio.
-#   2. Offset. The design's 4.5 mV (1 sigma) is shared equally by five
-#      sources, about 2.0 mV each. M1's threshold reaches the input through
-#      B / ((1 + B) eta) = 1.63 and M2's through (B / (1 + B) - eta) / eta =
-#      0.63. With 4.5 mV um / sqrt(WL) per device and two legs, the share
-#      needs A1 >= 2 (4.5 mV um)^2 (m1^2 + B m2^2) / (2.0 mV)^2 = 33 um2.
-#   3. Current. The saturated device runs at an overdrive of
-#      u = (VDD - VCM - |Vtp|)(1 - eta) = 0.61 V, with |Vtp| = 0.68 V. For
-#      25 uA a leg at k'p = 34 uA/V^2, W1/L1 = 2 I / (k'p u^2) = 3.9. With
-#      A1 = 33 um2 this gives L = 2.9 um, drawn as 3 um, and W1 = 12 um.
-#      The k'p is 2 I / ((W1/L1) u^2) of the drawn cell's leg current at tt,
-#      27 C, and tests/test_attenuator.py derives it again from that run.
-#   4. The VA node conductance is (2 I / u)(1 + B) / B, about 140 uS, which
-#      puts the VA pole near 100 MHz with about 220 fF on the node.
+#   1. B is the ratio at which the table's small-signal dVA/dVIN equals the
+#      target eta. Real devices fall short of the square law, so this B is
+#      larger than 1/(1 - eta)^2 - 1.
+#   2. The offset share of the design's 4.5 mV (1 sigma) is split equally over
+#      five sources. M1's threshold reaches the input through B / ((1 + B) eta)
+#      and M2's through (B / (1 + B) - eta) / eta, which sets M1's least area.
+#   3. The finger widths draw B on the layout grid, no narrower than their
+#      rows' tracks allow, and L then sets the leg current. Both devices share
+#      L, so B is the ratio of the finger widths.
 #
 # M1 is drawn in two halves, each in its own n-well, for the A B B A
 # common centroid. M2 has four fingers for the interdigitated row.
@@ -36,33 +29,34 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import design as design_inputs
-from . import floorplan
+from . import equation, floorplan, gmlaw, tables
 
 TOP = Path(__file__).resolve().parents[2]
 CELL = "ota_attenuator"
 PORTS = ("VDD", "VSS", "INP", "INN", "VA_P", "VA_N")
 
 # ------------------------------------------------------------------------------
-# Hand-calculation constants
+# Targets and ranges
 # ------------------------------------------------------------------------------
-VTP_V          = 0.68     # sg13_hv_pmos at zero back bias, tt 27 C
-KP_UA_V2       = 34.0     # effective saturation k'p, tt 27 C
-AVT_MV_UM      = 4.5      # sg13_hv_pmos threshold mismatch
+ETA_TARGET      = 0.37
+LEG_CURRENT_UA  = 25.0
+AVT_MV_UM       = 4.5      # sg13_hv_pmos threshold mismatch
 OFFSET_TOTAL_MV = 4.5
-OFFSET_SOURCES = 5
-LEG_CURRENT_UA = 25.0
-ETA_TARGET     = 0.37
-GRID_UM        = 0.5      # drawn lengths and finger widths
-M1_FINGERS     = 2        # per half
-M2_FINGERS     = 4
+OFFSET_SOURCES  = 5
+GRID_UM         = 0.5      # drawn lengths and finger widths
+M1_FINGERS      = 2        # per half
+M2_FINGERS      = 4
+ETA_TOLERANCE   = 0.05     # table eta of the drawn B against the target
+REFERENCE_L_UM  = 3.0      # threshold and first B, before L is known
 
-# Ranges in which the hand calculation holds. The overdrive floor keeps M1 in
-# strong inversion, and the leg current is half the attenuator's share of the
+# Ranges in which the sizing holds. The overdrive floor keeps M1 in strong
+# inversion, and the leg current is half the attenuator's share of the
 # supply budget (30 to 80 uA at tt for both legs).
-OVERDRIVE_V    = (0.15, 1.2)
-LENGTH_UM      = (GRID_UM, 20.0)
-FINGER_UM      = (GRID_UM, 20.0)
-LEG_RANGE_UA   = (15.0, 40.0)
+OVERDRIVE_V     = (0.15, 1.2)
+LENGTH_UM       = (GRID_UM, 20.0)
+FINGER_UM       = (GRID_UM, 20.0)
+LEG_RANGE_UA    = (15.0, 40.0)
+B_RANGE         = (0.2, 10.0)
 
 
 @dataclass(frozen=True)
@@ -83,37 +77,20 @@ class Sizes:
 
     @property
     def b(self):
-        return (self.w1_um / self.l_um) / (self.w2_um / self.l_um)
+        return equation.ratio_b(self.w1_um, self.l_um, self.w2_um, self.l_um)
 
     @property
     def eta(self):
-        return eta_of(self.b)
-
-
-def eta_of(b):
-    return 1 - 1 / math.sqrt(1 + b)
-
-
-def multipliers(b):
-    eta = eta_of(b)
-    return b / ((1 + b) * eta), (b / (1 + b) - eta) / eta
-
-
-def snap(value, up=False):
-    steps = value / GRID_UM
-    return GRID_UM * (math.ceil(steps) if up else round(steps))
+        return equation.eta_of_b(self.b)
 
 
 class SizingError(ValueError):
     pass
 
 
-def overdrive(inputs, eta):
-    return (inputs.supply_v - inputs.common_mode_v - VTP_V) * (1 - eta)
-
-
-def leg_current_ua(sizes, inputs):
-    return KP_UA_V2 / 2 * (sizes.w1_um / sizes.l_um) * overdrive(inputs, sizes.eta) ** 2
+def snap(value, up=False):
+    steps = value / GRID_UM
+    return GRID_UM * (math.ceil(steps - 1e-9) if up else round(steps))
 
 
 def finger_floors():
@@ -124,70 +101,157 @@ def finger_floors():
     return floorplan.finger_floors(tech, M1_FINGERS, M2_FINGERS)
 
 
-def hand_sizes(inputs, source="design", floors=None):
+def device_tables(folder=None):
+    try:
+        return tables.Tables(folder or TOP / tables.DEFAULT_DIR)
+    except tables.TableError as error:
+        raise SizingError(str(error)) from None
+
+
+# ------------------------------------------------------------------------------
+# Table figures of one leg
+# ------------------------------------------------------------------------------
+def threshold(table):
+    """|Vtp| at zero back bias, L of reference, 1 V on gate and drain."""
+    return table.at("vth", REFERENCE_L_UM, 1.0, 1.0, 0.0)
+
+
+def operating_point(table, sizes, inputs):
+    va, current = equation.table_operating_point(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
+                                                 inputs.supply_v, inputs.common_mode_v)
+    return va, current
+
+
+def table_eta(table, b, length_um, inputs):
+    return equation.table_eta(table, b, length_um, 1.0, length_um, inputs.supply_v, inputs.common_mode_v)
+
+
+def b_for_target(table, length_um, inputs):
+    """B at which the table gives the target eta, by bisection."""
+    low, high = B_RANGE
+    if not table_eta(table, low, length_um, inputs) < ETA_TARGET < table_eta(table, high, length_um, inputs):
+        raise SizingError(f"no B from {low:g} to {high:g} gives eta = {ETA_TARGET:g} at L = {length_um:g} um")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if table_eta(table, middle, length_um, inputs) < ETA_TARGET:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def area_needed(b):
+    m1, m2 = equation.multipliers(b)
+    share_mv = OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES)
+    return 2 * AVT_MV_UM ** 2 * (m1 ** 2 + b * m2 ** 2) / share_mv ** 2
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+def check(cause, name, value, bounds, unit):
+    low, high = bounds
+    if not low <= value <= high:
+        shown = round(value, 6) + 0.0
+        raise SizingError(f"{cause} give the attenuator {name} = {shown:.4g} {unit}, "
+                          f"outside {low:g} to {high:g} {unit}")
+
+
+def sizes_for(inputs, source="design", floors=None, folder=None):
     """Sizes for the design inputs; a design outside the stated ranges raises."""
     cause = f"{source}: supply_v = {inputs.supply_v:g}, common_mode_v = {inputs.common_mode_v:g}"
-
-    def within(name, value, bounds, unit):
-        low, high = bounds
-        if not low <= value <= high:
-            shown = round(value, 6) + 0.0
-            raise SizingError(f"{cause} give the attenuator {name} = {shown:.4g} {unit}, "
-                              f"outside {low:g} to {high:g} {unit}")
-
-    b = snap(1 / (1 - ETA_TARGET) ** 2 - 1)
-    eta = eta_of(b)
-    m1, m2 = multipliers(b)
-
-    share_mv = OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES)
-    area1 = 2 * AVT_MV_UM ** 2 * (m1 ** 2 + b * m2 ** 2) / share_mv ** 2
-
-    within("overdrive", overdrive(inputs, eta), OVERDRIVE_V, "V")
-    aspect1 = 2 * LEG_CURRENT_UA / (KP_UA_V2 * overdrive(inputs, eta) ** 2)
-
-    length = snap(math.sqrt(area1 / aspect1), up=True)
-    finger1 = snap(aspect1 * length / (2 * M1_FINGERS))
-    finger2 = snap(finger1 / b)
-
-    # Fingers too narrow for their row's tracks are widened at the ratio B,
-    # and L grows with them to keep W1/L1
+    table = device_tables(folder).get("pmos", "tt", 27)
+    available = (inputs.supply_v - inputs.common_mode_v - threshold(table)) * (1 - ETA_TARGET)
+    check(cause, "overdrive", available, OVERDRIVE_V, "V")
     floors = finger_floors() if floors is None else floors
-    floor2 = max(snap(floors["m2_finger_um"], up=True), snap(floors["m1_finger_um"] / b, up=True))
-    if finger2 < floor2 or finger1 < floors["m1_finger_um"]:
-        finger2 = floor2
-        while abs(finger2 * b - snap(finger2 * b)) > 1e-9 and finger2 < FINGER_UM[1]:
-            finger2 += GRID_UM
-        finger1 = snap(finger2 * b)
-        length = max(length, snap(2 * M1_FINGERS * finger1 / aspect1))
 
-    within("L", length, LENGTH_UM, "um")
-    within("M1 finger width", finger1, FINGER_UM, "um")
-    within("M2 finger width", finger2, FINGER_UM, "um")
+    # B depends a little on L, so the first pass takes L of reference
+    try:
+        length = REFERENCE_L_UM
+        for _ in range(2):
+            sizes = draw(table, b_for_target(table, length, inputs), inputs, floors, cause, length)
+            length = sizes.l_um
+    except (tables.TableError, equation.EquationError) as error:
+        raise SizingError(f"{cause}: {error}") from None
 
-    sizes = Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
-                  m2_finger_um=finger2, m2_fingers=M2_FINGERS)
-    within("leg current", leg_current_ua(sizes, inputs), LEG_RANGE_UA, "uA")
+    check(cause, "leg current", 1e6 * operating_point(table, sizes, inputs)[1], LEG_RANGE_UA, "uA")
     return sizes
 
 
-def estimate(sizes, inputs):
-    m1, m2 = multipliers(sizes.b)
+def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
+    """Finger widths near B, and the L that sets the leg current nearest its target.
+
+    The narrowest M2 finger whose grid offers an M1 finger within the eta
+    tolerance is taken, because the finer ratios of wider fingers cost area
+    and VA capacitance for a precision that the tuning makes up anyway.
+    """
+    lengths = [GRID_UM * step for step in range(1, int(LENGTH_UM[1] / GRID_UM + 1e-9) + 1)
+               if GRID_UM * step >= max(LENGTH_UM[0], table.lengths[0])
+               and GRID_UM * step <= table.lengths[-1]]
+    if not lengths:
+        raise SizingError(f"{cause}: no L on the {GRID_UM:g} um grid from {LENGTH_UM[0]:g} to "
+                          f"{LENGTH_UM[1]:g} um lies within the tables")
+
+    finger2 = max(snap(floors["m2_finger_um"], up=True), GRID_UM)
+    while True:
+        check(cause, "M2 finger width", finger2, FINGER_UM, "um")
+        options = {GRID_UM * math.floor(finger2 * b / GRID_UM), GRID_UM * math.ceil(finger2 * b / GRID_UM)}
+        errors = {finger1: abs(table_eta(table, finger1 / finger2, length, inputs) / ETA_TARGET - 1)
+                  for finger1 in sorted(options) if finger1 >= max(floors["m1_finger_um"], GRID_UM)}
+        if errors and min(errors.values()) <= ETA_TOLERANCE:
+            finger1 = min(errors, key=errors.get)
+            check(cause, "M1 finger width", finger1, FINGER_UM, "um")
+            candidates = [Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
+                                m2_finger_um=finger2, m2_fingers=M2_FINGERS) for length in lengths]
+            misses = [abs(1e6 * operating_point(table, sizes, inputs)[1] - LEG_CURRENT_UA)
+                      for sizes in candidates]
+            sizes = candidates[misses.index(min(misses))]
+            if sizes.w1_um * sizes.l_um >= area_needed(sizes.b):
+                return sizes
+        finger2 += GRID_UM
+
+
+# ------------------------------------------------------------------------------
+# Predicted figures
+# ------------------------------------------------------------------------------
+def estimate(sizes, inputs, folder=None):
+    try:
+        return predicted(sizes, inputs, device_tables(folder))
+    except (tables.TableError, equation.EquationError, gmlaw.LawError) as error:
+        raise SizingError(f"predicted figures: {error}") from None
+
+
+def predicted(sizes, inputs, everything):
+    typical = everything.get("pmos", "tt", 27)
+    va, current = operating_point(typical, sizes, inputs)
+    m1, m2 = equation.multipliers(sizes.b)
     area1 = sizes.w1_um * sizes.l_um
     area2 = sizes.w2_um * sizes.l_um
     sigma_mv = math.sqrt(2) * AVT_MV_UM * math.hypot(m1 / math.sqrt(area1), m2 / math.sqrt(area2))
-    share_mv = OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES)
-    area_needed = 2 * AVT_MV_UM ** 2 * (m1 ** 2 + sizes.b * m2 ** 2) / share_mv ** 2
+    vsg1 = va - inputs.common_mode_v
+    overdrive = vsg1 - typical.at("vth", sizes.l_um, vsg1, va, 0.0)
+
+    corners = {}
+    for name, process, temp in gmlaw.spec_corners():
+        table = everything.get("pmos", process, temp)
+        eta = equation.table_eta(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
+                                 inputs.supply_v, inputs.common_mode_v)
+        corners[name] = {"eta": eta, "eta_error_pct": 100 * (eta / sizes.eta - 1),
+                         "leg_current_ua": 1e6 * operating_point(table, sizes, inputs)[1]}
     return {
         "b": sizes.b,
         "eta": sizes.eta,
+        "eta_table": corners["tt"]["eta"],
         "m1_multiplier": m1,
         "m2_multiplier": m2,
         "offset_sigma_mv": sigma_mv,
-        "offset_share_mv": share_mv,
-        "m1_area_needed_um2": area_needed,
+        "offset_share_mv": OFFSET_TOTAL_MV / math.sqrt(OFFSET_SOURCES),
+        "m1_area_needed_um2": area_needed(sizes.b),
         "m1_area_um2": area1,
-        "overdrive_v": overdrive(inputs, sizes.eta),
-        "leg_current_ua": leg_current_ua(sizes, inputs),
+        "va_v": va,
+        "overdrive_v": overdrive,
+        "leg_current_ua": 1e6 * current,
+        "corners": corners,
     }
 
 
@@ -228,7 +292,7 @@ def write(out_dir, inputs, source="design"):
     paths = outputs(out_dir)
     for path in paths.values():
         path.unlink(missing_ok=True)
-    sizes = hand_sizes(inputs, source)
+    sizes = sizes_for(inputs, source)
     record = {"cell": CELL, "common_mode_v": inputs.common_mode_v,
               "sizes": asdict(sizes), "estimate": estimate(sizes, inputs)}
 
@@ -260,7 +324,11 @@ def main(argv=None):
         print(f"attenuator: {error}", file=sys.stderr)
         return 1
     for name, value in record["estimate"].items():
-        print(f"{name:20s} = {value:.4g}")
+        if name != "corners":
+            print(f"{name:20s} = {value:.4g}")
+    for name, figures in record["estimate"]["corners"].items():
+        print(f"{name:8s} eta = {figures['eta']:.4f}, {figures['eta_error_pct']:+.2f} % against the drawn B, "
+              f"leg current = {figures['leg_current_ua']:.2f} uA")
     return 0
 
 

@@ -150,12 +150,13 @@ def table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin):
     return va, (saturated + triode) / 2
 
 
-def table_eta(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, step_v=0.01):
-    """Small-signal dVA/dVIN from two table operating points about VIN.
+def table_eta(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, step_v=0.1):
+    """dVA/dVIN from two table operating points about VIN.
 
-    The look-up is linear between grid points, so the slope is that of the
-    cells the two points fall in, and it moves by a few percent with the step.
-    The default matches the 10 mV either side of the ngspice slope.
+    The look-up is linear between grid points, so a step much below the 50 mV
+    gate grid gives the slope of whichever cells the points fall in, and eta
+    then jumps by several percent as B moves. Two grid steps either side
+    keep it smooth in B.
     """
     if not real(step_v, "step") > 0:
         raise EquationError(f"step must be positive, got {step_v!r}")

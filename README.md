@@ -7,7 +7,10 @@ attenuator, a differential voltage amplifier, a source-coupled transconductance 
 output mirrors. An npn13G2 bandgap biases it.
 
 The first built cell is the differential active attenuator, ota_attenuator. Its sizes come from the
-hand calculation in src/aegle_size/attenuator.py, which also writes its netlist. The layout is
+attenuator equation, derived in sympy from the drain currents of its two devices, and from device
+tables of sg13_hv_nmos and sg13_hv_pmos swept in ngspice over the five process corners and three
+temperatures. src/aegle_size/attenuator.py chooses B so that the tables give the target attenuation,
+sets L for the leg current, and writes the netlist. The layout is
 generated from the kit's pmosHV, ntap1 and ptap1 PCells and placed and routed with gdstk. The M1
 halves sit in four n-wells in the order A B B A about the M2 row, M2P and M2N are interdigitated in
 one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell.
@@ -24,11 +27,15 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the embedded default design (design/ota.toml): Python environment, netlist, layout, and `signoff run signoff/ota.toml` |
+| `make` | builds the embedded default design (design/ota.toml): Python environment, device tables, netlist, layout, and `signoff run signoff/ota.toml` |
 | `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
 
-The steps also run alone as `make setup`, `make netlist`, `make layout`, `make pytest` and
-`make signoff`. Everything generated is written under build/. The layout is drawn to
+The steps also run alone as `make setup`, `make tables`, `make netlist`, `make layout`,
+`make pytest` and `make signoff`. Everything generated is written under build/. `make tables` sweeps
+the devices into build/tables/ (one table per device, corner and temperature, currents,
+conductances and capacitances per um of width at a 10 um reference finger) and writes
+build/tables/gm_law.txt, which lists sqrt(10) gm(I/10) / gm(I) at two lengths and two inversion
+levels over the eleven corners. It uses every core the process may run on, one ngspice thread each. The layout is drawn to
 build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
 
 Continuous integration runs `.ci/run`, which installs the system packages, calls `make test`,
@@ -61,7 +68,7 @@ The project needs the following tools on the machine, with the ihp-sg13g2 kit un
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | numpy, gdstk and pytest, installed into build/venv by `make setup` |
+| Python 3.11 | numpy, sympy, gdstk and pytest, installed into build/venv by `make setup` |
 | ngspice | testbenches and the project's own simulations |
 | KLayout | PCell generation (`klayout -zz`) and the layout picture |
 | Magic, netgen | extraction and matching, called by signoff |
@@ -74,7 +81,10 @@ signoff/bandgap.limits.toml are copies of the specification's files, made with
 
     cp ../shared/lock/signoff/ota.limits.toml ../shared/lock/signoff/bandgap.limits.toml signoff/
 
-and `signoff lock` compares them with the originals. Every package that the project names is served
+and `signoff lock` compares them with the originals. Faults named by the specification are
+planted by signoff's faults check, each from a patch in tests/faults/ applied to a copy of the
+project. The first, b_inverted, inverts B in the attenuator equation's ratio_b, and the equation's
+tests must then fail on eta against ngspice. Every package that the project names is served
 as named.
 
 ## 3. Layout of the repository
@@ -82,10 +92,10 @@ as named.
 | Path | Contents |
 |---|---|
 | design/ | design inputs |
-| src/aegle_size/ | design reader, attenuator sizes and netlist, floorplan and layout, figure extraction, ngspice runs |
+| src/aegle_size/ | design reader, device tables, attenuator equation, sizes and netlist, floorplan and layout, figure extraction, ngspice runs |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests, with the design inputs they use in tests/cases/ |
+| tests/ | pytest tests, with the design inputs they use in tests/cases/ and fault patches in tests/faults/ |
 | doc/ | design review table |
