@@ -437,8 +437,14 @@ def test_too_little_area_widens_the_fingers(monkeypatch):
 
 def test_b_out_of_reach_fails(monkeypatch):
     monkeypatch.setattr(attenuator, "ETA_TARGET", 0.7)
-    with pytest.raises(attenuator.SizingError, match="no B from"):
+    with pytest.raises(attenuator.SizingError, match="design: supply_v = 3.3, .* no B from"):
         attenuator.sizes_for(design.load())
+
+
+def test_sizing_without_the_pmos_table_fails(tmp_path):
+    (tmp_path / tables.INDEX).write_text(json.dumps({"tables": {}}))
+    with pytest.raises(attenuator.SizingError, match="common_mode_v = 1.65: no table pmos_tt_27"):
+        attenuator.sizes_for(design.load(), folder=tmp_path)
 
 
 def test_sizing_without_tables_fails(tmp_path):

@@ -117,20 +117,21 @@ def threshold(table):
 
 
 def operating_point(table, sizes, inputs):
-    va, current = equation.table_operating_point(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
-                                                 inputs.supply_v, inputs.common_mode_v)
-    return va, current
+    """VA and the leg current in A."""
+    return equation.table_operating_point(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
+                                          inputs.supply_v, inputs.common_mode_v)
 
 
 def table_eta(table, b, length_um, inputs):
     return equation.table_eta(table, b, length_um, 1.0, length_um, inputs.supply_v, inputs.common_mode_v)
 
 
-def b_for_target(table, length_um, inputs):
+def b_for_target(table, length_um, inputs, cause="design"):
     """B at which the table gives the target eta, by bisection."""
     low, high = B_RANGE
     if not table_eta(table, low, length_um, inputs) < ETA_TARGET < table_eta(table, high, length_um, inputs):
-        raise SizingError(f"no B from {low:g} to {high:g} gives eta = {ETA_TARGET:g} at L = {length_um:g} um")
+        raise SizingError(f"{cause}: no B from {low:g} to {high:g} gives eta = {ETA_TARGET:g} "
+                          f"at L = {length_um:g} um")
     for _ in range(40):
         middle = math.sqrt(low * high)
         if table_eta(table, middle, length_um, inputs) < ETA_TARGET:
@@ -160,21 +161,22 @@ def check(cause, name, value, bounds, unit):
 def sizes_for(inputs, source="design", floors=None, folder=None):
     """Sizes for the design inputs; a design outside the stated ranges raises."""
     cause = f"{source}: supply_v = {inputs.supply_v:g}, common_mode_v = {inputs.common_mode_v:g}"
-    table = device_tables(folder).get("pmos", "tt", 27)
-    available = (inputs.supply_v - inputs.common_mode_v - threshold(table)) * (1 - ETA_TARGET)
-    check(cause, "overdrive", available, OVERDRIVE_V, "V")
-    floors = finger_floors() if floors is None else floors
-
-    # B depends a little on L, so the first pass takes L of reference
+    everything = device_tables(folder)
     try:
+        table = everything.get("pmos", "tt", 27)
+        available = (inputs.supply_v - inputs.common_mode_v - threshold(table)) * (1 - ETA_TARGET)
+        check(cause, "overdrive", available, OVERDRIVE_V, "V")
+        floors = finger_floors() if floors is None else floors
+
+        # B depends a little on L, so the first pass takes L of reference
         length = REFERENCE_L_UM
         for _ in range(2):
-            sizes = draw(table, b_for_target(table, length, inputs), inputs, floors, cause, length)
+            sizes = draw(table, b_for_target(table, length, inputs, cause), inputs, floors, cause, length)
             length = sizes.l_um
+
+        check(cause, "leg current", 1e6 * operating_point(table, sizes, inputs)[1], LEG_RANGE_UA, "uA")
     except (tables.TableError, equation.EquationError) as error:
         raise SizingError(f"{cause}: {error}") from None
-
-    check(cause, "leg current", 1e6 * operating_point(table, sizes, inputs)[1], LEG_RANGE_UA, "uA")
     return sizes
 
 
