@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import attenuator, design, equation, gmlaw, spice, tables
+from aegle_size import attenuator, design, equation, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "attenuator.sp"
@@ -262,11 +262,11 @@ def test_leg_current_and_va_against_table(tmp_path, built):
     assert record["estimate"]["va_v"] == pytest.approx(spice.printed(log, "v(va_p)"), abs=0.01)
 
 
-@pytest.mark.parametrize("corner", [name for name, _, _ in gmlaw.spec_corners()])
+@pytest.mark.parametrize("corner", [name for name, _, _ in design.spec_corners()])
 def test_predicted_eta_against_bench(tmp_path, built, corner):
     """The table's eta at each corner against the testbench's slope on the schematic."""
     folder, record = built
-    process, temp = {name: (process, temp) for name, process, temp in gmlaw.spec_corners()}[corner]
+    process, temp = {name: (process, temp) for name, process, temp in design.spec_corners()}[corner]
     spice.run(bench_deck(folder, process, temp), tmp_path, "bench")
     result = run_post(tmp_path, folder / "ota_attenuator.json")
     assert result.returncode == 0, result.stderr

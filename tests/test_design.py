@@ -67,3 +67,24 @@ def test_limits_just_inside_load(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(design.DesignError, match="no such design file"):
         design.load(tmp_path / "absent.toml")
+
+
+# ------------------------------------------------------------------------------
+# Corners of the specification
+# ------------------------------------------------------------------------------
+def test_spec_corners_are_the_eleven():
+    corners = design.spec_corners()
+    assert len(corners) == 11
+    assert corners[0] == ("tt", "tt", 27)
+    assert ("fs_hot", "fs", 125) in corners
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no corner table"):
+        design.spec_corners(tmp_path / "none.toml")
+
+
+def test_limits_file_without_corners_fails(tmp_path):
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n')
+    with pytest.raises(design.DesignError, match="no corner table"):
+        design.spec_corners(tmp_path / "limits.toml")

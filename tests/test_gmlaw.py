@@ -75,24 +75,6 @@ def test_current_below_the_sweep_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-def test_spec_corners_are_the_eleven():
-    corners = gmlaw.spec_corners()
-    assert len(corners) == 11
-    assert corners[0] == ("tt", "tt", 27)
-    assert ("fs_hot", "fs", 125) in corners
-
-
-def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(gmlaw.LawError, match="no corner table"):
-        gmlaw.spec_corners(tmp_path / "none.toml")
-
-
-def test_limits_file_without_corners_fails(tmp_path):
-    (tmp_path / "limits.toml").write_text('kind = "analog"\n')
-    with pytest.raises(gmlaw.LawError, match="no corner table"):
-        gmlaw.spec_corners(tmp_path / "limits.toml")
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_and_greatest_in_either_order(built_tables, order):
     corners = [("tt", "tt", 27), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40)][::order]

@@ -126,17 +126,19 @@ def test_raw_variable_count_mismatch_fails(tmp_path):
 LENGTHS = (1.0, 2.0)
 
 
-def stand_in(points=None, missing=None, value=1e-5, sweep_scale=1.0):
+def stand_in(points=None, missing=None, value=1e-5, sweep_scale=1.0, gate_scale=1.0):
     """A spice.run that writes the raw files a sweep of LENGTHS would give."""
     def run(deck, folder, name="run"):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        names = ["v(v-sweep)"] + [f"@n.xm{index}.nsg13_hv_nmos[{output}]"
-                                  for index in range(len(LENGTHS)) for output in tables.QUANTITIES.values()
-                                  if (index, output) != missing]
+        devices = [f"@n.xm{index}.nsg13_hv_nmos[{output}]"
+                   for index in range(len(LENGTHS)) for output in tables.QUANTITIES.values()]
+        names = [name for name in ["v(v-sweep)", "v(g)"] + devices if name != missing]
         count = len(tables.VGS) * len(tables.VDS) if points is None else points
         sweep = np.resize(np.tile(tables.VDS, len(tables.VGS)), count) * sweep_scale
-        values = np.column_stack([sweep] + [np.full(count, value)] * (len(names) - 1))
+        gate = np.resize(np.repeat(tables.VGS, len(tables.VDS)), count) * gate_scale
+        columns = {"v(v-sweep)": sweep, "v(g)": gate, **{name: np.full(count, value) for name in devices}}
+        values = np.column_stack([columns[name] for name in names])
         for index in range(len(tables.VSB)):
             write_raw(folder / f"vsb{index}.raw", names, values)
         return ""
@@ -158,7 +160,7 @@ def test_short_table_fails(tmp_path, monkeypatch):
 
 
 def test_missing_vector_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(tables.spice, "run", stand_in(missing=(1, "gds")))
+    monkeypatch.setattr(tables.spice, "run", stand_in(missing="@n.xm1.nsg13_hv_nmos[gds]"))
     with pytest.raises(tables.TableError, match=r"no vector @n.xm1.nsg13_hv_nmos\[gds\]"):
         tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
 
@@ -183,6 +185,18 @@ def test_device_just_conducting_passes(tmp_path, monkeypatch):
 def test_sweep_off_the_axis_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(tables.spice, "run", stand_in(sweep_scale=1.01))
     with pytest.raises(tables.TableError, match="drain sweep"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_gate_sweep_off_the_axis_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(gate_scale=1.01))
+    with pytest.raises(tables.TableError, match="gate sweep"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_missing_gate_voltage_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(missing="v(g)"))
+    with pytest.raises(tables.TableError, match="no gate voltage"):
         tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
 
 

@@ -9,14 +9,15 @@
 # The sizes come from the pmos table at tt, 27 C, with the inputs at the
 # common mode:
 #
-#   1. B is the ratio at which the table's small-signal dVA/dVIN equals the
-#      target eta. Real devices fall short of the square law, so this B is
+#   1. B is the ratio at which the table's dVA/dVIN, taken 0.1 V either side
+#      of the common mode, equals the target eta. Real devices fall short of the square law, so this B is
 #      larger than 1/(1 - eta)^2 - 1.
 #   2. The offset share of the design's 4.5 mV (1 sigma) is split equally over
 #      five sources. M1's threshold reaches the input through B / ((1 + B) eta)
 #      and M2's through (B / (1 + B) - eta) / eta, which sets M1's least area.
-#   3. The finger widths draw B on the layout grid, no narrower than their
-#      rows' tracks allow, and L then sets the leg current. Both devices share
+#   3. The finger widths draw a ratio near B on the layout grid whose table
+#      eta lies within 5% of the target, no narrower than their rows' tracks
+#      allow, and L then sets the leg current. Both devices share
 #      L, so B is the ratio of the finger widths.
 #
 # M1 is drawn in two halves, each in its own n-well, for the A B B A
@@ -29,7 +30,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import design as design_inputs
-from . import equation, floorplan, gmlaw, tables
+from . import equation, floorplan, tables
 
 TOP = Path(__file__).resolve().parents[2]
 CELL = "ota_attenuator"
@@ -88,9 +89,8 @@ class SizingError(ValueError):
     pass
 
 
-def snap(value, up=False):
-    steps = value / GRID_UM
-    return GRID_UM * (math.ceil(steps - 1e-9) if up else round(steps))
+def grid_up(value):
+    return GRID_UM * math.ceil(value / GRID_UM - 1e-9)
 
 
 def finger_floors():
@@ -194,7 +194,7 @@ def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
         raise SizingError(f"{cause}: no L on the {GRID_UM:g} um grid from {LENGTH_UM[0]:g} to "
                           f"{LENGTH_UM[1]:g} um lies within the tables")
 
-    finger2 = max(snap(floors["m2_finger_um"], up=True), GRID_UM)
+    finger2 = max(grid_up(floors["m2_finger_um"]), GRID_UM)
     while True:
         check(cause, "M2 finger width", finger2, FINGER_UM, "um")
         options = {GRID_UM * math.floor(finger2 * b / GRID_UM), GRID_UM * math.ceil(finger2 * b / GRID_UM)}
@@ -219,7 +219,7 @@ def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
 def estimate(sizes, inputs, folder=None):
     try:
         return predicted(sizes, inputs, device_tables(folder))
-    except (tables.TableError, equation.EquationError, gmlaw.LawError) as error:
+    except (tables.TableError, equation.EquationError, design_inputs.DesignError) as error:
         raise SizingError(f"predicted figures: {error}") from None
 
 
@@ -234,7 +234,7 @@ def predicted(sizes, inputs, everything):
     overdrive = vsg1 - typical.at("vth", sizes.l_um, vsg1, va, 0.0)
 
     corners = {}
-    for name, process, temp in gmlaw.spec_corners():
+    for name, process, temp in design_inputs.spec_corners():
         table = everything.get("pmos", process, temp)
         eta = equation.table_eta(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
                                  inputs.supply_v, inputs.common_mode_v)

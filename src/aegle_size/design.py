@@ -8,6 +8,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
 
 
 class DesignError(ValueError):
@@ -57,3 +58,12 @@ def load(path=DEFAULT):
     if design.common_mode_v >= design.supply_v:
         raise DesignError(f"{path}: common_mode_v must lie below supply_v")
     return design
+
+
+def spec_corners(path=LIMITS):
+    """(name, process, temperature) of each corner of the specification."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["corner"]
+        return [(corner["name"], corner["process"], int(corner["temp"])) for corner in corners]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: no corner table ({error})") from None

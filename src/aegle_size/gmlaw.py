@@ -9,13 +9,9 @@
 
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-from . import tables
-
-TOP = Path(__file__).resolve().parents[2]
-LIMITS = TOP / "signoff" / "ota.limits.toml"
+from . import design, tables
 
 # ------------------------------------------------------------------------------
 # Operating points
@@ -30,15 +26,6 @@ OUTPUT       = "gm_law.txt"
 
 class LawError(ValueError):
     pass
-
-
-def spec_corners(path=LIMITS):
-    """(name, process, temperature) of each corner of the specification."""
-    try:
-        corners = tomllib.loads(Path(path).read_text())["corner"]
-        return [(corner["name"], corner["process"], int(corner["temp"])) for corner in corners]
-    except (OSError, KeyError, TypeError, ValueError) as error:
-        raise LawError(f"{path}: no corner table ({error})") from None
 
 
 def density_for(table, length_um, gm_over_id, vds=VDS_V, vsb=VSB_V):
@@ -74,7 +61,7 @@ def law_ratio(table, length_um, id_per_um, vds=VDS_V, vsb=VSB_V):
 # Table
 # ------------------------------------------------------------------------------
 def law_rows(device_tables, corners=None):
-    corners = spec_corners() if corners is None else corners
+    corners = design.spec_corners() if corners is None else corners
     rows = []
     for device in tables.DEVICES:
         typical = device_tables.get(device, "tt", 27)
@@ -111,7 +98,7 @@ def main(argv=None):
     folder = Path(argv[0]) if argv else tables.DEFAULT_DIR
     try:
         text = format_rows(law_rows(tables.Tables(folder)))
-    except (tables.TableError, LawError) as error:
+    except (tables.TableError, LawError, design.DesignError) as error:
         print(f"gmlaw: {error}", file=sys.stderr)
         return 1
     (folder / OUTPUT).write_text(text)

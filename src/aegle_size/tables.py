@@ -29,7 +29,7 @@ VGS_MAX        = 3.3
 VDS_MAX        = 3.3
 
 # Back bias moves the threshold fastest near zero, so its points are closer there
-VSB            = (0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5)
+VSB            = np.array((0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5))
 
 # Model outputs kept for each point, and the name each has in the table.
 # Currents, conductances and capacitances are stored per um of width.
@@ -48,7 +48,6 @@ def axis(step, stop):
 
 VGS = axis(VGS_STEP, VGS_MAX)
 VDS = axis(VDS_STEP, VDS_MAX)
-VSB = np.array(VSB)
 
 
 class TableError(RuntimeError):
@@ -79,7 +78,7 @@ def deck(device, corner, temp, lengths=LENGTHS_UM):
              for index in range(len(lengths)) for name in QUANTITIES.values()]
 
     lines += [".control"] + spice.control_preamble()
-    lines += ["set filetype = binary", "save " + " ".join(saved)]
+    lines += ["set filetype = binary", "save v(g) " + " ".join(saved)]
     for index, vsb in enumerate(VSB):
         lines += [f"alter vb dc = {-sign * vsb:g}",
                   f"dc vd 0 {sign * VDS_MAX:g} {sign * VDS_STEP:g} "
@@ -166,11 +165,16 @@ def build_one(device, corner, temp, out_dir, lengths=LENGTHS_UM):
             raise TableError(f"{raw}: {values.shape[0]} points, expected {len(VGS) * len(VDS)}")
 
         # The first variable is the inner sweep, the drain voltage
-        sweep = np.abs(values[:, 0]).reshape(len(VGS), len(VDS))
-        if not np.allclose(sweep, VDS[None, :], atol=1e-9):
-            raise TableError(f"{raw}: drain sweep does not follow the table's axis")
-
         columns = {plain(column): position for position, column in enumerate(names)}
+        if "g" not in columns:
+            raise TableError(f"{raw}: no gate voltage v(g)")
+        drain = np.abs(values[:, 0]).reshape(len(VGS), len(VDS))
+        gate = np.abs(values[:, columns["g"]]).reshape(len(VGS), len(VDS))
+        if not np.allclose(drain, VDS[None, :], atol=1e-9):
+            raise TableError(f"{raw}: drain sweep does not follow the table's axis")
+        if not np.allclose(gate, VGS[:, None], atol=1e-9):
+            raise TableError(f"{raw}: gate sweep does not follow the table's axis")
+
         for index in range(len(lengths)):
             for key, output in QUANTITIES.items():
                 vector = f"@n.xm{index}.n{model}[{output}]"
