@@ -39,7 +39,9 @@ signoff/pending that holds it open.
      - The attenuator is sized for its pole at the hot corners and its current is counted at
        ff_cold. At the operating point of its sizes, the pmos tables give ota_attenuator
        131 uS on VA at tt, 27 C and 95 uS at ss_hot (gm1 + gds1 + gds2), about 95 MHz and 69 MHz
-       with 220 fF.
+       with 220 fF. These are read from build/tables at the sizes in
+       build/netlist/ota_attenuator.json, as `make tables netlist` builds them for the default
+       design.
      - Not built yet: AC probes of VA and VB at tt_hot and ss_hot come with the whole OTA
        (aegle:benches-full), the supply_current row at ff_cold (ota:spec:supply_current).
    * - 3
