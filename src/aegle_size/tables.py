@@ -29,7 +29,7 @@ VGS_MAX        = 3.3
 VDS_MAX        = 3.3
 
 # Back bias moves the threshold fastest near zero, so its points are closer there
-VSB            = np.array((0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5))
+VSB            = np.array((0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5))
 
 # Model outputs kept for each point, and the name each has in the table.
 # Currents, conductances and capacitances are stored per um of width.

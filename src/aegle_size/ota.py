@@ -1,0 +1,197 @@
+# ==============================================================================
+# ota.py : OTA topology, sizes record and netlist
+# ==============================================================================
+#
+# The signal runs INP -> VA_P -> (MA1 pulls VB_N down) -> VB_P rises -> MI1
+# draws more from the Wilson XP1, which sources AI times that into OUT. The
+# N side reaches OUT through XP2 and the NMOS Wilson XN, which sinks, so a
+# positive V(INP) - V(INN) drives current out of OUT.
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import attenuator
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+
+# ------------------------------------------------------------------------------
+# Stage cells
+# ------------------------------------------------------------------------------
+# Each device is (name, kind, drain, gate, source, bulk). A PMOS whose source
+# is off VDD has its bulk on its source, which is its own n-well.
+
+CELLS = {
+    "ota_dva": {
+        "ports": ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB"),
+        "devices": (
+            ("MA1", "nmos", "VB_N", "VA_P", "SA", "VSS"),
+            ("MA2", "nmos", "VB_P", "VA_N", "SA", "VSS"),
+            ("MA0", "nmos", "SA", "IBIAS", "VSS", "VSS"),
+            ("MA3", "pmos", "VB_P", "VB_P", "VDD", "VDD"),
+            ("MA4", "pmos", "VB_N", "VB_N", "VDD", "VDD"),
+            ("MA5", "pmos", "VB_P", "PB", "VDD", "VDD"),
+            ("MA6", "pmos", "VB_N", "PB", "VDD", "VDD"),
+            ("MA7", "nmos", "VB_P", "IREF", "VSS", "VSS"),
+            ("MA8", "nmos", "VB_N", "IREF", "VSS", "VSS"),
+        ),
+    },
+    "ota_pair": {
+        "ports": ("VSS", "VB_P", "VB_N", "DP", "DN", "IBIAS"),
+        "devices": (
+            ("MI1", "nmos", "DP", "VB_P", "SI", "VSS"),
+            ("MI2", "nmos", "DN", "VB_N", "SI", "VSS"),
+            ("MI0", "nmos", "SI", "IBIAS", "VSS", "VSS"),
+        ),
+    },
+    "ota_mirror_p": {
+        "ports": ("VDD", "IN", "OUT"),
+        "devices": (
+            ("MW1", "pmos", "C", "B", "VDD", "VDD"),
+            ("MW2", "pmos", "B", "B", "VDD", "VDD"),
+            ("MW3", "pmos", "OUT", "IN", "B", "B"),
+            ("MW4", "pmos", "IN", "IN", "C", "C"),
+        ),
+    },
+    "ota_mirror_n": {
+        "ports": ("VSS", "IN", "OUT"),
+        "devices": (
+            ("MW1", "nmos", "C", "B", "VSS", "VSS"),
+            ("MW2", "nmos", "B", "B", "VSS", "VSS"),
+            ("MW3", "nmos", "OUT", "IN", "B", "VSS"),
+            ("MW4", "nmos", "IN", "IN", "C", "VSS"),
+        ),
+    },
+    "ota_bias": {
+        "ports": ("VDD", "VSS", "IBIAS", "IREF", "PB"),
+        "devices": (
+            ("MB1", "nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
+            ("MB2", "nmos", "PB", "IBIAS", "VSS", "VSS"),
+            ("MB3", "pmos", "PB", "PB", "VDD", "VDD"),
+            ("MR1", "nmos", "IREF", "IREF", "VSS", "VSS"),
+        ),
+    },
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "IREF")
+
+INSTANCES = (
+    ("XATT",  attenuator.CELL, ("VDD", "VSS", "INP", "INN", "VA_P", "VA_N")),
+    ("XDVA",  "ota_dva",       ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB")),
+    ("XPAIR", "ota_pair",      ("VSS", "VB_P", "VB_N", "DP", "DN", "IBIAS")),
+    ("XP1",   "ota_mirror_p",  ("VDD", "DP", "OUT")),
+    ("XP2",   "ota_mirror_p",  ("VDD", "DN", "NIN")),
+    ("XN",    "ota_mirror_n",  ("VSS", "NIN", "OUT")),
+    ("XBIAS", "ota_bias",      ("VDD", "VSS", "IBIAS", "IREF", "PB")),
+)
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    finger_um: float
+    fingers: int
+    l_um: float
+
+    @property
+    def w_um(self):
+        return self.finger_um * self.fingers
+
+
+class RecordError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Flat view
+# ------------------------------------------------------------------------------
+def attenuator_devices(sizes):
+    """The attenuator's devices in the same form, M1 as its two halves."""
+    half = Device("pmos", sizes.m1_finger_um, sizes.m1_fingers, sizes.l_um)
+    triode = Device("pmos", sizes.m2_finger_um, sizes.m2_fingers, sizes.l_um)
+    rows = []
+    for side, gate, out in (("P", "INP", "VA_P"), ("N", "INN", "VA_N")):
+        rows.append((f"M2{side}", "pmos", out, gate, "VDD", "VDD", triode))
+        for part in ("A", "B"):
+            rows.append((f"M1{side}{part}", "pmos", "VSS", gate, out, out, half))
+    return rows
+
+
+def flat(att_sizes, devices):
+    """Every device of the top cell: (path, kind, d, g, s, b, Device), nets flattened.
+
+    Nets inside a stage cell are named INSTANCE.NET, as ngspice names them.
+    """
+    rows = []
+    for instance, cell, nets in INSTANCES:
+        if cell == attenuator.CELL:
+            ports = attenuator.PORTS
+            members = attenuator_devices(att_sizes)
+        else:
+            ports = CELLS[cell]["ports"]
+            members = [row + (lookup(devices, cell, row[0]),) for row in CELLS[cell]["devices"]]
+        mapping = dict(zip(ports, nets))
+        for name, kind, *terminals, size in members:
+            if size.kind != kind:
+                raise RecordError(f"{cell}.{name} is a {kind}, the record says {size.kind}")
+            local = [mapping.get(net, f"{instance}.{net}") for net in terminals]
+            rows.append((f"{instance}.{name}", kind, *local, size))
+    return rows
+
+
+def lookup(devices, cell, name):
+    key = f"{cell}.{name}"
+    if key not in devices:
+        raise RecordError(f"no size for {key}")
+    return devices[key]
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+def device_line(name, kind, drain, gate, source, bulk, size):
+    return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[kind]} "
+            f"w={size.w_um:g}u l={size.l_um:g}u ng={size.fingers}")
+
+
+def netlist(att_sizes, devices):
+    lines = ["* " + "=" * 78,
+             "* ota.spice : tunable OTA, stage cells and top cell",
+             "* " + "=" * 78,
+             "* Generated by src/aegle_size/ota.py from build/sizes.json (make netlist).",
+             ""]
+    lines += attenuator.netlist(att_sizes).splitlines()[5:] + [""]
+    for cell, body in CELLS.items():
+        lines.append(f".subckt {cell} {' '.join(body['ports'])}")
+        for name, kind, drain, gate, source, bulk in body["devices"]:
+            lines.append(device_line(name, kind, drain, gate, source, bulk, lookup(devices, cell, name)))
+        lines += [".ends", ""]
+    lines.append(f".subckt ota {' '.join(PORTS)}")
+    for instance, cell, nets in INSTANCES:
+        lines.append(f"{instance} {' '.join(nets)} {cell}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Sizes record
+# ------------------------------------------------------------------------------
+def read(path):
+    """Attenuator sizes, device sizes and the whole record of build/sizes.json."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        att = attenuator.Sizes(**record["attenuator"])
+        devices = {key: Device(**value) for key, value in record["devices"].items()}
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no sizes, run make sizes") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: not a sizes record ({error})") from None
+    return att, devices, record
+
+
+def device_record(devices):
+    return {key: asdict(value) for key, value in devices.items()}
