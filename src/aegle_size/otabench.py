@@ -1,0 +1,381 @@
+# ==============================================================================
+# otabench.py : ngspice measurements of the whole OTA schematic
+# ==============================================================================
+
+import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import attenuator, design, ota, spice
+from .fullscale import TransferError, read_columns
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "ota_op.sp"
+RUNS = ROOT / "build" / "otabench"
+
+SMALL_SIGNAL  = ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")
+SPANS         = {"top": 1.0, "bottom": 0.1}
+HELD_NETS     = ("VDD", "VSS", "INP", "INN", "OUT")
+LOADS         = ("XDVA.MA3", "XDVA.MA4")
+TOP_GM_LIMIT  = 0.01
+SMALL_HZ      = 10.0
+SWEEP_HZ      = (1.0, 1e11)
+SWEEP_POINTS  = 20          # per decade
+FLAT_DECADES  = 2
+
+# Offsets of INP and INN from the common mode, in volts
+CASES = {
+    "balanced_0":    (0.0, 0.0),
+    "balanced_+0.6": (0.3, -0.3),
+    "balanced_-0.6": (-0.3, 0.3),
+    "single_+0.6":   (0.6, 0.0),
+    "single_-0.6":   (-0.6, 0.0),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record and conditions
+# ------------------------------------------------------------------------------
+def number(record, key):
+    if key not in record:
+        raise BenchError(f"sizes record has no {key}")
+    value = record[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise BenchError(f"sizes record: {key} = {value!r} is not a positive number")
+    return float(value)
+
+
+def conditions(record, span):
+    """Common mode in volts, IBIAS and IREF in uA, for one end of the tuning span."""
+    if span not in SPANS:
+        raise BenchError(f"no span {span!r}, expected one of {', '.join(SPANS)}")
+    return (number(record, "common_mode_v"),
+            SPANS[span] * number(record, "ibias_top_ua"),
+            number(record, "iref_ua"))
+
+
+def corner(name):
+    corners = {corner_name: (process, temp) for corner_name, process, temp in design.spec_corners()}
+    if name not in corners:
+        raise BenchError(f"no corner {name!r} in the specification")
+    return corners[name]
+
+
+def view(record):
+    """The flat view of the record's sizes, as ota.flat() gives it."""
+    try:
+        sizes = attenuator.Sizes(**record["attenuator"])
+        devices = {key: ota.Device(**value) for key, value in record["devices"].items()}
+    except (KeyError, TypeError, AttributeError) as error:
+        raise BenchError(f"sizes record: no sizes ({error!r})") from None
+    return ota.flat(sizes, devices)
+
+
+def internal_nets(rows):
+    """Every net of the flat view that no bench source holds, in the order of the view."""
+    nets = []
+    for _, _, *terminals, _ in rows:
+        for net in terminals:
+            if net not in HELD_NETS and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def netlist_file(path):
+    path = Path(path).resolve()
+    if not path.is_file():
+        raise BenchError(f"{path}: no netlist, run make netlist")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+def sources(vcm, ibias_ua, iref_ua, suffix=""):
+    """Supply, bias currents and output source of one copy of the OTA."""
+    vdd, out, ibias, iref = (f"{net}{suffix}" for net in ("VDD", "OUT", "IBIAS", "IREF"))
+    return [f"VDD{suffix}   {vdd} 0 {{vdd}}",
+            f"VOUT{suffix}  {out} 0 {vcm:g}",
+            f"IBIAS{suffix} {vdd} {ibias} {ibias_ua:g}u",
+            f"IREF{suffix}  {vdd} {iref} {iref_ua:g}u"]
+
+
+def drive(vcm, ac=False):
+    """Balanced inputs about the common mode; an AC of 1 V differential if asked."""
+    return ["VSS   VSS 0 0",
+            f"VCM   CM  0 {vcm:g}",
+            f"VDP   INP CM 0{' AC 0.5' if ac else ''}",
+            "EDN   INN CM INP CM -1"]
+
+
+def stages(nets=None, cells=None):
+    """The top cell's instances, placed at the deck's top level as INSTANCES has them.
+
+    nets renames an instance's nets and cells swaps its cell, each keyed by instance.
+    """
+    lines = []
+    for instance, cell, connections in ota.INSTANCES:
+        renamed = (nets or {}).get(instance, {})
+        connections = [renamed.get(net, net) for net in connections]
+        lines.append(f"{instance} {' '.join(connections)} {(cells or {}).get(instance, cell)}")
+    return lines
+
+
+def subcircuit(netlist, cell):
+    """Lines of one .subckt block of a netlist, from its header to .ends."""
+    block = []
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not block and len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            block.append(line)
+        elif block:
+            block.append(line)
+            if fields and fields[0].lower() == ".ends":
+                return block
+    raise BenchError(f"{netlist}: no complete subcircuit {cell}")
+
+
+def deck(title, process, temp, netlist, body, control):
+    return "\n".join([f"* {title}", *spice.header(process, temp), f".include {netlist}", "",
+                      *body, "", ".control", *spice.control_preamble(), *control,
+                      ".endc", ".end", ""])
+
+
+def finite(values, where):
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: {name} = {value}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Parallel runs
+# ------------------------------------------------------------------------------
+def parallel(tasks):
+    """Results of zero-argument callables keyed as given, one worker per usable core."""
+    workers = max(1, min(len(tasks), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(task) for key, task in tasks.items()}
+        results = {}
+        for key, future in futures.items():
+            try:
+                results[key] = future.result()
+            except Exception as error:
+                raise BenchError(f"{key}: {error}") from error
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Small-signal figures
+# ------------------------------------------------------------------------------
+# The flat copy senses the pair's drain currents in 0 V sources, and the top
+# cell copy beside it shares only the inputs, so that its gm can be compared.
+# The bias sources hang from VDD, so the supply current includes them.
+
+
+def small_signal_deck(record, netlist, corner_name, span):
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    process, temp = corner(corner_name)
+    body = [*drive(vcm, ac=True),
+            *sources(vcm, ibias_ua, iref_ua),
+            "VMI1  DP DP_PAIR 0",
+            "VMI2  DN DN_PAIR 0",
+            *stages(nets={"XPAIR": {"DP": "DP_PAIR", "DN": "DN_PAIR"}}),
+            "",
+            *sources(vcm, ibias_ua, iref_ua, suffix="_CELL"),
+            "XOTA VDD_CELL VSS INP INN OUT_CELL IBIAS_CELL IREF_CELL ota"]
+
+    # Low-frequency AC at Vid = 0, 1 V differential
+    control = ["op",
+               "let supply_ua = -1e6 * i(vdd)",
+               "print supply_ua",
+               f"ac lin 1 {SMALL_HZ:g} {SMALL_HZ:g}",
+               "let vid = v(inp) - v(inn)",
+               "let va = v(va_p) - v(va_n)",
+               "let vb = v(vb_p) - v(vb_n)",
+               "let ipair = i(vmi1) - i(vmi2)",
+               "let eta = real(va / vid)",
+               "let av = real(vb / va)",
+               "let gm1_us = 1e6 * real(ipair / vb)",
+               "let ai = real(i(vout) / ipair)",
+               "let gm_us = 1e6 * real(i(vout) / vid)",
+               "let gm_cell_us = 1e6 * real(i(vout_cell) / vid)",
+               "print eta av gm1_us ai gm_us gm_cell_us"]
+    title = f"ota small-signal figures, {corner_name}, {span} of the span"
+    return deck(title, process, temp, netlist, body, control)
+
+
+def check_top_cell(gm_us, gm_cell_us, where="small signal"):
+    """The flat copy and the top cell ota must give the same gm."""
+    if not (math.isfinite(gm_us) and math.isfinite(gm_cell_us)) or gm_us == 0:
+        raise BenchError(f"{where}: gm {gm_us} uS, top cell {gm_cell_us} uS")
+    if abs(gm_cell_us / gm_us - 1) > TOP_GM_LIMIT:
+        raise BenchError(f"{where}: top cell ota gives gm = {gm_cell_us:.5g} uS, the flat copy "
+                         f"{gm_us:.5g} uS, more than {100 * TOP_GM_LIMIT:g}% apart")
+
+
+def small_signal(record, netlist_path, corner_name, span, folder=None):
+    """eta, av, gm1_us, ai, gm_us and supply_ua at Vid = 0."""
+    netlist = netlist_file(netlist_path)
+    text = small_signal_deck(record, netlist, corner_name, span)
+    folder = Path(folder) if folder else RUNS / "small_signal" / f"{corner_name}_{span}"
+    log = spice.run(text, folder, "small_signal")
+    values = finite({name: spice.printed(log, name) for name in (*SMALL_SIGNAL, "gm_cell_us")},
+                    f"{folder}")
+    check_top_cell(values["gm_us"], values.pop("gm_cell_us"), f"{corner_name}, {span}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Driving-point impedance and poles
+# ------------------------------------------------------------------------------
+def pole(frequency, magnitude):
+    """|Z| at the sweep's start, the first frequency at which |Z| falls to 1/sqrt(2) of it,
+    and the peak, the largest |Z| below that frequency over the first."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 2:
+        raise BenchError("impedance sweep: frequency and |Z| differ in shape or hold under two points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise BenchError("impedance sweep: a value is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BenchError("impedance sweep: frequency is not positive and rising")
+    if np.any(magnitude <= 0):
+        raise BenchError("impedance sweep: |Z| is not positive")
+
+    low = magnitude[0]
+    target = low / math.sqrt(2)
+    below = np.flatnonzero(magnitude <= target)
+    if not below.size:
+        raise BenchError(f"|Z| stays above {target:.4g} ohm up to {frequency[-1]:.4g} Hz")
+    index = below[0]
+    if frequency[index - 1] < frequency[0] * 10 ** FLAT_DECADES:
+        raise BenchError(f"|Z| falls to {target:.4g} ohm within {FLAT_DECADES} decades of "
+                         f"{frequency[0]:g} Hz, so the low-frequency value is not flat")
+
+    # Straight line in log |Z| against log f between the two points either side
+    f0, f1 = np.log(frequency[index - 1:index + 1])
+    z0, z1 = np.log(magnitude[index - 1:index + 1])
+    hz = math.exp(f0 + (math.log(target) - z0) * (f1 - f0) / (z1 - z0))
+    return float(low), hz, float(magnitude[:index].max() / low)
+
+
+def pole_deck(record, netlist, net, span):
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    rows = view(record)
+    nets = internal_nets(rows)
+    if net not in nets:
+        raise BenchError(f"no internal net {net!r} in the flat view")
+
+    # A net inside a stage cell is reached through a probe copy of that cell,
+    # used by its one instance only
+    injection = "IPROBE 0 {net} DC 0 AC 1"
+    probe, cells = [], {}
+    instance, _, inner = net.rpartition(".")
+    if instance:
+        cell = {name: cell for name, cell, _ in ota.INSTANCES}[instance]
+        header, *block = subcircuit(netlist, cell)
+        cells[instance] = f"{cell}_probe_{inner.lower()}"
+        probe = [header.replace(cell, cells[instance], 1), *block[:-1],
+                 injection.format(net=inner), block[-1], ""]
+        observed = f"{instance}.{inner}".lower()
+    else:
+        probe = [injection.format(net=net)]
+        observed = net.lower()
+
+    body = [*probe, *drive(vcm), *sources(vcm, ibias_ua, iref_ua), *stages(cells=cells)]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"ac dec {SWEEP_POINTS} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
+               f"let z = mag(v({observed}))",
+               "wrdata impedance.txt z"]
+    title = f"ota driving-point impedance at {net}, tt, 27 C, {span} of the span"
+    return deck(title, "tt", 27, netlist, body, control)
+
+
+def net_pole(record, netlist_path, net, span, folder=None):
+    """r_kohm, mhz and peak of one internal net at tt, 27 C."""
+    netlist = netlist_file(netlist_path)
+    text = pole_deck(record, netlist, net, span)
+    folder = Path(folder) if folder else RUNS / "poles" / span / net
+    spice.run(text, folder, "impedance")
+    try:
+        frequency, magnitude = read_columns(folder / "impedance.txt", ["frequency", "z"])
+    except TransferError as error:
+        raise BenchError(str(error)) from None
+    try:
+        ohm, hz, peak = pole(frequency, magnitude)
+    except BenchError as error:
+        raise BenchError(f"{net}: {error}") from None
+    return {"r_kohm": ohm / 1e3, "mhz": hz / 1e6, "peak": peak}
+
+
+def pole_tasks(record, netlist_path, span, folder=None):
+    root = Path(folder) if folder else RUNS / "poles" / span
+    return {net: (lambda net=net: net_pole(record, netlist_path, net, span, root / net))
+            for net in internal_nets(view(record))}
+
+
+def poles(record, netlist_path, span, folder=None):
+    """{net: {"r_kohm", "mhz", "peak"}} of every internal net, one deck each, in parallel."""
+    netlist_file(netlist_path)
+    conditions(record, span)
+    return parallel(pole_tasks(record, netlist_path, span, folder))
+
+
+# ------------------------------------------------------------------------------
+# Saturation margins
+# ------------------------------------------------------------------------------
+MARGIN_LINE = re.compile(r"^(\S+)\.margin\s*=", re.MULTILINE)
+
+
+def bench_parameters(vcm, inp_v, inn_v, ibias_ua, iref_ua):
+    return "\n".join([
+        "* ota_op.param : drive of the operating-point testbench",
+        "* Generated by src/aegle_size/otabench.py.",
+        f".param vcm   = {vcm:g}",
+        f".param vinp  = {vcm + inp_v:g}",
+        f".param vinn  = {vcm + inn_v:g}",
+        f".param ibias = {ibias_ua:g}u",
+        f".param iref  = {iref_ua:g}u",
+        ""])
+
+
+def bench_deck(netlist, process="tt", temp=27):
+    """benches/ota_op.sp with the kit's models and the netlist put in after its title."""
+    title, *body = BENCH.read_text().splitlines()
+    return "\n".join([title, *spice.header(process, temp), f".include {netlist}",
+                      ".control", *spice.control_preamble(), ".endc", *body]) + "\n"
+
+
+def margins(record, netlist_path, case, span="top", folder=None):
+    """Vds - Vdsat of every device in volts and the DVA load currents in uA, at tt, 27 C."""
+    netlist = netlist_file(netlist_path)
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    if case not in CASES:
+        raise BenchError(f"no drive case {case!r}, expected one of {', '.join(CASES)}")
+    paths = [row[0] for row in view(record)]
+
+    folder = Path(folder) if folder else RUNS / "margins" / span / case
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "ota_op.param").write_text(bench_parameters(vcm, *CASES[case], ibias_ua, iref_ua))
+    log = spice.run(bench_deck(netlist), folder, "ota_op")
+
+    printed = MARGIN_LINE.findall(log)
+    missing = sorted(set(paths) - set(printed))
+    extra = sorted(set(printed) - set(paths))
+    repeated = sorted({path for path in printed if printed.count(path) > 1})
+    if missing or extra or repeated:
+        raise BenchError(f"{folder}: margins do not follow the flat view (missing {missing}, "
+                         f"extra {extra}, repeated {repeated})")
+    found = {path: spice.printed(log, f"{path}.margin") for path in paths}
+    loads = {device: spice.printed(log, f"{device}.load_ua") for device in LOADS}
+    return {"margins": finite(found, str(folder)), "load_currents_ua": finite(loads, str(folder))}

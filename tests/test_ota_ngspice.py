@@ -1,0 +1,301 @@
+# ==============================================================================
+# test_ota_ngspice.py : solver predictions against ngspice on the schematic
+# ==============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from aegle_size import design, ota, otabench, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "build" / "sizes.json"
+NETLIST = ROOT / "build" / "netlist" / "ota.spice"
+PENDING = ROOT / "signoff" / "pending"
+
+CORNERS = [name for name, _, _ in design.spec_corners()]
+SPANS = tuple(otabench.SPANS)
+CASES = tuple(otabench.CASES)
+FIGURES = ("eta", "av", "gm1_us", "gm_us")
+
+RELATIVE = 0.15
+MARGIN_V = 0.05
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+# A row "misses:solver:KIND:FIRST:SECOND  reason" of signoff/pending marks one
+# case below as a strict xfail. KIND is a figure (FIRST a corner, SECOND a
+# span), pole (a net and a span), margin or load_current (a device and a case).
+
+MISS_PREFIX = "misses:solver:"
+
+
+class PendingError(ValueError):
+    pass
+
+
+def solver_misses(text, corners=CORNERS, spans=SPANS, cases=CASES):
+    """{(kind, first, second): reason} of the rows that list a miss of the solver."""
+    allowed = {figure: (corners, spans) for figure in FIGURES}
+    allowed.update({"pole": (None, spans), "margin": (None, cases),
+                    "load_current": (otabench.LOADS, cases)})
+    misses = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split(None, 1)
+        if not fields or fields[0].startswith("#") or not fields[0].startswith(MISS_PREFIX):
+            continue
+        key = tuple(fields[0][len(MISS_PREFIX):].split(":"))
+        reason = fields[1].strip() if len(fields) > 1 else ""
+        if len(key) != 3 or not all(key) or not reason:
+            raise PendingError(f"pending line {number}: {line.strip()!r} is not "
+                               f"'{MISS_PREFIX}KIND:FIRST:SECOND  reason'")
+        kind, first, second = key
+        if kind not in allowed:
+            raise PendingError(f"pending line {number}: no kind {kind!r}, expected one of "
+                               f"{', '.join(allowed)}")
+        for value, choices in zip((first, second), allowed[kind]):
+            if choices is not None and value not in choices:
+                raise PendingError(f"pending line {number}: {value!r} is not one of {', '.join(choices)}")
+        if key in misses:
+            raise PendingError(f"pending line {number}: {fields[0]} is listed twice")
+        misses[key] = reason
+    return misses
+
+
+MISSES = solver_misses(PENDING.read_text())
+
+
+def case(*key):
+    """One parametrised case, a strict xfail when pending lists it."""
+    reason = MISSES.get(key)
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+    return pytest.param(*key, marks=marks, id=":".join(key))
+
+
+# ------------------------------------------------------------------------------
+# Record and its view
+# ------------------------------------------------------------------------------
+# The cases are read from the record at collection. A record that cannot be
+# read still yields one case of each test, which then fails with the reason.
+
+def load():
+    try:
+        att, devices, record = ota.read(SIZES)
+        rows = ota.flat(att, devices)
+    except ota.RecordError as error:
+        return None, [], str(error)
+    return record, rows, None
+
+
+RECORD, ROWS, UNREAD = load()
+NETS = otabench.internal_nets(ROWS) if ROWS else ["unread"]
+DEVICES = [row[0] for row in ROWS] if ROWS else ["unread"]
+
+needs_predictions = pytest.mark.skipif(
+    RECORD is not None and "predicted" not in RECORD,
+    reason=f"{SIZES} has no 'predicted' key yet: the solver that writes its predictions has "
+           "not landed, and this skip goes when it does")
+
+
+@pytest.fixture(scope="module")
+def record():
+    if UNREAD:
+        pytest.fail(f"{UNREAD}")
+    return RECORD
+
+
+@pytest.fixture(scope="module")
+def measured(record, tmp_path_factory):
+    """Every ngspice run of the module in one pool; a run's error stands in for its result."""
+    folder = tmp_path_factory.mktemp("otabench")
+    tasks = {}
+    for corner in CORNERS:
+        for span in SPANS:
+            tasks[("small", corner, span)] = (
+                lambda corner=corner, span=span:
+                otabench.small_signal(record, NETLIST, corner, span, folder / "small" / f"{corner}_{span}"))
+    for span in SPANS:
+        for net in NETS:
+            tasks[("pole", net, span)] = (
+                lambda net=net, span=span:
+                otabench.net_pole(record, NETLIST, net, span, folder / "poles" / span / net))
+    for drive in CASES:
+        tasks[("margins", drive)] = (
+            lambda drive=drive: otabench.margins(record, NETLIST, drive, "top", folder / "margins" / drive))
+
+    def kept(task):
+        try:
+            return task()
+        except (otabench.BenchError, spice.SpiceError) as error:
+            return error
+
+    return otabench.parallel({key: (lambda task=task: kept(task)) for key, task in tasks.items()})
+
+
+def result(measured, key):
+    value = measured[key]
+    if isinstance(value, Exception):
+        pytest.fail(f"{':'.join(key)}: ngspice measurement failed: {value}")
+    return value
+
+
+def prediction(record, *keys):
+    value = record
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            pytest.fail(f"{SIZES}: no prediction at {'/'.join(keys[:depth + 1])}")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        pytest.fail(f"{SIZES}: prediction at {'/'.join(keys)} is {value!r}, not a number")
+    return float(value)
+
+
+# ------------------------------------------------------------------------------
+# Comparisons
+# ------------------------------------------------------------------------------
+
+def relative_error(predicted, measured):
+    """(predicted - measured) / |measured|, ngspice being the reference."""
+    if measured == 0:
+        raise ValueError("measured value is zero")
+    return (predicted - measured) / abs(measured)
+
+
+def within_relative(predicted, measured, limit=RELATIVE):
+    return abs(relative_error(predicted, measured)) <= limit
+
+
+def within_absolute(predicted, measured, limit=MARGIN_V):
+    return abs(predicted - measured) <= limit
+
+
+@needs_predictions
+@pytest.mark.parametrize("figure, corner, span",
+                         [case(figure, corner, span) for figure in FIGURES
+                          for corner in CORNERS for span in SPANS])
+def test_small_signal_prediction(record, measured, figure, corner, span):
+    value = result(measured, ("small", corner, span))[figure]
+    predicted = prediction(record, "predicted", corner, span, figure)
+    assert within_relative(predicted, value), (
+        f"{figure} at {corner}, {span}: solver {predicted:.4g}, ngspice {value:.4g}, "
+        f"{100 * relative_error(predicted, value):+.1f}% against {100 * RELATIVE:g}%")
+
+
+@needs_predictions
+@pytest.mark.parametrize("kind, net, span", [case("pole", net, span) for net in NETS for span in SPANS])
+def test_pole_prediction(record, measured, kind, net, span):
+    value = result(measured, ("pole", net, span))
+    predicted = prediction(record, "poles", span, net, "mhz")
+    assert within_relative(predicted, value["mhz"]), (
+        f"pole of {net}, {span}: solver {predicted:.4g} MHz, ngspice {value['mhz']:.4g} MHz "
+        f"({100 * relative_error(predicted, value['mhz']):+.1f}%), ngspice |Z| {value['r_kohm']:.4g} kOhm "
+        f"peaking {value['peak']:.3g} times its low-frequency value")
+
+
+@needs_predictions
+@pytest.mark.parametrize("kind, device, drive", [case("margin", device, drive)
+                                                 for device in DEVICES for drive in CASES])
+def test_margin_prediction(record, measured, kind, device, drive):
+    value = result(measured, ("margins", drive))["margins"][device]
+    predicted = prediction(record, "margins", "top", drive, device)
+    assert within_absolute(predicted, value), (
+        f"margin of {device}, {drive}: solver {1e3 * predicted:.1f} mV, ngspice {1e3 * value:.1f} mV, "
+        f"against {1e3 * MARGIN_V:g} mV")
+
+
+@needs_predictions
+@pytest.mark.parametrize("kind, device, drive", [case("load_current", device, drive)
+                                                 for device in otabench.LOADS for drive in CASES])
+def test_load_current_prediction(record, measured, kind, device, drive):
+    value = result(measured, ("margins", drive))["load_currents_ua"][device]
+    predicted = prediction(record, "load_currents_ua", "top", drive, device)
+    assert within_relative(predicted, value), (
+        f"load current of {device}, {drive}: solver {predicted:.4g} uA, ngspice {value:.4g} uA")
+
+
+# ------------------------------------------------------------------------------
+# Comparison limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("predicted, inside", [(1.1499, True), (0.8501, True), (1.1501, False), (0.8499, False)])
+def test_relative_limit_either_side(predicted, inside):
+    assert within_relative(predicted, 1.0) is inside
+
+
+@pytest.mark.parametrize("predicted, measured, inside", [
+    (-0.8501, -1.0, True), (-1.1501, -1.0, False), (50.0, 43.4, False), (43.4, 50.0, True)])
+def test_relative_limit_in_both_orders(predicted, measured, inside):
+    assert within_relative(predicted, measured) is inside
+
+
+def test_relative_against_zero_fails():
+    with pytest.raises(ValueError, match="zero"):
+        within_relative(0.1, 0.0)
+
+
+@pytest.mark.parametrize("predicted, measured, inside", [
+    (0.1499, 0.1, True), (0.1, 0.1499, True), (0.1501, 0.1, False), (0.1, 0.1501, False),
+    (-0.0499, 0.0, True), (-0.0501, 0.0, False)])
+def test_margin_limit_in_both_orders(predicted, measured, inside):
+    assert within_absolute(predicted, measured) is inside
+
+
+# ------------------------------------------------------------------------------
+# Pending rows
+# ------------------------------------------------------------------------------
+
+def test_pending_rows_of_every_kind():
+    text = "\n".join([
+        "# comment misses:solver:eta:tt:top  not a row",
+        "misses:equation-square-law-b-0.5  another kind of miss",
+        "misses:solver:eta:ss_cold:bottom    square law at the bottom",
+        "misses:solver:pole:XN.B:top         a feedback node",
+        "misses:solver:margin:XPAIR.MI1:single_+0.6  pair at its edge",
+        "misses:solver:load_current:XDVA.MA4:balanced_-0.6  load starves",
+        "aegle:solver  the solver is not built yet"])
+    assert solver_misses(text) == {
+        ("eta", "ss_cold", "bottom"): "square law at the bottom",
+        ("pole", "XN.B", "top"): "a feedback node",
+        ("margin", "XPAIR.MI1", "single_+0.6"): "pair at its edge",
+        ("load_current", "XDVA.MA4", "balanced_-0.6"): "load starves"}
+
+
+@pytest.mark.parametrize("row, message", [
+    ("misses:solver:eta:tt", "is not 'misses:solver:KIND"),
+    ("misses:solver:eta:tt:top:extra  reason", "is not 'misses:solver:KIND"),
+    ("misses:solver:eta:tt:top", "is not 'misses:solver:KIND"),
+    ("misses:solver:eta::top  reason", "is not 'misses:solver:KIND"),
+    ("misses:solver:ai:tt:top  reason", "no kind 'ai'"),
+    ("misses:solver:eta:tt_warm:top  reason", "'tt_warm' is not one of"),
+    ("misses:solver:gm_us:tt:middle  reason", "'middle' is not one of"),
+    ("misses:solver:pole:VB_P:bottom_  reason", "'bottom_' is not one of"),
+    ("misses:solver:margin:XDVA.MA1:single_+0.7  reason", "'single_\\+0.7' is not one of"),
+    ("misses:solver:load_current:XDVA.MA5:balanced_0  reason", "'XDVA.MA5' is not one of"),
+], ids=["short", "long", "no reason", "empty field", "kind", "corner", "span", "pole span", "case",
+        "load device"])
+def test_garbled_pending_row_fails(row, message):
+    with pytest.raises(PendingError, match=f"pending line 2: .*{message}"):
+        solver_misses("# rows\n" + row + "\n")
+
+
+def test_pending_row_listed_twice_fails():
+    row = "misses:solver:av:tt:top  reason"
+    with pytest.raises(PendingError, match="listed twice"):
+        solver_misses(f"{row}\n{row} again\n")
+
+
+def test_listed_miss_is_a_strict_xfail(monkeypatch):
+    monkeypatch.setitem(MISSES, ("pole", "XN.B", "top"), "a feedback node")
+    (mark,) = case("pole", "XN.B", "top").marks
+    assert mark.name == "xfail"
+    assert mark.kwargs == {"strict": True, "reason": "a feedback node"}
+    assert not case("pole", "XN.B", "bottom").marks
+
+
+def test_every_listed_miss_names_a_case():
+    cases = {(figure, corner, span) for figure in FIGURES for corner in CORNERS for span in SPANS}
+    cases |= {("pole", net, span) for net in NETS for span in SPANS}
+    cases |= {("margin", device, drive) for device in DEVICES for drive in CASES}
+    cases |= {("load_current", device, drive) for device in otabench.LOADS for drive in CASES}
+    assert not sorted(set(MISSES) - cases)
