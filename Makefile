@@ -18,6 +18,8 @@ VIEWS   ?= netlist
 INPUTS  := build/design.toml
 TABLES  := build/tables/index.json
 GMLAW   := build/tables/gm_law.txt
+WHOLE   := build/sizes.json
+OTA     := build/netlist/ota.spice
 SIZES   := build/netlist/ota_attenuator.json
 NETLIST := build/netlist/ota_attenuator.spice
 PARAMS  := build/netlist/ota_attenuator.param
@@ -26,7 +28,7 @@ GDS     := build/gds/ota_attenuator.gds
 NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup tables netlist layout signoff pytest test clean FORCE
+.PHONY: all setup tables sizes netlist layout signoff pytest test clean FORCE
 
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
@@ -68,15 +70,24 @@ $(GMLAW): $(TABLES) src/aegle_size/gmlaw.py signoff/ota.limits.toml
 	$(PYTHON) -m aegle_size.gmlaw $(@D)
 
 # ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+# The solver writes its best sizing with every missed constraint marked, and
+# fails only on inputs that cannot be sized at all.
+sizes: $(WHOLE)
+
+$(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) signoff/ota.limits.toml \
+          $(addprefix src/aegle_size/,solver.py circuit.py ota.py attenuator.py design.py \
+                                      equation.py tables.py fullscale.py floorplan.py)
+	time $(PYTHON) -m aegle_size.solver build $(DESIGN)
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-netlist: $(NETLIST)
+netlist: $(OTA) $(NETLIST)
 
-$(NETLIST) $(SIZES) $(PARAMS) &: $(VENV)/ready $(INPUTS) $(TABLES) src/aegle_size/attenuator.py \
-                                  src/aegle_size/design.py src/aegle_size/floorplan.py \
-                                  src/aegle_size/equation.py src/aegle_size/tables.py \
-                                  src/aegle_size/gmlaw.py signoff/ota.limits.toml
-	time $(PYTHON) -m aegle_size.attenuator build/netlist $(DESIGN)
+$(OTA) $(NETLIST) $(SIZES) $(PARAMS) &: $(WHOLE) src/aegle_size/ota.py src/aegle_size/attenuator.py
+	time $(PYTHON) -m aegle_size.ota $(WHOLE) build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -96,10 +107,10 @@ $(PICTURE): $(GDS) $(NOTES) layout/render.py
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-pytest: $(TABLES) $(GMLAW) $(NETLIST) $(GDS)
+pytest: $(TABLES) $(GMLAW) $(OTA) $(NETLIST) $(GDS)
 	time $(PYTHON) -m pytest -q tests
 
-signoff: $(NETLIST) $(PARAMS) $(GDS)
+signoff: $(OTA) $(NETLIST) $(PARAMS) $(GDS)
 	time signoff run signoff/ota.toml -D views=$(VIEWS)
 
 test: pytest signoff

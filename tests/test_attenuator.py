@@ -2,6 +2,7 @@
 # test_attenuator.py : sizes, netlist and measured eta
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 import subprocess
@@ -16,14 +17,23 @@ from aegle_size import attenuator, design, equation, spice, tables
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "attenuator.sp"
 BUILT_SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
-VCM = design.load().common_mode_v
+VCM = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
+
+# The range cases below were worked out for the attenuator alone at 1.65 V
+ALONE = dataclasses.replace(design.load(), common_mode_v=1.65)
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    record = attenuator.write(folder, design.load())
+    record = attenuator.write(folder, dataclasses.replace(design.load(), common_mode_v=VCM))
     return folder, record
+
+
+def test_solver_attenuator_is_the_one_sized_alone(built):
+    _, record = built
+    whole = json.loads((ROOT / "build" / "sizes.json").read_text())
+    assert whole["attenuator"] == record["sizes"]
 
 
 # ------------------------------------------------------------------------------
@@ -303,7 +313,10 @@ CEILING_VCM = 3.3 - THRESHOLD - 1.2 / (1 - attenuator.ETA_TARGET)
 
 def design_file(tmp_path, **inputs):
     text = (ROOT / "design" / "ota.toml").read_text()
+    inputs = {"common_mode_v": 1.65, **inputs}
     for name, value in inputs.items():
+        if not any(line.split("=")[0].strip() == name for line in text.splitlines()):
+            text += f"{name} = {value}\n"
         text = "\n".join(f"{name} = {value}" if line.split("=")[0].strip() == name else line
                          for line in text.splitlines()) + "\n"
     path = tmp_path / "mine.toml"
@@ -375,7 +388,7 @@ def test_bad_design_file_prints_one_line(tmp_path, text, reason):
     pytest.param("LENGTH_UM", (0.5, 0.4), "no L on the 0.5 um grid", id="no length"),
 ])
 def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
-    inputs = design.load()
+    inputs = ALONE
     attenuator.sizes_for(inputs)
     monkeypatch.setattr(attenuator, name, bounds)
     with pytest.raises(attenuator.SizingError, match=message):
@@ -387,12 +400,12 @@ def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
 ])
 def test_size_at_its_range_passes(monkeypatch, name, bounds):
     monkeypatch.setattr(attenuator, name, bounds)
-    assert attenuator.sizes_for(design.load()).l_um == 3.0
+    assert attenuator.sizes_for(ALONE).l_um == 3.0
 
 
 def test_length_range_bounds_the_choice(monkeypatch):
     monkeypatch.setattr(attenuator, "LENGTH_UM", (0.5, 2.5))
-    assert attenuator.sizes_for(design.load()).l_um == 2.5
+    assert attenuator.sizes_for(ALONE).l_um == 2.5
 
 
 # ------------------------------------------------------------------------------
@@ -405,14 +418,14 @@ def test_length_of_nearest_current_in_either_order(monkeypatch, currents, length
         return 2.9, 1e-6 * currents.get(sizes.l_um, 100.0)
     monkeypatch.setattr(attenuator, "operating_point", stand_in)
     table = attenuator.device_tables().get("pmos", "tt", 27)
-    sizes = attenuator.draw(table, 2.0, design.load(), {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    sizes = attenuator.draw(table, 2.0, ALONE, {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.l_um == length
 
 
 @pytest.mark.parametrize("etas, finger1", [({3.5: 0.36, 4.0: 0.375}, 4.0), ({3.5: 0.375, 4.0: 0.36}, 3.5)])
 def test_finger_nearest_the_target_eta_in_either_order(monkeypatch, etas, finger1):
     monkeypatch.setattr(attenuator, "table_eta", lambda table, b, length, inputs: etas[round(2.0 * b, 6)])
-    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, design.load(),
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, ALONE,
                             {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.m1_finger_um == finger1
 
@@ -422,14 +435,14 @@ def test_eta_tolerance_just_inside_and_past(monkeypatch, eta, m2_finger):
     def stand_in(table, b, length, inputs):
         return eta if b < 1.8 or b > 1.95 else 0.37
     monkeypatch.setattr(attenuator, "table_eta", stand_in)
-    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, design.load(),
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, ALONE,
                             {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.m2_finger_um == m2_finger
 
 
 def test_too_little_area_widens_the_fingers(monkeypatch):
     monkeypatch.setattr(attenuator, "area_needed", lambda b: 16 * 3.5 + 0.01)
-    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 2.0, design.load(),
+    sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 2.0, ALONE,
                             {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.m2_finger_um > 2.0
     assert sizes.w1_um * sizes.l_um >= 16 * 3.5 + 0.01
@@ -438,18 +451,18 @@ def test_too_little_area_widens_the_fingers(monkeypatch):
 def test_b_out_of_reach_fails(monkeypatch):
     monkeypatch.setattr(attenuator, "ETA_TARGET", 0.7)
     with pytest.raises(attenuator.SizingError, match="design: supply_v = 3.3, .* no B from"):
-        attenuator.sizes_for(design.load())
+        attenuator.sizes_for(ALONE)
 
 
 def test_sizing_without_the_pmos_table_fails(tmp_path):
     (tmp_path / tables.INDEX).write_text(json.dumps({"tables": {}}))
     with pytest.raises(attenuator.SizingError, match="common_mode_v = 1.65: no table pmos_tt_27"):
-        attenuator.sizes_for(design.load(), folder=tmp_path)
+        attenuator.sizes_for(ALONE, folder=tmp_path)
 
 
 def test_sizing_without_tables_fails(tmp_path):
     with pytest.raises(attenuator.SizingError, match="run make tables"):
-        attenuator.sizes_for(design.load(), folder=tmp_path)
+        attenuator.sizes_for(ALONE, folder=tmp_path)
 
 
 # ------------------------------------------------------------------------------
@@ -470,11 +483,11 @@ def test_fingers_hold_their_tracks(tmp_path, common_mode_v):
 
 @pytest.mark.parametrize("floor, m2_finger", [(2.0, 2.0), (2.005, 2.5)])
 def test_finger_floor_just_inside_and_past(floor, m2_finger):
-    sizes = attenuator.sizes_for(design.load(), floors={"m1_finger_um": 1.0, "m2_finger_um": floor})
+    sizes = attenuator.sizes_for(ALONE, floors={"m1_finger_um": 1.0, "m2_finger_um": floor})
     assert sizes.m2_finger_um == m2_finger
 
 
 def test_sizing_without_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(attenuator.SizingError, match="sg13g2_tech.json"):
-        attenuator.sizes_for(design.load())
+        attenuator.sizes_for(ALONE)

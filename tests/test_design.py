@@ -26,7 +26,12 @@ def test_embedded_default_loads():
     inputs = design.load()
     assert inputs.gm_top_us == 50
     assert inputs.supply_v == 3.3
-    assert inputs.common_mode_v == 1.65
+    assert inputs.common_mode_v is None
+
+
+def test_common_mode_left_out_is_the_solver_choice(tmp_path):
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("common_mode_v"))
+    assert design.load(write(tmp_path, text)).common_mode_v is None
 
 
 def test_good_file_loads(tmp_path):

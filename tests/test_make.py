@@ -2,6 +2,7 @@
 # test_make.py : build rules that follow the design file
 # ==============================================================================
 
+import json
 import os
 import shutil
 import subprocess
@@ -32,6 +33,13 @@ def project(tmp_path):
     if not (tables / "index.json").is_file():
         pytest.fail(f"{tables} is missing: run make tables first")
     (copy / "build" / "tables").symlink_to(tables)
+
+    # The default design's sizing comes along, with its times, so that only a
+    # change of design runs the solver again
+    for name in ("design.toml", "sizes.json", "sizes.txt"):
+        if not (ROOT / "build" / name).is_file():
+            pytest.fail(f"build/{name} is missing: run make sizes first")
+        shutil.copy2(ROOT / "build" / name, copy / "build" / name)
     return copy
 
 
@@ -58,7 +66,8 @@ def test_netlist_follows_design_content(project):
 
     assert make(project, "netlist").returncode == 0
     assert built(project) == default
-    assert ".param vcm = 1.65" in built(project, PARAMS)
+    vcm = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
+    assert f".param vcm = {vcm:g}" in built(project, PARAMS)
 
 
 def test_unchanged_design_rebuilds_nothing(project):
@@ -67,7 +76,8 @@ def test_unchanged_design_rebuilds_nothing(project):
     result = make(project, "netlist")
     assert result.returncode == 0
     assert (project / NETLIST).stat().st_mtime_ns == stamp
-    assert "aegle_size.attenuator" not in result.stdout
+    assert "aegle_size.solver" not in result.stdout
+    assert "aegle_size.ota" not in result.stdout
 
 
 def test_design_older_than_netlist_still_counts(project):

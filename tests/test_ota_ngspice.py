@@ -16,7 +16,7 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = [name for name, _, _ in design.spec_corners()]
 SPANS = tuple(otabench.SPANS)
 CASES = tuple(otabench.CASES)
-FIGURES = ("eta", "av", "gm1_us", "gm_us")
+FIGURES = ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")
 
 RELATIVE = 0.15
 MARGIN_V = 0.05
@@ -92,11 +92,6 @@ RECORD, ROWS, UNREAD = load()
 NETS = otabench.internal_nets(ROWS) if ROWS else ["unread"]
 DEVICES = [row[0] for row in ROWS] if ROWS else ["unread"]
 
-needs_predictions = pytest.mark.skipif(
-    RECORD is not None and "predicted" not in RECORD,
-    reason=f"{SIZES} has no 'predicted' key yet: the solver that writes its predictions has "
-           "not landed, and this skip goes when it does")
-
 
 @pytest.fixture(scope="module")
 def record():
@@ -170,7 +165,6 @@ def within_absolute(predicted, measured, limit=MARGIN_V):
     return abs(predicted - measured) <= limit
 
 
-@needs_predictions
 @pytest.mark.parametrize("figure, corner, span",
                          [case(figure, corner, span) for figure in FIGURES
                           for corner in CORNERS for span in SPANS])
@@ -182,7 +176,6 @@ def test_small_signal_prediction(record, measured, figure, corner, span):
         f"{100 * relative_error(predicted, value):+.1f}% against {100 * RELATIVE:g}%")
 
 
-@needs_predictions
 @pytest.mark.parametrize("kind, net, span", [case("pole", net, span) for net in NETS for span in SPANS])
 def test_pole_prediction(record, measured, kind, net, span):
     value = result(measured, ("pole", net, span))
@@ -193,7 +186,6 @@ def test_pole_prediction(record, measured, kind, net, span):
         f"peaking {value['peak']:.3g} times its low-frequency value")
 
 
-@needs_predictions
 @pytest.mark.parametrize("kind, device, drive", [case("margin", device, drive)
                                                  for device in DEVICES for drive in CASES])
 def test_margin_prediction(record, measured, kind, device, drive):
@@ -204,7 +196,6 @@ def test_margin_prediction(record, measured, kind, device, drive):
         f"against {1e3 * MARGIN_V:g} mV")
 
 
-@needs_predictions
 @pytest.mark.parametrize("kind, device, drive", [case("load_current", device, drive)
                                                  for device in otabench.LOADS for drive in CASES])
 def test_load_current_prediction(record, measured, kind, device, drive):

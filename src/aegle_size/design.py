@@ -11,6 +11,9 @@ DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
 
 
+OPTIONAL = ("common_mode_v",)
+
+
 class DesignError(ValueError):
     pass
 
@@ -22,7 +25,7 @@ class Design:
     linear_range_v: float
     load_pf: float
     supply_v: float
-    common_mode_v: float
+    common_mode_v: float | None = None      # chosen by the solver when absent
 
 
 def load(path=DEFAULT):
@@ -36,7 +39,7 @@ def load(path=DEFAULT):
 
     names = [field.name for field in fields(Design)]
     unknown = sorted(set(raw) - set(names))
-    missing = [name for name in names if name not in raw]
+    missing = [name for name in names if name not in raw and name not in OPTIONAL]
     if unknown:
         raise DesignError(f"{path}: unknown input {', '.join(unknown)}")
     if missing:
@@ -44,6 +47,8 @@ def load(path=DEFAULT):
 
     values = {}
     for name in names:
+        if name not in raw:
+            continue
         value = raw[name]
         # TOML booleans are ints to Python, so they are refused by type first
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -55,7 +60,7 @@ def load(path=DEFAULT):
     design = Design(**values)
     if design.tuning_span <= 1:
         raise DesignError(f"{path}: tuning_span = {design.tuning_span} must exceed 1")
-    if design.common_mode_v >= design.supply_v:
+    if design.common_mode_v is not None and design.common_mode_v >= design.supply_v:
         raise DesignError(f"{path}: common_mode_v must lie below supply_v")
     return design
 

@@ -8,10 +8,12 @@
 # positive V(INP) - V(INN) drives current out of OUT.
 
 import json
-from dataclasses import asdict, dataclass
+import sys
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from . import attenuator
+from . import design as design_inputs
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
@@ -195,3 +197,35 @@ def read(path):
 
 def device_record(devices):
     return {key: asdict(value) for key, value in devices.items()}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def write(sizes_path, out_dir, design_path):
+    """The whole netlist and the attenuator's own views from one sizes record."""
+    att, devices, record = read(sizes_path)
+    out_dir = Path(out_dir)
+    path = out_dir / "ota.spice"
+    path.unlink(missing_ok=True)
+    inputs = replace(design_inputs.load(design_path), common_mode_v=record["common_mode_v"])
+    attenuator.write(out_dir, inputs, str(design_path), sizes=att)
+    path.write_text(netlist(att, devices))
+    return path
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m aegle_size.ota SIZES.json OUT_DIR DESIGN.toml", file=sys.stderr)
+        return 2
+    try:
+        write(*argv)
+    except (RecordError, design_inputs.DesignError, attenuator.SizingError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+# ==============================================================================
+# circuit.py : table-based operating point and small-signal network
+# ==============================================================================
+#
+# Every device current comes from the device tables, so the operating point
+# is the tables' own prediction of what ngspice will find. Cases (inputs,
+# bias currents, output voltage) are solved side by side as one batch.
+
+import math
+
+import numpy as np
+
+from . import tables
+
+GMIN         = 1e-12      # S from every node to VSS, for a defined matrix
+MAX_STEP_V   = 0.2        # Newton step limit per node
+TOLERANCE_A  = 1e-10
+TOLERANCE_V  = 1e-7
+ITERATIONS   = 200
+DAMPING_AFTER = 40
+QUANTITIES   = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd")
+AVT_MV_UM    = {"nmos": 7.0, "pmos": 4.5}
+
+
+class CircuitError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Device model at one length
+# ------------------------------------------------------------------------------
+class Model:
+    """A device table cut at one length; look-ups are vectorised and clipped.
+
+    The clip keeps every bias on the table. A device driven off it (negative
+    Vds in a sweep) reads the edge value, and its margin shows the fault.
+    """
+
+    def __init__(self, table, length_um):
+        lengths = table.lengths
+        if not lengths[0] - 1e-9 <= length_um <= lengths[-1] + 1e-9:
+            raise CircuitError(f"{table.name}: L = {length_um:g} um is off the table")
+        inverse = 1 / lengths[::-1]
+        index = int(np.clip(np.searchsorted(inverse, 1 / length_um, side="right") - 1, 0, len(inverse) - 2))
+        weight = float(np.clip((1 / length_um - inverse[index]) / (inverse[index + 1] - inverse[index]), 0, 1))
+        low, high = len(lengths) - 1 - index, len(lengths) - 2 - index
+        self.data = np.stack([(1 - weight) * table.data[name][low] + weight * table.data[name][high]
+                              for name in QUANTITIES])
+        self.vsb = table.axes["vsb"]
+        self.vgs = table.axes["vgs"]
+        self.vds = table.axes["vds"]
+        self.name = f"{table.name} L={length_um:g}"
+
+    @staticmethod
+    def _locate(grid, value):
+        value = np.clip(value, grid[0], grid[-1])
+        index = np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2)
+        weight = (value - grid[index]) / (grid[index + 1] - grid[index])
+        return index, weight
+
+    def lookup(self, vgs, vds, vsb):
+        """Every quantity at once, shape (len(QUANTITIES), *bias shape), per um."""
+        i, wi = self._locate(self.vsb, vsb)
+        j, wj = self._locate(self.vgs, vgs)
+        k, wk = self._locate(self.vds, vds)
+        total = 0
+        for di, fi in ((0, 1 - wi), (1, wi)):
+            for dj, fj in ((0, 1 - wj), (1, wj)):
+                for dk, fk in ((0, 1 - wk), (1, wk)):
+                    total = total + self.data[:, i + di, j + dj, k + dk] * (fi * fj * fk)
+        return total
+
+
+class Models:
+    """Models of one corner, made once per length."""
+
+    def __init__(self, device_tables, process, temp):
+        self.tables = {kind: device_tables.get(kind, process, temp) for kind in ("nmos", "pmos")}
+        self.cache = {}
+
+    def get(self, kind, length_um):
+        key = (kind, round(length_um, 6))
+        if key not in self.cache:
+            self.cache[key] = Model(self.tables[kind], length_um)
+        return self.cache[key]
+
+
+# ------------------------------------------------------------------------------
+# Network
+# ------------------------------------------------------------------------------
+class Network:
+    """Devices on named nets; fixed nets are held by sources, the rest solved.
+
+    rows are (path, kind, drain, gate, source, bulk, size) as ota.flat() gives.
+    wells maps a net to its n-well capacitance in F, added to VSS.
+    """
+
+    def __init__(self, rows, fixed, models, wells=None):
+        self.rows = rows
+        self.fixed = list(fixed)
+        nets = []
+        for row in rows:
+            for net in row[2:6]:
+                if net not in nets and net not in self.fixed:
+                    nets.append(net)
+        self.free = nets
+        self.nets = self.free + self.fixed
+        self.index = {net: number for number, net in enumerate(self.nets)}
+        self.models = [models.get(row[1], row[6].l_um) for row in rows]
+        self.widths = np.array([row[6].w_um for row in rows])
+        self.terminals = np.array([[self.index[net] for net in row[2:6]] for row in rows])
+        self.signs = np.array([1.0 if row[1] == "nmos" else -1.0 for row in rows])
+        self.wells = wells or {}
+        for model in self.models:
+            if not (np.array_equal(model.vsb, self.models[0].vsb) and np.array_equal(model.vgs, self.models[0].vgs)
+                    and np.array_equal(model.vds, self.models[0].vds)):
+                raise CircuitError(f"{model.name}: bias axes differ from {self.models[0].name}")
+        # devices, vsb, vgs, vds, quantities
+        self.stacked = np.stack([np.moveaxis(model.data, 0, -1) for model in self.models])
+        per_width = np.array([0.0 if name in ("vdsat", "vth") else 1.0 for name in QUANTITIES])
+        self.scale = np.where(per_width[None, :] > 0, self.widths[:, None], 1.0)
+
+    # --------------------------------------------------------------------------
+    # Device biases and quantities
+    # --------------------------------------------------------------------------
+    def evaluate(self, voltages):
+        """Quantities of every device, shape (devices, quantities, cases), in amperes and farads.
+
+        Biases are magnitudes: an nmos reads vgs, vds, vsb and a pmos vsg, vsd, vbs.
+        """
+        vgs, vds, vsb = self.biases(voltages)
+        first = self.models[0]
+        i, wi = Model._locate(first.vsb, vsb)
+        j, wj = Model._locate(first.vgs, vgs)
+        k, wk = Model._locate(first.vds, vds)
+        device = np.arange(len(self.models))[:, None]
+        total = 0
+        for di, fi in ((0, 1 - wi), (1, wi)):
+            for dj, fj in ((0, 1 - wj), (1, wj)):
+                for dk, fk in ((0, 1 - wk), (1, wk)):
+                    total = total + self.stacked[device, i + di, j + dj, k + dk] * (fi * fj * fk)[..., None]
+        values = np.moveaxis(total, 2, 1) * self.scale[:, :, None]
+        return values
+
+    def biases(self, voltages):
+        """(vgs, vds, vsb) magnitudes of every device, each (devices, cases)."""
+        drain, gate, source, bulk = (voltages[:, self.terminals[:, t]].T for t in range(4))
+        sign = self.signs[:, None]
+        return sign * (gate - source), sign * (drain - source), sign * (source - bulk)
+
+    def stamps(self, values):
+        """Current leaving each net and the conductance matrix, per case."""
+        cases = values.shape[2]
+        size = len(self.nets)
+        current = np.zeros((cases, size))
+        matrix = np.zeros((cases, size, size))
+        q = {name: values[:, QUANTITIES.index(name)] for name in ("id", "gm", "gds", "gmb")}
+        for number in range(len(self.rows)):
+            drain, gate, source, bulk = self.terminals[number]
+            # Current into the drain and out of the source, whatever the kind;
+            # its derivatives in the node voltages read the same for both kinds
+            flowing = self.signs[number] * q["id"][number]
+            gm, gds, gmb = q["gm"][number], q["gds"][number], q["gmb"][number]
+            current[:, drain] += flowing
+            current[:, source] -= flowing
+            for net, value in ((gate, gm), (drain, gds), (source, -(gm + gds + gmb)), (bulk, gmb)):
+                matrix[:, drain, net] += value
+                matrix[:, source, net] -= value
+        return current, matrix
+
+    # --------------------------------------------------------------------------
+    # DC operating point
+    # --------------------------------------------------------------------------
+    def solve(self, fixed_values, injected, guess):
+        """Node voltages of every case.
+
+        fixed_values maps each fixed net to an array of case voltages;
+        injected maps a free net to the current pushed into it; guess maps
+        each free net to a start voltage (scalar or array).
+        """
+        cases = len(next(iter(fixed_values.values())))
+        voltages = np.zeros((cases, len(self.nets)))
+        for net, value in fixed_values.items():
+            voltages[:, self.index[net]] = value
+        for net in self.free:
+            voltages[:, self.index[net]] = guess[net]
+        source = np.zeros((cases, len(self.free)))
+        for net, value in injected.items():
+            source[:, self.index[net]] = value
+        count = len(self.free)
+
+        for iteration in range(ITERATIONS):
+            values = self.evaluate(voltages)
+            current, matrix = self.stamps(values)
+            residual = current[:, :count] - source + GMIN * voltages[:, :count]
+            jacobian = matrix[:, :count, :count] + GMIN * np.eye(count)
+            step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
+            largest = np.max(np.abs(step), axis=1, keepdims=True)
+            step *= np.minimum(1.0, MAX_STEP_V / np.maximum(largest, 1e-30))
+            # The look-up is piecewise linear, so Newton can cycle between two
+            # cells; later steps are damped to settle it
+            step *= 0.5 ** (iteration // DAMPING_AFTER)
+            voltages[:, :count] += step
+            if np.max(np.abs(residual)) < TOLERANCE_A and np.max(largest) < TOLERANCE_V:
+                return voltages
+        worst = int(np.argmax(np.max(np.abs(residual), axis=1)))
+        raise CircuitError(f"no operating point after {ITERATIONS} Newton steps "
+                           f"(case {worst}, residual {np.max(np.abs(residual[worst])):.3g} A)")
+
+    def voltage(self, voltages, net):
+        return voltages[:, self.index[net]]
+
+    # --------------------------------------------------------------------------
+    # Small signal
+    # --------------------------------------------------------------------------
+    def capacitance(self, values):
+        """Capacitance matrix of every case over all nets, in F."""
+        cases = values.shape[2]
+        size = len(self.nets)
+        matrix = np.zeros((cases, size, size))
+        cgg, cgs, cgd = (values[:, QUANTITIES.index(name)] for name in ("cgg", "cgs", "cgd"))
+        for number in range(len(self.rows)):
+            drain, gate, source, bulk = self.terminals[number]
+            cgb = np.maximum(cgg[number] - cgs[number] - cgd[number], 0)
+            for other, value in ((source, cgs[number]), (drain, cgd[number]), (bulk, cgb)):
+                if other == gate:
+                    continue
+                matrix[:, gate, gate] += value
+                matrix[:, other, other] += value
+                matrix[:, gate, other] -= value
+                matrix[:, other, gate] -= value
+        for net, value in self.wells.items():
+            if net in self.index:
+                matrix[:, self.index[net], self.index[net]] += value
+        return matrix

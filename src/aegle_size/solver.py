@@ -1,0 +1,1001 @@
+# ==============================================================================
+# solver.py : whole-OTA sizing and predicted figures from the tables
+# ==============================================================================
+
+import json
+import math
+import multiprocessing
+import os
+import sys
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import attenuator, circuit, fullscale, ota, tables
+from . import design as design_inputs
+
+TOP = Path(__file__).resolve().parents[2]
+
+# ------------------------------------------------------------------------------
+# Fixed choices
+# ------------------------------------------------------------------------------
+IBIAS_TOP_UA   = 10.0
+IREF_UA        = 10.0
+BIAS_FINGERS   = 2          # fingers of each input diode
+BIAS_FINGER_UM = 2.0
+BIAS_L_UM      = 2.0
+GRID_UM        = 0.5
+FULL_SCALE_V   = 0.6        # linear input range, differential peak
+SWING_V        = 0.6        # OUT either side of VCM
+SQUARE_LAW_5   = 0.624      # Vid / Vov of a square-law pair at 5% compression
+IREF_WINDOW    = (0.85, 1.15)
+SPANS          = {"top": 1.0, "bottom": 0.1}
+LAW_POINTS     = 10
+VCM_RANGE      = (1.2, 1.65)
+
+# ------------------------------------------------------------------------------
+# Limits of the solver's own constraints
+# ------------------------------------------------------------------------------
+OFFSET_SIGMA_MV  = 4.5
+OFFSET_SYST_MV   = 1.0
+TAU_SUM_NS       = 1e3 / (2 * math.pi * 50.0)
+SAT_MARGIN_V     = 0.05
+LOAD_SWING       = 0.5
+SUPPLY_UA        = 400.0
+IC_FLOOR         = 10.0     # inversion coefficient of both pairs at the bottom
+GM_TOLERANCE     = 0.10
+SLOPE_ERROR_PCT  = 10.0
+HOT_CORNERS      = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
+
+# n-well to substrate, outer well of the kit's diodes.lib (doutcaparea_mod),
+# with the well drawn 1 um outside a row of fingers at 1 um pitch beyond L
+WELL_CJ_F_UM2    = 70.13e-18
+WELL_VJ          = 0.3357
+WELL_MJ          = 0.3874
+WELL_CJSW_F_UM   = 236.0e-18
+WELL_MJSW        = 0.18
+WELL_PHP         = 0.2
+WELL_MARGIN_UM   = 1.0
+ROW_PITCH_UM     = 1.0
+
+FIXED   = ("VDD", "VSS", "INP", "INN", "OUT")
+# The N half of the signal reaches OUT through one more mirror; the two halves
+# add at OUT, so the time constants are the mean of the two paths' sums.
+PATH_P  = ("VA_N", "VB_P", "DP", "XP1.B", "XP1.C")
+PATH_N  = ("VA_P", "VB_N", "DN", "XP2.B", "XP2.C", "NIN", "XN.B", "XN.C")
+GROUPS  = {
+    "attenuator": ("XATT.",),
+    "dva_pair":   ("XDVA.MA1", "XDVA.MA2"),
+    "dva_load":   ("XDVA.MA3", "XDVA.MA4", "XDVA.MA5", "XDVA.MA6", "XDVA.MA7", "XDVA.MA8"),
+    "pair":       ("XPAIR.MI1", "XPAIR.MI2"),
+    "mirror_p":   ("XP1.", "XP2."),
+    "mirror_n":   ("XN.",),
+    "bias":       ("XBIAS.", "XDVA.MA0", "XPAIR.MI0"),
+}
+CASES = {
+    "balanced": lambda vcm, vid: (vcm + vid / 2, vcm - vid / 2),
+    "single":   lambda vcm, vid: (vcm + vid, np.full_like(vid, vcm)),
+}
+SWEEP_V  = np.round(np.arange(-0.9, 0.9001, 0.02), 6)
+
+
+class SolverError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+@dataclass
+class Sizing:
+    common_mode_v: float
+    att: attenuator.Sizes
+    devices: dict
+    currents: dict = field(default_factory=dict)
+
+    def rows(self):
+        return ota.flat(self.att, self.devices)
+
+
+def well_capacitance(size, volts):
+    length = size.fingers * (size.l_um + ROW_PITCH_UM) + ROW_PITCH_UM + 2 * WELL_MARGIN_UM
+    width = size.finger_um + 2 * WELL_MARGIN_UM
+    area, perimeter = length * width, 2 * (length + width)
+    volts = max(volts, 0.0)
+    return (area * WELL_CJ_F_UM2 / (1 + volts / WELL_VJ) ** WELL_MJ
+            + perimeter * WELL_CJSW_F_UM / (1 + volts / WELL_PHP) ** WELL_MJSW)
+
+
+def wells(rows, volts):
+    """Capacitance to VSS of every n-well that is not on VDD, by net."""
+    found = {}
+    for path, kind, drain, gate, source, bulk, size in rows:
+        if kind == "pmos" and bulk != "VDD":
+            found[bulk] = found.get(bulk, 0.0) + well_capacitance(size, volts.get(bulk, 2.0))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Operating points of a batch of cases
+# ------------------------------------------------------------------------------
+def guess(vdd):
+    rough = {"VA_P": vdd - 0.4, "VA_N": vdd - 0.4, "VB_P": vdd - 1.05, "VB_N": vdd - 1.05,
+             "XDVA.SA": vdd - 2.15, "XPAIR.SI": vdd - 2.4, "DP": vdd - 1.9, "DN": vdd - 1.9,
+             "XP1.B": vdd - 1.0, "XP1.C": vdd - 1.0, "XP2.B": vdd - 1.0, "XP2.C": vdd - 1.0,
+             "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9}
+    return rough
+
+
+class Bench:
+    """The sized OTA at one corner, solved from the tables."""
+
+    def __init__(self, sizing, models, vdd):
+        self.sizing = sizing
+        self.vdd = vdd
+        self.rows = sizing.rows()
+        self.network = circuit.Network(self.rows, FIXED, models)
+        self.network.wells = {}
+        self.start = None
+
+    def solve(self, vinp, vinn, vout, ibias_ua, iref_ua, start=None):
+        vinp = np.atleast_1d(np.asarray(vinp, dtype=float))
+        count = len(vinp)
+        full = lambda value: np.broadcast_to(np.asarray(value, dtype=float), (count,)).copy()
+        fixed = {"VDD": full(self.vdd), "VSS": full(0.0), "INP": vinp, "INN": full(vinn), "OUT": full(vout)}
+        injected = {"IBIAS": full(ibias_ua) * 1e-6, "IREF": full(iref_ua) * 1e-6}
+        if start is None:
+            start = {net: value for net, value in guess(self.vdd).items()}
+        return self.network.solve(fixed, injected, start)
+
+    def start_from(self, voltages):
+        return {net: voltages[:, self.network.index[net]] for net in self.network.free}
+
+    def well_values(self, voltages):
+        mean = {net: float(np.mean(voltages[:, self.network.index[net]])) for net in self.network.free}
+        return wells(self.rows, mean)
+
+
+# ------------------------------------------------------------------------------
+# Small-signal figures
+# ------------------------------------------------------------------------------
+def small_signal(bench, voltages):
+    """eta, Av, gm1, AI, gm, offsets and node poles of every case at Vid = 0."""
+    network = bench.network
+    values = network.evaluate(voltages)
+    current, conductance = network.stamps(values)
+    free = len(network.free)
+    conductance[:, :free, :free] += circuit.GMIN * np.eye(free)
+    index = network.index
+    out = index["OUT"]
+
+    # differential drive, one volt
+    drive = np.zeros(len(network.nets))
+    drive[index["INP"]], drive[index["INN"]] = 0.5, -0.5
+    fixed_part = conductance[:, :free, free:] @ drive[free:]
+    nodes = np.linalg.solve(conductance[:, :free, :free], -fixed_part[..., None])[..., 0]
+    full = np.concatenate([nodes, np.broadcast_to(drive[free:], (len(nodes), len(drive) - free))], axis=1)
+
+    def device_current(path):
+        number = [row[0] for row in network.rows].index(path)
+        quantity = {name: values[number, circuit.QUANTITIES.index(name)] for name in ("gm", "gds", "gmb")}
+        drain, gate, source, bulk = network.terminals[number]
+        return (quantity["gm"] * full[:, gate] + quantity["gds"] * full[:, drain]
+                - (quantity["gm"] + quantity["gds"] + quantity["gmb"]) * full[:, source]
+                + quantity["gmb"] * full[:, bulk])
+
+    va = full[:, index["VA_P"]] - full[:, index["VA_N"]]
+    vb = full[:, index["VB_P"]] - full[:, index["VB_N"]]
+    pair = device_current("XPAIR.MI1") - device_current("XPAIR.MI2")
+    io = -(conductance[:, out, :] * full).sum(axis=1)
+    figures = {"eta": va, "av": vb / va, "gm1_us": 1e6 * pair / vb, "ai": io / pair, "gm_us": 1e6 * io}
+
+    # systematic offset and supply
+    figures["offset_systematic_mv"] = 1e3 * current[:, out] / io
+    figures["vdd_ua"] = 1e6 * current[:, index["VDD"]]
+
+    # offset of every device's threshold, each as a current across its channel
+    sigma = {}
+    inverse = np.linalg.inv(conductance[:, :free, :free])
+    for number, row in enumerate(network.rows):
+        path, kind, size = row[0], row[1], row[6]
+        drain, gate, source, bulk = network.terminals[number]
+        gm = values[number, circuit.QUANTITIES.index("gm")]
+        push = np.zeros((len(nodes), len(network.nets)))
+        push[:, drain] += gm
+        push[:, source] -= gm
+        response = -(inverse @ push[:, :free, None])[..., 0]
+        change = -(conductance[:, out, :free] * response).sum(axis=1) - push[:, out]
+        avt = circuit.AVT_MV_UM[kind] / math.sqrt(size.w_um * size.l_um)
+        sigma[path] = np.abs(change / io) * avt
+    figures["offset_devices_mv"] = sigma
+    figures["offset_sigma_mv"] = np.sqrt(sum(value ** 2 for value in sigma.values()))
+    return figures, values, conductance, full
+
+
+def node_poles(bench, voltages, values, conductance):
+    """Driving-point R, C, R C and the -3 dB frequency of |Z| of every free net."""
+    network = bench.network
+    network.wells = bench.well_values(voltages)
+    capacitance = network.capacitance(values)
+    free = len(network.free)
+    g = conductance[:, :free, :free]
+    c = capacitance[:, :free, :free]
+    resistance = np.diagonal(np.linalg.inv(g), axis1=1, axis2=2)
+    node_c = np.diagonal(c, axis1=1, axis2=2)
+    frequencies = np.logspace(4, 10.5, 261)
+    magnitude = np.empty((len(frequencies),) + resistance.shape)
+    for number, frequency in enumerate(frequencies):
+        magnitude[number] = np.abs(np.diagonal(np.linalg.inv(g + 2j * math.pi * frequency * c),
+                                               axis1=1, axis2=2))
+    ratio = magnitude / np.abs(resistance)[None]
+    poles = np.full(resistance.shape, np.nan)
+    for case in range(resistance.shape[0]):
+        for net in range(free):
+            below = np.flatnonzero(ratio[:, case, net] < 1 / math.sqrt(2))
+            if below.size and below[0] > 0:
+                k = below[0]
+                x0, x1 = math.log10(frequencies[k - 1]), math.log10(frequencies[k])
+                y0, y1 = ratio[k - 1, case, net], ratio[k, case, net]
+                target = 1 / math.sqrt(2)
+                poles[case, net] = 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+    return {"r_ohm": resistance, "c_f": node_c, "tau_s": resistance * node_c, "pole_hz": poles,
+            "capacitance": capacitance}
+
+
+def gm_bandwidth(bench, values, conductance, capacitance):
+    """-3 dB frequency of the short-circuit gm, from the same network."""
+    network = bench.network
+    free = len(network.free)
+    out = network.index["OUT"]
+    drive = np.zeros(len(network.nets))
+    drive[network.index["INP"]], drive[network.index["INN"]] = 0.5, -0.5
+    frequencies = np.logspace(5, 10, 201)
+    gains = []
+    for frequency in frequencies:
+        matrix = conductance + 2j * math.pi * frequency * capacitance
+        rhs = -(matrix[:, :free, free:] @ drive[free:])
+        nodes = np.linalg.solve(matrix[:, :free, :free], rhs[..., None])[..., 0]
+        full = np.concatenate([nodes, np.broadcast_to(drive[free:], (len(nodes), len(drive) - free))], axis=1)
+        gains.append(np.abs((matrix[:, out, :] * full).sum(axis=1)))
+    gains = np.array(gains)
+    ratio = gains / gains[0]
+    result = np.full(gains.shape[1], frequencies[-1])
+    for case in range(gains.shape[1]):
+        below = np.flatnonzero(ratio[:, case] < 1 / math.sqrt(2))
+        if below.size:
+            result[case] = frequencies[below[0]]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Large-signal sweeps
+# ------------------------------------------------------------------------------
+def device_number(bench, path):
+    return [row[0] for row in bench.network.rows].index(path)
+
+
+def drain_currents(bench, values, paths):
+    return {path: values[device_number(bench, path), circuit.QUANTITIES.index("id")] for path in paths}
+
+
+TRIODE = ("XATT.M2",)        # in triode by design, never held to a saturation margin
+
+
+def margins(bench, voltages, values):
+    """Vds - Vdsat of every device, (devices, cases)."""
+    vgs, vds, vsb = bench.network.biases(voltages)
+    vdsat = values[:, circuit.QUANTITIES.index("vdsat")]
+    return {row[0]: vds[number] - vdsat[number] for number, row in enumerate(bench.network.rows)}
+
+
+def sweep(bench, conditions, grid=SWEEP_V):
+    """Io and each stage's output over SWEEP_V for every condition.
+
+    conditions is a list of (drive, ibias_ua, iref_ua, vout). The sweep runs
+    out from Vid = 0 each way, each point starting from the last.
+    """
+    vcm = bench.sizing.common_mode_v
+    count = len(conditions)
+    drive = [condition[0] for condition in conditions]
+    ibias = np.array([condition[1] for condition in conditions])
+    iref = np.array([condition[2] for condition in conditions])
+    vout = np.array([condition[3] for condition in conditions])
+
+    def inputs(vid):
+        pairs = [CASES[name](vcm, np.array([vid]))[0:2] for name in drive]
+        return (np.array([float(np.atleast_1d(p)[0]) for p, _ in pairs]),
+                np.array([float(np.atleast_1d(n)[0]) for _, n in pairs]))
+
+    zero = int(np.argmin(np.abs(grid)))
+    order = list(range(zero, len(grid))) + list(range(zero - 1, -1, -1))
+    solved = {}
+    start = guess(bench.vdd)
+    for position in order:
+        if position == zero - 1:
+            start = bench.start_from(solved[zero])
+        vinp, vinn = inputs(grid[position])
+        voltages = bench.network.solve(
+            {"VDD": np.full(count, bench.vdd), "VSS": np.zeros(count), "INP": vinp, "INN": vinn, "OUT": vout},
+            {"IBIAS": ibias * 1e-6, "IREF": iref * 1e-6}, start)
+        solved[position] = voltages
+        start = bench.start_from(voltages)
+
+    index = bench.network.index
+    points = {"io": [], "va": [], "vb": [], "pair": [], "load3": [], "load4": []}
+    peaks = {}
+    for position in range(len(grid)):
+        voltages = solved[position]
+        values = bench.network.evaluate(voltages)
+        current, _ = bench.network.stamps(values)
+        found = drain_currents(bench, values, ("XPAIR.MI1", "XPAIR.MI2", "XDVA.MA3", "XDVA.MA4"))
+        points["io"].append(-current[:, index["OUT"]])
+        points["va"].append(voltages[:, index["VA_P"]] - voltages[:, index["VA_N"]])
+        points["vb"].append(voltages[:, index["VB_P"]] - voltages[:, index["VB_N"]])
+        points["pair"].append(found["XPAIR.MI1"] - found["XPAIR.MI2"])
+        points["load3"].append(found["XDVA.MA3"])
+        points["load4"].append(found["XDVA.MA4"])
+        if abs(abs(grid[position]) - FULL_SCALE_V) < 1e-9 or position == zero:
+            peaks[round(float(grid[position]), 3)] = margins(bench, voltages, values)
+    return {name: np.array(value).T for name, value in points.items()}, peaks
+
+
+def stage_errors(curves, at_v=FULL_SCALE_V):
+    """Each stage's departure from its own small-signal line at +/- at_v, per condition."""
+    zero = int(np.argmin(np.abs(SWEEP_V)))
+    chain = (("attenuator", None, "va"), ("dva", "va", "vb"), ("pair", "vb", "pair"), ("mirrors", "pair", "io"))
+    errors = {}
+    for name, source, target in chain:
+        x = np.broadcast_to(SWEEP_V, curves[target].shape) if source is None else curves[source]
+        y = curves[target]
+        slope = (y[:, zero + 1] - y[:, zero - 1]) / (x[:, zero + 1] - x[:, zero - 1])
+        worst = np.zeros(y.shape[0])
+        for peak in (at_v, -at_v):
+            k = int(np.argmin(np.abs(SWEEP_V - peak)))
+            line = slope * (x[:, k] - x[:, zero])
+            deviation = (y[:, k] - y[:, zero] - line) / line
+            worst = np.where(np.abs(deviation) > np.abs(worst), deviation, worst)
+        errors[name] = worst
+    return errors
+
+
+NULL_GUARD_V = 0.05
+
+
+def full_scale(vid, io):
+    """Full scale as the specification defines it, from a table-based sweep.
+
+    Samples within NULL_GUARD_V of the null are left out, because the look-up
+    is piecewise linear there and its local slope departs from the fitted one
+    by several percent. A transfer without a null or slope gives 0.
+    """
+    try:
+        transfer = fullscale.analyse(vid, io)
+    except fullscale.TransferError:
+        return 0.0
+    dv = vid - transfer.null_v
+    line = transfer.slope * dv
+    tripped = (np.abs(io - line) >= fullscale.DEVIATION * np.abs(line)) & (np.abs(dv) >= NULL_GUARD_V)
+    sides = []
+    for side in (dv > 0, dv < 0):
+        hits = np.abs(dv[side & tripped])
+        sides.append(hits.min() if hits.size else np.abs(dv[side]).max())
+    return float(min(sides))
+
+
+def full_scales(curves):
+    return np.array([full_scale(SWEEP_V, io) for io in curves["io"]])
+
+
+# ------------------------------------------------------------------------------
+# Predicted figures at one corner
+# ------------------------------------------------------------------------------
+def law_currents():
+    return np.logspace(-1, 0, LAW_POINTS) * IBIAS_TOP_UA
+
+
+def slope_error_pct(ibias, gm):
+    fit = np.dot(ibias, gm) / np.dot(ibias, ibias)
+    return 100 * float(np.max(np.abs(gm - fit * ibias) / (fit * ibias)))
+
+
+def inversion(bench, voltages, values, path):
+    """Inversion coefficient of one device from gm/Id against its weak-inversion gm/Id."""
+    number = device_number(bench, path)
+    vgs, vds, vsb = (bias[number] for bias in bench.network.biases(voltages))
+    model = bench.network.models[number]
+    gm_id = values[number, circuit.QUANTITIES.index("gm")] / values[number, circuit.QUANTITIES.index("id")]
+    vth = values[number, circuit.QUANTITIES.index("vth")]
+    weak = model.lookup(vth - 0.25, vds, vsb)
+    ratio = (weak[circuit.QUANTITIES.index("gm")] / weak[circuit.QUANTITIES.index("id")]) / gm_id
+    return ((2 * ratio - 1) ** 2 - 1) / 4
+
+
+def overdrive(bench, voltages, values, path):
+    number = device_number(bench, path)
+    vgs = bench.network.biases(voltages)[0][number]
+    return vgs - values[number, circuit.QUANTITIES.index("vth")]
+
+
+def predict_corner(sizing, models, vdd=3.3, full=True):
+    bench = Bench(sizing, models, vdd)
+    vcm = sizing.common_mode_v
+    ibias_points = law_currents()
+    fractions = (1.0,) + IREF_WINDOW
+    ibias = np.tile(ibias_points, len(fractions))
+    iref = np.repeat(np.array(fractions) * IREF_UA, LAW_POINTS)
+    count = len(ibias)
+    voltages = bench.solve(np.full(count, vcm), vcm, vcm, ibias, iref)
+    figures, values, conductance, _ = small_signal(bench, voltages)
+    figures["supply_ua"] = figures["vdd_ua"] + ibias + iref
+
+    top, bottom = LAW_POINTS - 1, 0
+    result = {"spans": {}, "slope_error_pct": {}}
+    for span, number in (("top", top), ("bottom", bottom)):
+        entry = {name: float(figures[name][number])
+                 for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua",
+                              "offset_systematic_mv", "offset_sigma_mv")}
+        entry["offset_devices_mv"] = {path: float(value[number])
+                                      for path, value in figures["offset_devices_mv"].items()}
+        result["spans"][span] = entry
+    for position, fraction in enumerate(fractions):
+        chosen = slice(position * LAW_POINTS, (position + 1) * LAW_POINTS)
+        result["slope_error_pct"][f"{fraction:g}"] = slope_error_pct(ibias[chosen], figures["gm_us"][chosen])
+    result["supply_ua"] = float(max(figures["supply_ua"][k * LAW_POINTS + top] for k in range(len(fractions))))
+    result["dva_overdrive_v"] = float(overdrive(bench, voltages, values, "XDVA.MA1")[bottom])
+    result["dva_inversion"] = float(inversion(bench, voltages, values, "XDVA.MA1")[bottom])
+    result["pair_inversion"] = float(inversion(bench, voltages, values, "XPAIR.MI1")[bottom])
+
+    # node time constants at both ends of the span, iref nominal
+    spans = [top, bottom]
+    chosen_voltages = voltages[spans]
+    small, chosen_values, chosen_g, _ = small_signal(bench, chosen_voltages)
+    poles = node_poles(bench, chosen_voltages, chosen_values, chosen_g)
+    bandwidth = gm_bandwidth(bench, chosen_values, chosen_g, poles["capacitance"])
+    result["poles"] = {}
+    for position, span in enumerate(("top", "bottom")):
+        entry = {}
+        for number, net in enumerate(bench.network.free):
+            entry[net] = {"mhz": float(poles["pole_hz"][position, number] / 1e6),
+                          "r_kohm": float(poles["r_ohm"][position, number] / 1e3),
+                          "c_ff": float(poles["c_f"][position, number] * 1e15),
+                          "tau_ns": float(poles["tau_s"][position, number] * 1e9)}
+        result["poles"][span] = entry
+        paths = [sum(entry[net]["tau_ns"] for net in path) for path in (PATH_P, PATH_N)]
+        result["spans"][span]["tau_sum_ns"] = float(np.mean(paths))
+        result["spans"][span]["gm_bandwidth_mhz"] = float(bandwidth[position] / 1e6)
+
+    result.update(large_signal(bench, vcm, full))
+    return result
+
+
+PEAKS_V = np.array([-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6])
+
+
+def large_signal(bench, vcm, full=True):
+    conditions, labels = [], []
+    for span, fraction in SPANS.items():
+        for iref in IREF_WINDOW:
+            for drive in CASES:
+                for delta in (-SWING_V, 0.0, SWING_V):
+                    conditions.append((drive, fraction * IBIAS_TOP_UA, iref * IREF_UA, vcm + delta))
+                    labels.append(f"{span}/iref{iref:g}/{drive}/out{delta:+.1f}")
+    grid = SWEEP_V if full else PEAKS_V
+    curves, peaks = sweep(bench, conditions, grid)
+
+    zero = int(np.argmin(np.abs(grid)))
+    swing = np.zeros(len(conditions))
+    for name in ("load3", "load4"):
+        for peak in (FULL_SCALE_V, -FULL_SCALE_V):
+            k = int(np.argmin(np.abs(grid - peak)))
+            swing = np.maximum(swing, np.abs(curves[name][:, k] / curves[name][:, zero] - 1))
+
+    worst_margin = {}
+    sums = np.full(len(conditions), np.inf)
+    for peak, table in peaks.items():
+        if peak == 0.0:
+            continue
+        for path, values in table.items():
+            if path.startswith(TRIODE):
+                continue
+            k = int(np.argmin(values))
+            if path not in worst_margin or values[k] < worst_margin[path][0]:
+                worst_margin[path] = (float(values[k]), f"{labels[k]}/vid{peak:+.1f}")
+        sums = np.minimum(sums, np.minimum(table["XDVA.MA1"] + table["XPAIR.MI2"],
+                                           table["XDVA.MA2"] + table["XPAIR.MI1"]))
+    result = {
+        "load_swing": {label: float(value) for label, value in zip(labels, swing)},
+        "margins_v": worst_margin,
+        "margin_sum_v": {label: float(value) for label, value in zip(labels, sums)},
+    }
+    if full:
+        errors = stage_errors(curves)
+        result["full_scale_v"] = {label: float(value) for label, value in zip(labels, full_scales(curves))}
+        result["stage_errors_pct"] = {label: {name: float(100 * errors[name][k]) for name in errors}
+                                      for k, label in enumerate(labels)}
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Sizing rules
+# ------------------------------------------------------------------------------
+# The free choices of one sizing. Currents are at the top of the span; the
+# overdrives are Vgs - Vth at tt, 27 C, and the offset target sets the areas.
+KNOBS = {
+    "id_ua":           40.0,     # DVA tail
+    "ic3_ua":          10.0,     # DVA load current from IREF
+    "k":               0.0,      # extra load current per unit ID
+    "load_vov_v":      0.35,
+    "load_l_um":       2.0,
+    "dva_l_um":        8.0,
+    "pair_vov_v":      0.5,
+    "pair_l_um":       4.0,
+    "ai":              2,
+    "mirror_p_vov_v":  0.25,
+    "mirror_n_vov_v":  0.25,
+    "mirror_l_um":     1.0,
+    "offset_mv":       OFFSET_SIGMA_MV,
+    "bias_l_um":       BIAS_L_UM,
+}
+FLOOR_MARGIN     = 1.2      # DVA pair overdrive at the bottom over its floor
+MAX_FINGER_UM    = 10.0
+MAX_L_UM         = 20.0
+PB_FINGERS       = 4        # the PMOS diode of the cancel sources
+OFFSET_GROUPS    = ("dva_pair", "dva_load", "pair", "mirror_p", "mirror_n")
+
+
+def grid_up(value):
+    return GRID_UM * math.ceil(value / GRID_UM - 1e-9)
+
+
+def shaped(kind, width_um, length_um, down=False):
+    """A device of about width_um on the finger grid, fingers no wider than MAX_FINGER_UM."""
+    width_um = max(width_um, GRID_UM)
+    fingers = max(1, math.ceil(width_um / MAX_FINGER_UM - 1e-9))
+    rounded = GRID_UM * math.floor(width_um / fingers / GRID_UM + 1e-9) if down else grid_up(width_um / fingers)
+    finger = max(rounded, GRID_UM)
+    return ota.Device(kind, finger, fingers, min(grid_up(length_um), MAX_L_UM))
+
+
+def density(table, length_um, vov, vds=None, vsb=0.0):
+    """Drain current per um at Vgs = Vth + vov; a diode when vds is None."""
+    vgs = table.at("vth", length_um, 1.0, 1.0 if vds is None else vds, vsb) + vov
+    for _ in range(3):
+        vgs = table.at("vth", length_um, vgs, vgs if vds is None else vds, vsb) + vov
+    return table.at("id", length_um, vgs, vgs if vds is None else vds, vsb)
+
+
+def bias_device(kind, fingers, finger_um=BIAS_FINGER_UM, length_um=BIAS_L_UM):
+    if fingers < 1:
+        raise SolverError(f"a bias {kind} needs at least one finger, the currents give {fingers}")
+    return ota.Device(kind, finger_um, int(fingers), length_um)
+
+
+def ratio_fingers(current_ua, reference_ua, reference_fingers, what):
+    fingers = current_ua / reference_ua * reference_fingers
+    if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
+        raise SolverError(f"{what} of {current_ua:g} uA is not a whole number of "
+                          f"{reference_ua / reference_fingers:g} uA fingers")
+    return int(round(fingers))
+
+
+def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
+    """Every device but the attenuator's, from the knobs at tt, 27 C."""
+    nmos, pmos = device_tables.get("nmos", "tt", 27), device_tables.get("pmos", "tt", 27)
+    id_ua, ic3_ua, k, ai = knobs["id_ua"], knobs["ic3_ua"], knobs["k"], int(knobs["ai"])
+    floor = eta * FULL_SCALE_V / SQUARE_LAW_5 * FLOOR_MARGIN
+    scale = lambda group: math.sqrt(areas.get(group, 1.0))
+    devices = {}
+
+    # bias inputs and tails; the load's references grow with the load group,
+    # since their mirrors must keep the reference's finger and L
+    grown = scale("dva_load")
+    load_finger, load_length = grid_up(BIAS_FINGER_UM * grown), grid_up(BIAS_L_UM * grown)
+    devices["ota_bias.MB1"] = bias_device("nmos", BIAS_FINGERS)
+    devices["ota_bias.MB2"] = bias_device("nmos", BIAS_FINGERS)
+    devices["ota_bias.MB3"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
+    devices["ota_bias.MR1"] = bias_device("nmos", BIAS_FINGERS, load_finger, load_length)
+    devices["ota_dva.MA0"] = bias_device("nmos", ratio_fingers(id_ua, IBIAS_TOP_UA, BIAS_FINGERS, "ID"))
+    devices["ota_pair.MI0"] = bias_device("nmos", ratio_fingers(it_ua, IBIAS_TOP_UA, BIAS_FINGERS, "IT"))
+
+    # DVA pair, held to its overdrive floor at the bottom of the span
+    length = knobs["dva_l_um"] * scale("dva_pair")
+    width = id_ua / 2 / 10 * 1e-6 / density(nmos, min(length, MAX_L_UM), floor, 0.8, 1.5)
+    # rounded down, so the density and with it the overdrive only rise
+    pair = shaped("nmos", width, length, down=True)
+    devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
+
+    # DVA loads, cancel sources and sinks
+    load_ua = ic3_ua + k * id_ua
+    length = knobs["load_l_um"] * scale("dva_load")
+    width = load_ua * 1e-6 / density(pmos, min(length, MAX_L_UM), knobs["load_vov_v"])
+    devices["ota_dva.MA3"] = devices["ota_dva.MA4"] = shaped("pmos", width, length)
+    cancel = ratio_fingers((1 - 2 * k) * id_ua / 2, IBIAS_TOP_UA, PB_FINGERS, "cancel current")
+    devices["ota_dva.MA5"] = devices["ota_dva.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
+    devices["ota_dva.MA7"] = devices["ota_dva.MA8"] = bias_device(
+        "nmos", ratio_fingers(ic3_ua, IREF_UA, BIAS_FINGERS, "IC3"), load_finger, load_length)
+
+    # transconductance pair
+    if pair_width_um is None:
+        pair_width_um = it_ua / 2 * 1e-6 / density(nmos, knobs["pair_l_um"], knobs["pair_vov_v"], 0.6, 1.0)
+    devices["ota_pair.MI1"] = devices["ota_pair.MI2"] = shaped(
+        "nmos", pair_width_um * scale("pair"), knobs["pair_l_um"] * scale("pair"))
+
+    # improved Wilson mirrors, AI in the PMOS pair, 1:1 in the NMOS
+    length = knobs["mirror_l_um"] * scale("mirror_p")
+    unit = shaped("pmos", it_ua / 2 * 1e-6 / density(pmos, min(length, MAX_L_UM), knobs["mirror_p_vov_v"]), length)
+    wide = ota.Device("pmos", unit.finger_um, unit.fingers * ai, unit.l_um)
+    devices["ota_mirror_p.MW1"] = devices["ota_mirror_p.MW4"] = unit
+    devices["ota_mirror_p.MW2"] = devices["ota_mirror_p.MW3"] = wide
+    length = knobs["mirror_l_um"] * scale("mirror_n")
+    unit = shaped("nmos", ai * it_ua / 2 * 1e-6 / density(nmos, min(length, MAX_L_UM), knobs["mirror_n_vov_v"]), length)
+    for name in ("MW1", "MW2", "MW3", "MW4"):
+        devices[f"ota_mirror_n.{name}"] = unit
+    return devices
+
+
+def group_sigma(offsets, group):
+    prefixes = GROUPS[group]
+    return math.sqrt(sum(value ** 2 for path, value in offsets.items() if path.startswith(prefixes)))
+
+
+BASE_LENGTHS = {"dva_pair": "dva_l_um", "dva_load": "bias_l_um", "pair": "pair_l_um",
+                "mirror_p": "mirror_l_um", "mirror_n": "mirror_l_um"}
+
+
+def tt_figures(sizing, models, vdd):
+    bench = Bench(sizing, models, vdd)
+    vcm = sizing.common_mode_v
+    ibias = np.array([IBIAS_TOP_UA, IBIAS_TOP_UA / 10])
+    voltages = bench.solve(np.full(2, vcm), vcm, vcm, ibias, IREF_UA)
+    figures = small_signal(bench, voltages)[0]
+    return figures
+
+
+def attenuator_at(vcm, inputs, device_tables, source="design"):
+    """Attenuator sizes and its table eta at tt, 27 C, at one common mode."""
+    try:
+        att = attenuator.sizes_for(replace(inputs, common_mode_v=vcm), source, folder=device_tables.folder)
+        eta = attenuator.table_eta(device_tables.get("pmos", "tt", 27), att.b, att.l_um,
+                                   replace(inputs, common_mode_v=vcm))
+    except attenuator.SizingError as error:
+        raise SolverError(str(error)) from None
+    return att, eta
+
+
+def size_at(vcm, knobs, inputs, device_tables, source="design", stage=None):
+    """A whole sizing at one common mode, from the knobs."""
+    att, eta = stage or attenuator_at(vcm, inputs, device_tables, source)
+    models = circuit.Models(device_tables, "tt", 27)
+    target = inputs.gm_top_us
+    it_ua, pair_width, areas = 40.0, None, {}
+    for round_number in range(6):
+        devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas)
+        sizing = Sizing(vcm, att, devices)
+        figures = tt_figures(sizing, models, inputs.supply_v)
+        gm = float(figures["gm_us"][0])
+        if not gm > 0:
+            raise SolverError(f"{source}: the sizing at VCM = {vcm:g} V has no transconductance")
+        if round_number < 3:
+            attenuator_sigma = group_sigma({p: v[1] for p, v in figures["offset_devices_mv"].items()}, "attenuator")
+            share = math.sqrt(max(knobs["offset_mv"] ** 2 - attenuator_sigma ** 2, 0.01) / len(OFFSET_GROUPS))
+            for group in OFFSET_GROUPS:
+                sigma = group_sigma({p: v[1] for p, v in figures["offset_devices_mv"].items()}, group)
+                limit = (MAX_L_UM / knobs[BASE_LENGTHS[group]]) ** 2
+                areas[group] = float(np.clip(areas.get(group, 1.0) * (sigma / share) ** 2, 0.25, limit))
+            it_ua = max(5.0, 5.0 * round(it_ua * target / gm / 5.0))
+            pair_width = None
+        else:
+            width = devices["ota_pair.MI1"].w_um / math.sqrt(areas.get("pair", 1.0))
+            pair_width = width * 1e-6 * 1e6 * (target / gm) ** 2
+            pair_width = pair_width
+    devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas)
+    currents = {"ibias_top_ua": IBIAS_TOP_UA, "iref_ua": IREF_UA, "id_ua": knobs["id_ua"],
+                "ic3_ua": knobs["ic3_ua"], "k": knobs["k"], "it_ua": it_ua, "ai": int(knobs["ai"])}
+    return Sizing(vcm, att, devices, currents)
+
+
+# ------------------------------------------------------------------------------
+# Operating points of the op testbench
+# ------------------------------------------------------------------------------
+OP_CASES = {
+    "balanced_0":    ("balanced", 0.0),
+    "balanced_+0.6": ("balanced", 0.6),
+    "balanced_-0.6": ("balanced", -0.6),
+    "single_+0.6":   ("single", 0.6),
+    "single_-0.6":   ("single", -0.6),
+}
+
+
+def op_cases(sizing, models, vdd, fraction):
+    """Vds - Vdsat of every device and the DVA load currents in each op case, OUT at VCM."""
+    bench = Bench(sizing, models, vdd)
+    vcm = sizing.common_mode_v
+    names = list(OP_CASES)
+    count = len(names)
+    start = guess(vdd)
+    for step in (0.0, 0.25, 0.5, 0.75, 1.0):
+        vinp, vinn = [], []
+        for name in names:
+            drive, vid = OP_CASES[name]
+            p, n = CASES[drive](vcm, np.array([step * vid]))
+            vinp.append(float(np.atleast_1d(p)[0]))
+            vinn.append(float(np.atleast_1d(n)[0]))
+        voltages = bench.network.solve(
+            {"VDD": np.full(count, vdd), "VSS": np.zeros(count), "INP": np.array(vinp),
+             "INN": np.array(vinn), "OUT": np.full(count, vcm)},
+            {"IBIAS": np.full(count, fraction * IBIAS_TOP_UA * 1e-6), "IREF": np.full(count, IREF_UA * 1e-6)},
+            start)
+        start = bench.start_from(voltages)
+    values = bench.network.evaluate(voltages)
+    found = margins(bench, voltages, values)
+    loads = drain_currents(bench, values, ("XDVA.MA3", "XDVA.MA4"))
+    return ({name: {path: float(found[path][k]) for path in found} for k, name in enumerate(names)},
+            {name: {path: float(1e6 * loads[path][k]) for path in loads} for k, name in enumerate(names)})
+
+
+# ------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------
+@dataclass
+class Constraint:
+    name: str
+    limit: str
+    unit: str
+    worst: float
+    margin: float            # positive when met
+    where: str
+    by_corner: dict
+    missed: list
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+
+def constraints(corners, target_gm_us):
+    """The solver's own constraints over every corner of a prediction."""
+    found = []
+
+    def add(name, limit, unit, per_corner, sense, bound):
+        # per_corner maps corner -> (value, where); sense is "max" or "min"
+        if not per_corner:
+            raise SolverError(f"{name}: no corner of the prediction judges it")
+        pick = max if sense == "max" else min
+        corner = pick(per_corner, key=lambda name_: per_corner[name_][0])
+        value, where = per_corner[corner]
+        margin = bound - value if sense == "max" else value - bound
+        missed = [key for key, item in per_corner.items() if (item[0] > bound if sense == "max" else item[0] < bound)]
+        found.append(Constraint(name, limit, unit, value, margin, f"{corner} {where}".strip(),
+                                {key: item[0] for key, item in per_corner.items()}, missed))
+
+    tt = corners["tt"]["spans"]["top"]["gm_us"]
+    margin = GM_TOLERANCE * target_gm_us - abs(tt - target_gm_us)
+    found.append(Constraint("gm_target", f"within {100 * GM_TOLERANCE:g}% of {target_gm_us:g}", "uS", tt,
+                            margin, "tt top", {"tt": tt}, [] if margin >= 0 else ["tt"]))
+    add("supply_current", f"<= {SUPPLY_UA:g}", "uA",
+        {name: (item["supply_ua"], "top") for name, item in corners.items()}, "max", SUPPLY_UA)
+
+    def worst_span(item, key, absolute=False):
+        spans = item["spans"]
+        span = max(spans, key=lambda s: abs(spans[s][key]) if absolute else spans[s][key])
+        value = spans[span][key]
+        return (abs(value) if absolute else value, span)
+
+    add("offset_sigma", f"<= {OFFSET_SIGMA_MV:g}", "mV",
+        {name: worst_span(item, "offset_sigma_mv") for name, item in corners.items()}, "max", OFFSET_SIGMA_MV)
+    add("offset_systematic", f"<= {OFFSET_SYST_MV:g}", "mV",
+        {name: worst_span(item, "offset_systematic_mv", True) for name, item in corners.items()},
+        "max", OFFSET_SYST_MV)
+    add("time_constants", f"<= {TAU_SUM_NS:.2f}", "ns",
+        {name: worst_span(item, "tau_sum_ns") for name, item in corners.items() if name in HOT_CORNERS},
+        "max", TAU_SUM_NS)
+    add("dva_overdrive", ">= floor", "V",
+        {name: (item["dva_overdrive_v"] - item["spans"]["bottom"]["eta"] * FULL_SCALE_V / SQUARE_LAW_5, "bottom")
+         for name, item in corners.items()}, "min", 0.0)
+    add("pair_inversion", f">= {IC_FLOOR:g}", "IC",
+        {name: (min(item["dva_inversion"], item["pair_inversion"]), "bottom") for name, item in corners.items()},
+        "min", IC_FLOOR)
+    if "margins_v" in next(iter(corners.values())):
+        def lowest(item):
+            path = min(item["margins_v"], key=lambda p: item["margins_v"][p][0])
+            value, where = item["margins_v"][path]
+            return value, f"{path} {where}"
+        add("saturation_margin", f">= {SAT_MARGIN_V:g}", "V",
+            {name: lowest(item) for name, item in corners.items()}, "min", SAT_MARGIN_V)
+
+        def extreme(item, key, pick):
+            label = pick(item[key], key=item[key].get)
+            return item[key][label], label
+        add("load_swing", f"<= {LOAD_SWING:g}", "of DC",
+            {name: extreme(item, "load_swing", max) for name, item in corners.items()}, "max", LOAD_SWING)
+        add("margin_sum", f">= {2 * SAT_MARGIN_V:g}", "V",
+            {name: extreme(item, "margin_sum_v", min) for name, item in corners.items()}, "min", 2 * SAT_MARGIN_V)
+        if "full_scale_v" in next(iter(corners.values())):
+            add("full_scale", f">= {FULL_SCALE_V:g}", "V",
+                {name: extreme(item, "full_scale_v", min) for name, item in corners.items()}, "min", FULL_SCALE_V)
+    add("slope_error", f"<= {SLOPE_ERROR_PCT:g}", "%",
+        {name: (max(item["slope_error_pct"].values()), "") for name, item in corners.items()},
+        "max", SLOPE_ERROR_PCT)
+    return found
+
+
+def merit(found):
+    """Sum of the misses, each in units of its own limit, then the supply."""
+    scales = {"gm_target": 5.0, "supply_current": SUPPLY_UA, "offset_sigma": OFFSET_SIGMA_MV,
+              "offset_systematic": OFFSET_SYST_MV, "time_constants": TAU_SUM_NS, "dva_overdrive": 0.1,
+              "pair_inversion": IC_FLOOR, "saturation_margin": 0.1, "load_swing": LOAD_SWING,
+              "margin_sum": 0.1, "full_scale": FULL_SCALE_V, "slope_error": SLOPE_ERROR_PCT}
+    return sum(max(0.0, -item.margin) / scales[item.name] for item in found)
+
+
+# ------------------------------------------------------------------------------
+# Whole prediction and search
+# ------------------------------------------------------------------------------
+SCREEN_CORNERS = ("tt", "ss_hot", "fs_cold")
+SEARCH_VCM     = (1.2, 1.35, 1.5, 1.65)
+SEARCH_OFFSET  = (OFFSET_SIGMA_MV, 3 * OFFSET_SIGMA_MV, 9 * OFFSET_SIGMA_MV)
+
+
+def corner_task(arguments):
+    sizing, folder, vdd, (name, process, temp), full = arguments
+    return name, predict_corner(sizing, circuit.Models(tables.Tables(folder), process, temp), vdd, full)
+
+
+def predict(sizing, device_tables, vdd, corners, full=True):
+    """Predicted figures of every corner, one worker process per core."""
+    tasks = [(sizing, device_tables.folder, vdd, corner, full) for corner in corners]
+    workers = min(len(tasks), len(os.sched_getaffinity(0)))
+    if workers < 2:
+        return dict(map(corner_task, tasks))
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        return dict(pool.map(corner_task, tasks))
+
+
+def search(inputs, device_tables, corners, source="design"):
+    """The sizing of least merit over the common modes and offset targets searched."""
+    if inputs.common_mode_v is not None:
+        choices = (inputs.common_mode_v,)
+    else:
+        choices = SEARCH_VCM
+    screen = [corner for corner in corners if corner[0] in SCREEN_CORNERS] or corners[:1]
+    best, trials, errors = None, [], []
+    for vcm in choices:
+        try:
+            stage = attenuator_at(vcm, inputs, device_tables, source)
+        except SolverError as error:
+            errors.append(f"VCM = {vcm:g} V: {error}")
+            continue
+        for offset in SEARCH_OFFSET:
+            knobs = dict(KNOBS, offset_mv=offset)
+            try:
+                sizing = size_at(vcm, knobs, inputs, device_tables, source, stage)
+                found = constraints(predict(sizing, device_tables, inputs.supply_v, screen, full=False),
+                                    inputs.gm_top_us)
+            except (SolverError, circuit.CircuitError, tables.TableError) as error:
+                errors.append(f"VCM = {vcm:g} V: {error}")
+                continue
+            score = (merit(found), sizing.currents["it_ua"])
+            trials.append((vcm, offset, score[0]))
+            if best is None or score < best[0]:
+                best = (score, sizing, knobs)
+    if best is None:
+        raise SolverError(f"{source}: no common mode gives a sizing ({'; '.join(errors)})")
+    return best[1], best[2], trials
+
+
+def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
+    predicted = {}
+    for name, item in corners_found.items():
+        predicted[name] = {}
+        for span, entry in item["spans"].items():
+            predicted[name][span] = {key: value for key, value in entry.items() if key != "offset_devices_mv"}
+            predicted[name][span]["offset_sources_mv"] = {
+                group: group_sigma(entry["offset_devices_mv"], group) for group in GROUPS}
+        predicted[name]["slope_error_pct"] = item["slope_error_pct"]
+        predicted[name]["supply_ua"] = item["supply_ua"]
+        for key in ("dva_overdrive_v", "dva_inversion", "pair_inversion"):
+            predicted[name][key] = item[key]
+        for key in ("full_scale_v", "stage_errors_pct", "load_swing", "margin_sum_v"):
+            predicted[name][key] = item[key]
+        predicted[name]["margins_v"] = {path: {"volts": value, "case": where}
+                                        for path, (value, where) in item["margins_v"].items()}
+    tt = corners_found["tt"]
+    return {
+        "design": str(source),
+        "common_mode_v": sizing.common_mode_v,
+        "ibias_top_ua": IBIAS_TOP_UA,
+        "iref_ua": IREF_UA,
+        "currents": sizing.currents,
+        "knobs": knobs,
+        "attenuator": asdict(sizing.att),
+        "devices": ota.device_record(sizing.devices),
+        "predicted": predicted,
+        "offset_devices_mv": {span: tt["spans"][span]["offset_devices_mv"] for span in SPANS},
+        "poles": tt["poles"],
+        "margins": {span: op_figures[span][0] for span in SPANS},
+        "load_currents_ua": {span: op_figures[span][1] for span in SPANS},
+        "constraints": [{"name": item.name, "limit": item.limit, "unit": item.unit, "worst": item.worst,
+                         "margin": item.margin, "met": item.met, "where": item.where,
+                         "by_corner": item.by_corner, "missed": item.missed} for item in found],
+        "search": [{"common_mode_v": vcm, "offset_mv": offset, "merit": score} for vcm, offset, score in trials],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+def table_text(record, corner_names):
+    lines = []
+    width = 9
+    header = f"{'constraint':18s} {'limit':>16s} " + " ".join(f"{name:>{width}s}" for name in corner_names)
+    lines.append(header)
+    lines.append("-" * len(header))
+    for item in record["constraints"]:
+        cells = []
+        for name in corner_names:
+            if name not in item["by_corner"]:
+                cells.append(f"{'':>{width}s}")
+                continue
+            value = item["by_corner"][name]
+            mark = "*" if name in item["missed"] else " "
+            cells.append(f"{value:>{width - 1}.4g}{mark}")
+        lines.append(f"{item['name']:18s} {item['limit'] + ' ' + item['unit']:>16s} " + " ".join(cells))
+    lines.append("")
+    lines.append("* marks a corner that misses the constraint")
+    lines.append("")
+    for item in record["constraints"]:
+        state = "met   " if item["met"] else "MISSED"
+        lines.append(f"{state} {item['name']:18s} worst {item['worst']:.4g} {item['unit']}, "
+                     f"margin {item['margin']:+.4g}, at {item['where']}")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+OUTPUT = "sizes.json"
+REPORT = "sizes.txt"
+
+
+def solve(inputs, device_tables, source="design"):
+    corners = design_inputs.spec_corners()
+    sizing, knobs, trials = search(inputs, device_tables, corners, source)
+    try:
+        found = predict(sizing, device_tables, inputs.supply_v, corners, full=True)
+        models = circuit.Models(device_tables, "tt", 27)
+        op_figures = {span: op_cases(sizing, models, inputs.supply_v, fraction) for span, fraction in SPANS.items()}
+    except (circuit.CircuitError, tables.TableError) as error:
+        raise SolverError(f"{source}: {error}") from None
+    checked = constraints(found, inputs.gm_top_us)
+    return record_for(sizing, knobs, found, op_figures, checked, trials, source), [c[0] for c in corners]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2):
+        print("usage: python -m aegle_size.solver OUT_DIR [DESIGN.toml]", file=sys.stderr)
+        return 2
+    out_dir = Path(argv[0])
+    source = Path(argv[1]) if len(argv) > 1 else design_inputs.DEFAULT
+    for name in (OUTPUT, REPORT):
+        (out_dir / name).unlink(missing_ok=True)
+    try:
+        inputs = design_inputs.load(source)
+        device_tables = tables.Tables(out_dir / "tables")
+        record, corner_names = solve(inputs, device_tables, source)
+    except (design_inputs.DesignError, SolverError, tables.TableError) as error:
+        print(f"sizes: {error}", file=sys.stderr)
+        return 1
+    text = table_text(record, corner_names)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / OUTPUT).write_text(json.dumps(record, indent=1) + "\n")
+    (out_dir / REPORT).write_text(text + "\n")
+    print(f"common mode {record['common_mode_v']:g} V, IT {record['currents']['it_ua']:g} uA, "
+          f"offset target {record['knobs']['offset_mv']:g} mV")
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+# ==============================================================================
+# test_circuit.py : table-based operating point and small-signal network
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from aegle_size import circuit, ota, tables
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def models():
+    return circuit.Models(tables.Tables(ROOT / "build" / "tables"), "tt", 27)
+
+
+def diode(current_ua):
+    size = ota.Device("nmos", 2.0, 2, 2.0)
+    return [("MD", "nmos", "G", "G", "VSS", "VSS", size)], size
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("current_ua", [1.0, 10.0])
+def test_diode_voltage_matches_the_table(models, current_ua):
+    rows, size = diode(current_ua)
+    network = circuit.Network(rows, ["VSS"], models)
+    voltages = network.solve({"VSS": np.zeros(1)}, {"G": np.array([current_ua * 1e-6])}, {"G": 1.0})
+    table = models.tables["nmos"]
+    vgs = float(network.voltage(voltages, "G")[0])
+    assert table.at("id", size.l_um, vgs, vgs, 0.0) * size.w_um == pytest.approx(current_ua * 1e-6, rel=1e-4)
+
+
+def test_mirror_with_equal_drains_copies_its_ratio(models):
+    unit = ota.Device("nmos", 2.0, 2, 2.0)
+    double = ota.Device("nmos", 2.0, 4, 2.0)
+    rows = [("MD", "nmos", "G", "G", "VSS", "VSS", unit), ("MO", "nmos", "D", "G", "VSS", "VSS", double)]
+    network = circuit.Network(rows, ["VSS", "D"], models)
+    voltages = network.solve({"VSS": np.zeros(1), "D": np.array([0.0])}, {"G": np.array([5e-6])}, {"G": 1.0})
+    gate = float(network.voltage(voltages, "G")[0])
+    voltages[:, network.index["D"]] = gate
+    values = network.evaluate(voltages)
+    assert values[1, circuit.QUANTITIES.index("id"), 0] == pytest.approx(10e-6, rel=1e-3)
+
+
+def test_stamps_agree_with_a_finite_difference(models):
+    pmos = ota.Device("pmos", 2.0, 3, 1.0)
+    rows = [("MP", "pmos", "D", "G", "S", "B", pmos)]
+    network = circuit.Network(rows, ["D", "G", "S", "B"], models)
+    point = np.array([[1.2, 1.6, 3.0, 3.2]])
+    _, matrix = network.stamps(network.evaluate(point))
+    for column in range(4):
+        moved = point.copy()
+        moved[0, column] += 1e-3
+        low = network.stamps(network.evaluate(point - (moved - point)))[0]
+        high = network.stamps(network.evaluate(moved))[0]
+        slope = (high - low)[0, 0] / 2e-3
+        assert matrix[0, 0, column] == pytest.approx(slope, rel=0.05, abs=1e-9)
+
+
+def test_current_with_no_path_fails(models):
+    rows, _ = diode(1.0)
+    network = circuit.Network(rows, ["VSS"], models)
+    with pytest.raises(circuit.CircuitError, match="no operating point"):
+        network.solve({"VSS": np.zeros(1)}, {"G": np.array([1.0])}, {"G": 1.0})
+
+
+def test_length_off_the_table_fails(models):
+    with pytest.raises(circuit.CircuitError, match="off the table"):
+        models.get("nmos", 40.0)
+
+
+def test_bias_off_the_table_reads_its_edge(models):
+    model = models.get("nmos", 1.0)
+    edge = model.lookup(np.array([3.3]), np.array([3.3]), np.array([0.0]))
+    beyond = model.lookup(np.array([4.0]), np.array([3.9]), np.array([-0.5]))
+    assert np.allclose(edge, beyond)
