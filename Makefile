@@ -63,7 +63,8 @@ $(INPUTS): FORCE
 # keep any run from leaning on it.
 tables: $(TABLES) $(GMLAW)
 
-$(TABLES): $(VENV)/ready src/aegle_size/tables.py src/aegle_size/spice.py
+$(TABLES): $(VENV)/ready src/aegle_size/tables.py src/aegle_size/spice.py src/aegle_size/design.py \
+           signoff/ota.limits.toml
 	time env PDK=nokit $(PYTHON) -m aegle_size.tables $(@D)
 
 $(GMLAW): $(TABLES) src/aegle_size/gmlaw.py signoff/ota.limits.toml

@@ -8,11 +8,11 @@ from pathlib import Path
 import pytest
 import sympy
 
-from aegle_size import design, equation, spice, tables
+from aegle_size import equation, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
-VCM = design.load().common_mode_v
+VCM = 1.65       # the attenuator's own operating point of these cases
 
 SUPPLY_V        = 3.3
 LENGTH_UM       = 3.0

@@ -55,19 +55,32 @@ def built(project, name=NETLIST):
     return (project / name).read_text()
 
 
-def test_netlist_follows_design_content(project):
+def test_design_content_drives_the_build(project):
+    # Each change of content runs the solver, so one project walks through
+    # the cases in turn. The way back to the default is the search over every
+    # common mode, which the default's own build already runs.
     assert make(project, "netlist").returncode == 0
     default = built(project)
+    vcm = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
+    assert f".param vcm = {vcm:g}" in built(project, PARAMS)
 
-    result = make(project, "netlist", DESIGN=OTHER)
+    # a design file older than the netlist still counts
+    design = project / "mine.toml"
+    shutil.copy(project / OTHER, design)
+    past = (project / NETLIST).stat().st_mtime - 3600
+    os.utime(design, (past, past))
+    result = make(project, "netlist", DESIGN="mine.toml")
     assert result.returncode == 0, result.stderr
     assert built(project) != default
     assert ".param vcm = 1.4" in built(project, PARAMS)
 
-    assert make(project, "netlist").returncode == 0
-    assert built(project) == default
-    vcm = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
-    assert f".param vcm = {vcm:g}" in built(project, PARAMS)
+    # the same content under another name rebuilds nothing, and lays out
+    stamp = (project / NETLIST).stat().st_mtime_ns
+    result = make(project, "layout", DESIGN=OTHER)
+    assert result.returncode == 0, result.stderr
+    assert "aegle_size.solver" not in result.stdout
+    assert (project / NETLIST).stat().st_mtime_ns == stamp
+    assert (project / GDS).is_file() and (project / PICTURE).is_file()
 
 
 def test_unchanged_design_rebuilds_nothing(project):
@@ -78,19 +91,6 @@ def test_unchanged_design_rebuilds_nothing(project):
     assert (project / NETLIST).stat().st_mtime_ns == stamp
     assert "aegle_size.solver" not in result.stdout
     assert "aegle_size.ota" not in result.stdout
-
-
-def test_design_older_than_netlist_still_counts(project):
-    assert make(project, "netlist").returncode == 0
-    default = built(project)
-    design = project / "mine.toml"
-    shutil.copy(project / OTHER, design)
-    past = (project / NETLIST).stat().st_mtime - 3600
-    os.utime(design, (past, past))
-
-    result = make(project, "netlist", DESIGN="mine.toml")
-    assert result.returncode == 0, result.stderr
-    assert built(project) != default
 
 
 def test_missing_design_file_fails(project):
@@ -109,12 +109,6 @@ def test_design_that_cannot_be_sized_stops_make(project):
     assert "low_supply.toml: supply_v = 1.8" in result.stderr
     assert "Traceback" not in result.stderr
     assert not (project / NETLIST).exists()
-
-
-def test_other_design_lays_out(project):
-    result = make(project, "layout", DESIGN=OTHER)
-    assert result.returncode == 0, result.stderr
-    assert (project / GDS).is_file() and (project / PICTURE).is_file()
 
 
 def test_failed_picture_leaves_layout_unfinished(project):

@@ -178,8 +178,10 @@ def test_small_signal_prediction(record, measured, figure, corner, span):
 
 @pytest.mark.parametrize("kind, net, span", [case("pole", net, span) for net in NETS for span in SPANS])
 def test_pole_prediction(record, measured, kind, net, span):
+    # the schematic has no n-well junctions, so its run meets the solver's
+    # pole without them
     value = result(measured, ("pole", net, span))
-    predicted = prediction(record, "poles", span, net, "mhz")
+    predicted = prediction(record, "poles", span, net, "schematic_mhz")
     assert within_relative(predicted, value["mhz"]), (
         f"pole of {net}, {span}: solver {predicted:.4g} MHz, ngspice {value['mhz']:.4g} MHz "
         f"({100 * relative_error(predicted, value['mhz']):+.1f}%), ngspice |Z| {value['r_kohm']:.4g} kOhm "
@@ -257,7 +259,7 @@ def test_pending_rows_of_every_kind():
     ("misses:solver:eta:tt:top:extra  reason", "is not 'misses:solver:KIND"),
     ("misses:solver:eta:tt:top", "is not 'misses:solver:KIND"),
     ("misses:solver:eta::top  reason", "is not 'misses:solver:KIND"),
-    ("misses:solver:ai:tt:top  reason", "no kind 'ai'"),
+    ("misses:solver:gain:tt:top  reason", "no kind 'gain'"),
     ("misses:solver:eta:tt_warm:top  reason", "'tt_warm' is not one of"),
     ("misses:solver:gm_us:tt:middle  reason", "'middle' is not one of"),
     ("misses:solver:pole:VB_P:bottom_  reason", "'bottom_' is not one of"),
@@ -277,11 +279,11 @@ def test_pending_row_listed_twice_fails():
 
 
 def test_listed_miss_is_a_strict_xfail(monkeypatch):
-    monkeypatch.setitem(MISSES, ("pole", "XN.B", "top"), "a feedback node")
-    (mark,) = case("pole", "XN.B", "top").marks
+    monkeypatch.setitem(MISSES, ("eta", "tt", "top"), "a listed case")
+    (mark,) = case("eta", "tt", "top").marks
     assert mark.name == "xfail"
-    assert mark.kwargs == {"strict": True, "reason": "a feedback node"}
-    assert not case("pole", "XN.B", "bottom").marks
+    assert mark.kwargs == {"strict": True, "reason": "a listed case"}
+    assert not case("eta", "tt", "bottom").marks
 
 
 def test_every_listed_miss_names_a_case():

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import spice, tables
+from aegle_size import design, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "tables"
@@ -297,12 +297,14 @@ def test_index_without_the_table_fails(tmp_path):
 # ------------------------------------------------------------------------------
 # Built tables
 # ------------------------------------------------------------------------------
-def test_every_corner_and_temperature_is_built(built_tables):
+def test_every_corner_of_the_specification_is_built(built_tables):
+    pairs = {(process, temp) for _, process, temp in design.spec_corners()}
+    assert len(pairs) == 11
     for device in tables.DEVICES:
-        for corner in tables.CORNERS:
-            for temp in tables.TEMPERATURES:
-                table = built_tables.get(device, corner, temp)
-                assert table.at("id", 1.0, 2.0, 1.65) > 1e-6, table.name
+        for corner, temp in pairs:
+            table = built_tables.get(device, corner, temp)
+            assert table.at("id", 1.0, 2.0, 1.65) > 1e-6, table.name
+    assert len(built_tables.index) == 2 * len(pairs)
 
 
 def test_look_up_between_grid_points_against_ngspice(built_tables, tmp_path):

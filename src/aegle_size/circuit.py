@@ -18,7 +18,8 @@ TOLERANCE_A  = 1e-10
 TOLERANCE_V  = 1e-7
 ITERATIONS   = 200
 DAMPING_AFTER = 40
-QUANTITIES   = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd")
+QUANTITIES   = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
+                "css", "csg", "csd", "cgsol", "cgdol", "cjs", "cjd")
 AVT_MV_UM    = {"nmos": 7.0, "pmos": 4.5}
 
 
@@ -214,21 +215,40 @@ class Network:
     # Small signal
     # --------------------------------------------------------------------------
     def capacitance(self, values):
-        """Capacitance matrix of every case over all nets, in F."""
+        """Capacitance matrix of every case over all nets, in F.
+
+        Each device adds its intrinsic charge derivatives, dQ(terminal)/dV(terminal),
+        which are not reciprocal, then its overlaps and junctions.
+        """
         cases = values.shape[2]
         size = len(self.nets)
         matrix = np.zeros((cases, size, size))
-        cgg, cgs, cgd = (values[:, QUANTITIES.index(name)] for name in ("cgg", "cgs", "cgd"))
+        c = {name: values[:, QUANTITIES.index(name)] for name in QUANTITIES if name.startswith("c")}
         for number in range(len(self.rows)):
             drain, gate, source, bulk = self.terminals[number]
-            cgb = np.maximum(cgg[number] - cgs[number] - cgd[number], 0)
-            for other, value in ((source, cgs[number]), (drain, cgd[number]), (bulk, cgb)):
-                if other == gate:
+            cgb = c["cgg"][number] - c["cgs"][number] - c["cgd"][number]
+            cdb = c["cdd"][number] - c["cdg"][number] - c["cds"][number]
+            csb = c["css"][number] - c["csg"][number] - c["csd"][number]
+            terminals = ((gate, "g"), (drain, "d"), (source, "s"))
+            # stamped terminal by terminal, since two terminals may share a net
+            table = {
+                "g": ((gate, c["cgg"][number]), (drain, -c["cgd"][number]), (source, -c["cgs"][number]), (bulk, -cgb)),
+                "d": ((gate, -c["cdg"][number]), (drain, c["cdd"][number]), (source, -c["cds"][number]), (bulk, -cdb)),
+                "s": ((gate, -c["csg"][number]), (drain, -c["csd"][number]), (source, c["css"][number]), (bulk, -csb)),
+            }
+            for row_net, key in terminals:
+                for column_net, value in table[key]:
+                    matrix[:, row_net, column_net] += value
+                    # the bulk's charge balances the other three
+                    matrix[:, bulk, column_net] -= value
+            for first, second, value in ((gate, source, c["cgsol"][number]), (gate, drain, c["cgdol"][number]),
+                                         (source, bulk, c["cjs"][number]), (drain, bulk, c["cjd"][number])):
+                if first == second:
                     continue
-                matrix[:, gate, gate] += value
-                matrix[:, other, other] += value
-                matrix[:, gate, other] -= value
-                matrix[:, other, gate] -= value
+                matrix[:, first, first] += value
+                matrix[:, second, second] += value
+                matrix[:, first, second] -= value
+                matrix[:, second, first] -= value
         for net, value in self.wells.items():
             if net in self.index:
                 matrix[:, self.index[net], self.index[net]] += value

@@ -78,6 +78,7 @@ CASES = {
     "single":   lambda vcm, vid: (vcm + vid, np.full_like(vid, vcm)),
 }
 SWEEP_V  = np.round(np.arange(-0.9, 0.9001, 0.02), 6)
+STEP_HALVINGS = 4
 
 
 class SolverError(ValueError):
@@ -213,34 +214,47 @@ def small_signal(bench, voltages):
     return figures, values, conductance, full
 
 
-def node_poles(bench, voltages, values, conductance):
-    """Driving-point R, C, R C and the -3 dB frequency of |Z| of every free net."""
-    network = bench.network
-    network.wells = bench.well_values(voltages)
-    capacitance = network.capacitance(values)
-    free = len(network.free)
-    g = conductance[:, :free, :free]
-    c = capacitance[:, :free, :free]
+def impedance_poles(g, c):
+    """Frequency at which each node's driving-point |Z| falls to 1/sqrt(2) of its DC value."""
     resistance = np.diagonal(np.linalg.inv(g), axis1=1, axis2=2)
-    node_c = np.diagonal(c, axis1=1, axis2=2)
     frequencies = np.logspace(4, 10.5, 261)
     magnitude = np.empty((len(frequencies),) + resistance.shape)
     for number, frequency in enumerate(frequencies):
         magnitude[number] = np.abs(np.diagonal(np.linalg.inv(g + 2j * math.pi * frequency * c),
                                                axis1=1, axis2=2))
     ratio = magnitude / np.abs(resistance)[None]
+    target = 1 / math.sqrt(2)
     poles = np.full(resistance.shape, np.nan)
     for case in range(resistance.shape[0]):
-        for net in range(free):
-            below = np.flatnonzero(ratio[:, case, net] < 1 / math.sqrt(2))
+        for net in range(resistance.shape[1]):
+            below = np.flatnonzero(ratio[:, case, net] < target)
             if below.size and below[0] > 0:
                 k = below[0]
                 x0, x1 = math.log10(frequencies[k - 1]), math.log10(frequencies[k])
                 y0, y1 = ratio[k - 1, case, net], ratio[k, case, net]
-                target = 1 / math.sqrt(2)
                 poles[case, net] = 10 ** (x0 + (target - y0) * (x1 - x0) / (y1 - y0))
+    return resistance, poles
+
+
+def node_poles(bench, voltages, values, conductance):
+    """Driving-point R, C, R C and the pole of every free net, with and without the n-wells.
+
+    The schematic has no n-well to substrate junction, so its AC run is
+    compared with the poles without them.
+    """
+    network = bench.network
+    free = len(network.free)
+    network.wells = {}
+    bare = network.capacitance(values)
+    network.wells = bench.well_values(voltages)
+    capacitance = network.capacitance(values)
+    g = conductance[:, :free, :free]
+    c = capacitance[:, :free, :free]
+    resistance, poles = impedance_poles(g, c)
+    _, bare_poles = impedance_poles(g, bare[:, :free, :free])
+    node_c = np.diagonal(c, axis1=1, axis2=2)
     return {"r_ohm": resistance, "c_f": node_c, "tau_s": resistance * node_c, "pole_hz": poles,
-            "capacitance": capacitance}
+            "schematic_pole_hz": bare_poles, "capacitance": capacitance}
 
 
 def gm_bandwidth(bench, values, conductance, capacitance):
@@ -307,19 +321,34 @@ def sweep(bench, conditions, grid=SWEEP_V):
         return (np.array([float(np.atleast_1d(p)[0]) for p, _ in pairs]),
                 np.array([float(np.atleast_1d(n)[0]) for _, n in pairs]))
 
+    def solve(vid, out, start):
+        vinp, vinn = inputs(vid)
+        return bench.network.solve(
+            {"VDD": np.full(count, bench.vdd), "VSS": np.zeros(count), "INP": vinp, "INN": vinn, "OUT": out},
+            {"IBIAS": ibias * 1e-6, "IREF": iref * 1e-6}, start)
+
+    def step(vid_from, vid_to, out_from, out_to, start, depth=0):
+        """Solve at the far point, halving the step where Newton finds nothing."""
+        try:
+            return solve(vid_to, out_to, start)
+        except circuit.CircuitError:
+            if depth == STEP_HALVINGS:
+                raise
+        middle = step(vid_from, (vid_from + vid_to) / 2, out_from, (out_from + out_to) / 2, start, depth + 1)
+        return step((vid_from + vid_to) / 2, vid_to, (out_from + out_to) / 2, out_to,
+                    bench.start_from(middle), depth + 1)
+
+    # OUT moves from VCM to its value first, then Vid from 0 each way
     zero = int(np.argmin(np.abs(grid)))
-    order = list(range(zero, len(grid))) + list(range(zero - 1, -1, -1))
-    solved = {}
-    start = guess(bench.vdd)
+    order = list(range(zero + 1, len(grid))) + list(range(zero - 1, -1, -1))
+    at_vcm = solve(0.0, np.full(count, vcm), guess(bench.vdd))
+    solved = {zero: step(0.0, 0.0, np.full(count, vcm), vout, bench.start_from(at_vcm))}
+    previous = zero
     for position in order:
         if position == zero - 1:
-            start = bench.start_from(solved[zero])
-        vinp, vinn = inputs(grid[position])
-        voltages = bench.network.solve(
-            {"VDD": np.full(count, bench.vdd), "VSS": np.zeros(count), "INP": vinp, "INN": vinn, "OUT": vout},
-            {"IBIAS": ibias * 1e-6, "IREF": iref * 1e-6}, start)
-        solved[position] = voltages
-        start = bench.start_from(voltages)
+            previous = zero
+        solved[position] = step(grid[previous], grid[position], vout, vout, bench.start_from(solved[previous]))
+        previous = position
 
     index = bench.network.index
     points = {"io": [], "va": [], "vb": [], "pair": [], "load3": [], "load4": []}
@@ -457,6 +486,7 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         entry = {}
         for number, net in enumerate(bench.network.free):
             entry[net] = {"mhz": float(poles["pole_hz"][position, number] / 1e6),
+                          "schematic_mhz": float(poles["schematic_pole_hz"][position, number] / 1e6),
                           "r_kohm": float(poles["r_ohm"][position, number] / 1e3),
                           "c_ff": float(poles["c_f"][position, number] * 1e15),
                           "tau_ns": float(poles["tau_s"][position, number] * 1e9)}
@@ -874,13 +904,17 @@ def search(inputs, device_tables, corners, source="design"):
                                     inputs.gm_top_us)
             except (SolverError, circuit.CircuitError, tables.TableError) as error:
                 errors.append(f"VCM = {vcm:g} V: {error}")
+                trials.append((vcm, offset, None, str(error)))
                 continue
             score = (merit(found), sizing.currents["it_ua"])
-            trials.append((vcm, offset, score[0]))
+            trials.append((vcm, offset, score[0], ""))
             if best is None or score < best[0]:
                 best = (score, sizing, knobs)
+    if best is None and len(choices) == 1:
+        raise SolverError(errors[0].split(": ", 1)[1])
     if best is None:
-        raise SolverError(f"{source}: no common mode gives a sizing ({'; '.join(errors)})")
+        raise SolverError(f"{source}: no common mode from {choices[0]:g} to {choices[-1]:g} V "
+                          f"gives a sizing ({'; '.join(errors)})")
     return best[1], best[2], trials
 
 
@@ -918,7 +952,8 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
         "constraints": [{"name": item.name, "limit": item.limit, "unit": item.unit, "worst": item.worst,
                          "margin": item.margin, "met": item.met, "where": item.where,
                          "by_corner": item.by_corner, "missed": item.missed} for item in found],
-        "search": [{"common_mode_v": vcm, "offset_mv": offset, "merit": score} for vcm, offset, score in trials],
+        "search": [{"common_mode_v": vcm, "offset_mv": offset, "merit": score, "error": error}
+                   for vcm, offset, score, error in trials],
     }
 
 

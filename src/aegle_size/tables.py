@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import design, spice
 
 # ------------------------------------------------------------------------------
 # Sweep grid
@@ -28,14 +28,20 @@ VDS_STEP       = 0.075
 VGS_MAX        = 3.3
 VDS_MAX        = 3.3
 
-# Back bias moves the threshold fastest near zero, so its points are closer there
+# Back bias moves the threshold fastest near zero, so its points are closer
+# there. The DVA pair's source sits near 1.7 V at the bottom of the span.
 VSB            = np.array((0.0, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.25, 1.5, 1.75, 2.0, 2.5))
 
 # Model outputs kept for each point, and the name each has in the table.
 # Currents, conductances and capacitances are stored per um of width.
+# The capacitances are the model's whole matrix: the intrinsic charge
+# derivatives, which are not reciprocal, then the overlaps and junctions.
 QUANTITIES     = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "vth": "vth",
-                  "vdsat": "vdss", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd"}
-PER_WIDTH      = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+                  "vdsat": "vdss", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd",
+                  "cdd": "cdd", "cdg": "cdg", "cds": "cds", "css": "css", "csg": "csg", "csd": "csd",
+                  "cgsol": "cgsol", "cgdol": "cgdol", "cjs": "cjs", "cjd": "cjd"}
+PER_WIDTH      = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "css", "csg", "csd",
+                  "cgsol", "cgdol", "cjs", "cjd")
 MAGNITUDES     = ("id", "vth", "vdsat")
 
 DEFAULT_DIR    = Path("build/tables")
@@ -214,7 +220,13 @@ def build(out_dir=DEFAULT_DIR, devices=tuple(DEVICES), corners=CORNERS, temperat
     out_dir.mkdir(parents=True, exist_ok=True)
     spice.kit_files()
 
-    runs = [(device, corner, temp) for device in devices for corner in corners for temp in temperatures]
+    # Only the process and temperature pairs that the specification names are
+    # swept, which keeps the build within its time on two cores
+    pairs = sorted({(process, temp) for _, process, temp in design.spec_corners()})
+    runs = [(device, corner, temp) for device in devices for corner, temp in pairs
+            if corner in corners and temp in temperatures]
+    if not runs:
+        raise TableError("no corner of the specification is left to sweep")
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
         futures = [pool.submit(build_one, *run, out_dir) for run in runs]
         paths = [future.result() for future in futures]
@@ -237,7 +249,7 @@ def main(argv=None):
     try:
         paths = build(args.out_dir, tuple(args.device or DEVICES), tuple(args.corner or CORNERS),
                       tuple(args.temp or TEMPERATURES), args.jobs)
-    except (spice.SpiceError, TableError) as error:
+    except (spice.SpiceError, TableError, design.DesignError) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     print(f"tables: {len(paths)} tables in {args.out_dir}")

@@ -6,11 +6,19 @@ gm-C channel filters on the IHP SG13G2 process, with 3.3 V thick-oxide devices. 
 attenuator, a differential voltage amplifier, a source-coupled transconductance pair and Wilson
 output mirrors. An npn13G2 bandgap biases it.
 
-The first built cell is the differential active attenuator, ota_attenuator. Its sizes come from the
-attenuator equation, derived in sympy from the drain currents of its two devices, and from device
-tables of sg13_hv_nmos and sg13_hv_pmos swept in ngspice over the five process corners and three
-temperatures. src/aegle_size/attenuator.py chooses B so that the tables give the target attenuation,
-sets L for the leg current, and writes the netlist. The layout is
+The whole OTA is sized by a solver that predicts every figure from device tables of sg13_hv_nmos
+and sg13_hv_pmos, swept in ngspice at the process corners and temperatures of the specification. It
+chooses the common mode VCM, sizes the attenuator, the DVA with its loads and bias cancel devices,
+the transconductance pair, the three improved Wilson mirrors and the bias branches, and writes the
+netlist of every stage and of the top cell ota. The default sizing misses most of the solver's own
+constraints (offset, time constants, inversion, headroom, full scale and slope error), which is the
+known conflict of this architecture at 3.3 V. Each missed constraint stands open in signoff/pending,
+and the choice of architecture follows in the feasibility study.
+
+The first laid-out cell is the differential active attenuator, ota_attenuator. Its sizes come from
+the attenuator equation, derived in sympy from the drain currents of its two devices, and from the
+pmos tables at the solver's VCM: src/aegle_size/attenuator.py chooses B so that the tables give the
+target attenuation and sets L for the leg current. The layout is
 generated from the kit's pmosHV, ntap1 and ptap1 PCells and placed and routed with gdstk. The M1
 halves sit in four n-wells in the order A B B A about the M2 row, M2P and M2N are interdigitated in
 one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell.
@@ -18,8 +26,9 @@ one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
 attenuator_full_scale, are stretch rows, which are printed and gate nothing. The binding rows belong
-to the whole OTA, which is not built yet, so they stand open in signoff/pending with every other
-unbuilt part, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off yet.
+to the whole OTA, whose testbenches are not built yet, so they stand open in signoff/pending with
+every other unbuilt part, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off
+yet.
 
 ## 1. Commands
 
@@ -30,17 +39,21 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make` | builds the embedded default design (design/ota.toml): Python environment, device tables, netlist, layout, and `signoff run signoff/ota.toml` |
 | `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
 
-The steps also run alone as `make setup`, `make tables`, `make netlist`, `make layout`,
-`make pytest` and `make signoff`. Everything generated is written under build/. `make tables` sweeps
-the devices into build/tables/ (one table per device, corner and temperature, currents,
-conductances and capacitances per um of width at a 10 um reference finger) and writes
+The steps also run alone as `make setup`, `make tables`, `make sizes`, `make netlist`,
+`make layout`, `make pytest` and `make signoff`. Everything generated is written under build/.
+`make tables` sweeps the devices into build/tables/ (one table per device at each process and
+temperature of the specification's corners, with currents, conductances, the threshold, Vdsat and
+the model's whole capacitance matrix per um of width at a 10 um reference finger) and writes
 build/tables/gm_law.txt, which lists sqrt(10) gm(I/10) / gm(I) at two lengths and two inversion
-levels over the eleven corners. It uses every core the process may run on, one ngspice thread each. The layout is drawn to
-build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
+levels over the eleven corners. It uses every core the process may run on, one ngspice thread each.
+`make sizes` runs the solver (section 2) and `make netlist` writes build/netlist/ota.spice and the
+attenuator's own files from its sizing. The layout is drawn to build/gds/ota_attenuator.gds with a
+picture in build/ota_attenuator.png.
 
 Continuous integration runs `.ci/run`, which installs the system packages, calls `make test`,
-prints each step's wall time, prints signoff/pending and prints the figures of every
-specification row at each corner (build/signoff/ota/spec/values.csv).
+prints each step's wall time, prints signoff/pending, the solver's constraint table
+(build/sizes.txt) and the figures of every specification row at each corner
+(build/signoff/ota/spec/values.csv).
 
 ### 1.1 Other designs
 
@@ -61,7 +74,67 @@ its committed netlists in a folder of its own, named with VIEWS:
 
 The last command passes `-D views=mine/netlist` to signoff.
 
-## 2. Tools
+## 2. Sizing
+
+The solver (src/aegle_size/solver.py) reads the design inputs and the device tables. Its
+operating point is a Newton solution of the whole netlist in which every drain current, conductance
+and capacitance is read from the tables at the device's own bias, back bias included
+(src/aegle_size/circuit.py). The same network gives the small-signal figures, the driving-point
+impedance of every internal node and the offset of every device's threshold, taken as
+7 mV um / sqrt(W L) for sg13_hv_nmos and 4.5 mV um / sqrt(W L) for sg13_hv_pmos.
+
+The search tries VCM at 1.2, 1.35, 1.5 and 1.65 V, unless the design file fixes common_mode_v, and
+three offset targets that set the areas. The other choices follow fixed rules at tt, 27 C: IBIAS_TOP
+and IREF are 10 uA, the DVA tail is 40 uA and its load 10 uA from IREF, the pair's overdrive is held
+20% above its floor at the bottom of the span, and the tail of the transconductance pair and its
+width are trimmed to the target gm. Three corners screen each trial and the sizing of least merit,
+the sum of its misses each in units of its own limit, is then predicted at all eleven corners.
+
+The constraints are listed below. Each is printed with its worst value, its margin and where it
+falls, and in build/sizes.txt with its value at every corner, a missed one marked with an asterisk.
+
+| Constraint | Limit | Where |
+|---|---|---|
+| gm_target | within 10% of the target gm | tt, top of the span |
+| supply_current | at most 400 uA, IBIAS and IREF included | every corner, top, IREF 0.85 and 1.15 |
+| offset_sigma | at most 4.5 mV (1 sigma) | every corner, both span ends |
+| offset_systematic | at most 1 mV | every corner, both span ends |
+| time_constants | at most 3.18 ns, the mean of the two signal paths' sums of R C | hot corners, both span ends |
+| dva_overdrive | DVA pair's Vgs - Vth at least eta 0.6 V / 0.624 | every corner, bottom of the span |
+| pair_inversion | inversion coefficient of both pairs at least 10 | every corner, bottom of the span |
+| saturation_margin | Vds - Vdsat at least 50 mV, the attenuator's triode devices aside | every corner, both span ends, IREF ends, balanced and single-ended drive at 0.6 V, OUT at VCM and 0.6 V either side |
+| load_swing | DVA load's signal current at most half of its DC current | the same cases |
+| margin_sum | margins of MA1 and MI2 (and MA2 and MI1) add to at least 0.1 V | the same cases |
+| full_scale | composed transfer of all four stages at least 0.6 V | the same cases, swept |
+| slope_error | gm at ten log-spaced IBIAS within 10% of a line through the origin | every corner, IREF 0.85, 1 and 1.15 |
+
+build/sizes.json holds the sizing and every prediction: eta, Av, gm1, AI, gm and the supply current
+at each corner and span end, the offset of each stage, each node's pole and time constant, the
+least margin of every device with its case, the DVA load currents, the full scale and each stage's
+share of the 5% in every case. A design that cannot be sized at all (no overdrive for the attenuator,
+no operating point) stops `make sizes` with one line naming the design file, the input and the
+reason, and leaves no sizing in build/.
+
+The netlist build/netlist/ota.spice holds the stage cells below and the top cell ota, with kit
+devices only. The committed copy in netlist/ is held to the built one by signoff's rebuilt check.
+
+| Cell | Ports | Devices |
+|---|---|---|
+| ota_attenuator | VDD VSS INP INN VA_P VA_N | M1 halves and M2 of each leg (sg13_hv_pmos) |
+| ota_dva | VDD VSS VA_P VA_N VB_P VB_N IBIAS IREF PB | pair MA1, MA2, tail MA0, loads MA3, MA4, cancel sources MA5, MA6, sinks MA7, MA8 |
+| ota_pair | VSS VB_P VB_N DP DN IBIAS | pair MI1, MI2, tail MI0 |
+| ota_mirror_p | VDD IN OUT | improved Wilson MW1 to MW4, ratio AI, stacked devices in their own n-wells |
+| ota_mirror_n | VSS IN OUT | improved Wilson MW1 to MW4, ratio 1 |
+| ota_bias | VDD VSS IBIAS IREF PB | input diodes MB1, MR1 and the cancel reference MB2, MB3 |
+| ota | VDD VSS INP INN OUT IBIAS IREF | XATT, XDVA, XPAIR, XP1, XP2, XN, XBIAS |
+
+tests/test_ota_ngspice.py compares the predicted eta, Av, gm1, AI, gm and supply current with
+ngspice of the schematic at the eleven corners and both span ends within 15%, each node's pole with
+an AC current injected into that node at tt, and the margins and DVA load currents with the
+operating-point testbench benches/ota_op.sp. A case that misses is listed in signoff/pending under
+misses:solver and runs as a strict expected failure.
+
+## 3. Tools
 
 The project needs the following tools on the machine, with the ihp-sg13g2 kit under $PDK_ROOT
 (default /opt/pdk).
@@ -87,12 +160,12 @@ project. The first, b_inverted, inverts B in the attenuator equation's ratio_b, 
 tests must then fail on eta against ngspice. Every package that the project names is served
 as named.
 
-## 3. Layout of the repository
+## 4. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | design/ | design inputs |
-| src/aegle_size/ | design reader, device tables, attenuator equation, sizes and netlist, floorplan and layout, figure extraction, ngspice runs |
+| src/aegle_size/ | design reader, device tables, attenuator equation, solver and its table-based network, netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
