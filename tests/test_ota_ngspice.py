@@ -20,6 +20,9 @@ FIGURES = ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")
 
 RELATIVE = 0.15
 MARGIN_V = 0.05
+FULL_SCALE_RELATIVE = 0.20
+FULL_SCALE_CORNERS = ("tt", "ss_cold")
+FULL_SCALE_CASES = tuple(f"{span}_{drive}" for span in SPANS for drive in otabench.DRIVES)
 
 # ------------------------------------------------------------------------------
 # Listed misses
@@ -39,7 +42,8 @@ def solver_misses(text, corners=CORNERS, spans=SPANS, cases=CASES):
     """{(kind, first, second): reason} of the rows that list a miss of the solver."""
     allowed = {figure: (corners, spans) for figure in FIGURES}
     allowed.update({"pole": (None, spans), "margin": (None, cases),
-                    "load_current": (otabench.LOADS, cases)})
+                    "load_current": (otabench.LOADS, cases),
+                    "full_scale": (FULL_SCALE_CORNERS, FULL_SCALE_CASES)})
     misses = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split(None, 1)
@@ -115,6 +119,12 @@ def measured(record, tmp_path_factory):
             tasks[("pole", net, span)] = (
                 lambda net=net, span=span:
                 otabench.net_pole(record, NETLIST, net, span, folder / "poles" / span / net))
+    for corner in FULL_SCALE_CORNERS:
+        for label in FULL_SCALE_CASES:
+            span, drive = label.split("_")
+            tasks[("full_scale", corner, label)] = (
+                lambda corner=corner, span=span, drive=drive, label=label:
+                otabench.transfer(record, NETLIST, corner, span, drive, folder / "transfer" / f"{corner}_{label}"))
     for drive in CASES:
         tasks[("margins", drive)] = (
             lambda drive=drive: otabench.margins(record, NETLIST, drive, "top", folder / "margins" / drive))
@@ -207,6 +217,18 @@ def test_load_current_prediction(record, measured, kind, device, drive):
         f"load current of {device}, {drive}: solver {predicted:.4g} uA, ngspice {value:.4g} uA")
 
 
+@pytest.mark.parametrize("kind, corner, label", [case("full_scale", corner, label)
+                                                 for corner in FULL_SCALE_CORNERS for label in FULL_SCALE_CASES])
+def test_full_scale_prediction(record, measured, kind, corner, label):
+    # OUT at VCM, IREF at 0.85 of nominal, as otabench.transfer runs it
+    value = result(measured, ("full_scale", corner, label))["full_scale_v"]
+    span, drive = label.split("_")
+    predicted = prediction(record, "predicted", corner, "full_scale_v", f"{span}/iref0.85/{drive}/out+0.0")
+    assert within_relative(predicted, value, FULL_SCALE_RELATIVE), (
+        f"full scale at {corner}, {label}: solver {predicted:.4g} V, ngspice {value:.4g} V "
+        f"({100 * relative_error(predicted, value):+.1f}% against {100 * FULL_SCALE_RELATIVE:g}%)")
+
+
 # ------------------------------------------------------------------------------
 # Comparison limits
 # ------------------------------------------------------------------------------
@@ -291,4 +313,5 @@ def test_every_listed_miss_names_a_case():
     cases |= {("pole", net, span) for net in NETS for span in SPANS}
     cases |= {("margin", device, drive) for device in DEVICES for drive in CASES}
     cases |= {("load_current", device, drive) for device in otabench.LOADS for drive in CASES}
+    cases |= {("full_scale", corner, label) for corner in FULL_SCALE_CORNERS for label in FULL_SCALE_CASES}
     assert not sorted(set(MISSES) - cases)

@@ -155,6 +155,14 @@ def test_full_scale_of_a_tanh_from_its_null(offset):
     assert solver.full_scale(vid, io) == pytest.approx(expected, abs=0.03)
 
 
+def test_full_scale_through_a_look_up_ripple():
+    # a 2% ripple on the local slope, as the piecewise-linear tables give,
+    # must not trip the 5% test near the null
+    vid = solver.SWEEP_V
+    io = np.tanh(vid / 0.5) + 0.02 * 0.05 / (2 * np.pi) * np.sin(2 * np.pi * vid / 0.05)
+    assert solver.full_scale(vid, io) == pytest.approx(0.3930 * 0.5, abs=0.03)
+
+
 def test_full_scale_of_a_flat_transfer_is_zero():
     assert solver.full_scale(solver.SWEEP_V, np.ones_like(solver.SWEEP_V)) == 0.0
 

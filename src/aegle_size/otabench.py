@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import attenuator, design, ota, spice
-from .fullscale import TransferError, read_columns
+from .fullscale import TransferError, analyse, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "ota_op.sp"
@@ -233,6 +233,50 @@ def small_signal(record, netlist_path, corner_name, span, folder=None):
                     f"{folder}")
     check_top_cell(values["gm_us"], values.pop("gm_cell_us"), f"{corner_name}, {span}")
     return values
+
+
+# ------------------------------------------------------------------------------
+# Composed transfer
+# ------------------------------------------------------------------------------
+TRANSFER_STEP_V  = 0.002      # of Vid
+TRANSFER_SPAN_V  = 0.9
+DRIVES           = ("balanced", "single")
+IREF_FRACTION    = 0.85
+
+
+def transfer_deck(record, netlist, corner_name, span, drive_name):
+    """DC sweep of Vid with OUT held at VCM and IREF at the low end of its window."""
+    if drive_name not in DRIVES:
+        raise BenchError(f"no drive {drive_name!r}, expected one of {', '.join(DRIVES)}")
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    process, temp = corner(corner_name)
+    # balanced drive moves each input by half of Vid
+    half = drive_name == "balanced"
+    inputs = ["VSS   VSS 0 0", f"VCM   CM  0 {vcm:g}", "VDP   INP CM 0",
+              "EDN   INN CM INP CM -1" if half else "VDN   INN CM 0"]
+    body = [*inputs, *sources(vcm, ibias_ua, IREF_FRACTION * iref_ua),
+            "XOTA VDD VSS INP INN OUT IBIAS IREF ota"]
+    scale = 2 if half else 1
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"dc VDP {-TRANSFER_SPAN_V / scale:g} {TRANSFER_SPAN_V / scale:g} {TRANSFER_STEP_V / scale:g}",
+               "let vid = v(inp) - v(inn)",
+               "let io = i(vout)",
+               "wrdata transfer.txt vid io"]
+    title = f"ota transfer, {drive_name} drive, {corner_name}, {span} of the span"
+    return deck(title, process, temp, netlist, body, control)
+
+
+def transfer(record, netlist_path, corner_name, span, drive_name, folder=None):
+    """Full scale of the whole OTA's DC transfer, as the specification defines it."""
+    netlist = netlist_file(netlist_path)
+    folder = Path(folder) if folder else RUNS / "transfer" / f"{corner_name}_{span}_{drive_name}"
+    spice.run(transfer_deck(record, netlist, corner_name, span, drive_name), folder, "transfer")
+    try:
+        vid, io = read_columns(folder / "transfer.txt", ["vid", "io"])
+        found = analyse(vid, io)
+    except TransferError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    return {"full_scale_v": found.full_scale_v, "null_v": found.null_v, "bounded": found.bounded}
 
 
 # ------------------------------------------------------------------------------

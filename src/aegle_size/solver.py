@@ -388,23 +388,36 @@ def stage_errors(curves, at_v=FULL_SCALE_V):
     return errors
 
 
-NULL_GUARD_V = 0.05
+NULL_GUARD_V = 0.02
+FIT_DEGREE   = 7
 
 
 def full_scale(vid, io):
     """Full scale as the specification defines it, from a table-based sweep.
 
-    Samples within NULL_GUARD_V of the null are left out, because the look-up
-    is piecewise linear there and its local slope departs from the fitted one
-    by several percent. A transfer without a null or slope gives 0.
+    The look-up is piecewise linear, which puts a ripple of a few percent on
+    the local slope, so the transfer is first fitted with one polynomial over
+    the whole sweep and the 5% point is read from the fit. A transfer without
+    a null or without a slope of the right sign gives 0.
     """
     try:
         transfer = fullscale.analyse(vid, io)
     except fullscale.TransferError:
         return 0.0
-    dv = vid - transfer.null_v
-    line = transfer.slope * dv
-    tripped = (np.abs(io - line) >= fullscale.DEVIATION * np.abs(line)) & (np.abs(dv) >= NULL_GUARD_V)
+    fit = np.polynomial.Polynomial.fit(vid, io, FIT_DEGREE)
+    roots = fit.roots()
+    roots = roots[np.abs(roots.imag) < 1e-9].real
+    if not roots.size:
+        return 0.0
+    null = roots[np.argmin(np.abs(roots - transfer.null_v))]
+    slope = fit.deriv()(null)
+    if slope * transfer.slope <= 0:
+        return 0.0
+    fine = np.linspace(vid[0], vid[-1], 20 * (len(vid) - 1) + 1)
+    dv = fine - null
+    line = slope * dv
+    kept = np.abs(dv) >= NULL_GUARD_V
+    tripped = kept & (np.abs(fit(fine) - line) >= fullscale.DEVIATION * np.abs(line))
     sides = []
     for side in (dv > 0, dv < 0):
         hits = np.abs(dv[side & tripped])
