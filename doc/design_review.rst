@@ -30,8 +30,14 @@ signoff/pending that holds it open.
      - high
      - Offset shares are set together with the poles their areas cost. The solver prints every
        node's pole from table Cgg and sums the time constants against 3.18 ns.
-     - Not built yet: the solver step (aegle:solver) with its pole list against an AC run at tt,
-       and the 30-sample offset and AC runs at ss_hot.
+     - The solver prints every node's pole from the tables' capacitance matrix and its n-well
+       estimate and sums the time constants (build/sizes.txt). Without the wells its poles are
+       held within 15% to an AC current injected into each node of the schematic at tt, both span
+       ends (tests/test_ota_ngspice.py), except the improved Wilson's B nodes, which sit inside
+       the mirror's loop and stand as listed misses. The default sizing of `make sizes` at
+       3379c70 misses the sum with 76.9 ns at ss_hot, bottom of the span, and the offset with
+       40.3 mV (aegle:solver:time_constants, aegle:solver:offset_sigma). Not built yet: the
+       30-sample offset and AC runs at ss_hot (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 2
      - The DVA pair's offset area puts about 350 fF on VA, where the attenuator gives 82 to 87 uS:
        27 to 39 MHz, lower at 125 C. The transconductance pair puts 0.5 to 0.6 pF on VB.
@@ -50,24 +56,32 @@ signoff/pending that holds it open.
      - high
      - Every PMOS whose source is off VDD sits in its own n-well tied to its source.
        In ota_attenuator each M1 half has its own n-well on VA.
-     - LVS of ota_attenuator (signoff lvs) matches M1's bulk on VA_P and VA_N. The operating-point
-       testbench of MA1/2, MI1/2 and the Wilson devices is built with the solver (aegle:solver).
+     - LVS of ota_attenuator (signoff lvs) matches M1's bulk on VA_P and VA_N, and every stacked
+       PMOS of ota_mirror_p has its bulk on its source (tests/test_ota.py). The operating-point
+       testbench benches/ota_op.sp prints Vds - Vdsat of every device at tt, IBIAS_TOP, Vid = 0
+       and 0.6 V either way, balanced and with INN at VCM, and the solver's margins are held to it
+       within 50 mV (tests/test_ota_ngspice.py). The default sizing misses the 50 mV margin
+       (aegle:solver:saturation_margin).
    * - 4
      - With eta 0.3, a 0.6 V input puts 0.18 V on the DVA pair at every IBIAS, so at
        IBIAS_TOP/10 the pair needs Vov of 0.29 V. Full scale at the bottom of the span is about
        0.26 V.
      - high
      - Vov of the DVA pair at IBIAS_TOP/10 is a solver constraint at every corner.
-     - Not built yet: the transfer testbench at ibias_fraction 0.1 at ss_cold and ff_hot
-       (aegle:benches-full, ota:spec:full_scale).
+     - The solver's dva_overdrive constraint at every corner, which the default sizing meets with
+       52 mV to spare at ff_cold (build/sizes.txt). Not built yet: the transfer testbench at
+       ibias_fraction 0.1 at ss_cold and ff_hot (aegle:benches-full, ota:spec:full_scale).
    * - 5
      - Weak inversion at IBIAS_TOP/10 puts each pair's gm about 19% below the square-root law, so
        the slope error is about 31% against 10%.
      - high
      - A floor on each pair's inversion coefficient at IBIAS_TOP/10, and the DVA load current
        IC3 + k * ID with k as a solver variable.
-     - Not built yet: the table test of sqrt(10) * gm(I/10) / gm(I) (aegle:tables) and the tuning
-       testbench at ss_hot and ff_cold (ota:spec:gm_linearity).
+     - build/tables/gm_law.txt with tests/test_gmlaw.py, and the solver's slope error at ten IBIAS
+       points at every corner and both IREF ends with its inversion floor. The default sizing, with
+       k held at 0, misses both (26.8% at sf_cold, an inversion coefficient of 3.5 at ff_hot;
+       aegle:solver:slope_error, aegle:solver:pair_inversion). Not built yet: the tuning testbench
+       at ss_hot and ff_cold (ota:spec:gm_linearity).
    * - 6
      - A 5% test against a line through the origin trips at the null, and a systematic offset
        trips it below 20 Vos, so the figure reports the sweep step.
@@ -89,7 +103,10 @@ signoff/pending that holds it open.
      - medium
      - The offset budget is 4.5 mV (1 sigma) with at most 1 mV systematic. The attenuator's
        sizes take a 2.0 mV share of it.
-     - Not built yet: the solver's sigma against the offset row (aegle:solver, ota:spec:offset).
+     - The solver's sigma of every device, each stage and the total at both span ends and every
+       corner, and its systematic offset (build/sizes.json). The default sizing misses both
+       (40.3 mV at sf_cold and 3.8 mV at ss_cold; aegle:solver:offset_sigma,
+       aegle:solver:offset_systematic). Not built yet: the offset row (ota:spec:offset).
    * - 9
      - The plain nmos and pmos PCells are thin-oxide and fail LVS against sg13_hv_*.
      - medium
@@ -101,8 +118,8 @@ signoff/pending that holds it open.
      - A view written into its committed path makes [[rebuilt]] compare a file with itself.
      - medium
      - Everything is built under build/, and [[rebuilt]] holds netlist/ to build/netlist/.
-     - signoff rebuilt for netlist/ota_attenuator.spice. The LEF fault comes with the first LEF
-       (no block is handed over with a LEF yet).
+     - signoff rebuilt for netlist/ota_attenuator.spice and netlist/ota.spice. The LEF fault comes
+       with the first LEF (no block is handed over with a LEF yet).
    * - 11
      - The kit's .spiceinit loads its OSDI files through $PDK, which is sky130A here, so own
        ngspice runs load no sg13_hv model.
@@ -166,8 +183,11 @@ conditions in the fix column.
      - tests/test_attenuator.py::test_single_ended_swing_raises_va, run by pytest, holds VA_P's
        rise to eta * 0.3 V within 25% at three corners with INN at 1.65 V. The stretch rows
        attenuation and attenuator_full_scale use balanced drive only and do not cover the case.
-       Not built yet: the whole-OTA transfer and dc benches (ota:spec:full_scale,
-       ota:spec:output_resistance, aegle:benches-full) and the solver's margins (aegle:solver).
+       The solver holds its margins, load swing and full scale with INN at VCM and INP 0.6 V
+       either side, and with OUT at VCM and 0.6 V either side, at every corner; the default sizing
+       misses them (aegle:solver:saturation_margin, aegle:solver:full_scale). Not built yet: the
+       whole-OTA transfer and dc benches (ota:spec:full_scale, ota:spec:output_resistance,
+       aegle:benches-full).
    * - 15
      - Headroom is checked only at tt, ss and ff, where NMOS and PMOS threshold shifts cancel. At
        a skewed corner the DVA pair loses about 115 mV and the transconductance pair about 100 mV.
@@ -180,7 +200,9 @@ conditions in the fix column.
        and attenuator_full_scale show the attenuator alone at sf and fs. Not built yet: the OTA
        benches at those corners (ota:spec:supply_current, ota:spec:gm_linearity,
        ota:spec:full_scale, ota:spec:gm_bandwidth, ota:spec:offset, ota:spec:output_resistance,
-       aegle:benches-full) and the solver's margins there (aegle:solver).
+       aegle:benches-full). The solver's constraints are printed at all eleven corners
+       (build/sizes.txt), and its eta, Av, gm1, AI, gm and supply current are held to ngspice
+       within 15% at each of them, both span ends (tests/test_ota_ngspice.py).
 
 3. Cases from the reading of the changed plan
 =============================================
@@ -208,8 +230,12 @@ table below gives each with the part that will cover it.
        corner, both span ends, both IREF ends and both single-ended extremes, and take the MA1
        plus MI2 margin sum from a large-signal operating point. If that leaves Av below about
        0.5, a wide-swing PMOS input mirror becomes the baseline before the stage cells are drawn.
-     - Not built yet. The solver's constraint table (aegle:solver) and the transfer bench with
-       single_ended = 1 at fs_cold (ota:spec:full_scale, aegle:benches-full).
+     - The solver's load_swing and margin_sum constraints in every case, which the default sizing
+       misses (0.60 of the DC current at ff_cold and 8 mV at ss_cold; aegle:solver:load_swing,
+       aegle:solver:margin_sum), with Av of 0.67 at tt, top of the span. The load currents are
+       held to the operating-point testbench within 15% (tests/test_ota_ngspice.py). Not built
+       yet: the transfer bench with single_ended = 1 at fs_cold (ota:spec:full_scale,
+       aegle:benches-full).
    * - 17
      - At IBIAS_TOP/10 the multipliers of the transconductance pair and of the DVA load grow by
        sqrt(10). A design with 4.5 mV (1 sigma) at the top reaches about 8.75 mV at the bottom,
@@ -218,8 +244,9 @@ table below gives each with the part that will cover it.
      - The offset row holds at ibias_fraction 0.1 and 1.0 at all eleven corners, binding, and
        the stretch row is gone. gm_bandwidth and output_resistance run at both span ends as
        well, and only supply_current names the top. The solver budgets offset at IBIAS_TOP/10.
-     - Not built yet. The offset bench, 30 samples at each span end and each of the eleven
-       corners (ota:spec:offset), and the solver's offset budget (aegle:solver).
+     - The solver budgets offset at both span ends. For the default sizing the bottom sets it,
+       38.0 mV at tt against 18.4 mV at the top (build/sizes.json). Not built yet: the offset
+       bench, 30 samples at each span end and each of the eleven corners (ota:spec:offset).
    * - 18
      - With INP at VCM + 0.6 V the attenuator's conductance at VA_P falls to 0.25 to 0.39 of its
        value at the null (EKV estimate), while the DVA gate capacitance stays. A VA pole at
@@ -248,10 +275,12 @@ table below gives each with the part that will cover it.
        well's area and edge read with klayout.db and the kit's n-well data, to Magic's netlist,
        and the cells are signed off on that netlist (extracted = "path"). The solver's node
        capacitances include the wells.
-     - Not built yet. The extraction report lists every well with its capacitance and compares
-       one with a hand calculation (aegle:extraction-report), and the solver adds the wells to
-       its poles (aegle:solver). ota_attenuator is judged today on Magic's netlist without the
-       well diodes, which its DC bench does not see.
+     - The solver adds an estimate of each well's capacitance, from the device's size and the
+       kit's outer n-well data (doutcaparea_mod in diodes.lib), to its node capacitances, and
+       prints each pole with and without it. The estimate is not yet held to a drawn well. Not
+       built yet: the extraction report lists every well with its capacitance and compares one
+       with a hand calculation (aegle:extraction-report). ota_attenuator is judged today on
+       Magic's netlist without the well diodes, which its DC bench does not see.
 
 4. Cases from the attenuator probe
 ==================================
@@ -282,9 +311,12 @@ single-ended figures were reproduced with a second deck. The table below gives b
        probe starved the attenuator when supplied one diode drop below VDD (1 to 16 uA, full
        scale 0.06 to 0.37 V), so that lever is dropped unless the attenuator is resized with a
        lower VCM.
-     - Not built yet. The solver's constraint table for the baseline and for each lever in the
-       feasibility study (aegle:solver), then the offset and ac benches at IBIAS_TOP/10 on the
-       chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
+     - The solver's constraint table for the baseline (build/sizes.txt). Its search sets the areas
+       for offset targets of 4.5, 13.5 and 40.5 mV at each common mode, and only the last keeps
+       the time constants within tens of ns, so no baseline sizing it finds meets offset and the
+       time constants together (the search list in build/sizes.json). Not built yet: the
+       constraint table for each lever in the feasibility study, then the offset and ac benches at
+       IBIAS_TOP/10 on the chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 22
      - With INN at 1.65 V and INP swept alone, both attenuator devices leave strong inversion as
        INP nears VDD - abs(Vtp). The probe put the committed attenuator's 5% point at 0.592 V
@@ -297,10 +329,12 @@ single-ended figures were reproduced with a second deck. The table below gives b
        end below the improved Wilson's reach, the NMOS output becomes the wide-swing variant.
      - The stretch row attenuator_full_scale measures the attenuator's 5% point with balanced
        drive at 1.65 V only, and the single-ended swing test measures VA_P's rise but no 5%
-       point. Not built yet: the attenuator bench with single_ended = 1 at every corner at the
-       solver's VCM (aegle:solver, aegle:benches-full), the whole-OTA transfer bench with
-       single_ended = 1 (ota:spec:full_scale) and the dc bench at out_delta_v -0.6
-       (ota:spec:output_resistance).
+       point. The solver chooses VCM from 1.2, 1.35, 1.5 and 1.65 V by its merit; for the default
+       it takes 1.65 V, where the merits of 1.5 and 1.65 V lie within 1% of each other and the
+       time constants outweigh the full scale. Not built yet: the attenuator bench with
+       single_ended = 1 at every corner at the solver's VCM (aegle:benches-full), the whole-OTA
+       transfer bench with single_ended = 1 (ota:spec:full_scale) and the dc bench at
+       out_delta_v -0.6 (ota:spec:output_resistance).
 
 5. Cases from the common-mode review
 ====================================
@@ -327,10 +361,12 @@ it.
      - high
      - The solver checks the composed transfer of all four stages with an explicit share for each
        stage, and derives the DVA floor, the mirror multiplier and the areas from the shares.
-     - Not built yet. The solver's composed full scale (aegle:solver) against the transfer bench
-       at tt and ss_cold, both span ends, single_ended = 1 (ota:spec:full_scale,
-       aegle:benches-full). The stretch row attenuator_full_scale measures the attenuator's share
-       with balanced drive only.
+     - The solver composes the transfer of all four stages in every case and records each stage's
+       departure at 0.6 V (build/sizes.json). Its full scale is held to an ngspice transfer of the
+       schematic at tt and ss_cold, both span ends, balanced and single-ended, within 20%
+       (tests/test_ota_ngspice.py), one case a listed miss. The shares do not yet set the DVA
+       floor or the areas, which follow fixed rules. Not built yet: the transfer bench in
+       signoff (ota:spec:full_scale, aegle:benches-full).
    * - 24
      - The committed W/L drawn as an NMOS attenuator with M1's bulk on its source reaches its 5%
        point at 0.35 to 0.49 V at tt and the cold corners, for VCM 1.2, 1.4 and 1.65 V. The kit
@@ -341,7 +377,7 @@ it.
      - The mirrored polarity is the last lever. It is evaluated only once an NMOS attenuator with
        B and L chosen by the solver meets its single-ended share at five corners.
      - Not built yet. The solver's constraint table for that alternative in the feasibility
-       study (aegle:solver).
+       study.
    * - 25
      - In a lossy integrator the input OTA sources its peak current with OUT at VCM + 0.6 V. The
        sourcing device's overdrive rises by about 27%, which lowers the PMOS Wilson's ceiling by
@@ -360,11 +396,12 @@ it.
        ngspice checks of this review).
      - medium
      - The embedded default leaves VCM to the solver, and every bench reads VCM from the sizing.
-     - benches/attenuator.sp reads VCM from build/netlist/ota_attenuator.param, which the sizing
-       writes from the design inputs, and the single-ended swing test reads it from the same
-       inputs (tests/test_attenuator.py::test_bench_reads_common_mode_of_the_sizing). The
-       embedded default still fixes 1.65 V until the solver chooses VCM (aegle:solver), and the
-       whole-OTA benches take the same rule (aegle:benches-full).
+     - design/ota.toml has no common_mode_v, so `make sizes` chooses it. benches/attenuator.sp
+       reads VCM from build/netlist/ota_attenuator.param and the whole-OTA runs from
+       build/sizes.json, both written from the sizing
+       (tests/test_attenuator.py::test_bench_reads_common_mode_of_the_sizing,
+       tests/test_make.py::test_design_content_drives_the_build). The signoff benches of the
+       whole OTA take the same rule (aegle:benches-full).
    * - 27
      - The grid search of case 21 gave the DVA 200 uA. With the attenuator (68 uA at ff, -40 C,
        VCM 1.65 V and 122 uA at 1.3 V) and the budget's minimum for the other branches, the total
@@ -372,5 +409,7 @@ it.
      - medium
      - Every search holds the supply limit, and the VB pole and the lever order are recomputed
        from the current that is left.
-     - Not built yet. The solver's supply constraint at ff_cold (aegle:solver) and the dc bench's
-       supply_current row at both IREF ends (ota:spec:supply_current).
+     - The solver's supply constraint at every corner and both IREF ends, held in every trial of
+       its search; the default sizing draws 331 uA at ff_cold (build/sizes.txt), and the predicted
+       supply current is held to ngspice within 15% (tests/test_ota_ngspice.py). Not built yet: the
+       dc bench's supply_current row at both IREF ends (ota:spec:supply_current).

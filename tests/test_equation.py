@@ -2,6 +2,7 @@
 # test_equation.py : attenuator equation, table eta and ngspice legs
 # ==============================================================================
 
+import json
 import math
 from pathlib import Path
 
@@ -12,7 +13,7 @@ from aegle_size import equation, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
-VCM = 1.65       # the attenuator's own operating point of these cases
+VCM = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
 
 SUPPLY_V        = 3.3
 LENGTH_UM       = 3.0

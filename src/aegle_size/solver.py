@@ -15,8 +15,6 @@ import numpy as np
 from . import attenuator, circuit, fullscale, ota, tables
 from . import design as design_inputs
 
-TOP = Path(__file__).resolve().parents[2]
-
 # ------------------------------------------------------------------------------
 # Fixed choices
 # ------------------------------------------------------------------------------
@@ -121,11 +119,11 @@ def wells(rows, volts):
 # Operating points of a batch of cases
 # ------------------------------------------------------------------------------
 def guess(vdd):
-    rough = {"VA_P": vdd - 0.4, "VA_N": vdd - 0.4, "VB_P": vdd - 1.05, "VB_N": vdd - 1.05,
+    """A rough start of the operating point, from the supply."""
+    return {"VA_P": vdd - 0.4, "VA_N": vdd - 0.4, "VB_P": vdd - 1.05, "VB_N": vdd - 1.05,
              "XDVA.SA": vdd - 2.15, "XPAIR.SI": vdd - 2.4, "DP": vdd - 1.9, "DN": vdd - 1.9,
              "XP1.B": vdd - 1.0, "XP1.C": vdd - 1.0, "XP2.B": vdd - 1.0, "XP2.C": vdd - 1.0,
              "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9}
-    return rough
 
 
 class Bench:
@@ -136,8 +134,6 @@ class Bench:
         self.vdd = vdd
         self.rows = sizing.rows()
         self.network = circuit.Network(self.rows, FIXED, models)
-        self.network.wells = {}
-        self.start = None
 
     def solve(self, vinp, vinn, vout, ibias_ua, iref_ua, start=None):
         vinp = np.atleast_1d(np.asarray(vinp, dtype=float))
@@ -145,9 +141,7 @@ class Bench:
         full = lambda value: np.broadcast_to(np.asarray(value, dtype=float), (count,)).copy()
         fixed = {"VDD": full(self.vdd), "VSS": full(0.0), "INP": vinp, "INN": full(vinn), "OUT": full(vout)}
         injected = {"IBIAS": full(ibias_ua) * 1e-6, "IREF": full(iref_ua) * 1e-6}
-        if start is None:
-            start = {net: value for net, value in guess(self.vdd).items()}
-        return self.network.solve(fixed, injected, start)
+        return self.network.solve(fixed, injected, start or guess(self.vdd))
 
     def start_from(self, voltages):
         return {net: voltages[:, self.network.index[net]] for net in self.network.free}
@@ -161,7 +155,7 @@ class Bench:
 # Small-signal figures
 # ------------------------------------------------------------------------------
 def small_signal(bench, voltages):
-    """eta, Av, gm1, AI, gm, offsets and node poles of every case at Vid = 0."""
+    """eta, Av, gm1, AI, gm, supply and offsets of every case at Vid = 0."""
     network = bench.network
     values = network.evaluate(voltages)
     current, conductance = network.stamps(values)
@@ -370,20 +364,27 @@ def sweep(bench, conditions, grid=SWEEP_V):
 
 
 def stage_errors(curves, at_v=FULL_SCALE_V):
-    """Each stage's departure from its own small-signal line at +/- at_v, per condition."""
+    """Each stage's departure from its own small-signal line at +/- at_v, per condition.
+
+    Each stage's output is fitted against its input as full_scale() does,
+    and the slope is taken from the fit at Vid = 0.
+    """
     zero = int(np.argmin(np.abs(SWEEP_V)))
     chain = (("attenuator", None, "va"), ("dva", "va", "vb"), ("pair", "vb", "pair"), ("mirrors", "pair", "io"))
     errors = {}
     for name, source, target in chain:
         x = np.broadcast_to(SWEEP_V, curves[target].shape) if source is None else curves[source]
         y = curves[target]
-        slope = (y[:, zero + 1] - y[:, zero - 1]) / (x[:, zero + 1] - x[:, zero - 1])
         worst = np.zeros(y.shape[0])
-        for peak in (at_v, -at_v):
-            k = int(np.argmin(np.abs(SWEEP_V - peak)))
-            line = slope * (x[:, k] - x[:, zero])
-            deviation = (y[:, k] - y[:, zero] - line) / line
-            worst = np.where(np.abs(deviation) > np.abs(worst), deviation, worst)
+        for case in range(y.shape[0]):
+            fit = np.polynomial.Polynomial.fit(x[case], y[case], FIT_DEGREE)
+            slope = fit.deriv()(x[case, zero])
+            for peak in (at_v, -at_v):
+                k = int(np.argmin(np.abs(SWEEP_V - peak)))
+                line = slope * (x[case, k] - x[case, zero])
+                deviation = (fit(x[case, k]) - fit(x[case, zero]) - line) / line
+                if abs(deviation) > abs(worst[case]):
+                    worst[case] = deviation
         errors[name] = worst
     return errors
 
@@ -480,9 +481,15 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         entry["offset_devices_mv"] = {path: float(value[number])
                                       for path, value in figures["offset_devices_mv"].items()}
         result["spans"][span] = entry
+    result["iref"] = {}
     for position, fraction in enumerate(fractions):
         chosen = slice(position * LAW_POINTS, (position + 1) * LAW_POINTS)
         result["slope_error_pct"][f"{fraction:g}"] = slope_error_pct(ibias[chosen], figures["gm_us"][chosen])
+        if fraction != 1.0:
+            result["iref"][f"{fraction:g}"] = {
+                span: {name: float(figures[name][position * LAW_POINTS + number])
+                       for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")}
+                for span, number in (("top", top), ("bottom", bottom))}
     result["supply_ua"] = float(max(figures["supply_ua"][k * LAW_POINTS + top] for k in range(len(fractions))))
     result["dva_overdrive_v"] = float(overdrive(bench, voltages, values, "XDVA.MA1")[bottom])
     result["dva_inversion"] = float(inversion(bench, voltages, values, "XDVA.MA1")[bottom])
@@ -895,39 +902,77 @@ def predict(sizing, device_tables, vdd, corners, full=True):
         return dict(pool.map(corner_task, tasks))
 
 
+# Second pass: each knob alone moved from the best of the first
+SEARCH_STEPS = {
+    "ai":         (1, 3),
+    "ic3_ua":     (5.0, 20.0),
+    "k":          (0.25,),
+    "id_ua":      (30.0, 60.0),
+    "pair_vov_v": (0.35, 0.7),
+}
+
+
+def trial_task(arguments):
+    """One trial: size at a common mode with its knobs and screen the result."""
+    vcm, knobs, inputs, folder, stage, screen, source = arguments
+    device_tables = tables.Tables(folder)
+    try:
+        sizing = size_at(vcm, knobs, inputs, device_tables, source, stage)
+        found = constraints({name: predict_corner(sizing, circuit.Models(device_tables, process, temp),
+                                                  inputs.supply_v, full=False)
+                             for name, process, temp in screen}, inputs.gm_top_us)
+    except (SolverError, circuit.CircuitError, tables.TableError) as error:
+        return None, str(error)
+    # the supply limit is held in every trial, the rest weighed by merit
+    supply = next(item for item in found if item.name == "supply_current")
+    return (not supply.met, merit(found), sizing.currents["it_ua"]), sizing
+
+
+def run_trials(tasks):
+    workers = min(len(tasks), len(os.sched_getaffinity(0)))
+    if workers < 2:
+        return list(map(trial_task, tasks))
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        return pool.map(trial_task, tasks)
+
+
 def search(inputs, device_tables, corners, source="design"):
-    """The sizing of least merit over the common modes and offset targets searched."""
-    if inputs.common_mode_v is not None:
-        choices = (inputs.common_mode_v,)
-    else:
-        choices = SEARCH_VCM
+    """The sizing of least merit over common modes, offset targets and single knob moves."""
+    choices = (inputs.common_mode_v,) if inputs.common_mode_v is not None else SEARCH_VCM
     screen = [corner for corner in corners if corner[0] in SCREEN_CORNERS] or corners[:1]
-    best, trials, errors = None, [], []
+    stages, errors = {}, []
     for vcm in choices:
         try:
-            stage = attenuator_at(vcm, inputs, device_tables, source)
+            stages[vcm] = attenuator_at(vcm, inputs, device_tables, source)
         except SolverError as error:
             errors.append(f"VCM = {vcm:g} V: {error}")
-            continue
-        for offset in SEARCH_OFFSET:
-            knobs = dict(KNOBS, offset_mv=offset)
-            try:
-                sizing = size_at(vcm, knobs, inputs, device_tables, source, stage)
-                found = constraints(predict(sizing, device_tables, inputs.supply_v, screen, full=False),
-                                    inputs.gm_top_us)
-            except (SolverError, circuit.CircuitError, tables.TableError) as error:
-                errors.append(f"VCM = {vcm:g} V: {error}")
-                trials.append((vcm, offset, None, str(error)))
-                continue
-            score = (merit(found), sizing.currents["it_ua"])
-            trials.append((vcm, offset, score[0], ""))
-            if best is None or score < best[0]:
-                best = (score, sizing, knobs)
-    if best is None and len(choices) == 1:
+    if not stages and len(choices) == 1:
         raise SolverError(errors[0].split(": ", 1)[1])
-    if best is None:
+    if not stages:
         raise SolverError(f"{source}: no common mode from {choices[0]:g} to {choices[-1]:g} V "
                           f"gives a sizing ({'; '.join(errors)})")
+
+    def arguments(vcm, knobs):
+        return (vcm, knobs, inputs, device_tables.folder, stages[vcm], screen, source)
+
+    best, trials = None, []
+
+    def weigh(batch):
+        nonlocal best
+        for (vcm, knobs, *_), (score, outcome) in zip(batch, run_trials(batch)):
+            changed = {key: value for key, value in knobs.items() if KNOBS.get(key) != value}
+            trials.append({"common_mode_v": vcm, "knobs": changed,
+                           "merit": None if score is None else score[1],
+                           "error": outcome if score is None else ""})
+            if score is not None and (best is None or score < best[0]):
+                best = (score, outcome, knobs)
+
+    weigh([arguments(vcm, dict(KNOBS, offset_mv=offset)) for vcm in stages for offset in SEARCH_OFFSET])
+    if best is None:
+        raise SolverError(f"{source}: no trial gives an operating point ({trials[0]['error']})")
+    centre = best
+    moves = [dict(centre[2], **{name: value}) for name, values in SEARCH_STEPS.items() for value in values]
+    weigh([arguments(centre[1].common_mode_v, knobs) for knobs in moves])
     return best[1], best[2], trials
 
 
@@ -940,6 +985,7 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
             predicted[name][span]["offset_sources_mv"] = {
                 group: group_sigma(entry["offset_devices_mv"], group) for group in GROUPS}
         predicted[name]["slope_error_pct"] = item["slope_error_pct"]
+        predicted[name]["iref"] = item["iref"]
         predicted[name]["supply_ua"] = item["supply_ua"]
         for key in ("dva_overdrive_v", "dva_inversion", "pair_inversion"):
             predicted[name][key] = item[key]
@@ -965,8 +1011,7 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
         "constraints": [{"name": item.name, "limit": item.limit, "unit": item.unit, "worst": item.worst,
                          "margin": item.margin, "met": item.met, "where": item.where,
                          "by_corner": item.by_corner, "missed": item.missed} for item in found],
-        "search": [{"common_mode_v": vcm, "offset_mv": offset, "merit": score, "error": error}
-                   for vcm, offset, score, error in trials],
+        "search": trials,
     }
 
 
@@ -1039,8 +1084,9 @@ def main(argv=None):
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / OUTPUT).write_text(json.dumps(record, indent=1) + "\n")
     (out_dir / REPORT).write_text(text + "\n")
+    changed = {key: value for key, value in record["knobs"].items() if KNOBS.get(key) != value}
     print(f"common mode {record['common_mode_v']:g} V, IT {record['currents']['it_ua']:g} uA, "
-          f"offset target {record['knobs']['offset_mv']:g} mV")
+          f"{len(record['search'])} trials, knobs moved from their defaults: {changed or 'none'}")
     print(text)
     return 0
 

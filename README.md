@@ -83,12 +83,15 @@ and capacitance is read from the tables at the device's own bias, back bias incl
 impedance of every internal node and the offset of every device's threshold, taken as
 7 mV um / sqrt(W L) for sg13_hv_nmos and 4.5 mV um / sqrt(W L) for sg13_hv_pmos.
 
-The search tries VCM at 1.2, 1.35, 1.5 and 1.65 V, unless the design file fixes common_mode_v, and
-three offset targets that set the areas. The other choices follow fixed rules at tt, 27 C: IBIAS_TOP
-and IREF are 10 uA, the DVA tail is 40 uA and its load 10 uA from IREF, the pair's overdrive is held
-20% above its floor at the bottom of the span, and the tail of the transconductance pair and its
-width are trimmed to the target gm. Three corners screen each trial and the sizing of least merit,
-the sum of its misses each in units of its own limit, is then predicted at all eleven corners.
+The search tries VCM at 1.2, 1.35, 1.5 and 1.65 V, unless the design file fixes common_mode_v, each
+with three offset targets that set the areas. From the best of these it then moves one choice at a
+time: the mirror ratio AI, the DVA load current IC3, its share k of the tail current, the DVA tail
+current and the transconductance pair's overdrive. The other choices follow fixed rules at tt,
+27 C: IBIAS_TOP and IREF are 10 uA, the DVA pair's overdrive is held 20% above its floor at the
+bottom of the span, and the tail of the transconductance pair and its width are trimmed to the
+target gm. Three corners (tt, ss_hot, fs_cold) screen each trial. A trial over 400 uA is taken only
+when every trial is, and otherwise the sizing of least merit, the sum of its misses each in units
+of its own limit, is predicted at all eleven corners.
 
 The constraints are listed below. Each is printed with its worst value, its margin and where it
 falls, and in build/sizes.txt with its value at every corner, a missed one marked with an asterisk.
