@@ -25,13 +25,28 @@ def diode(current_ua):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("current_ua", [1.0, 10.0])
-def test_diode_voltage_matches_the_table(models, current_ua):
+def test_diode_carries_its_current(models, current_ua):
     rows, size = diode(current_ua)
     network = circuit.Network(rows, ["VSS"], models)
     voltages = network.solve({"VSS": np.zeros(1)}, {"G": np.array([current_ua * 1e-6])}, {"G": 1.0})
-    table = models.tables["nmos"]
-    vgs = float(network.voltage(voltages, "G")[0])
-    assert table.at("id", size.l_um, vgs, vgs, 0.0) * size.w_um == pytest.approx(current_ua * 1e-6, rel=1e-4)
+    values = network.evaluate(voltages)
+    assert values[0, circuit.QUANTITIES.index("id"), 0] == pytest.approx(current_ua * 1e-6, rel=1e-5)
+    assert 0.3 < network.voltage(voltages, "G")[0] < 1.5
+
+
+def test_current_between_gate_points_against_ngspice(models, tmp_path):
+    """A second simulation of a moderate-inversion point halfway between gate points."""
+    from aegle_size import spice
+    size = ota.Device("nmos", 10.0, 1, 2.0)
+    rows = [("MD", "nmos", "D", "G", "VSS", "VSS", size)]
+    network = circuit.Network(rows, ["D", "G", "VSS"], models)
+    point = np.array([[1.0, 0.775, 0.0]])
+    looked_up = network.evaluate(point)[0, circuit.QUANTITIES.index("id"), 0]
+    deck = "\n".join(["* moderate inversion point", *spice.header("tt", 27),
+                      "vd d 0 1.0", "vg g 0 0.775", "xm d g 0 0 sg13_hv_nmos w=10u l=2u ng=1",
+                      ".control", *spice.control_preamble(), "op", "print -i(vd)", ".endc", ".end", ""])
+    log = spice.run(deck, tmp_path, "point")
+    assert looked_up == pytest.approx(spice.printed(log, "-i(vd)"), rel=0.01)
 
 
 def test_mirror_with_equal_drains_copies_its_ratio(models):

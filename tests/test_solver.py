@@ -127,9 +127,23 @@ def test_prediction_without_a_hot_corner_fails():
         solver.constraints({"tt": corner()}, 50.0)
 
 
-def test_merit_counts_each_miss_in_its_own_limit():
+def test_merit_counts_each_ratio_by_its_factor():
     corners = {"tt": corner(), "ss_hot": corner(supply_ua=440.0, pair_inversion=5.0)}
-    assert solver.merit(solver.constraints(corners, 50.0)) == pytest.approx(0.1 + 0.5)
+    assert solver.merit(solver.constraints(corners, 50.0)) == pytest.approx(math.log(1.1) + math.log(2.0))
+
+
+def test_merit_counts_a_zero_figure_at_its_floor():
+    corners = {"tt": corner(), "ss_hot": corner(full_scale_v={"case": 0.0})}
+    assert solver.merit(solver.constraints(corners, 50.0)) == pytest.approx(math.log(1 / solver.RATIO_FLOOR))
+
+
+def test_merit_counts_margins_in_volts():
+    corners = {"tt": corner(), "ss_hot": corner(margins_v={"XDVA.MA1": (0.03, "case")})}
+    assert solver.merit(solver.constraints(corners, 50.0)) == pytest.approx(0.02 / 0.1)
+
+
+def test_merit_of_a_sizing_that_meets_everything_is_zero():
+    assert solver.merit(solver.constraints(prediction(), 50.0)) == 0.0
 
 
 # ------------------------------------------------------------------------------

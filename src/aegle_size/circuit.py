@@ -135,13 +135,27 @@ class Network:
         j, wj = Model._locate(first.vgs, vgs)
         k, wk = Model._locate(first.vds, vds)
         device = np.arange(len(self.models))[:, None]
-        total = 0
-        for di, fi in ((0, 1 - wi), (1, wi)):
-            for dj, fj in ((0, 1 - wj), (1, wj)):
+        sides = []
+        for dj in (0, 1):
+            side = 0
+            for di, fi in ((0, 1 - wi), (1, wi)):
                 for dk, fk in ((0, 1 - wk), (1, wk)):
-                    total = total + self.stacked[device, i + di, j + dj, k + dk] * (fi * fj * fk)[..., None]
-        values = np.moveaxis(total, 2, 1) * self.scale[:, :, None]
-        return values
+                    side = side + self.stacked[device, i + di, j + dj, k + dk] * (fi * fk)[..., None]
+            sides.append(side)
+        low, high = sides
+        total = low * (1 - wj[..., None]) + high * wj[..., None]
+
+        # The drain current follows a cubic between gate points, matched to
+        # the tabulated gm at both, because a straight line between 50 mV
+        # points bends the transfer by several percent in moderate inversion
+        step = first.vgs[1] - first.vgs[0]
+        current, slope = QUANTITIES.index("id"), QUANTITIES.index("gm")
+        t = wj
+        total[..., current] = ((2 * t ** 3 - 3 * t ** 2 + 1) * low[..., current]
+                               + (t ** 3 - 2 * t ** 2 + t) * step * low[..., slope]
+                               + (3 * t ** 2 - 2 * t ** 3) * high[..., current]
+                               + (t ** 3 - t ** 2) * step * high[..., slope])
+        return np.moveaxis(total, 2, 1) * self.scale[:, :, None]
 
     def biases(self, voltages):
         """(vgs, vds, vsb) magnitudes of every device, each (devices, cases)."""

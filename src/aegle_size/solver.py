@@ -797,6 +797,8 @@ class Constraint:
     where: str
     by_corner: dict
     missed: list
+    bound: float = 0.0
+    sense: str = "max"
 
     @property
     def met(self):
@@ -817,12 +819,12 @@ def constraints(corners, target_gm_us):
         margin = bound - value if sense == "max" else value - bound
         missed = [key for key, item in per_corner.items() if (item[0] > bound if sense == "max" else item[0] < bound)]
         found.append(Constraint(name, limit, unit, value, margin, f"{corner} {where}".strip(),
-                                {key: item[0] for key, item in per_corner.items()}, missed))
+                                {key: item[0] for key, item in per_corner.items()}, missed, bound, sense))
 
     tt = corners["tt"]["spans"]["top"]["gm_us"]
     margin = GM_TOLERANCE * target_gm_us - abs(tt - target_gm_us)
     found.append(Constraint("gm_target", f"within {100 * GM_TOLERANCE:g}% of {target_gm_us:g}", "uS", tt,
-                            margin, "tt top", {"tt": tt}, [] if margin >= 0 else ["tt"]))
+                            margin, "tt top", {"tt": tt}, [] if margin >= 0 else ["tt"], target_gm_us, "near"))
     add("supply_current", f"<= {SUPPLY_UA:g}", "uA",
         {name: (item["supply_ua"], "top") for name, item in corners.items()}, "max", SUPPLY_UA)
 
@@ -870,13 +872,26 @@ def constraints(corners, target_gm_us):
     return found
 
 
+# Misses of these constraints count by the factor they are off, so that one
+# far beyond its limit cannot outweigh all the others; the rest count in volts
+RATIO_MISSES = ("supply_current", "offset_sigma", "offset_systematic", "time_constants", "pair_inversion",
+                "load_swing", "full_scale", "slope_error")
+VOLT_SCALE   = {"gm_target": 5.0, "dva_overdrive": 0.1, "saturation_margin": 0.1, "margin_sum": 0.1}
+RATIO_FLOOR  = 0.01         # of the limit, for a figure at or near zero
+
+
 def merit(found):
-    """Sum of the misses, each in units of its own limit, then the supply."""
-    scales = {"gm_target": 5.0, "supply_current": SUPPLY_UA, "offset_sigma": OFFSET_SIGMA_MV,
-              "offset_systematic": OFFSET_SYST_MV, "time_constants": TAU_SUM_NS, "dva_overdrive": 0.1,
-              "pair_inversion": IC_FLOOR, "saturation_margin": 0.1, "load_swing": LOAD_SWING,
-              "margin_sum": 0.1, "full_scale": FULL_SCALE_V, "slope_error": SLOPE_ERROR_PCT}
-    return sum(max(0.0, -item.margin) / scales[item.name] for item in found)
+    """Sum of the misses: the log of the factor off for ratios, margin over scale for volts."""
+    total = 0.0
+    for item in found:
+        if item.met:
+            continue
+        if item.name in RATIO_MISSES:
+            value = max(abs(item.worst), RATIO_FLOOR * item.bound)
+            total += abs(math.log(value / item.bound))
+        else:
+            total += -item.margin / VOLT_SCALE[item.name]
+    return total
 
 
 # ------------------------------------------------------------------------------
@@ -902,14 +917,15 @@ def predict(sizing, device_tables, vdd, corners, full=True):
         return dict(pool.map(corner_task, tasks))
 
 
-# Second pass: each knob alone moved from the best of the first
+# Then each knob alone is moved from the best so far, pass by pass
 SEARCH_STEPS = {
-    "ai":         (1, 3),
-    "ic3_ua":     (5.0, 20.0),
-    "k":          (0.25,),
-    "id_ua":      (30.0, 60.0),
-    "pair_vov_v": (0.35, 0.7),
+    "ai":         (1, 2, 3),
+    "ic3_ua":     (5.0, 10.0, 20.0),
+    "k":          (0.0, 0.25),
+    "id_ua":      (30.0, 40.0, 60.0),
+    "pair_vov_v": (0.35, 0.5, 0.7),
 }
+SEARCH_PASSES = 2
 
 
 def trial_task(arguments):
@@ -970,9 +986,13 @@ def search(inputs, device_tables, corners, source="design"):
     weigh([arguments(vcm, dict(KNOBS, offset_mv=offset)) for vcm in stages for offset in SEARCH_OFFSET])
     if best is None:
         raise SolverError(f"{source}: no trial gives an operating point ({trials[0]['error']})")
-    centre = best
-    moves = [dict(centre[2], **{name: value}) for name, values in SEARCH_STEPS.items() for value in values]
-    weigh([arguments(centre[1].common_mode_v, knobs) for knobs in moves])
+    for _ in range(SEARCH_PASSES):
+        centre = best
+        moves = [dict(centre[2], **{name: value}) for name, values in SEARCH_STEPS.items()
+                 for value in values if centre[2][name] != value]
+        weigh([arguments(centre[1].common_mode_v, knobs) for knobs in moves])
+        if best is centre:
+            break
     return best[1], best[2], trials
 
 

@@ -79,7 +79,9 @@ The last command passes `-D views=mine/netlist` to signoff.
 The solver (src/aegle_size/solver.py) reads the design inputs and the device tables. Its
 operating point is a Newton solution of the whole netlist in which every drain current, conductance
 and capacitance is read from the tables at the device's own bias, back bias included
-(src/aegle_size/circuit.py). The same network gives the small-signal figures, the driving-point
+(src/aegle_size/circuit.py). Between gate points the drain current follows a cubic matched to the
+tabulated gm at both ends, because a straight line between 50 mV points bends the transfer by
+several percent in moderate inversion. The same network gives the small-signal figures, the driving-point
 impedance of every internal node and the offset of every device's threshold, taken as
 7 mV um / sqrt(W L) for sg13_hv_nmos and 4.5 mV um / sqrt(W L) for sg13_hv_pmos.
 
@@ -90,8 +92,10 @@ current and the transconductance pair's overdrive. The other choices follow fixe
 27 C: IBIAS_TOP and IREF are 10 uA, the DVA pair's overdrive is held 20% above its floor at the
 bottom of the span, and the tail of the transconductance pair and its width are trimmed to the
 target gm. Three corners (tt, ss_hot, fs_cold) screen each trial. A trial over 400 uA is taken only
-when every trial is, and otherwise the sizing of least merit, the sum of its misses each in units
-of its own limit, is predicted at all eleven corners.
+when every trial is. Otherwise the trial of least merit wins, and is then predicted at all eleven
+corners. The merit adds the misses: the log of the factor by which a figure misses its limit for
+currents, offsets, time constants, the inversion coefficient, the load swing, full scale and the
+slope error, and the shortfall over 0.1 V for margins and the overdrive floor.
 
 The constraints are listed below. Each is printed with its worst value, its margin and where it
 falls, and in build/sizes.txt with its value at every corner, a missed one marked with an asterisk.
