@@ -34,9 +34,9 @@ signoff/pending that holds it open.
        estimate and sums the time constants (build/sizes.txt). Without the wells its poles are
        held within 15% to an AC current injected into each node of the schematic at tt, both span
        ends (tests/test_ota_ngspice.py), except the improved Wilson's B nodes, which sit inside
-       the mirror's loop and stand as listed misses. The default sizing of `make sizes` at
-       3379c70 misses the sum with 76.9 ns at ss_hot, bottom of the span, and the offset with
-       40.3 mV (aegle:solver:time_constants, aegle:solver:offset_sigma). Not built yet: the
+       the mirror's loop and stand as listed misses. The default sizing of `make sizes` (the run
+       behind signoff/pending) misses the sum with 53.6 ns at ss_hot, bottom of the span, and the
+       offset with 40.9 mV (aegle:solver:time_constants, aegle:solver:offset_sigma). Not built yet: the
        30-sample offset and AC runs at ss_hot (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 2
      - The DVA pair's offset area puts about 350 fF on VA, where the attenuator gives 82 to 87 uS:
@@ -79,7 +79,7 @@ signoff/pending that holds it open.
        IC3 + k * ID with k as a solver variable.
      - build/tables/gm_law.txt with tests/test_gmlaw.py, and the solver's slope error at ten IBIAS
        points at every corner and both IREF ends with its inversion floor. The default sizing, with
-       k held at 0, misses both (26.8% at sf_cold, an inversion coefficient of 3.5 at ff_hot;
+       k held at 0, misses both (26.3% at ff_cold, an inversion coefficient of 3.4 at ff_hot;
        aegle:solver:slope_error, aegle:solver:pair_inversion). Not built yet: the tuning testbench
        at ss_hot and ff_cold (ota:spec:gm_linearity).
    * - 6
@@ -105,7 +105,7 @@ signoff/pending that holds it open.
        sizes take a 2.0 mV share of it.
      - The solver's sigma of every device, each stage and the total at both span ends and every
        corner, and its systematic offset (build/sizes.json). The default sizing misses both
-       (40.3 mV at sf_cold and 3.8 mV at ss_cold; aegle:solver:offset_sigma,
+       (40.9 mV and 4.1 mV, each at ss_cold; aegle:solver:offset_sigma,
        aegle:solver:offset_systematic). Not built yet: the offset row (ota:spec:offset).
    * - 9
      - The plain nmos and pmos PCells are thin-oxide and fail LVS against sg13_hv_*.
@@ -230,9 +230,9 @@ table below gives each with the part that will cover it.
        corner, both span ends, both IREF ends and both single-ended extremes, and take the MA1
        plus MI2 margin sum from a large-signal operating point. If that leaves Av below about
        0.5, a wide-swing PMOS input mirror becomes the baseline before the stage cells are drawn.
-     - The solver's load_swing and margin_sum constraints in every case, which the default sizing
-       misses (0.60 of the DC current at ff_cold and 8 mV at ss_cold; aegle:solver:load_swing,
-       aegle:solver:margin_sum), with Av of 0.67 at tt, top of the span. The load currents are
+     - The solver's load_swing and margin_sum constraints in every case. The default sizing, with
+       Av of 0.67 at tt, top of the span, misses the first with 0.60 of the DC current at ff_cold
+       (aegle:solver:load_swing) and meets the second with 9 mV to spare at fs_cold. The load currents are
        held to the operating-point testbench within 15% (tests/test_ota_ngspice.py). Not built
        yet: the transfer bench with single_ended = 1 at fs_cold (ota:spec:full_scale,
        aegle:benches-full).
@@ -245,7 +245,7 @@ table below gives each with the part that will cover it.
        the stretch row is gone. gm_bandwidth and output_resistance run at both span ends as
        well, and only supply_current names the top. The solver budgets offset at IBIAS_TOP/10.
      - The solver budgets offset at both span ends. For the default sizing the bottom sets it,
-       38.0 mV at tt against 18.4 mV at the top (build/sizes.json). Not built yet: the offset
+       38.7 mV at tt against 18.2 mV at the top (build/sizes.json). Not built yet: the offset
        bench, 30 samples at each span end and each of the eleven corners (ota:spec:offset).
    * - 18
      - With INP at VCM + 0.6 V the attenuator's conductance at VA_P falls to 0.25 to 0.39 of its
@@ -312,9 +312,10 @@ single-ended figures were reproduced with a second deck. The table below gives b
        scale 0.06 to 0.37 V), so that lever is dropped unless the attenuator is resized with a
        lower VCM.
      - The solver's constraint table for the baseline (build/sizes.txt). Its search sets the areas
-       for offset targets of 4.5, 13.5 and 40.5 mV at each common mode, and only the last keeps
-       the time constants within tens of ns, so no baseline sizing it finds meets offset and the
-       time constants together (the search list in build/sizes.json). Not built yet: the
+       for offset targets of 4.5, 13.5 and 40.5 mV at each common mode and then moves the other
+       choices one at a time. Every trial misses both the offset and the time constants at the
+       three corners that screen it (the search list in build/sizes.json), and the sizing it
+       keeps, at the 40.5 mV target, reaches 40.9 mV and 53.6 ns over the eleven corners. Not built yet: the
        constraint table for each lever in the feasibility study, then the offset and ac benches at
        IBIAS_TOP/10 on the chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 22
@@ -329,9 +330,10 @@ single-ended figures were reproduced with a second deck. The table below gives b
        end below the improved Wilson's reach, the NMOS output becomes the wide-swing variant.
      - The stretch row attenuator_full_scale measures the attenuator's 5% point with balanced
        drive at 1.65 V only, and the single-ended swing test measures VA_P's rise but no 5%
-       point. The solver chooses VCM from 1.2, 1.35, 1.5 and 1.65 V by its merit; for the default
-       it takes 1.65 V, where the merits of 1.5 and 1.65 V lie within 1% of each other and the
-       time constants outweigh the full scale. Not built yet: the attenuator bench with
+       point. The solver chooses VCM from 1.2, 1.35, 1.5 and 1.65 V by its merit. For the
+       default it takes 1.65 V, whose merit before the single moves lies 1% below that of 1.5 V,
+       and the least of its predicted full scales over the drive and OUT cases lies between 0 and
+       0.32 V at the eleven corners. Not built yet: the attenuator bench with
        single_ended = 1 at every corner at the solver's VCM (aegle:benches-full), the whole-OTA
        transfer bench with single_ended = 1 (ota:spec:full_scale) and the dc bench at
        out_delta_v -0.6 (ota:spec:output_resistance).
@@ -410,6 +412,6 @@ it.
      - Every search holds the supply limit, and the VB pole and the lever order are recomputed
        from the current that is left.
      - The solver's supply constraint at every corner and both IREF ends, held in every trial of
-       its search; the default sizing draws 331 uA at ff_cold (build/sizes.txt), and the predicted
+       its search; the default sizing draws 367 uA at ff_cold (build/sizes.txt), and the predicted
        supply current is held to ngspice within 15% (tests/test_ota_ngspice.py). Not built yet: the
        dc bench's supply_current row at both IREF ends (ota:spec:supply_current).

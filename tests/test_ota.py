@@ -576,3 +576,43 @@ def test_parallel_failure_names_its_task():
         raise spice.SpiceError("ngspice exited 1")
     with pytest.raises(otabench.BenchError, match="XN.B: ngspice exited 1"):
         otabench.parallel({"VA_P": lambda: 1, "XN.B": broken})
+
+
+# ------------------------------------------------------------------------------
+# Composed transfer
+# ------------------------------------------------------------------------------
+
+def transfer_file(points):
+    lines = ["vid io"] + [f"{vid:.6e} {current:.6e}" for vid, current in points]
+    return "\n".join(lines) + "\n"
+
+
+def test_transfer_full_scale_from_its_sweep(monkeypatch, case_netlist, tmp_path):
+    vid = np.linspace(-0.9, 0.9, 901)
+    io = 1e-4 * np.tanh((vid - 0.002) / 0.5)
+    monkeypatch.setattr(otabench.spice, "run", fake_run("", {"transfer.txt": transfer_file(zip(vid, io))}))
+    found = otabench.transfer(case_record(), case_netlist, "tt", "top", "balanced", folder=tmp_path)
+    assert found["full_scale_v"] == pytest.approx(0.3930 * 0.5, abs=0.005)
+    assert found["null_v"] == pytest.approx(0.002, abs=1e-4)
+
+
+@pytest.mark.parametrize("text, error", [
+    ("vid io\n0.0 1e-6 3\n", "fields"),
+    ("vid current\n0.0 1e-6\n", "no column io"),
+    ("vid io\n" + "".join(f"{v:.3f} 1e-6\n" for v in np.linspace(-0.9, 0.9, 41)), "never crosses zero"),
+])
+def test_garbled_transfer_fails(monkeypatch, case_netlist, tmp_path, text, error):
+    monkeypatch.setattr(otabench.spice, "run", fake_run("", {"transfer.txt": text}))
+    with pytest.raises(otabench.BenchError, match=error):
+        otabench.transfer(case_record(), case_netlist, "tt", "top", "single", folder=tmp_path)
+
+
+def test_transfer_without_its_file_fails(monkeypatch, case_netlist, tmp_path):
+    monkeypatch.setattr(otabench.spice, "run", fake_run(""))
+    with pytest.raises(otabench.BenchError, match="transfer.txt"):
+        otabench.transfer(case_record(), case_netlist, "tt", "top", "single", folder=tmp_path)
+
+
+def test_unknown_drive_of_the_transfer_fails(case_netlist, tmp_path):
+    with pytest.raises(otabench.BenchError, match="no drive 'mirrored'"):
+        otabench.transfer(case_record(), case_netlist, "tt", "top", "mirrored", folder=tmp_path)

@@ -21,6 +21,7 @@ FIGURES = ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")
 RELATIVE = 0.15
 MARGIN_V = 0.05
 FULL_SCALE_RELATIVE = 0.20
+OFFSET_MV = 0.25
 FULL_SCALE_CORNERS = ("tt", "ss_cold")
 FULL_SCALE_CASES = tuple(f"{span}_{drive}" for span in SPANS for drive in otabench.DRIVES)
 
@@ -43,7 +44,8 @@ def solver_misses(text, corners=CORNERS, spans=SPANS, cases=CASES):
     allowed = {figure: (corners, spans) for figure in FIGURES}
     allowed.update({"pole": (None, spans), "margin": (None, cases),
                     "load_current": (otabench.LOADS, cases),
-                    "full_scale": (FULL_SCALE_CORNERS, FULL_SCALE_CASES)})
+                    "full_scale": (FULL_SCALE_CORNERS, FULL_SCALE_CASES),
+                    "systematic_offset": (FULL_SCALE_CORNERS, FULL_SCALE_CASES)})
     misses = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split(None, 1)
@@ -229,6 +231,17 @@ def test_full_scale_prediction(record, measured, kind, corner, label):
         f"({100 * relative_error(predicted, value):+.1f}% against {100 * FULL_SCALE_RELATIVE:g}%)")
 
 
+@pytest.mark.parametrize("kind, corner, label", [case("systematic_offset", corner, f"{span}_balanced")
+                                                 for corner in FULL_SCALE_CORNERS for span in SPANS])
+def test_systematic_offset_prediction(record, measured, kind, corner, label):
+    # the null of the same transfer, against a quarter of the 1 mV allowance
+    value = 1e3 * result(measured, ("full_scale", corner, label))["null_v"]
+    span = label.split("_")[0]
+    predicted = prediction(record, "predicted", corner, "iref", "0.85", span, "offset_systematic_mv")
+    assert within_absolute(predicted, value, OFFSET_MV), (
+        f"systematic offset at {corner}, {span}: solver {predicted:.4g} mV, ngspice {value:.4g} mV")
+
+
 # ------------------------------------------------------------------------------
 # Comparison limits
 # ------------------------------------------------------------------------------
@@ -314,4 +327,5 @@ def test_every_listed_miss_names_a_case():
     cases |= {("margin", device, drive) for device in DEVICES for drive in CASES}
     cases |= {("load_current", device, drive) for device in otabench.LOADS for drive in CASES}
     cases |= {("full_scale", corner, label) for corner in FULL_SCALE_CORNERS for label in FULL_SCALE_CASES}
+    cases |= {("systematic_offset", corner, f"{span}_balanced") for corner in FULL_SCALE_CORNERS for span in SPANS}
     assert not sorted(set(MISSES) - cases)

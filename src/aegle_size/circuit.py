@@ -14,9 +14,9 @@ from . import tables
 
 GMIN         = 1e-12      # S from every node to VSS, for a defined matrix
 MAX_STEP_V   = 0.2        # Newton step limit per node
-TOLERANCE_A  = 1e-10
+TOLERANCE_A  = 1e-9
 TOLERANCE_V  = 1e-7
-ITERATIONS   = 200
+ITERATIONS   = 400
 DAMPING_AFTER = 40
 QUANTITIES   = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
                 "css", "csg", "csd", "cgsol", "cgdol", "cjs", "cjd")

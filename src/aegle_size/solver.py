@@ -488,7 +488,7 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         if fraction != 1.0:
             result["iref"][f"{fraction:g}"] = {
                 span: {name: float(figures[name][position * LAW_POINTS + number])
-                       for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")}
+                       for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua", "offset_systematic_mv")}
                 for span, number in (("top", top), ("bottom", bottom))}
     result["supply_ua"] = float(max(figures["supply_ua"][k * LAW_POINTS + top] for k in range(len(fractions))))
     result["dva_overdrive_v"] = float(overdrive(bench, voltages, values, "XDVA.MA1")[bottom])
@@ -938,10 +938,11 @@ def trial_task(arguments):
                                                   inputs.supply_v, full=False)
                              for name, process, temp in screen}, inputs.gm_top_us)
     except (SolverError, circuit.CircuitError, tables.TableError) as error:
-        return None, str(error)
+        return None, str(error), []
     # the supply limit is held in every trial, the rest weighed by merit
     supply = next(item for item in found if item.name == "supply_current")
-    return (not supply.met, merit(found), sizing.currents["it_ua"]), sizing
+    missed = [item.name for item in found if not item.met]
+    return (not supply.met, merit(found), sizing.currents["it_ua"]), sizing, missed
 
 
 def run_trials(tasks):
@@ -975,11 +976,12 @@ def search(inputs, device_tables, corners, source="design"):
 
     def weigh(batch):
         nonlocal best
-        for (vcm, knobs, *_), (score, outcome) in zip(batch, run_trials(batch)):
+        for (vcm, knobs, *_), (score, outcome, missed) in zip(batch, run_trials(batch)):
             changed = {key: value for key, value in knobs.items() if KNOBS.get(key) != value}
             trials.append({"common_mode_v": vcm, "knobs": changed,
                            "merit": None if score is None else score[1],
-                           "error": outcome if score is None else ""})
+                           "over_supply": None if score is None else score[0],
+                           "missed": missed, "error": outcome if score is None else ""})
             if score is not None and (best is None or score < best[0]):
                 best = (score, outcome, knobs)
 
