@@ -12,7 +12,8 @@ Design review
 Before any design work, the plan went through one review. The table below gives each finding with its
 failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where
 that test is not built yet, the entry names the step of the plan that builds it and the row of
-signoff/pending that holds it open.
+signoff/pending that holds it open. Figures of the default sizing in this document come from
+`make sizes` of commit 481d963 (build/sizes.txt and build/sizes.json).
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +35,9 @@ signoff/pending that holds it open.
        estimate and sums the time constants (build/sizes.txt). Without the wells its poles are
        held within 15% to an AC current injected into each node of the schematic at tt, both span
        ends (tests/test_ota_ngspice.py), except the improved Wilson's B nodes, which sit inside
-       the mirror's loop and stand as listed misses. The default sizing of `make sizes` (the run
-       behind signoff/pending) misses the sum with 53.6 ns at ss_hot, bottom of the span, and the
-       offset with 40.9 mV (aegle:solver:time_constants, aegle:solver:offset_sigma). Not built yet: the
+       the mirror's loop and stand as listed misses. The default sizing misses the sum with 53.6 ns
+       at ss_hot, bottom of the span, and the offset with 40.9 mV (aegle:solver:time_constants,
+       aegle:solver:offset_sigma). Not built yet: the
        30-sample offset and AC runs at ss_hot (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 2
      - The DVA pair's offset area puts about 350 fF on VA, where the attenuator gives 82 to 87 uS:

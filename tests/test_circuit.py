@@ -2,12 +2,14 @@
 # test_circuit.py : table-based operating point and small-signal network
 # ==============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from aegle_size import circuit, ota, tables
+from aegle_size import circuit, ota, spice, tables
 
-ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -15,7 +17,7 @@ def models():
     return circuit.Models(tables.Tables(ROOT / "build" / "tables"), "tt", 27)
 
 
-def diode(current_ua):
+def diode():
     size = ota.Device("nmos", 2.0, 2, 2.0)
     return [("MD", "nmos", "G", "G", "VSS", "VSS", size)], size
 
@@ -26,7 +28,7 @@ def diode(current_ua):
 
 @pytest.mark.parametrize("current_ua", [1.0, 10.0])
 def test_diode_carries_its_current(models, current_ua):
-    rows, size = diode(current_ua)
+    rows, size = diode()
     network = circuit.Network(rows, ["VSS"], models)
     voltages = network.solve({"VSS": np.zeros(1)}, {"G": np.array([current_ua * 1e-6])}, {"G": 1.0})
     values = network.evaluate(voltages)
@@ -36,7 +38,6 @@ def test_diode_carries_its_current(models, current_ua):
 
 def test_current_between_gate_points_against_ngspice(models, tmp_path):
     """A second simulation of a moderate-inversion point halfway between gate points."""
-    from aegle_size import spice
     size = ota.Device("nmos", 10.0, 1, 2.0)
     rows = [("MD", "nmos", "D", "G", "VSS", "VSS", size)]
     network = circuit.Network(rows, ["D", "G", "VSS"], models)
@@ -77,7 +78,7 @@ def test_stamps_agree_with_a_finite_difference(models):
 
 
 def test_current_with_no_path_fails(models):
-    rows, _ = diode(1.0)
+    rows, _ = diode()
     network = circuit.Network(rows, ["VSS"], models)
     with pytest.raises(circuit.CircuitError, match="no operating point"):
         network.solve({"VSS": np.zeros(1)}, {"G": np.array([1.0])}, {"G": 1.0})

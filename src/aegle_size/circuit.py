@@ -6,11 +6,7 @@
 # is the tables' own prediction of what ngspice will find. Cases (inputs,
 # bias currents, output voltage) are solved side by side as one batch.
 
-import math
-
 import numpy as np
-
-from . import tables
 
 GMIN         = 1e-12      # S from every node to VSS, for a defined matrix
 MAX_STEP_V   = 0.2        # Newton step limit per node
@@ -118,8 +114,8 @@ class Network:
                 raise CircuitError(f"{model.name}: bias axes differ from {self.models[0].name}")
         # devices, vsb, vgs, vds, quantities
         self.stacked = np.stack([np.moveaxis(model.data, 0, -1) for model in self.models])
-        per_width = np.array([0.0 if name in ("vdsat", "vth") else 1.0 for name in QUANTITIES])
-        self.scale = np.where(per_width[None, :] > 0, self.widths[:, None], 1.0)
+        # voltages are read as they are, the rest per um of width
+        self.scale = np.where(np.isin(QUANTITIES, ("vdsat", "vth"))[None, :], 1.0, self.widths[:, None])
 
     # --------------------------------------------------------------------------
     # Device biases and quantities

@@ -648,9 +648,10 @@ def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
     devices["ota_dva.MA0"] = bias_device("nmos", ratio_fingers(id_ua, IBIAS_TOP_UA, BIAS_FINGERS, "ID"))
     devices["ota_pair.MI0"] = bias_device("nmos", ratio_fingers(it_ua, IBIAS_TOP_UA, BIAS_FINGERS, "IT"))
 
-    # DVA pair, held to its overdrive floor at the bottom of the span
+    # DVA pair, held to its overdrive floor at the bottom of the span, where
+    # its source sits near 1.5 V and its drain about 0.8 V above it
     length = knobs["dva_l_um"] * scale("dva_pair")
-    width = id_ua / 2 / 10 * 1e-6 / density(nmos, min(length, MAX_L_UM), floor, 0.8, 1.5)
+    width = id_ua / 2 * SPANS["bottom"] * 1e-6 / density(nmos, min(length, MAX_L_UM), floor, 0.8, 1.5)
     # rounded down, so the density and with it the overdrive only rise
     pair = shaped("nmos", width, length, down=True)
     devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
@@ -727,18 +728,20 @@ def size_at(vcm, knobs, inputs, device_tables, source="design", stage=None):
         if not gm > 0:
             raise SolverError(f"{source}: the sizing at VCM = {vcm:g} V has no transconductance")
         if round_number < 3:
-            attenuator_sigma = group_sigma({p: v[1] for p, v in figures["offset_devices_mv"].items()}, "attenuator")
+            # areas for equal shares of the offset target at the bottom of the
+            # span, and the pair's tail on its 5 uA steps toward the target gm
+            bottom = {path: value[1] for path, value in figures["offset_devices_mv"].items()}
+            attenuator_sigma = group_sigma(bottom, "attenuator")
             share = math.sqrt(max(knobs["offset_mv"] ** 2 - attenuator_sigma ** 2, 0.01) / len(OFFSET_GROUPS))
             for group in OFFSET_GROUPS:
-                sigma = group_sigma({p: v[1] for p, v in figures["offset_devices_mv"].items()}, group)
                 limit = (MAX_L_UM / knobs[BASE_LENGTHS[group]]) ** 2
-                areas[group] = float(np.clip(areas.get(group, 1.0) * (sigma / share) ** 2, 0.25, limit))
+                growth = (group_sigma(bottom, group) / share) ** 2
+                areas[group] = float(np.clip(areas.get(group, 1.0) * growth, 0.25, limit))
             it_ua = max(5.0, 5.0 * round(it_ua * target / gm / 5.0))
             pair_width = None
         else:
-            width = devices["ota_pair.MI1"].w_um / math.sqrt(areas.get("pair", 1.0))
-            pair_width = width * 1e-6 * 1e6 * (target / gm) ** 2
-            pair_width = pair_width
+            # then the pair's width, as gm follows its square root at a fixed current
+            pair_width = devices["ota_pair.MI1"].w_um / math.sqrt(areas.get("pair", 1.0)) * (target / gm) ** 2
     devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas)
     currents = {"ibias_top_ua": IBIAS_TOP_UA, "iref_ua": IREF_UA, "id_ua": knobs["id_ua"],
                 "ic3_ua": knobs["ic3_ua"], "k": knobs["k"], "it_ua": it_ua, "ai": int(knobs["ai"])}
