@@ -135,11 +135,17 @@ devices only. The committed copy in netlist/ is held to the built one by signoff
 | ota_bias | VDD VSS IBIAS IREF PB | input diodes MB1, MR1 and the cancel reference MB2, MB3 |
 | ota | VDD VSS INP INN OUT IBIAS IREF | XATT, XDVA, XPAIR, XP1, XP2, XN, XBIAS |
 
-tests/test_ota_ngspice.py compares the predicted eta, Av, gm1, AI, gm and supply current with
-ngspice of the schematic at the eleven corners and both span ends within 15%, each node's pole with
-an AC current injected into that node at tt, and the margins and DVA load currents with the
-operating-point testbench benches/ota_op.sp. A case that misses is listed in signoff/pending under
-misses:solver and runs as a strict expected failure.
+tests/test_ota_ngspice.py compares the solver with ngspice of the schematic as listed below. A case
+that misses is listed in signoff/pending under misses:solver and runs as a strict expected failure.
+
+| Figure | ngspice run | Held within |
+|---|---|---|
+| eta, Av, gm1, AI, gm, supply current | operating point and low-frequency AC, eleven corners, both span ends | 15% |
+| pole of every internal node, without the n-wells | AC current injected into the node, tt, both span ends | 15% |
+| Vds - Vdsat of every device | benches/ota_op.sp, tt, top of the span, Vid 0 and 0.6 V either way, balanced and single-ended | 50 mV |
+| DVA load currents | the same | 15% |
+| full scale, OUT at VCM, IREF 0.85 | DC transfer, tt and ss_cold, both span ends, balanced and single-ended | 20% |
+| systematic offset | null of the same transfer, balanced | 0.25 mV |
 
 ## 3. Tools
 
