@@ -203,6 +203,17 @@ def test_read_record_without_attenuator_fails(tmp_path):
         ota.read(write_record(tmp_path, record))
 
 
+@pytest.mark.parametrize("value", [None, "1.5 V"])
+def test_read_record_without_a_common_mode_fails(tmp_path, value):
+    record = case_record()
+    if value is None:
+        del record["common_mode_v"]
+    else:
+        record["common_mode_v"] = value
+    with pytest.raises(ota.RecordError, match="not a sizes record"):
+        ota.read(write_record(tmp_path, record))
+
+
 def test_record_missing_device_fails(tmp_path):
     record = case_record()
     del record["devices"]["ota_pair.MI2"]

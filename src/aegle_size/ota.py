@@ -188,6 +188,7 @@ def read(path):
         record = json.loads(path.read_text())
         att = attenuator.Sizes(**record["attenuator"])
         devices = {key: Device(**value) for key, value in record["devices"].items()}
+        float(record["common_mode_v"])
     except FileNotFoundError:
         raise RecordError(f"{path}: no sizes, run make sizes") from None
     except (ValueError, KeyError, TypeError) as error:

@@ -498,7 +498,7 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
     # node time constants at both ends of the span, iref nominal
     spans = [top, bottom]
     chosen_voltages = voltages[spans]
-    small, chosen_values, chosen_g, _ = small_signal(bench, chosen_voltages)
+    chosen_values, chosen_g = values[:, :, spans], conductance[spans]
     poles = node_poles(bench, chosen_voltages, chosen_values, chosen_g)
     bandwidth = gm_bandwidth(bench, chosen_values, chosen_g, poles["capacitance"])
     result["poles"] = {}
