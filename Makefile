@@ -18,6 +18,8 @@ VIEWS   ?= netlist
 INPUTS  := build/design.toml
 TABLES  := build/tables/index.json
 GMLAW   := build/tables/gm_law.txt
+ACCURACY := build/tables/accuracy.txt
+MISMATCH := build/tables/mismatch.txt
 WHOLE   := build/sizes.json
 OTA     := build/netlist/ota.spice
 SIZES   := build/netlist/ota_attenuator.json
@@ -28,7 +30,7 @@ GDS     := build/gds/ota_attenuator.gds
 NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup tables sizes netlist layout signoff pytest test clean FORCE
+.PHONY: all setup tables mismatch sizes netlist layout signoff pytest test clean FORCE
 
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
@@ -61,7 +63,7 @@ $(INPUTS): FORCE
 # Each deck loads the kit's corner library and OSDI files by path. PDK names
 # another kit on this machine, so it is set to one that does not exist here to
 # keep any run from leaning on it.
-tables: $(TABLES) $(GMLAW)
+tables: $(TABLES) $(GMLAW) $(ACCURACY)
 
 $(TABLES): $(VENV)/ready src/aegle_size/tables.py src/aegle_size/spice.py src/aegle_size/design.py \
            signoff/ota.limits.toml
@@ -69,6 +71,16 @@ $(TABLES): $(VENV)/ready src/aegle_size/tables.py src/aegle_size/spice.py src/ae
 
 $(GMLAW): $(TABLES) src/aegle_size/gmlaw.py signoff/ota.limits.toml
 	$(PYTHON) -m aegle_size.gmlaw $(@D)
+
+# Off-grid points of the tables against ngspice, misses listed in the file
+$(ACCURACY): $(TABLES) src/aegle_size/accuracy.py
+	time env PDK=nokit $(PYTHON) -m aegle_size.accuracy $(@D)
+
+# The mismatch model against a Monte Carlo of the kit's own mismatch section
+mismatch: $(MISMATCH)
+
+$(MISMATCH): $(TABLES) src/aegle_size/mismatch.py
+	time env PDK=nokit $(PYTHON) -m aegle_size.mismatch $(@D)
 
 # ------------------------------------------------------------------------------
 # Sizing
@@ -79,7 +91,7 @@ sizes: $(WHOLE)
 
 $(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) signoff/ota.limits.toml \
           $(addprefix src/aegle_size/,solver.py circuit.py ota.py attenuator.py design.py \
-                                      equation.py tables.py fullscale.py floorplan.py)
+                                      equation.py tables.py fullscale.py floorplan.py mismatch.py)
 	time $(PYTHON) -m aegle_size.solver build $(DESIGN)
 
 # ------------------------------------------------------------------------------
@@ -108,7 +120,7 @@ $(PICTURE): $(GDS) $(NOTES) layout/render.py
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-pytest: $(TABLES) $(GMLAW) $(OTA) $(NETLIST) $(GDS)
+pytest: $(TABLES) $(GMLAW) $(ACCURACY) $(MISMATCH) $(OTA) $(NETLIST) $(GDS)
 	time $(PYTHON) -m pytest -q tests
 
 signoff: $(OTA) $(NETLIST) $(PARAMS) $(GDS)

@@ -382,9 +382,9 @@ def test_bad_design_file_prints_one_line(tmp_path, text, reason):
 
 
 @pytest.mark.parametrize("name, bounds, message", [
-    pytest.param("FINGER_UM", (0.5, 3.495), "M1 finger width = 3.5 um", id="finger ceiling"),
+    pytest.param("FINGER_UM", (0.5, 3.995), "M1 finger width = 4 um", id="finger ceiling"),
     pytest.param("FINGER_UM", (2.005, 20.0), "M2 finger width = 2 um", id="finger floor"),
-    pytest.param("LEG_RANGE_UA", (15.0, 26.86), "leg current = 26.87 uA", id="current"),
+    pytest.param("LEG_RANGE_UA", (15.0, 24.74), "leg current = 24.75 uA", id="current"),
     pytest.param("LENGTH_UM", (0.5, 0.4), "no L on the 0.5 um grid", id="no length"),
 ])
 def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
@@ -396,11 +396,11 @@ def test_size_just_past_its_range_fails(monkeypatch, name, bounds, message):
 
 
 @pytest.mark.parametrize("name, bounds", [
-    ("FINGER_UM", (2.0, 3.5)), ("LEG_RANGE_UA", (26.86, 26.87)), ("LENGTH_UM", (3.0, 3.0)),
+    ("FINGER_UM", (2.0, 4.0)), ("LEG_RANGE_UA", (24.75, 24.76)), ("LENGTH_UM", (3.5, 3.5)),
 ])
 def test_size_at_its_range_passes(monkeypatch, name, bounds):
     monkeypatch.setattr(attenuator, name, bounds)
-    assert attenuator.sizes_for(ALONE).l_um == 3.0
+    assert attenuator.sizes_for(ALONE).l_um == 3.5
 
 
 def test_length_range_bounds_the_choice(monkeypatch):
@@ -412,11 +412,24 @@ def test_length_range_bounds_the_choice(monkeypatch):
 # L nearest the target current
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("currents, length", [({3.0: 25.6, 3.5: 24.5}, 3.5), ({3.0: 24.5, 3.5: 25.6}, 3.0)])
+@pytest.mark.parametrize("currents, length", [((25.6, 24.5), 3.5), ((25.4, 24.3), 3.0)])
 def test_length_of_nearest_current_in_either_order(monkeypatch, currents, length):
+    # the current falls with L, and crosses the 25 uA target between 3 and 3.5 um
     def stand_in(table, sizes, inputs):
-        return 2.9, 1e-6 * currents.get(sizes.l_um, 100.0)
+        above, below = currents
+        if sizes.l_um <= 3.0:
+            return 2.9, 1e-6 * (above + 10 * (3.0 - sizes.l_um))
+        return 2.9, 1e-6 * (below - (sizes.l_um - 3.5))
     monkeypatch.setattr(attenuator, "operating_point", stand_in)
+    table = attenuator.device_tables().get("pmos", "tt", 27)
+    sizes = attenuator.draw(table, 2.0, ALONE, {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
+    assert sizes.l_um == length
+
+
+@pytest.mark.parametrize("current, length", [(lambda l_um: 30.0 - l_um / 100, 20.0), (lambda l_um: 20.0, 0.5)])
+def test_length_at_the_end_when_no_length_reaches_the_target(monkeypatch, current, length):
+    monkeypatch.setattr(attenuator, "operating_point", lambda table, sizes, inputs: (2.9, 1e-6 * current(sizes.l_um)))
+    monkeypatch.setattr(attenuator, "area_needed", lambda b: 0.0)
     table = attenuator.device_tables().get("pmos", "tt", 27)
     sizes = attenuator.draw(table, 2.0, ALONE, {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.l_um == length
@@ -424,7 +437,7 @@ def test_length_of_nearest_current_in_either_order(monkeypatch, currents, length
 
 @pytest.mark.parametrize("etas, finger1", [({3.5: 0.36, 4.0: 0.375}, 4.0), ({3.5: 0.375, 4.0: 0.36}, 3.5)])
 def test_finger_nearest_the_target_eta_in_either_order(monkeypatch, etas, finger1):
-    monkeypatch.setattr(attenuator, "table_eta", lambda table, b, length, inputs: etas[round(2.0 * b, 6)])
+    monkeypatch.setattr(attenuator, "table_eta", lambda table, b, length, inputs, fingers: etas[round(2.0 * b, 6)])
     sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, ALONE,
                             {"m1_finger_um": 1.0, "m2_finger_um": 2.0}, "case")
     assert sizes.m1_finger_um == finger1
@@ -432,7 +445,7 @@ def test_finger_nearest_the_target_eta_in_either_order(monkeypatch, etas, finger
 
 @pytest.mark.parametrize("eta, m2_finger", [(0.37 * 1.0499, 2.0), (0.37 * 1.0501, 2.5)])
 def test_eta_tolerance_just_inside_and_past(monkeypatch, eta, m2_finger):
-    def stand_in(table, b, length, inputs):
+    def stand_in(table, b, length, inputs, fingers):
         return eta if b < 1.8 or b > 1.95 else 0.37
     monkeypatch.setattr(attenuator, "table_eta", stand_in)
     sizes = attenuator.draw(attenuator.device_tables().get("pmos", "tt", 27), 1.9, ALONE,

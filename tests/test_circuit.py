@@ -89,8 +89,33 @@ def test_length_off_the_table_fails(models):
         models.get("nmos", 40.0)
 
 
-def test_bias_off_the_table_reads_its_edge(models):
+@pytest.mark.parametrize("bias, moved", [((3.3, 3.3, 0.0), (4.0, 3.9, -0.5)), ((1.0, 0.0, 0.0), (1.0, -0.2, 0.0)),
+                                         ((0.0, 1.0, 0.0), (-0.1, 1.0, 0.0))])
+def test_bias_off_the_table_follows_the_edge_slopes(models, bias, moved):
+    """Past the grid the current moves on by gm, gds and gmb, so Newton sees the slopes it is given."""
     model = models.get("nmos", 1.0)
-    edge = model.lookup(np.array([3.3]), np.array([3.3]), np.array([0.0]))
-    beyond = model.lookup(np.array([4.0]), np.array([3.9]), np.array([-0.5]))
-    assert np.allclose(edge, beyond)
+    index = {name: circuit.QUANTITIES.index(name) for name in ("id", "gm", "gds", "gmb")}
+    edge = model.lookup(*(np.array([value]) for value in bias))[0]
+    past = model.lookup(*(np.array([value]) for value in moved))[0]
+    gate, drain, bulk = (moved[n] - bias[n] for n in range(3))
+    if gate < 0:
+        expected = edge[index["id"]] * np.exp(edge[index["gm"]] / edge[index["id"]] * gate)
+    else:
+        expected = (edge[index["id"]] + edge[index["gm"]] * gate + edge[index["gds"]] * drain
+                    - edge[index["gmb"]] * bulk)
+    assert past[index["id"]] == pytest.approx(expected, rel=1e-6)
+    assert past[index["gds"]] == pytest.approx(edge[index["gds"]] * (expected / edge[index["id"]] if gate < 0 else 1),
+                                               rel=1e-6)
+
+
+def test_reversed_drain_converges(models):
+    """A triode device whose drain is pulled below its source settles as a resistor would."""
+    size = ota.Device("nmos", 2.0, 2, 1.0)
+    rows = [("MS", "nmos", "D", "G", "S", "VSS", size)]
+    network = circuit.Network(rows, ["D", "G", "VSS"], models)
+    voltages = network.solve({"D": np.zeros(1), "G": np.full(1, 2.0), "VSS": np.zeros(1)},
+                             {"S": np.array([2e-6])}, {"S": -0.5})
+    source = network.voltage(voltages, "S")[0]
+    gds = network.evaluate(voltages)[0, circuit.QUANTITIES.index("gds"), 0]
+    assert 0.0 < source < 0.2
+    assert source == pytest.approx(2e-6 / gds, rel=0.05)

@@ -6,6 +6,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 import sympy
 
@@ -120,21 +121,17 @@ class SquareLawTable:
     threshold_v = 0.7
     kp_a_v2 = 34e-6
 
-    def at(self, quantity, length_um, vgs, vds, vsb=0.0):
+    def at(self, quantity, length_um, vgs, vds, vsb=0.0, finger_um=10.0):
         assert quantity == "id" and vsb == 0.0
-        overdrive = vgs - self.threshold_v
-        if overdrive <= 0:
-            return 0.0
-        gain = self.kp_a_v2 / length_um
-        if vds >= overdrive:
-            return gain * overdrive ** 2 / 2
-        return gain * (overdrive * vds - vds ** 2 / 2)
+        overdrive = np.maximum(np.asarray(vgs) - self.threshold_v, 0.0)
+        vds = np.minimum(np.asarray(vds), overdrive)
+        return self.kp_a_v2 / length_um * (overdrive * vds - vds ** 2 / 2)
 
 
 class FlatTable:
     name = "flat"
 
-    def at(self, quantity, length_um, vgs, vds, vsb=0.0):
+    def at(self, quantity, length_um, vgs, vds, vsb=0.0, finger_um=10.0):
         return 1e-6
 
 

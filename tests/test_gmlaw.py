@@ -26,8 +26,11 @@ def model_table(folder, current, conductance):
     block = np.broadcast_to(current(vgs)[None, None, :, None], shape)
     data = {key: np.ones(shape) for key in tables.QUANTITIES}
     data["id"], data["gm"] = block, np.broadcast_to(conductance(vgs)[None, None, :, None], shape)
+    # one narrow finger that carries the reference's own law
+    narrow = {f"finger_{key}": np.array(value)[:, None, :1, :, 1:] for key, value in data.items()}
     path = Path(folder) / "nmos_tt_27.npz"
-    np.savez(path, length_um=[1.0, 2.0], vsb=[0.0, 1.0], vgs=vgs, vds=[0.0, 2.0], **data)
+    np.savez(path, length_um=[1.0, 2.0], vsb=[0.0, 1.0], vgs=vgs, vds=[0.0, 2.0], finger_um=[5.0],
+             finger_vsb=[0.0], finger_vds=[2.0], **data, **narrow)
     return tables.Table(path)
 
 

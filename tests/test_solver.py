@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import solver
+from aegle_size import mismatch, solver
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "build" / "sizes.json"
@@ -208,13 +208,30 @@ def test_pending_names_each_missed_constraint(record):
     assert rows == missed
 
 
-def test_dva_pair_offset_by_hand(record):
-    # each threshold of the pair reaches the input divided by eta
+@pytest.mark.parametrize("span", ["top", "bottom"])
+def test_dva_pair_offset_by_hand(record, span):
+    # each device's Vgs error reaches the input divided by eta: the threshold,
+    # and the current factor and width errors over gm/Id; L and the narrow
+    # finger's slope add under 1% here and are left out
+    kit = mismatch.terms("nmos")
+    size = record["devices"]["ota_dva.MA1"]
+    width = size["finger_um"] * size["fingers"]
+    area = width * size["l_um"]
+    eta = record["predicted"]["tt"][span]["eta"]
+    over = 1 / record["gm_over_id"][span]["XDVA.MA1"]
+    vgs = math.sqrt(kit.threshold_v_um ** 2 / area
+                    + over ** 2 * (kit.current_factor_um ** 2 / area + (kit.width_sigma_um / width) ** 2))
+    expected = 1e3 * math.sqrt(2) * vgs / eta
+    assert record["predicted"]["tt"][span]["offset_sources_mv"]["dva_pair"] == pytest.approx(expected, rel=0.03)
+
+
+def test_offset_counts_more_than_the_threshold(record):
+    # the threshold term alone, 7 mV um for the nmos, falls short of the whole
     size = record["devices"]["ota_dva.MA1"]
     area = size["finger_um"] * size["fingers"] * size["l_um"]
-    eta = record["predicted"]["tt"]["top"]["eta"]
-    expected = math.sqrt(2) * 7.0 / math.sqrt(area) / eta
-    assert record["predicted"]["tt"]["top"]["offset_sources_mv"]["dva_pair"] == pytest.approx(expected, rel=0.03)
+    threshold = math.sqrt(2) * 1e3 * mismatch.terms("nmos").threshold_v_um / math.sqrt(area)
+    threshold /= record["predicted"]["tt"]["top"]["eta"]
+    assert record["predicted"]["tt"]["top"]["offset_sources_mv"]["dva_pair"] > 1.1 * threshold
 
 
 def test_time_constant_sum_is_the_mean_of_both_paths(record):

@@ -126,11 +126,26 @@ def test_raw_variable_count_mismatch_fails(tmp_path):
 LENGTHS = (1.0, 2.0)
 
 
-def stand_in(points=None, missing=None, value=1e-5, sweep_scale=1.0, gate_scale=1.0):
-    """A spice.run that writes the raw files a sweep of LENGTHS would give."""
+def stand_in(points=None, missing=None, value=1e-5, sweep_scale=1.0, gate_scale=1.0, finger_value=None,
+             finger_drain_scale=1.0):
+    """A spice.run that writes the raw files that the sweeps of LENGTHS would give."""
     def run(deck, folder, name="run"):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
+        if deck.startswith("* finger table"):
+            count = len(LENGTHS) * len(tables.FINGERS_UM)
+            devices = [f"@n.xm{index}.nsg13_hv_nmos[{output}]"
+                       for index in range(count) for output in tables.QUANTITIES.values()]
+            fill = value if finger_value is None else finger_value
+            for bulk in range(len(tables.FINGER_VSB)):
+                for drain, vds in enumerate(tables.FINGER_VDS):
+                    columns = {"v(v-sweep)": tables.VGS, "v(g)": tables.VGS,
+                               "v(d)": np.full(len(tables.VGS), vds * finger_drain_scale),
+                               **{name: np.full(len(tables.VGS), fill) for name in devices}}
+                    names = [name for name in columns if name != missing]
+                    write_raw(folder / f"finger{bulk}_{drain}.raw", names,
+                              np.column_stack([columns[name] for name in names]))
+            return ""
         devices = [f"@n.xm{index}.nsg13_hv_nmos[{output}]"
                    for index in range(len(LENGTHS)) for output in tables.QUANTITIES.values()]
         names = [name for name in ["v(v-sweep)", "v(g)"] + devices if name != missing]
@@ -200,87 +215,212 @@ def test_missing_gate_voltage_fails(tmp_path, monkeypatch):
         tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
 
 
+def test_finger_table_is_saved_per_width(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(finger_value=2e-6))
+    table = tables.Table(tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS))
+    finger = tables.FINGERS_UM[0]
+    assert table.at("id", 1.0, 1.0, 1.65, finger_um=finger) == pytest.approx(2e-6 / finger, rel=1e-6)
+    assert table.at("id", 1.0, 1.0, 1.65) == pytest.approx(1e-5 / tables.WIDTH_UM, rel=1e-6)
+
+
+def test_finger_sweep_at_a_wrong_drain_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(finger_drain_scale=1.01))
+    with pytest.raises(tables.TableError, match="drain voltage is not"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_finger_sweep_missing_a_vector_fails(tmp_path, monkeypatch):
+    count = len(LENGTHS) * len(tables.FINGERS_UM)
+    monkeypatch.setattr(tables.spice, "run", stand_in(missing=f"@n.xm{count - 1}.nsg13_hv_nmos[cgg]"))
+    with pytest.raises(tables.TableError, match=rf"no vector @n.xm{count - 1}.nsg13_hv_nmos\[cgg\]"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_finger_sweep_without_its_drain_voltage_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(missing="v(d)"))
+    with pytest.raises(tables.TableError, match=r"no drain voltage v\(d\)"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_finger_sweep_not_finite_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables.spice, "run", stand_in(finger_value=float("inf")))
+    with pytest.raises(tables.TableError, match="fingers: id holds values that are not finite"):
+        tables.build_one("nmos", "tt", 27, tmp_path, LENGTHS)
+
+
+def test_finger_deck_sweeps_every_finger_at_every_length():
+    deck = tables.finger_deck("pmos", "tt", 27, LENGTHS)
+    instances = [line for line in deck.splitlines() if line.startswith("xm")]
+    assert len(instances) == len(LENGTHS) * len(tables.FINGERS_UM)
+    assert "w=0.5u l=2u ng=1" in deck
+    assert "alter vd dc = -0.3" in deck
+    assert "dc vg 0 -3.3 -0.05" in deck
+    assert all(len(line) < 20000 for line in deck.splitlines())
+
+
 # ------------------------------------------------------------------------------
 # Look-up on a table of known values
 # ------------------------------------------------------------------------------
+# ln(Id) and ln(gds) linear in 1/L, Vsb and Vgs, Id linear in Vds, a narrow
+# finger carrying (finger / 10 um) ** 0.1 times the reference per um, and
+# capacitances linear in everything: the look-up must return all of them
+# exactly, at the grid points and between them, to the float32 in which tables and cuts are kept.
+EXACT = 1e-5
+LENGTHS_KNOWN = np.array([0.5, 1.0, 2.0])
+VSB_KNOWN, VGS_KNOWN, VDS_KNOWN = np.array([0.0, 0.5]), np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])
+FINGERS_KNOWN = np.array([0.5, 2.0])
+
+
+def known(length, vgs, vds, vsb, finger=10.0):
+    exponent = np.exp(2 * vgs - 0.5 * vsb + 1 / length) * (finger / 10.0) ** 0.1
+    return {"id": 1e-6 * exponent * (1 + 0.1 * vds), "gm": 2e-6 * exponent * (1 + 0.1 * vds),
+            "gmb": 0.5e-6 * exponent * (1 + 0.1 * vds), "gds": 0.1e-6 * exponent,
+            "cgd": 1e-15 * (1 + 1 / length + vsb + 0.1 * vgs + 0.2 * vds)}
+
+
+def known_blocks(lengths, vsb, vgs, vds, finger=10.0):
+    grid = np.meshgrid(lengths, vsb, vgs, vds, indexing="ij")
+    values = known(*grid[:1], grid[2], grid[3], grid[1], finger)
+    return {key: values.get(key, values["cgd"]) for key in tables.QUANTITIES}
+
+
+def write_known(path, **changes):
+    data = {key: block for key, block in known_blocks(LENGTHS_KNOWN, VSB_KNOWN, VGS_KNOWN, VDS_KNOWN).items()}
+    narrow = [known_blocks(LENGTHS_KNOWN, VSB_KNOWN, VGS_KNOWN, VDS_KNOWN[1:], finger) for finger in FINGERS_KNOWN]
+    fingers = {f"finger_{key}": np.stack([block[key] for block in narrow], axis=1) for key in tables.QUANTITIES}
+    arrays = dict(length_um=LENGTHS_KNOWN, vsb=VSB_KNOWN, vgs=VGS_KNOWN, vds=VDS_KNOWN, width_um=10.0,
+                  finger_um=FINGERS_KNOWN, finger_vsb=VSB_KNOWN, finger_vds=VDS_KNOWN[1:], **data, **fingers)
+    arrays.update(changes)
+    arrays = {key: value for key, value in arrays.items() if value is not None}
+    np.savez(path, **arrays)
+    return path
+
+
 @pytest.fixture
-def linear_table(tmp_path):
-    """id = 1/L + vsb + 10 vgs + 100 vds, which the look-up must return exactly."""
-    lengths = np.array([0.5, 1.0, 2.0])
-    vsb, vgs, vds = np.array([0.0, 0.5]), np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])
-    grid = np.meshgrid(1 / lengths, vsb, vgs, vds, indexing="ij")
-    block = grid[0] + grid[1] + 10 * grid[2] + 100 * grid[3]
-    data = {key: block for key in tables.QUANTITIES}
-    path = tmp_path / "nmos_tt_27.npz"
-    np.savez(path, length_um=lengths, vsb=vsb, vgs=vgs, vds=vds, width_um=10.0, **data)
-    return tables.Table(path)
+def known_table(tmp_path):
+    return tables.Table(write_known(tmp_path / "nmos_tt_27.npz"))
 
 
-def linear(length, vgs, vds, vsb):
-    return 1 / length + vsb + 10 * vgs + 100 * vds
+@pytest.mark.parametrize("point", [(1.0, 1.0, 1.0, 0.5, 10.0), (0.5, 0.0, 0.0, 0.0, 10.0), (2.0, 2.0, 1.0, 0.5, 10.0),
+                                   (1.0, 1.0, 1.0, 0.0, 2.0), (2.0, 1.0, 1.0, 0.5, 0.5)])
+def test_grid_point_returns_stored_value(known_table, point):
+    length, vgs, vds, vsb, finger = point
+    for quantity, value in known(length, vgs, vds, vsb, finger).items():
+        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT), quantity
 
 
-def test_grid_point_returns_stored_value(linear_table):
-    assert linear_table.at("id", 1.0, 1.0, 1.0, 0.5) == linear(1.0, 1.0, 1.0, 0.5)
-    assert linear_table.at("gm", 0.5, 0.0, 0.0, 0.0) == linear(0.5, 0.0, 0.0, 0.0)
-    assert linear_table.at("cgd", 2.0, 2.0, 1.0, 0.5) == linear(2.0, 2.0, 1.0, 0.5)
+@pytest.mark.parametrize("point", [(0.75, 1.0, 1.0, 0.0, 10.0), (1.0, 0.4, 1.0, 0.0, 10.0),
+                                   (1.0, 1.0, 0.3, 0.0, 10.0), (1.0, 1.0, 1.0, 0.2, 10.0),
+                                   (1.5, 1.7, 0.6, 0.1, 10.0), (1.0, 1.0, 1.0, 0.0, 1.0),
+                                   (1.3, 0.7, 0.4, 0.3, 4.0), (0.6, 1.2, 0.9, 0.45, 0.7)])
+def test_point_between_grid_points_is_exact(known_table, point):
+    length, vgs, vds, vsb, finger = point
+    for quantity, value in known(length, vgs, vds, vsb, finger).items():
+        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT), quantity
 
 
-@pytest.mark.parametrize("point", [(0.75, 1.0, 1.0, 0.0), (1.0, 0.4, 1.0, 0.0),
-                                   (1.0, 1.0, 0.3, 0.0), (1.0, 1.0, 1.0, 0.2),
-                                   (1.5, 1.7, 0.6, 0.1)])
-def test_point_between_grid_points_lies_between(linear_table, point):
-    assert linear_table.at("id", *point) == pytest.approx(linear(*point))
-
-
-def test_interpolation_runs_in_inverse_length(linear_table):
-    # Halfway in 1/L between 1 and 2 um is L = 4/3 um, where 1/L is exact
-    assert linear_table.at("id", 4 / 3, 0.0, 0.0) == pytest.approx(0.75)
+def test_sensitivities_to_length_and_finger(known_table):
+    assert known_table.at("dlnid_dl", 1.3, 1.0, 1.0, 0.0) == pytest.approx(-1 / 1.3 ** 2, rel=EXACT)
+    assert known_table.at("dlnid_dlnw", 1.3, 1.0, 1.0, 0.0, 1.0) == pytest.approx(0.1, rel=EXACT)
 
 
 @pytest.mark.parametrize("point, axis", [((0.4999, 1.0, 1.0, 0.0), "1/L"), ((2.001, 1.0, 1.0, 0.0), "1/L"),
                                          ((1.0, -0.001, 1.0, 0.0), "vgs"), ((1.0, 2.001, 1.0, 0.0), "vgs"),
                                          ((1.0, 1.0, -0.001, 0.0), "vds"), ((1.0, 1.0, 1.001, 0.0), "vds"),
                                          ((1.0, 1.0, 1.0, -0.001), "vsb"), ((1.0, 1.0, 1.0, 0.501), "vsb")])
-def test_point_off_the_grid_fails(linear_table, point, axis):
+def test_point_off_the_grid_fails(known_table, point, axis):
     with pytest.raises(tables.TableError, match=f"{axis} = .* off the table"):
-        linear_table.at("id", *point)
+        known_table.at("id", *point)
 
 
-def test_grid_ends_are_inside(linear_table):
-    assert linear_table.at("id", 0.5, 2.0, 1.0, 0.5) == linear(0.5, 2.0, 1.0, 0.5)
-    assert linear_table.at("id", 2.0, 0.0, 0.0, 0.0) == linear(2.0, 0.0, 0.0, 0.0)
+@pytest.mark.parametrize("finger", [0.4995, 10.01, 0.3])
+def test_finger_off_the_swept_range_names_device_and_width(known_table, finger):
+    with pytest.raises(tables.TableError, match=rf"nmos_tt_27: finger width {finger:g} um is off the swept range "
+                                                r"0.5 to 10 um"):
+        known_table.at("id", 1.0, 1.0, 1.0, 0.0, finger)
 
 
-def test_unknown_quantity_and_length_fail(linear_table):
+@pytest.mark.parametrize("finger", [0.5, 10.0])
+def test_finger_range_ends_are_inside(known_table, finger):
+    assert known_table.at("id", 1.0, 1.0, 1.0, 0.0, finger) == pytest.approx(known(1.0, 1.0, 1.0, 0.0, finger)["id"])
+
+
+def test_unknown_quantity_and_length_fail(known_table):
     with pytest.raises(tables.TableError, match="no quantity"):
-        linear_table.at("beta", 1.0, 1.0, 1.0)
+        known_table.at("beta", 1.0, 1.0, 1.0)
     with pytest.raises(tables.TableError, match="off the table"):
-        linear_table.at("id", 0.0, 1.0, 1.0)
+        known_table.at("id", 0.0, 1.0, 1.0)
 
 
-def test_vgs_for_inverts_the_current(linear_table):
-    assert linear_table.vgs_for(linear(1.0, 1.3, 0.5, 0.0), 1.0, 0.5) == pytest.approx(1.3, abs=1e-9)
+def test_vgs_for_inverts_the_current(known_table):
+    current = known(1.0, 1.3, 0.5, 0.0)["id"]
+    assert known_table.vgs_for(current, 1.0, 0.5) == pytest.approx(1.3, abs=1e-6)
 
 
-@pytest.mark.parametrize("current", [linear(1.0, 0.0, 0.5, 0.0), linear(1.0, 2.0, 0.5, 0.0)])
-def test_vgs_for_outside_the_sweep_fails(linear_table, current):
+@pytest.mark.parametrize("vgs, beyond", [(0.0, 0.999), (2.0, 1.001)])
+def test_vgs_for_outside_the_sweep_fails(known_table, vgs, beyond):
     with pytest.raises(tables.TableError, match="outside the swept gate voltages"):
-        linear_table.vgs_for(current, 1.0, 0.5)
+        known_table.vgs_for(known(1.0, vgs, 0.5, 0.0)["id"] * beyond, 1.0, 0.5)
 
 
+# ------------------------------------------------------------------------------
+# Monotone cubic
+# ------------------------------------------------------------------------------
+def test_cubic_never_turns_back_between_its_points():
+    t = np.linspace(0, 1, 101)
+    value, slope = tables.hermite(np.zeros_like(t), np.ones_like(t), np.full_like(t, 10.0), np.full_like(t, 10.0), t)
+    assert np.all(np.diff(value) >= 0) and value[0] == 0 and value[-1] == 1
+    falling, _ = tables.hermite(np.ones_like(t), np.zeros_like(t), np.full_like(t, -10.0), np.full_like(t, -10.0), t)
+    assert np.all(np.diff(falling) <= 0)
+
+
+def test_cubic_drops_a_slope_against_the_trend():
+    t = np.linspace(0, 1, 101)
+    value, _ = tables.hermite(np.zeros_like(t), np.ones_like(t), np.full_like(t, -2.0), np.ones_like(t), t)
+    assert np.all(np.diff(value) >= -1e-12)
+
+
+def test_cubic_slope_is_the_derivative_of_its_value():
+    t = np.array([0.3, 0.3 + 1e-6])
+    value, slope = tables.hermite(np.full(2, 1.0), np.full(2, 3.0), np.full(2, 1.5), np.full(2, 2.5), t)
+    assert slope[0] == pytest.approx((value[1] - value[0]) / 1e-6, rel=1e-5)
+
+
+# ------------------------------------------------------------------------------
+# Stored tables that are not whole
+# ------------------------------------------------------------------------------
 def test_garbled_table_fails(tmp_path):
     (tmp_path / "x.npz").write_text("not a table")
     with pytest.raises(tables.TableError, match="not a device table"):
         tables.Table(tmp_path / "x.npz")
 
 
-def test_table_of_wrong_shape_fails(tmp_path, linear_table):
-    data = {key: np.zeros((3, 2, 3, 2)) for key in tables.QUANTITIES}
-    data["gds"] = np.zeros((3, 2, 3, 1))
-    np.savez(tmp_path / "y.npz", length_um=[0.5, 1.0, 2.0], vsb=[0, 0.5], vgs=[0, 1, 2], vds=[0, 1], **data)
+def test_table_of_wrong_shape_fails(tmp_path):
     with pytest.raises(tables.TableError, match="gds has shape"):
-        tables.Table(tmp_path / "y.npz")
+        tables.Table(write_known(tmp_path / "y.npz", gds=np.zeros((3, 2, 3, 1))))
+
+
+def test_finger_table_of_wrong_shape_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="finger_cgg has shape"):
+        tables.Table(write_known(tmp_path / "y.npz", finger_cgg=np.zeros((3, 2, 2, 3, 2))))
+
+
+@pytest.mark.parametrize("missing", ["finger_gm", "finger_um", "finger_vds", "cjd"])
+def test_table_missing_a_quantity_fails(tmp_path, missing):
+    with pytest.raises(tables.TableError, match="not a device table"):
+        tables.Table(write_known(tmp_path / "y.npz", **{missing: None}))
+
+
+def test_table_with_a_value_that_is_not_finite_fails(tmp_path):
+    garbled = known_blocks(LENGTHS_KNOWN, VSB_KNOWN, VGS_KNOWN, VDS_KNOWN)["id"].copy()
+    garbled[1, 0, 2, 1] = np.nan
+    with pytest.raises(tables.TableError, match="id holds values that are not finite"):
+        tables.Table(write_known(tmp_path / "y.npz", id=garbled))
+
+
+def test_finger_bias_off_the_fine_axis_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="finger vds of 0.9 V is not on the table's axis"):
+        tables.Table(write_known(tmp_path / "y.npz", finger_vds=np.array([0.9])))
 
 
 def test_folder_without_index_fails(tmp_path):

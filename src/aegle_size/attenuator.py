@@ -58,6 +58,7 @@ LENGTH_UM       = (GRID_UM, 20.0)
 FINGER_UM       = (GRID_UM, 20.0)
 LEG_RANGE_UA    = (15.0, 40.0)
 B_RANGE         = (0.2, 10.0)
+B_BISECTIONS    = 20       # B to a few ppm, far finer than the finger grid
 
 
 @dataclass(frozen=True)
@@ -103,7 +104,7 @@ def finger_floors():
 
 def device_tables(folder=None):
     try:
-        return tables.Tables(folder or TOP / tables.DEFAULT_DIR)
+        return tables.shared(folder or TOP / tables.DEFAULT_DIR)
     except tables.TableError as error:
         raise SizingError(str(error)) from None
 
@@ -119,11 +120,17 @@ def threshold(table):
 def operating_point(table, sizes, inputs):
     """VA and the leg current in A."""
     return equation.table_operating_point(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
-                                          inputs.supply_v, inputs.common_mode_v)
+                                          inputs.supply_v, inputs.common_mode_v, fingers=fingers_of(sizes))
 
 
-def table_eta(table, b, length_um, inputs):
-    return equation.table_eta(table, b, length_um, 1.0, length_um, inputs.supply_v, inputs.common_mode_v)
+def fingers_of(sizes):
+    return sizes.m1_finger_um, sizes.m2_finger_um
+
+
+def table_eta(table, b, length_um, inputs, fingers=equation.REFERENCE_FINGERS):
+    """eta of legs at ratio B, each device read at its finger width."""
+    return equation.table_eta(table, b, length_um, 1.0, length_um, inputs.supply_v, inputs.common_mode_v,
+                              fingers=fingers)
 
 
 def b_for_target(table, length_um, inputs, cause="design"):
@@ -132,7 +139,7 @@ def b_for_target(table, length_um, inputs, cause="design"):
     if not table_eta(table, low, length_um, inputs) < ETA_TARGET < table_eta(table, high, length_um, inputs):
         raise SizingError(f"{cause}: no B from {low:g} to {high:g} gives eta = {ETA_TARGET:g} "
                           f"at L = {length_um:g} um")
-    for _ in range(40):
+    for _ in range(B_BISECTIONS):
         middle = math.sqrt(low * high)
         if table_eta(table, middle, length_um, inputs) < ETA_TARGET:
             low = middle
@@ -183,6 +190,28 @@ def sizes_for(inputs, source="design", floors=None, folder=None):
     return sizes
 
 
+def nearest_current(table, candidates, inputs):
+    """The candidate, in rising L, whose leg current lies nearest LEG_CURRENT_UA.
+
+    The leg current falls as L rises, so the target is bracketed by
+    bisection and the nearer of the two bracketing lengths is taken.
+    """
+    current = lambda position: 1e6 * operating_point(table, candidates[position], inputs)[1]
+    low, high = 0, len(candidates) - 1
+    if current(low) <= LEG_CURRENT_UA:
+        return candidates[low]
+    if current(high) >= LEG_CURRENT_UA:
+        return candidates[high]
+    while high - low > 1:
+        middle = (low + high) // 2
+        if current(middle) > LEG_CURRENT_UA:
+            low = middle
+        else:
+            high = middle
+    nearer = low if abs(current(low) - LEG_CURRENT_UA) <= abs(current(high) - LEG_CURRENT_UA) else high
+    return candidates[nearer]
+
+
 def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
     """Finger widths near B, and the L that sets the leg current nearest its target.
 
@@ -201,16 +230,14 @@ def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
     while True:
         check(cause, "M2 finger width", finger2, FINGER_UM, "um")
         options = {GRID_UM * math.floor(finger2 * b / GRID_UM), GRID_UM * math.ceil(finger2 * b / GRID_UM)}
-        errors = {finger1: abs(table_eta(table, finger1 / finger2, length, inputs) / ETA_TARGET - 1)
+        errors = {finger1: abs(table_eta(table, finger1 / finger2, length, inputs, (finger1, finger2)) / ETA_TARGET - 1)
                   for finger1 in sorted(options) if finger1 >= max(floors["m1_finger_um"], GRID_UM)}
         if errors and min(errors.values()) <= ETA_TOLERANCE:
             finger1 = min(errors, key=errors.get)
             check(cause, "M1 finger width", finger1, FINGER_UM, "um")
             candidates = [Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
                                 m2_finger_um=finger2, m2_fingers=M2_FINGERS) for length in lengths]
-            misses = [abs(1e6 * operating_point(table, sizes, inputs)[1] - LEG_CURRENT_UA)
-                      for sizes in candidates]
-            sizes = candidates[misses.index(min(misses))]
+            sizes = nearest_current(table, candidates, inputs)
             if sizes.w1_um * sizes.l_um >= area_needed(sizes.b):
                 return sizes
         finger2 += GRID_UM
@@ -240,7 +267,7 @@ def predicted(sizes, inputs, everything):
     for name, process, temp in design_inputs.spec_corners():
         table = everything.get("pmos", process, temp)
         eta = equation.table_eta(table, sizes.w1_um, sizes.l_um, sizes.w2_um, sizes.l_um,
-                                 inputs.supply_v, inputs.common_mode_v)
+                                 inputs.supply_v, inputs.common_mode_v, fingers=fingers_of(sizes))
         corners[name] = {"eta": eta, "eta_error_pct": 100 * (eta / sizes.eta - 1),
                          "leg_current_ua": 1e6 * operating_point(table, sizes, inputs)[1]}
     return {

@@ -8,15 +8,17 @@
 
 import numpy as np
 
+from . import tables
+
 GMIN         = 1e-12      # S from every node to VSS, for a defined matrix
 MAX_STEP_V   = 0.2        # Newton step limit per node
 TOLERANCE_A  = 1e-9
 TOLERANCE_V  = 1e-7
 ITERATIONS   = 400
 DAMPING_AFTER = 40
-QUANTITIES   = ("id", "gm", "gds", "gmb", "vdsat", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
-                "css", "csg", "csd", "cgsol", "cgdol", "cjs", "cjd")
-AVT_MV_UM    = {"nmos": 7.0, "pmos": 4.5}
+QUANTITIES   = tables.SLOTS
+VOLTAGES     = ("vdsat", "vth")
+SENSITIVITIES = tables.DERIVED
 
 
 class CircuitError(RuntimeError):
@@ -24,67 +26,50 @@ class CircuitError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# Device model at one length
+# Device models of one corner
 # ------------------------------------------------------------------------------
-class Model:
-    """A device table cut at one length; look-ups are vectorised and clipped.
-
-    The clip keeps every bias on the table. A device driven off it (negative
-    Vds in a sweep) reads the edge value, and its margin shows the fault.
-    """
-
-    def __init__(self, table, length_um):
-        lengths = table.lengths
-        if not lengths[0] - 1e-9 <= length_um <= lengths[-1] + 1e-9:
-            raise CircuitError(f"{table.name}: L = {length_um:g} um is off the table")
-        inverse = 1 / lengths[::-1]
-        index = int(np.clip(np.searchsorted(inverse, 1 / length_um, side="right") - 1, 0, len(inverse) - 2))
-        weight = float(np.clip((1 / length_um - inverse[index]) / (inverse[index + 1] - inverse[index]), 0, 1))
-        low, high = len(lengths) - 1 - index, len(lengths) - 2 - index
-        self.data = np.stack([(1 - weight) * table.data[name][low] + weight * table.data[name][high]
-                              for name in QUANTITIES])
-        self.vsb = table.axes["vsb"]
-        self.vgs = table.axes["vgs"]
-        self.vds = table.axes["vds"]
-        self.name = f"{table.name} L={length_um:g}"
-
-    @staticmethod
-    def _locate(grid, value):
-        value = np.clip(value, grid[0], grid[-1])
-        index = np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2)
-        weight = (value - grid[index]) / (grid[index + 1] - grid[index])
-        return index, weight
-
-    def lookup(self, vgs, vds, vsb):
-        """Every quantity at once, shape (len(QUANTITIES), *bias shape), per um."""
-        i, wi = self._locate(self.vsb, vsb)
-        j, wj = self._locate(self.vgs, vgs)
-        k, wk = self._locate(self.vds, vds)
-        total = 0
-        for di, fi in ((0, 1 - wi), (1, wi)):
-            for dj, fj in ((0, 1 - wj), (1, wj)):
-                for dk, fk in ((0, 1 - wk), (1, wk)):
-                    total = total + self.data[:, i + di, j + dj, k + dk] * (fi * fj * fk)
-        return total
-
-
 class Models:
-    """Models of one corner, made once per length."""
+    """Table cuts of one corner, made once per length and finger width in a process.
+
+    A cut reads its device at every bias with the look-up of the tables,
+    clipped onto the grid: a device driven off it (negative Vds in a sweep)
+    reads the edge value, and its margin shows the fault.
+    """
 
     def __init__(self, device_tables, process, temp):
         self.tables = {kind: device_tables.get(kind, process, temp) for kind in ("nmos", "pmos")}
-        self.cache = {}
 
-    def get(self, kind, length_um):
-        key = (kind, round(length_um, 6))
-        if key not in self.cache:
-            self.cache[key] = Model(self.tables[kind], length_um)
-        return self.cache[key]
+    def get(self, kind, length_um, finger_um=tables.WIDTH_UM):
+        try:
+            return self.tables[kind].cut(length_um, finger_um)
+        except tables.TableError as error:
+            raise CircuitError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
 # Network
 # ------------------------------------------------------------------------------
+STACKS = {}
+STACK_CACHE = 4
+
+
+def stacked(cuts):
+    """The distinct cuts of a network's devices as one array (cuts, vsb, vgs, vds, slots),
+    and the position of each device's cut in it.
+
+    Every bench of a sizing has the same devices, so the last few arrays are
+    kept rather than copied again.
+    """
+    keys = [cut.key for cut in cuts]
+    distinct = list(dict.fromkeys(keys))
+    if tuple(distinct) not in STACKS:
+        if len(STACKS) >= STACK_CACHE:
+            STACKS.pop(next(iter(STACKS)))
+        data = {cut.key: cut.data for cut in cuts}
+        STACKS[tuple(distinct)] = np.stack([data[key] for key in distinct])
+    return STACKS[tuple(distinct)], np.array([distinct.index(key) for key in keys])
+
+
 class Network:
     """Devices on named nets; fixed nets are held by sources, the rest solved.
 
@@ -103,7 +88,12 @@ class Network:
         self.free = nets
         self.nets = self.free + self.fixed
         self.index = {net: number for number, net in enumerate(self.nets)}
-        self.models = [models.get(row[1], row[6].l_um) for row in rows]
+        self.models = []
+        for row in rows:
+            try:
+                self.models.append(models.get(row[1], row[6].l_um, row[6].finger_um))
+            except CircuitError as error:
+                raise CircuitError(f"{row[0]}: {error}") from None
         self.widths = np.array([row[6].w_um for row in rows])
         self.terminals = np.array([[self.index[net] for net in row[2:6]] for row in rows])
         self.signs = np.array([1.0 if row[1] == "nmos" else -1.0 for row in rows])
@@ -112,45 +102,25 @@ class Network:
             if not (np.array_equal(model.vsb, self.models[0].vsb) and np.array_equal(model.vgs, self.models[0].vgs)
                     and np.array_equal(model.vds, self.models[0].vds)):
                 raise CircuitError(f"{model.name}: bias axes differ from {self.models[0].name}")
-        # devices, vsb, vgs, vds, quantities
-        self.stacked = np.stack([np.moveaxis(model.data, 0, -1) for model in self.models])
-        # voltages are read as they are, the rest per um of width
-        self.scale = np.where(np.isin(QUANTITIES, ("vdsat", "vth"))[None, :], 1.0, self.widths[:, None])
+        self.stacked, self.cut_of = stacked(self.models)
+        # voltages and sensitivities are read as they are, the rest per um of width
+        plain = np.isin(QUANTITIES, VOLTAGES + SENSITIVITIES)
+        self.scale = np.where(plain[None, :], 1.0, self.widths[:, None])
 
     # --------------------------------------------------------------------------
     # Device biases and quantities
     # --------------------------------------------------------------------------
-    def evaluate(self, voltages):
+    def evaluate(self, voltages, conductance=True):
         """Quantities of every device, shape (devices, quantities, cases), in amperes and farads.
 
         Biases are magnitudes: an nmos reads vgs, vds, vsb and a pmos vsg, vsd, vbs.
+        Without conductance gds is the slope of the interpolated current, for a Newton step.
         """
         vgs, vds, vsb = self.biases(voltages)
         first = self.models[0]
-        i, wi = Model._locate(first.vsb, vsb)
-        j, wj = Model._locate(first.vgs, vgs)
-        k, wk = Model._locate(first.vds, vds)
-        device = np.arange(len(self.models))[:, None]
-        sides = []
-        for dj in (0, 1):
-            side = 0
-            for di, fi in ((0, 1 - wi), (1, wi)):
-                for dk, fk in ((0, 1 - wk), (1, wk)):
-                    side = side + self.stacked[device, i + di, j + dj, k + dk] * (fi * fk)[..., None]
-            sides.append(side)
-        low, high = sides
-        total = low * (1 - wj[..., None]) + high * wj[..., None]
-
-        # The drain current follows a cubic between gate points, matched to
-        # the tabulated gm at both, because a straight line between 50 mV
-        # points bends the transfer by several percent in moderate inversion
-        step = first.vgs[1] - first.vgs[0]
-        current, slope = QUANTITIES.index("id"), QUANTITIES.index("gm")
-        t = wj
-        total[..., current] = ((2 * t ** 3 - 3 * t ** 2 + 1) * low[..., current]
-                               + (t ** 3 - 2 * t ** 2 + t) * step * low[..., slope]
-                               + (3 * t ** 2 - 2 * t ** 3) * high[..., current]
-                               + (t ** 3 - t ** 2) * step * high[..., slope])
+        gather = lambda i, j, k, slot=slice(None): self.stacked[self.cut_of.reshape((-1,) + (1,) * (i.ndim - 1)),
+                                                                i, j, k, slot]
+        total = tables.interpolate(gather, first.vsb, first.vgs, first.vds, vsb, vgs, vds, conductance)
         return np.moveaxis(total, 2, 1) * self.scale[:, :, None]
 
     def biases(self, voltages):
@@ -163,20 +133,23 @@ class Network:
         """Current leaving each net and the conductance matrix, per case."""
         cases = values.shape[2]
         size = len(self.nets)
-        current = np.zeros((cases, size))
-        matrix = np.zeros((cases, size, size))
         q = {name: values[:, QUANTITIES.index(name)] for name in ("id", "gm", "gds", "gmb")}
-        for number in range(len(self.rows)):
-            drain, gate, source, bulk = self.terminals[number]
-            # Current into the drain and out of the source, whatever the kind;
-            # its derivatives in the node voltages read the same for both kinds
-            flowing = self.signs[number] * q["id"][number]
-            gm, gds, gmb = q["gm"][number], q["gds"][number], q["gmb"][number]
-            current[:, drain] += flowing
-            current[:, source] -= flowing
-            for net, value in ((gate, gm), (drain, gds), (source, -(gm + gds + gmb)), (bulk, gmb)):
-                matrix[:, drain, net] += value
-                matrix[:, source, net] -= value
+        drain, gate, source, bulk = self.terminals.T
+
+        # Current into the drain and out of the source, whatever the kind;
+        # its derivatives in the node voltages read the same for both kinds
+        flowing = self.signs[:, None] * q["id"]
+        current = np.zeros((size, cases))
+        np.add.at(current, drain, flowing)
+        np.add.at(current, source, -flowing)
+
+        gm, gds, gmb = q["gm"], q["gds"], q["gmb"]
+        columns = np.concatenate([gate, drain, source, bulk])
+        slopes = np.concatenate([gm, gds, -(gm + gds + gmb), gmb])
+        matrix = np.zeros((size, size, cases))
+        np.add.at(matrix, (np.tile(drain, 4), columns), slopes)
+        np.add.at(matrix, (np.tile(source, 4), columns), -slopes)
+        current, matrix = current.T, np.moveaxis(matrix, 2, 0)
         return current, matrix
 
     # --------------------------------------------------------------------------
@@ -201,7 +174,7 @@ class Network:
         count = len(self.free)
 
         for iteration in range(ITERATIONS):
-            values = self.evaluate(voltages)
+            values = self.evaluate(voltages, conductance=False)
             current, matrix = self.stamps(values)
             residual = current[:, :count] - source + GMIN * voltages[:, :count]
             jacobian = matrix[:, :count, :count] + GMIN * np.eye(count)

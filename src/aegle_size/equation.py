@@ -11,6 +11,7 @@ import functools
 import math
 import numbers
 
+import numpy as np
 import sympy
 
 from . import tables
@@ -108,58 +109,69 @@ def multipliers(b):
 # source-drain VA, and M2 reads VDD - VIN and VDD - VA. Both wells sit on
 # their sources, so both read zero bulk-source voltage.
 
-BISECTIONS = 60
+GRID_POINTS = 65
+REFINEMENTS = 3
+REFERENCE_FINGERS = (tables.WIDTH_UM, tables.WIDTH_UM)
 
 
-def leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va):
-    """Drain currents in A of the saturated M1 and the triode M2 at one VA."""
+def leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va, fingers=REFERENCE_FINGERS):
+    """Drain currents in A of the saturated M1 and the triode M2 at each VA.
+
+    fingers gives the finger widths of M1 and M2 in um.
+    """
+    va = np.asarray(va, dtype=float)
     try:
-        saturated = w1_um * table.at("id", l1_um, va - vin, va, 0.0)
-        triode = w2_um * table.at("id", l2_um, vdd - vin, vdd - va, 0.0)
+        saturated = w1_um * table.at("id", l1_um, va - vin, va, 0.0, finger_um=fingers[0])
+        triode = w2_um * table.at("id", l2_um, vdd - vin, vdd - va, 0.0, finger_um=fingers[1])
     except tables.TableError as error:
         raise EquationError(f"{table.name}: VDD = {vdd:g} V, VIN = {vin:g} V, "
-                            f"VA = {va:.4f} V: {error}") from None
+                            f"VA {np.min(va):.4f} to {np.max(va):.4f} V: {error}") from None
     return saturated, triode
 
 
-def table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin):
-    """VA and the leg current in A where the two drain currents of a leg agree."""
+def table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, fingers=REFERENCE_FINGERS):
+    """VA and the leg current in A where the two drain currents of a leg agree.
+
+    The excess of M1's current over M2's rises with VA, so its zero is
+    bracketed on a grid of VA, the bracket narrowed on finer grids, and
+    the last one split by its chord.
+    """
     check_sizes(w1_um, l1_um, w2_um, l2_um)
     vdd, vin = real(vdd, "VDD"), real(vin, "VIN")
     if not vin < vdd:
         raise EquationError(f"VIN = {vin:g} V must lie below VDD = {vdd:g} V")
 
     def excess(va):
-        saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va)
-        return saturated - triode
+        saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va, fingers)
+        return np.array(np.broadcast_to(saturated - triode, np.shape(va)))
 
     # M1 is off with VA on VIN and M2 carries nothing with VA on VDD
     low, high = vin, vdd
-    if not excess(low) < 0 < excess(high):
+    low_value, high_value = excess(np.array([low, high]))
+    if not low_value < 0 < high_value:
         raise EquationError(f"{table.name}: no VA between VIN = {vin:g} V and VDD = {vdd:g} V "
                             f"balances the leg currents")
-    for _ in range(BISECTIONS):
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
+    for _ in range(REFINEMENTS):
+        grid = np.linspace(low, high, GRID_POINTS)
+        values = excess(grid)
+        values[0], values[-1] = low_value, high_value
+        crossing = int(np.argmax(values >= 0))
+        low, high = grid[crossing - 1], grid[crossing]
+        low_value, high_value = values[crossing - 1], values[crossing]
 
-    va = (low + high) / 2
-    saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va)
-    return va, (saturated + triode) / 2
+    va = float(low - low_value * (high - low) / (high_value - low_value))
+    saturated, triode = leg_currents(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, va, fingers)
+    return va, float(saturated + triode) / 2
 
 
-def table_eta(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, step_v=0.1):
-    """dVA/dVIN from two table operating points about VIN.
+def table_eta(table, w1_um, l1_um, w2_um, l2_um, vdd, vin, step_v=0.1, fingers=REFERENCE_FINGERS):
+    """dVA/dVIN from two table operating points step_v either side of VIN.
 
-    The look-up is linear between grid points, so a step much below the 50 mV
-    gate grid gives the slope of whichever cells the points fall in, and eta
-    then jumps by several percent as B moves. Two grid steps either side
-    keep it smooth in B.
+    The default step of two gate grid points makes eta the chord over the
+    same 0.2 V that the attenuator's tests take from ngspice.
     """
     if not real(step_v, "step") > 0:
         raise EquationError(f"step must be positive, got {step_v!r}")
-    va_low, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin - step_v)
-    va_high, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin + step_v)
+    va_low, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin - step_v, fingers)
+    va_high, _ = table_operating_point(table, w1_um, l1_um, w2_um, l2_um, vdd, vin + step_v, fingers)
     return (va_high - va_low) / (2 * step_v)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import attenuator, circuit, fullscale, ota, tables
+from . import attenuator, circuit, equation, fullscale, mismatch, ota, tables
 from . import design as design_inputs
 
 # ------------------------------------------------------------------------------
@@ -95,6 +95,19 @@ class Sizing:
 
     def rows(self):
         return ota.flat(self.att, self.devices)
+
+
+TERMS = {}
+
+
+def mismatch_terms(kind):
+    """The kit's mismatch terms of one device kind, read once per process."""
+    if kind not in TERMS:
+        try:
+            TERMS[kind] = mismatch.terms(kind)
+        except mismatch.MismatchError as error:
+            raise SolverError(str(error)) from None
+    return TERMS[kind]
 
 
 def well_capacitance(size, volts):
@@ -189,21 +202,27 @@ def small_signal(bench, voltages):
     figures["offset_systematic_mv"] = 1e3 * current[:, out] / io
     figures["vdd_ua"] = 1e6 * current[:, index["VDD"]]
 
-    # offset of every device's threshold, each as a current across its channel
+    # offset of every device's mismatch, each as a current across its channel:
+    # threshold, current factor, W and L with the kit's own sigmas
     sigma = {}
     inverse = np.linalg.inv(conductance[:, :free, :free])
+    slot = {name: circuit.QUANTITIES.index(name) for name in ("id", "gm", "dlnid_dl", "dlnid_dlnw")}
     for number, row in enumerate(network.rows):
         path, kind, size = row[0], row[1], row[6]
         drain, gate, source, bulk = network.terminals[number]
-        gm = values[number, circuit.QUANTITIES.index("gm")]
+        current = values[number, slot["id"]]
+        relative = mismatch.current_sigma(mismatch_terms(kind), size.w_um, size.l_um,
+                                          values[number, slot["gm"]] / current,
+                                          values[number, slot["dlnid_dl"]], values[number, slot["dlnid_dlnw"]])
         push = np.zeros((len(nodes), len(network.nets)))
-        push[:, drain] += gm
-        push[:, source] -= gm
+        push[:, drain] += 1.0
+        push[:, source] -= 1.0
         response = -(inverse @ push[:, :free, None])[..., 0]
         change = -(conductance[:, out, :free] * response).sum(axis=1) - push[:, out]
-        avt = circuit.AVT_MV_UM[kind] / math.sqrt(size.w_um * size.l_um)
-        sigma[path] = np.abs(change / io) * avt
+        sigma[path] = 1e3 * np.abs(change / io) * current * relative
     figures["offset_devices_mv"] = sigma
+    figures["gm_over_id"] = {row[0]: values[number, slot["gm"]] / values[number, slot["id"]]
+                             for number, row in enumerate(network.rows)}
     figures["offset_sigma_mv"] = np.sqrt(sum(value ** 2 for value in sigma.values()))
     return figures, values, conductance, full
 
@@ -450,7 +469,7 @@ def inversion(bench, voltages, values, path):
     gm_id = values[number, circuit.QUANTITIES.index("gm")] / values[number, circuit.QUANTITIES.index("id")]
     vth = values[number, circuit.QUANTITIES.index("vth")]
     weak = model.lookup(vth - 0.25, vds, vsb)
-    ratio = (weak[circuit.QUANTITIES.index("gm")] / weak[circuit.QUANTITIES.index("id")]) / gm_id
+    ratio = (weak[..., circuit.QUANTITIES.index("gm")] / weak[..., circuit.QUANTITIES.index("id")]) / gm_id
     return ((2 * ratio - 1) ** 2 - 1) / 4
 
 
@@ -478,8 +497,8 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         entry = {name: float(figures[name][number])
                  for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua",
                               "offset_systematic_mv", "offset_sigma_mv")}
-        entry["offset_devices_mv"] = {path: float(value[number])
-                                      for path, value in figures["offset_devices_mv"].items()}
+        for key in ("offset_devices_mv", "gm_over_id"):
+            entry[key] = {path: float(value[number]) for path, value in figures[key].items()}
         result["spans"][span] = entry
     result["iref"] = {}
     for position, fraction in enumerate(fractions):
@@ -607,12 +626,29 @@ def shaped(kind, width_um, length_um, down=False):
     return ota.Device(kind, finger, fingers, min(grid_up(length_um), MAX_L_UM))
 
 
-def density(table, length_um, vov, vds=None, vsb=0.0):
+def density(table, length_um, vov, vds=None, vsb=0.0, finger_um=tables.WIDTH_UM):
     """Drain current per um at Vgs = Vth + vov; a diode when vds is None."""
-    vgs = table.at("vth", length_um, 1.0, 1.0 if vds is None else vds, vsb) + vov
+    read = lambda quantity, vgs: table.at(quantity, length_um, vgs, vgs if vds is None else vds, vsb,
+                                          finger_um=finger_um)
+    vgs = read("vth", 1.0) + vov
     for _ in range(3):
-        vgs = table.at("vth", length_um, vgs, vgs if vds is None else vds, vsb) + vov
-    return table.at("id", length_um, vgs, vgs if vds is None else vds, vsb)
+        vgs = read("vth", vgs) + vov
+    return read("id", vgs)
+
+
+def sized(kind, table, current_a, length_um, vov, vds=None, vsb=0.0, down=False, grow=1.0):
+    """A device that carries current_a at the overdrive, read at its own finger width.
+
+    The width is found at the reference finger first and once more at the
+    finger that it gave, since narrow fingers carry up to half as much
+    again per um. grow scales the width and the length alike.
+    """
+    # the first guess reads the nearest table length, whose cut is shared by every trial
+    nearest = float(table.lengths[np.argmin(np.abs(1 / table.lengths - 1 / min(length_um, MAX_L_UM)))])
+    width = current_a / density(table, nearest, vov, vds, vsb)
+    finger = shaped(kind, width * grow, length_um * grow, down).finger_um
+    width = current_a / density(table, min(length_um, MAX_L_UM), vov, vds, vsb, finger)
+    return shaped(kind, width * grow, length_um * grow, down)
 
 
 def bias_device(kind, fingers, finger_um=BIAS_FINGER_UM, length_um=BIAS_L_UM):
@@ -640,7 +676,9 @@ def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
     # bias inputs and tails; the load's references grow with the load group,
     # since their mirrors must keep the reference's finger and L
     grown = scale("dva_load")
-    load_finger, load_length = grid_up(BIAS_FINGER_UM * grown), grid_up(BIAS_L_UM * grown)
+    load_finger = min(grid_up(BIAS_FINGER_UM * grown), MAX_FINGER_UM)
+    # a finger held at the widest that the tables read takes its area in L
+    load_length = min(grid_up(BIAS_L_UM * grown * BIAS_FINGER_UM * grown / load_finger), MAX_L_UM)
     devices["ota_bias.MB1"] = bias_device("nmos", BIAS_FINGERS)
     devices["ota_bias.MB2"] = bias_device("nmos", BIAS_FINGERS)
     devices["ota_bias.MB3"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
@@ -651,16 +689,15 @@ def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
     # DVA pair, held to its overdrive floor at the bottom of the span, where
     # its source sits near 1.5 V and its drain about 0.8 V above it
     length = knobs["dva_l_um"] * scale("dva_pair")
-    width = id_ua / 2 * SPANS["bottom"] * 1e-6 / density(nmos, min(length, MAX_L_UM), floor, 0.8, 1.5)
     # rounded down, so the density and with it the overdrive only rise
-    pair = shaped("nmos", width, length, down=True)
+    pair = sized("nmos", nmos, id_ua / 2 * SPANS["bottom"] * 1e-6, length, floor, 0.8, 1.5, down=True)
     devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
 
     # DVA loads, cancel sources and sinks
     load_ua = ic3_ua + k * id_ua
     length = knobs["load_l_um"] * scale("dva_load")
-    width = load_ua * 1e-6 / density(pmos, min(length, MAX_L_UM), knobs["load_vov_v"])
-    devices["ota_dva.MA3"] = devices["ota_dva.MA4"] = shaped("pmos", width, length)
+    load = sized("pmos", pmos, load_ua * 1e-6, length, knobs["load_vov_v"])
+    devices["ota_dva.MA3"] = devices["ota_dva.MA4"] = load
     cancel = ratio_fingers((1 - 2 * k) * id_ua / 2, IBIAS_TOP_UA, PB_FINGERS, "cancel current")
     devices["ota_dva.MA5"] = devices["ota_dva.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
     devices["ota_dva.MA7"] = devices["ota_dva.MA8"] = bias_device(
@@ -668,18 +705,20 @@ def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
 
     # transconductance pair
     if pair_width_um is None:
-        pair_width_um = it_ua / 2 * 1e-6 / density(nmos, knobs["pair_l_um"], knobs["pair_vov_v"], 0.6, 1.0)
-    devices["ota_pair.MI1"] = devices["ota_pair.MI2"] = shaped(
-        "nmos", pair_width_um * scale("pair"), knobs["pair_l_um"] * scale("pair"))
+        pair = sized("nmos", nmos, it_ua / 2 * 1e-6, knobs["pair_l_um"], knobs["pair_vov_v"], 0.6, 1.0,
+                     grow=scale("pair"))
+    else:
+        pair = shaped("nmos", pair_width_um * scale("pair"), knobs["pair_l_um"] * scale("pair"))
+    devices["ota_pair.MI1"] = devices["ota_pair.MI2"] = pair
 
     # improved Wilson mirrors, AI in the PMOS pair, 1:1 in the NMOS
     length = knobs["mirror_l_um"] * scale("mirror_p")
-    unit = shaped("pmos", it_ua / 2 * 1e-6 / density(pmos, min(length, MAX_L_UM), knobs["mirror_p_vov_v"]), length)
+    unit = sized("pmos", pmos, it_ua / 2 * 1e-6, length, knobs["mirror_p_vov_v"])
     wide = ota.Device("pmos", unit.finger_um, unit.fingers * ai, unit.l_um)
     devices["ota_mirror_p.MW1"] = devices["ota_mirror_p.MW4"] = unit
     devices["ota_mirror_p.MW2"] = devices["ota_mirror_p.MW3"] = wide
     length = knobs["mirror_l_um"] * scale("mirror_n")
-    unit = shaped("nmos", ai * it_ua / 2 * 1e-6 / density(nmos, min(length, MAX_L_UM), knobs["mirror_n_vov_v"]), length)
+    unit = sized("nmos", nmos, ai * it_ua / 2 * 1e-6, length, knobs["mirror_n_vov_v"])
     for name in ("MW1", "MW2", "MW3", "MW4"):
         devices[f"ota_mirror_n.{name}"] = unit
     return devices
@@ -708,7 +747,7 @@ def attenuator_at(vcm, inputs, device_tables, source="design"):
     try:
         att = attenuator.sizes_for(replace(inputs, common_mode_v=vcm), source, folder=device_tables.folder)
         eta = attenuator.table_eta(device_tables.get("pmos", "tt", 27), att.b, att.l_um,
-                                   replace(inputs, common_mode_v=vcm))
+                                   replace(inputs, common_mode_v=vcm), attenuator.fingers_of(att))
     except attenuator.SizingError as error:
         raise SolverError(str(error)) from None
     return att, eta
@@ -900,24 +939,19 @@ def merit(found):
 # ------------------------------------------------------------------------------
 # Whole prediction and search
 # ------------------------------------------------------------------------------
-SCREEN_CORNERS = ("tt", "ss_hot", "fs_cold")
+SCREEN_CORNERS = ("tt", "ss_hot", "fs_cold", "ff_cold")
 SEARCH_VCM     = (1.2, 1.35, 1.5, 1.65)
 SEARCH_OFFSET  = (OFFSET_SIGMA_MV, 3 * OFFSET_SIGMA_MV, 9 * OFFSET_SIGMA_MV)
 
 
 def corner_task(arguments):
     sizing, folder, vdd, (name, process, temp), full = arguments
-    return name, predict_corner(sizing, circuit.Models(tables.Tables(folder), process, temp), vdd, full)
+    return name, predict_corner(sizing, circuit.Models(tables.shared(folder), process, temp), vdd, full)
 
 
 def predict(sizing, device_tables, vdd, corners, full=True):
     """Predicted figures of every corner, one worker process per core."""
-    tasks = [(sizing, device_tables.folder, vdd, corner, full) for corner in corners]
-    workers = min(len(tasks), len(os.sched_getaffinity(0)))
-    if workers < 2:
-        return dict(map(corner_task, tasks))
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
-        return dict(pool.map(corner_task, tasks))
+    return dict(run_pool(corner_task, [(sizing, device_tables.folder, vdd, corner, full) for corner in corners]))
 
 
 # Then each knob alone is moved from the best so far, pass by pass
@@ -934,7 +968,7 @@ SEARCH_PASSES = 2
 def trial_task(arguments):
     """One trial: size at a common mode with its knobs and screen the result."""
     vcm, knobs, inputs, folder, stage, screen, source = arguments
-    device_tables = tables.Tables(folder)
+    device_tables = tables.shared(folder)
     try:
         sizing = size_at(vcm, knobs, inputs, device_tables, source, stage)
         found = constraints({name: predict_corner(sizing, circuit.Models(device_tables, process, temp),
@@ -948,24 +982,54 @@ def trial_task(arguments):
     return (not supply.met, merit(found), sizing.currents["it_ua"]), sizing, missed
 
 
+def stage_task(arguments):
+    """The attenuator at one common mode, or the reason it has none."""
+    vcm, inputs, folder, source = arguments
+    try:
+        return attenuator_at(vcm, inputs, tables.shared(folder), source)
+    except SolverError as error:
+        return str(error)
+
+
+POOL = []
+
+
+def run_pool(task, arguments):
+    """Tasks on one worker process per core.
+
+    The pool lives as long as the process, so its workers keep the tables
+    and table cuts that they have loaded from one batch to the next.
+    """
+    workers = len(os.sched_getaffinity(0))
+    if workers < 2 or len(arguments) < 2:
+        return list(map(task, arguments))
+    if not POOL:
+        POOL.append(multiprocessing.get_context("fork").Pool(workers))
+    return POOL[0].map(task, arguments, chunksize=1)
+
+
 def run_trials(tasks):
-    workers = min(len(tasks), len(os.sched_getaffinity(0)))
-    if workers < 2:
-        return list(map(trial_task, tasks))
-    with multiprocessing.get_context("fork").Pool(workers) as pool:
-        return pool.map(trial_task, tasks)
+    return run_pool(trial_task, tasks)
 
 
 def search(inputs, device_tables, corners, source="design"):
     """The sizing of least merit over common modes, offset targets and single knob moves."""
     choices = (inputs.common_mode_v,) if inputs.common_mode_v is not None else SEARCH_VCM
     screen = [corner for corner in corners if corner[0] in SCREEN_CORNERS] or corners[:1]
+    # The equation and the screening tables are made here once, so that
+    # every worker process inherits them instead of making its own
+    equation.eta_function()
+    for _, process, temp in screen:
+        for kind in ("nmos", "pmos"):
+            device_tables.get(kind, process, temp)
+
     stages, errors = {}, []
-    for vcm in choices:
-        try:
-            stages[vcm] = attenuator_at(vcm, inputs, device_tables, source)
-        except SolverError as error:
-            errors.append(f"VCM = {vcm:g} V: {error}")
+    for vcm, stage in zip(choices, run_pool(stage_task, [(vcm, inputs, device_tables.folder, source)
+                                                         for vcm in choices])):
+        if isinstance(stage, str):
+            errors.append(f"VCM = {vcm:g} V: {stage}")
+        else:
+            stages[vcm] = stage
     if not stages and len(choices) == 1:
         raise SolverError(errors[0].split(": ", 1)[1])
     if not stages:
@@ -1006,7 +1070,8 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
     for name, item in corners_found.items():
         predicted[name] = {}
         for span, entry in item["spans"].items():
-            predicted[name][span] = {key: value for key, value in entry.items() if key != "offset_devices_mv"}
+            predicted[name][span] = {key: value for key, value in entry.items()
+                                     if key not in ("offset_devices_mv", "gm_over_id")}
             predicted[name][span]["offset_sources_mv"] = {
                 group: group_sigma(entry["offset_devices_mv"], group) for group in GROUPS}
         predicted[name]["slope_error_pct"] = item["slope_error_pct"]
@@ -1030,6 +1095,7 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
         "devices": ota.device_record(sizing.devices),
         "predicted": predicted,
         "offset_devices_mv": {span: tt["spans"][span]["offset_devices_mv"] for span in SPANS},
+        "gm_over_id": {span: tt["spans"][span]["gm_over_id"] for span in SPANS},
         "poles": tt["poles"],
         "margins": {span: op_figures[span][0] for span in SPANS},
         "load_currents_ua": {span: op_figures[span][1] for span in SPANS},
@@ -1100,7 +1166,7 @@ def main(argv=None):
         (out_dir / name).unlink(missing_ok=True)
     try:
         inputs = design_inputs.load(source)
-        device_tables = tables.Tables(out_dir / "tables")
+        device_tables = tables.shared(out_dir / "tables")
         record, corner_names = solve(inputs, device_tables, source)
     except (design_inputs.DesignError, SolverError, tables.TableError) as error:
         print(f"sizes: {error}", file=sys.stderr)

@@ -39,21 +39,22 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make` | builds the embedded default design (design/ota.toml): Python environment, device tables, netlist, layout, and `signoff run signoff/ota.toml` |
 | `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
 
-The steps also run alone as `make setup`, `make tables`, `make sizes`, `make netlist`,
-`make layout`, `make pytest` and `make signoff`. Everything generated is written under build/.
-`make tables` sweeps the devices into build/tables/ (one table per device at each process and
-temperature of the specification's corners, with currents, conductances, the threshold, Vdsat and
-the model's whole capacitance matrix per um of width at a 10 um reference finger) and writes
+The steps also run alone as `make setup`, `make tables`, `make mismatch`, `make sizes`,
+`make netlist`, `make layout`, `make pytest` and `make signoff`. Everything generated is written
+under build/. `make tables` sweeps the devices into build/tables/, one table per device at each
+process and temperature of the specification's corners (section 2.1), and writes two reports:
+build/tables/accuracy.txt, the tables against ngspice at points off every grid line, and
 build/tables/gm_law.txt, which lists sqrt(10) gm(I/10) / gm(I) at two lengths and two inversion
-levels over the eleven corners. It uses every core the process may run on, one ngspice thread each.
-`make sizes` runs the solver (section 2) and `make netlist` writes build/netlist/ota.spice and the
-attenuator's own files from its sizing. The layout is drawn to build/gds/ota_attenuator.gds with a
-picture in build/ota_attenuator.png.
+levels over the eleven corners. `make mismatch` holds the offset model against a Monte Carlo of the
+kit's mismatch section and writes build/tables/mismatch.txt (section 2.2). Both use every core the
+process may run on, one ngspice thread each. `make sizes` runs the solver (section 2) and
+`make netlist` writes build/netlist/ota.spice and the attenuator's own files from its sizing. The
+layout is drawn to build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
 
-Continuous integration runs `.ci/run`, which installs the system packages, calls `make test`,
-prints each step's wall time, prints signoff/pending, the solver's constraint table
-(build/sizes.txt) and the figures of every specification row at each corner
-(build/signoff/ota/spec/values.csv).
+Continuous integration runs `.ci/run`, which installs the system packages, calls `make tables`,
+`make mismatch` and `make test`, prints each step's wall time, prints signoff/pending, the
+accuracy and mismatch reports, the solver's constraint table (build/sizes.txt) and the figures of
+every specification row at each corner (build/signoff/ota/spec/values.csv).
 
 ### 1.1 Other designs
 
@@ -79,11 +80,10 @@ The last command passes `-D views=mine/netlist` to signoff.
 The solver (src/aegle_size/solver.py) reads the design inputs and the device tables. Its
 operating point is a Newton solution of the whole netlist in which every drain current, conductance
 and capacitance is read from the tables at the device's own bias, back bias included
-(src/aegle_size/circuit.py). Between gate points the drain current follows a cubic matched to the
-tabulated gm at both ends, because a straight line between 50 mV points bends the transfer by
-several percent in moderate inversion. The same network gives the small-signal figures, the driving-point
-impedance of every internal node and the offset of every device's threshold, taken as
-7 mV um / sqrt(W L) for sg13_hv_nmos and 4.5 mV um / sqrt(W L) for sg13_hv_pmos.
+(src/aegle_size/circuit.py), each device at its drawn length and finger width through the same
+look-up as the tables' own (section 2.1). The same network gives the small-signal figures, the
+driving-point impedance of every internal node and the input offset of every device's mismatch,
+with the kit's own terms for the threshold, the current factor, W and L (section 2.2).
 
 The search tries VCM at 1.2, 1.35, 1.5 and 1.65 V, unless the design file fixes common_mode_v, each
 with three offset targets that set the areas. From the best of these it then moves one choice at a
@@ -91,8 +91,8 @@ time: the mirror ratio AI, the DVA load current IC3, its share k of the tail cur
 current and the transconductance pair's overdrive. The other choices follow fixed rules at tt,
 27 C: IBIAS_TOP and IREF are 10 uA, the DVA pair's overdrive is held 20% above its floor at the
 bottom of the span, and the tail of the transconductance pair and its width are trimmed to the
-target gm. Three corners (tt, ss_hot, fs_cold) screen each trial. A trial over 400 uA is taken only
-when every trial is. Otherwise the trial of least merit wins, and is then predicted at all eleven
+target gm. Four corners (tt, ss_hot, fs_cold and ff_cold, where the supply current is highest)
+screen each trial. A trial over 400 uA is taken only when every trial is. Otherwise the trial of least merit wins, and is then predicted at all eleven
 corners. The merit adds the misses: the log of the factor by which a figure misses its limit for
 currents, offsets, time constants, the inversion coefficient, the load swing, full scale and the
 slope error, and the shortfall over 0.1 V for margins and the overdrive floor.
@@ -146,6 +146,67 @@ that misses is listed in signoff/pending under misses:solver and runs as a stric
 | DVA load currents | the same | 15% |
 | full scale, OUT at VCM, IREF 0.85 | DC transfer, tt and ss_cold, both span ends, balanced and single-ended | 20% |
 | systematic offset | null of the same transfer, balanced | 0.25 mV |
+
+### 2.1 Device tables
+
+Each table sweeps one device at a 10 um reference finger over 16 lengths from 0.45 to 20 um, Vgs
+and Vds from 0 to 3.3 V in 50 mV and 75 mV steps and 13 back-bias points to 2.5 V, and records the
+drain current, gm, gds, gmb, the threshold, Vdsat and the model's whole capacitance matrix per um of
+width. A second sweep takes nine narrower fingers from 0.5 to 8 um at every length, on a coarse
+grid of Vds (0.075, 0.3, 0.9, 1.8 and 3.3 V) and Vsb (0, 0.8 and 2 V), because narrow fingers
+carry up to 1.6 times the reference current per um and the departure is far from monotone in
+width or length. Every device is read at its drawn finger width. A finger outside 0.5 to 10 um
+stops the look-up with an error naming the table and the width, so the solver keeps its fingers in
+that range.
+
+The look-up reads each quantity in the form that varies most nearly linearly between grid points.
+The table below gives the interpolation along each axis.
+
+| Axis | Interpolation |
+|---|---|
+| 1/L | ln(Id) by a monotone cubic through four table lengths, the other quantities linearly |
+| Vsb | ln(Id) by a monotone cubic through the tabulated -gmb/Id, ln(gds) by a cubic through four points |
+| Vgs | ln(Id) by a monotone cubic through the tabulated gm/Id, gm its slope |
+| Vds | Id by a monotone cubic through the tabulated gds, ln(gds) by a cubic through four points |
+| finger width | the departure from the reference linearly in ln(width), along Vsb by a cubic through its gmb |
+
+gds is read as itself rather than as the slope of the current, because the model's ids leaves out
+the avalanche current that its gds carries, and above about 2 V the chord of ids falls to a third
+of the gds at long L. For a Newton step the network reads the slope of the interpolated current instead, so its
+Jacobian is the derivative of its own currents. A bias past the grid's edge (a drain reversed in a
+sweep) carries the current on by its edge slopes.
+
+build/tables/accuracy.txt holds the tables against ngspice at 48 points per device, drawn with a
+fixed seed off every grid line of L, finger width, Vgs, Vds and Vsb over the eleven corners, with
+gm/Id from 3 to 19 /V, one point in four in triode. The limits are 5% for Id and gm and 10% for gds
+and Cgg, and tests/test_accuracy.py holds every figure to them. A figure past its limit stands as a
+strict expected failure and a misses:tables:accuracy row in signoff/pending.
+
+### 2.2 Offset model
+
+The mismatch terms are read from the kit's model files when the solver runs
+(src/aegle_size/mismatch.py): sg13g2_moshv_mismatch.lib for the values and
+sg13g2_moshv_mod_mismatch.lib for the form in which every instance draws them. The table below gives
+the terms as read.
+
+| Term | sg13_hv_nmos | sg13_hv_pmos | Scaling |
+|---|---|---|---|
+| threshold | 7 mV um | 4.5 mV um | 1 / sqrt(W L) |
+| current factor | 0.5% um | 0.4% um | 1 / sqrt(W L) |
+| W | 3 nm | 3 nm | absolute, on the total width |
+| L | 3 nm | 3 nm | absolute |
+
+The relative sigma of a device's current at fixed terminal voltages is the root sum of squares of
+gm/Id times the threshold term, the current-factor term, sigma W / W times (1 + dln(Id)/dln(finger)),
+and dln(Id)/dL times sigma L, with both sensitivities read from the tables. The solver pushes that
+current across each device's channel and refers the output change to the input.
+
+build/tables/mismatch.txt holds the model against a 1000-pair Monte Carlo of the kit's
+mos_tt_mismatch section (fixed seeds, diode-connected pairs, tt, 27 C) at three sizes, W/L of 1/0.5,
+1/4 and 20/5 um, and gm/Id of 5 and 12 /V for each device type. tests/test_mismatch.py holds each
+configuration within 8% (3.6 standard errors of a sigma from 1000 pairs) and shows that the check
+can tell the terms apart: with the kit's threshold term set to 0, the Monte Carlo still gives about
+1 mV at W/L 1/4 um, which the remaining terms predict within 4%.
 
 ## 3. Tools
 
