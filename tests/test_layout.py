@@ -35,7 +35,7 @@ def device(gates, finger, length, strip=0.3, gap=0.04):
 
 
 def tap(width, height):
-    return {"Activ.drawing": [Box(0, 0, width, height)]}
+    return {"Activ.drawing": [Box(0, 0, width, height)], "Metal1.drawing": [Box(0.1, 0.1, width - 0.1, height - 0.1)]}
 
 
 def shapes_for(sizes, tech, m1_drawn=None, tap_drawn=None):
@@ -602,3 +602,66 @@ def test_largest_box_in_either_order():
     small, big = Box(0, 0, 1, 1), Box(0, 0, 2, 3)
     assert floorplan.largest([small, big]) == big
     assert floorplan.largest([big, small]) == big
+
+
+# ------------------------------------------------------------------------------
+# Latch-up reach of the rows
+# ------------------------------------------------------------------------------
+def tie_shapes(sizes, tech, shapes, cell=floorplan.M2_CELL, grow=0.0):
+    """The ntap1 along a row, as long as its end taps span."""
+    gates = 2 * sizes["m2_fingers"] + 2
+    span = gates * (sizes["l_um"] + 0.38) + 0.3 + 2 * (floorplan.tap_gap(tech) + floorplan.tap_width(tech))
+    width = floorplan.tap_width(tech)
+    shapes[floorplan.TIE_CELLS[cell]] = {"Activ.drawing": [Box(0, 0, span + grow, width)],
+                                         "Metal1.drawing": [Box(0.1, 0.1, span + grow - 0.1, width - 0.1)]}
+    return shapes
+
+
+@pytest.mark.parametrize("length, ties", [(3.44, False), (3.445, True)])
+def test_row_just_past_latchup_reach_gets_ties(tech, length, ties):
+    # the synthetic rows put 0.38 um of diffusion between gates and 0.3 um at the ends,
+    # so the M2 row's middle lies 19.99 and 20.015 um from its end taps
+    sizes = dict(SIZES, l_um=length)
+    plan = floorplan.plan(sizes, tech, tie_shapes(sizes, tech, shapes_for(sizes, tech)))
+    placed = [instance for instance in plan.instances if instance[0] == floorplan.TIE_CELLS[floorplan.M2_CELL]]
+    assert len(placed) == (2 if ties else 0)
+
+
+def test_ties_sit_beside_the_row_within_its_well(tech):
+    sizes = dict(SIZES, l_um=4.0)
+    plan = floorplan.plan(sizes, tech, tie_shapes(sizes, tech, shapes_for(sizes, tech)))
+    row = plan.rows["M2"]
+    ties = sorted(y for cell, _, y in plan.instances if cell == floorplan.TIE_CELLS[floorplan.M2_CELL])
+    wells = [box for layer, box in plan.shapes if layer == "NWell.drawing" and box.y0 <= row.y0 <= box.y1]
+    assert ties[0] + floorplan.tap_width(tech) <= row.y0 - floorplan.tap_gap(tech)
+    assert ties[1] >= row.y1 + floorplan.tap_gap(tech)
+    assert wells and wells[0].y0 < ties[0] and wells[0].y1 > ties[1] + floorplan.tap_width(tech)
+
+
+def test_long_row_without_its_ties_fails(tech):
+    sizes = dict(SIZES, l_um=4.0)
+    with pytest.raises(LayoutError, match="row M2: its Activ lies up to .* past LU.a of 20 um, and no "
+                                          "ota_attenuator_ntap_m2_tie is drawn"):
+        floorplan.plan(sizes, tech, shapes_for(sizes, tech))
+
+
+def test_tie_of_the_wrong_length_fails(tech):
+    sizes = dict(SIZES, l_um=4.0)
+    with pytest.raises(LayoutError, match="ota_attenuator_ntap_m2_tie is .* um long"):
+        floorplan.plan(sizes, tech, tie_shapes(sizes, tech, shapes_for(sizes, tech), grow=0.01))
+
+
+@pytest.mark.parametrize("length, ties", [(3.0, False), (3.5, True)])
+def test_tie_variant_follows_the_reach(tech, length, ties):
+    variants = floorplan.pcell_variants(dict(SIZES, l_um=length), tech)
+    assert (floorplan.TIE_CELLS[floorplan.M2_CELL] in variants) == ties
+    assert floorplan.TIE_CELLS[floorplan.M1_CELL] not in variants
+
+
+def test_row_length_follows_the_built_pcell(tech):
+    notes = json.loads((ROOT / "build" / "gds" / "ota_attenuator.plan.json").read_text())
+    sizes = json.loads((ROOT / "build" / "netlist" / "ota_attenuator.json").read_text())
+    sizes = sizes.get("sizes", sizes)
+    x0, _, x1, _ = notes["rows"]["M2"]
+    gates = 2 * sizes["m2_fingers"] + 2
+    assert x1 - x0 == pytest.approx(floorplan.row_length(tech, gates, sizes["l_um"]), abs=1e-6)

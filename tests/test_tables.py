@@ -306,7 +306,7 @@ def known_table(tmp_path):
 def test_grid_point_returns_stored_value(known_table, point):
     length, vgs, vds, vsb, finger = point
     for quantity, value in known(length, vgs, vds, vsb, finger).items():
-        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT), quantity
+        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT, abs=0), quantity
 
 
 @pytest.mark.parametrize("point", [(0.75, 1.0, 1.0, 0.0, 10.0), (1.0, 0.4, 1.0, 0.0, 10.0),
@@ -316,7 +316,7 @@ def test_grid_point_returns_stored_value(known_table, point):
 def test_point_between_grid_points_is_exact(known_table, point):
     length, vgs, vds, vsb, finger = point
     for quantity, value in known(length, vgs, vds, vsb, finger).items():
-        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT), quantity
+        assert known_table.at(quantity, length, vgs, vds, vsb, finger) == pytest.approx(value, rel=EXACT, abs=0), quantity
 
 
 def test_sensitivities_to_length_and_finger(known_table):
@@ -468,3 +468,18 @@ def test_look_up_between_grid_points_against_ngspice(built_tables, tmp_path):
 def test_pmos_threshold_rises_with_back_bias(built_tables):
     table = built_tables.get("pmos", "tt", 27)
     assert table.at("vth", 3.0, 1.2, 1.0, 1.0) > table.at("vth", 3.0, 1.2, 1.0, 0.0) + 0.05
+
+
+@pytest.mark.xfail(strict=True, reason="the tables hold one finger's junction capacitance "
+                                       "(misses:tables:junction-shared-diffusion)")
+def test_junction_capacitance_of_shared_diffusions(built_tables, tmp_path):
+    """A 6-finger nmos shares its drain and source diffusions, which a one-finger table does not see."""
+    table = built_tables.get("nmos", "tt", 27)
+    deck = "\n".join(["* shared diffusions", *spice.header("tt", 27), "vd d 0 1.0", "vg g 0 0.9", "vb b 0 0",
+                      "xm d g 0 b sg13_hv_nmos w=12u l=2u ng=6", ".control", *spice.control_preamble(), "op",
+                      "print @n.xm.nsg13_hv_nmos[cjd] @n.xm.nsg13_hv_nmos[cjs]", ".endc", ".end", ""])
+    log = spice.run(deck, tmp_path)
+    for name in ("cjd", "cjs"):
+        simulated = abs(spice.printed(log, f"@n.xm.nsg13_hv_nmos[{name}]"))
+        looked_up = 12 * table.at(name, 2.0, 0.9, 1.0, 0.0, finger_um=2.0)
+        assert looked_up == pytest.approx(simulated, rel=0.15, abs=0), name

@@ -140,6 +140,7 @@ CELL = "ota_attenuator"
 M1_CELL = f"{CELL}_m1"
 M2_CELL = f"{CELL}_m2"
 TAP_CELLS = {M1_CELL: f"{CELL}_ntap_m1", M2_CELL: f"{CELL}_ntap_m2"}
+TIE_CELLS = {M1_CELL: f"{CELL}_ntap_m1_tie", M2_CELL: f"{CELL}_ntap_m2_tie"}
 RING_CELLS = (f"{CELL}_ring_h", f"{CELL}_ring_v")
 
 
@@ -200,12 +201,18 @@ def pcell_variants(sizes, tech):
     finger1 = lengths["m1_finger_um"]
     finger2 = lengths["m2_finger_um"]
     tap = tap_width(tech)
-    return {
+    variants = {
         M1_CELL: ("pmosHV", {"w": um(gates1 * finger1), "l": um(length), "ng": str(gates1)}),
         M2_CELL: ("pmosHV", {"w": um(gates2 * finger2), "l": um(length), "ng": str(gates2)}),
         TAP_CELLS[M1_CELL]: ("ntap1", {"w": um(tap), "l": um(finger1)}),
         TAP_CELLS[M2_CELL]: ("ntap1", {"w": um(tap), "l": um(finger2)}),
     }
+    # A row too long for the taps at its ends gets a tie along each side
+    for cell, gates in ((M1_CELL, gates1), (M2_CELL, gates2)):
+        if needs_ties(tech, gates, length):
+            span = row_length(tech, gates, length) + 2 * (tap_gap(tech) + tap)
+            variants[TIE_CELLS[cell]] = ("ntap1", {"w": um(round(span, 6)), "l": um(tap)})
+    return variants
 
 
 def ring_variants(plan):
@@ -246,6 +253,47 @@ def rows(sizes):
 
 def metal2_width(tech):
     return tech.snap(max(tech["Mn_a"], tech["V1_a"] + 2 * tech["Mn_c"]), up=True)
+
+
+def tap_gap(tech):
+    """Space between a row's Activ and the ntap1 at its end."""
+    return tech.snap(max(tech["NW_e"] + tech["NBL_f"], tech["pSD_c"] + tech["pSD_d"], tech["Act_b"]), up=True)
+
+
+def row_length(tech, gates, length_um):
+    """Activ length of a row of gates, as the kit's pmosHV PCell draws it."""
+    return 2 * tech["Cnt_c"] + (gates + 1) * tech["Cnt_a"] + gates * (length_um + 2 * tech["Cnt_f"])
+
+
+def latchup_reach(tech, gates, length_um):
+    """Farthest space from a row's Activ to the well ties at its two ends."""
+    return row_length(tech, gates, length_um) / 2 + tap_gap(tech)
+
+
+def tie_offsets(shapes, tech, name, cell, active, gap, bar_reach):
+    """Gaps from a row's Activ to the ties below and above it, their height and Activ.
+
+    A tie clears the gate bars by the end taps' own gap, and keeps its
+    nBuLay NBL.b from the end taps' nBuLay.
+    """
+    tie_cell, tap_cell = TIE_CELLS[cell], TAP_CELLS[cell]
+    if tie_cell not in shapes:
+        raise LayoutError(f"row {name}: its Activ lies up to {active.width / 2 + gap:.3f} um from the "
+                          f"taps at its ends, past LU.a of {tech['LU_a']:g} um, and no {tie_cell} is drawn")
+    tie_active = largest(cell_shapes(shapes, tie_cell, "Activ.drawing"))
+    tap_active = largest(cell_shapes(shapes, tap_cell, "Activ.drawing"))
+    gaps = [bar_reach + gap, bar_reach + gap]
+    tie_buried = shapes[tie_cell].get("nBuLay.drawing")
+    tap_buried = shapes.get(tap_cell, {}).get("nBuLay.drawing")
+    if tie_buried and tap_buried:
+        tie_buried, tap_buried = largest(tie_buried), largest(tap_buried)
+        gaps[0] = max(gaps[0], tap_active.y0 - tap_buried.y0 + tech["NBL_b"] + tie_buried.y1 - tie_active.y1)
+        gaps[1] = max(gaps[1], tap_buried.y1 - tap_active.y1 + tech["NBL_b"] + tie_active.y0 - tie_buried.y0)
+    return tech.snap(gaps[0], up=True), tech.snap(gaps[1], up=True), tie_active.height, tie_active
+
+
+def needs_ties(tech, gates, length_um):
+    return latchup_reach(tech, gates, length_um) > tech["LU_a"] + EPSILON
 
 
 def finger_floors(tech, m1_count, m2_count):
@@ -321,8 +369,8 @@ def plan(sizes, tech, shapes):
     contact_offset = snap(max(tech["Gat_c"] + tech["Cnt_d"], tech["Cnt_e"],
                               tech["M1_b"] + (pad1 - contact) / 2), up=True)
     tap = tap_width(tech)
-    tap_gap = snap(max(tech["NW_e"] + tech["NBL_f"], tech["pSD_c"] + tech["pSD_d"],
-                       tech["Act_b"]), up=True)
+    gap = tap_gap(tech)
+    bar_reach = contact_offset + max(contact + tech["Cnt_d"], (contact + pad1) / 2)
     well_over_active = tech["NW_c1"]
     well_over_tap = tech["NW_e1"]
     buried_inset = well_over_active - tech["NW_e"]
@@ -342,8 +390,11 @@ def plan(sizes, tech, shapes):
         finger = lengths["m1_finger_um" if cell == M1_CELL else "m2_finger_um"]
         active, gates, strips = device_geometry(shapes, cell, len(gate_nets), finger,
                                                 lengths["l_um"])
+        ties = tie_offsets(shapes, tech, name, cell, active, gap, bar_reach) \
+            if active.width / 2 + gap > tech["LU_a"] + EPSILON else None
+        below = well_over_active if ties is None else ties[0] + ties[2] + well_over_tap
         dx = snap(-active.cx)
-        dy = snap(y_cursor + well_over_active - active.y0)
+        dy = snap(y_cursor + below - active.y0)
         out.instances.append((cell, dx, dy))
         active = active.moved(dx, dy)
         gates = [gate.moved(dx, dy) for gate in gates]
@@ -356,15 +407,37 @@ def plan(sizes, tech, shapes):
         if abs(tap_active.height - active.height) > 1e-6:
             raise LayoutError(f"{tap_cell} is {tap_active.height} um high, row {name} "
                               f"{active.height} um")
-        taps = []
-        for x0 in (active.x0 - tap_gap - tap, active.x1 + tap_gap):
-            out.instances.append((tap_cell, snap(x0 - tap_active.x0),
-                                  snap(active.y0 - tap_active.y0)))
+        taps, offsets = [], []
+        for x0 in (active.x0 - gap - tap, active.x1 + gap):
+            offsets.append((snap(x0 - tap_active.x0), snap(active.y0 - tap_active.y0)))
+            out.instances.append((tap_cell, *offsets[-1]))
             taps.append(Box(x0, active.y0, x0 + tap, active.y1))
 
-        # Well and thick oxide over the whole row
+        # Where the end taps leave the row's middle beyond LU.a, a tie runs
+        # along each side and Metal1 joins it to the end taps
+        placed = []
+        if ties is not None:
+            bottom_gap, top_gap, height, tie_active = ties
+            tie_cell = TIE_CELLS[cell]
+            if abs(tie_active.width - (taps[1].x1 - taps[0].x0)) > 1e-6:
+                raise LayoutError(f"{tie_cell} is {tie_active.width:g} um long, the taps of row {name} "
+                                  f"span {taps[1].x1 - taps[0].x0:g} um")
+            tap_metal = [largest(cell_shapes(shapes, tap_cell, "Metal1.drawing")).moved(*offset)
+                         for offset in offsets]
+            for y0 in (snap(active.y0 - bottom_gap - height), snap(active.y1 + top_gap, up=True)):
+                dx_tie, dy_tie = snap(taps[0].x0 - tie_active.x0), snap(y0 - tie_active.y0)
+                out.instances.append((tie_cell, dx_tie, dy_tie))
+                placed.append(Box(taps[0].x0, y0, taps[1].x1, y0 + height))
+                metal = largest(cell_shapes(shapes, tie_cell, "Metal1.drawing")).moved(dx_tie, dy_tie)
+                for end in tap_metal:
+                    low, high = (metal, end) if metal.y1 < end.y0 else (end, metal)
+                    out.add("Metal1.drawing", Box(end.x0, low.y1, end.x1, high.y0))
+
+        # Well and thick oxide over the whole row and its ties
         well = Box(taps[0].x0 - well_over_tap, active.y0 - well_over_active,
                    taps[1].x1 + well_over_tap, active.y1 + well_over_active)
+        for tie in placed:
+            well = well.union(tie.grown(well_over_tap))
         out.add("NWell.drawing", well)
         out.add("ThickGateOx.drawing", well)
         wells.append(well)
