@@ -12,8 +12,9 @@ Design review
 Before any design work, the plan went through one review. The table below gives each finding with its
 failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where
 that test is not built yet, the entry names the step of the plan that builds it and the row of
-signoff/pending that holds it open. Figures of the default sizing in this document come from
-`make sizes` of commit 481d963 (build/sizes.txt and build/sizes.json).
+signoff/pending that holds it open. Figures of the default sizing in sections 1 to 5 come from
+`make sizes` of commit 481d963 (build/sizes.txt and build/sizes.json), whose netlist commit c2bfa08
+still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, naming each run.
 
 .. list-table::
    :header-rows: 1
@@ -416,3 +417,47 @@ it.
        its search; the default sizing draws 367 uA at ff_cold (build/sizes.txt), and the predicted
        supply current is held to ngspice within 15% (tests/test_ota_ngspice.py). Not built yet: the
        dc bench's supply_current row at both IREF ends (ota:spec:supply_current).
+
+6. Cases from the measurements of the first whole-OTA sizing
+=============================================================
+
+The fourth review round measured the device tables and the first solver sizing against the kit.
+Its first finding concerns the tables, and the table below gives it with the runs that cover it.
+The later findings of that round come with the loaded-bandwidth, optimizer and feasibility work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 28
+     - Between grid lines in weak and moderate inversion, and between lines of back bias and of
+       1/L, the tables read 10 to 45% high in drain current, up to two times in subthreshold at
+       about 1 V of back bias. Fingers of 1 um scaled from the 10 um reference miss by -25 to +55%.
+       The offset model keeps only the threshold term. The accuracy check of section 2.1 of the
+       README, run once against the tables and the linear look-up of commit c2bfa08, with its 48
+       points per device drawn on those tables, puts Id within 5% at 23 nmos and 23 pmos points, with the worst at -43.8% (nmos, ff, -40 C,
+       finger 0.61 um) and +59.3% (pmos, fs, 125 C, finger 0.82 um), and gds past 10% at 22 and 26
+       points.
+     - high
+     - The look-up reads ln(Id) by monotone cubics along 1/L, Vsb and Vgs through the tabulated
+       slopes, gm, gds and gmb as the slopes of the same cubics, and ln(gds) through four points.
+       Nine narrower fingers from 0.5 to 8 um are swept at every length and every device is read at
+       its drawn finger. The offset takes the kit's threshold, current-factor, W and L terms, read
+       from its model files when the solver runs. The Vgs and Vsb grids were not refined, because
+       the cubics brought every figure but two within its limit.
+     - build/tables/accuracy.txt of `make tables` at 8c3cdb4: every Id, gm and Cgg within its limit,
+       the worst at -4.20% (Id, nmos) and +4.72% (Cgg, nmos), and gds within 10% at 94 of 96 points.
+       The two pmos gds misses, -17.8% and -13.2% near Vds 0.11 V in weak inversion, stand on
+       signoff/pending (misses:tables:accuracy). build/tables/mismatch.txt of `make mismatch` at
+       8c3cdb4: the model over a 1000-pair Monte Carlo from 0.947 to 1.004 at all twelve
+       configurations. The sizing of c2bfa08 predicted again at 8c3cdb4 gives gm 47.20 uS at tt, top
+       of the span, against 47.26 uS from an ngspice operating point of its netlist (50.17 uS
+       before), and an offset sigma of 22.24 mV at the top and 41.10 mV at the bottom against the
+       22.1 and 40.0 mV of the 200-sample Monte Carlo of finding 33 (18.18 and 38.70 mV before).
+       The 15% comparisons of eta, Av, gm1, AI, gm and supply current with ngspice at eleven
+       corners pass unchanged (tests/test_ota_ngspice.py).

@@ -18,10 +18,13 @@ and the choice of architecture follows in the feasibility study.
 The first laid-out cell is the differential active attenuator, ota_attenuator. Its sizes come from
 the attenuator equation, derived in sympy from the drain currents of its two devices, and from the
 pmos tables at the solver's VCM: src/aegle_size/attenuator.py chooses B so that the tables give the
-target attenuation and sets L for the leg current. The layout is
-generated from the kit's pmosHV, ntap1 and ptap1 PCells and placed and routed with gdstk. The M1
-halves sit in four n-wells in the order A B B A about the M2 row, M2P and M2N are interdigitated in
-one VDD n-well, every row ends in dummy gates, and a ptap1 ring on VSS surrounds the cell.
+target attenuation and sets L for the leg current. The layout is generated from the kit's pmosHV,
+ntap1 and ptap1 PCells and placed and routed with gdstk. The M1 halves sit in four n-wells in the
+order A B B A about the M2 row, M2P and M2N are interdigitated in one VDD n-well, every row ends in
+dummy gates, and a ptap1 ring on VSS surrounds the cell. Each row has an ntap1 at both ends, and a
+row whose middle lies more than 20 um (LU.a) from them gets an ntap1 along each side as well,
+joined to the end taps in Metal1: at the default's L of 3.5 um the M2 row's middle lies 20.29 um
+from its end taps.
 
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
@@ -208,6 +211,38 @@ configuration within 8% (3.6 standard errors of a sigma from 1000 pairs) and sho
 can tell the terms apart: with the kit's threshold term set to 0, the Monte Carlo still gives about
 1 mV at W/L 1/4 um, which the remaining terms predict within 4%.
 
+### 2.3 How the predicted figures moved
+
+The finger tables, the cubic look-up and the kit's mismatch terms moved the solver's figures for an
+unchanged sizing. The table below gives the sizing of commit c2bfa08 (`make sizes` there) at tt,
+27 C, as that commit's solver predicted it, as the solver of commit 8c3cdb4 predicts it from the
+tables that `make tables` builds there, and as ngspice gives it for the netlist of c2bfa08
+(otabench.small_signal, operating point and low-frequency AC). The offset has no ngspice figure of
+its own yet; the last column gives the 200-sample Monte Carlo of that netlist from the design
+review (finding 33).
+
+| Figure, tt, 27 C | c2bfa08 | 8c3cdb4 | ngspice |
+|---|---|---|---|
+| eta | 0.3568 | 0.3530 | 0.3530 |
+| Av, top of the span | 0.665 | 0.6266 | 0.6275 |
+| gm, top of the span (uS) | 50.17 | 47.20 | 47.26 |
+| gm, bottom of the span (uS) | 4.076 | 3.899 | 3.913 |
+| supply current, top (uA) | 344.8 | 346.6 | 346.7 |
+| offset sigma, top (mV) | 18.18 | 22.24 | 22.1 |
+| offset sigma, bottom (mV) | 38.70 | 41.10 | 40.0 |
+
+Over the eleven corners the same sizing moves from 40.87 to 42.66 mV of worst offset (ss_cold,
+bottom of the span), from 4.081 to 2.661 mV of systematic offset and from 26.26 to 24.06% of slope
+error, and its time-constant sum and supply current move by less than 1%.
+
+The search then chooses another default sizing (`make sizes` of 8c3cdb4): VCM 1.65 V, an offset
+target of 13.5 mV, a DVA tail of 30 uA and a transconductance pair tail of 65 uA. It meets gm,
+supply current (346.1 uA at ff_cold), systematic offset, the DVA overdrive floor, the load swing and
+the margin sum, and misses offset (15.48 mV at ss_cold, bottom of the span), the time-constant sum,
+pair inversion, saturation margin, full scale and slope error, each listed in signoff/pending. Its
+offset target sets areas that put the time-constant sum at 893 ns, and several devices at L = 20 um,
+beyond the kit's stated model range of 10 um.
+
 ## 3. Tools
 
 The project needs the following tools on the machine, with the ihp-sg13g2 kit under $PDK_ROOT
@@ -239,7 +274,7 @@ as named.
 | Path | Contents |
 |---|---|
 | design/ | design inputs |
-| src/aegle_size/ | design reader, device tables, attenuator equation, solver and its table-based network, netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
+| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, solver and its table-based network, netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
