@@ -170,14 +170,14 @@ class FlatTable(LawTable):
 
 def test_gate_voltage_on_a_grid_line_is_drawn_again(monkeypatch):
     found = iter([1.0, 1.0003, 1.0123])
-    monkeypatch.setattr(accuracy, "vgs_for_gm_id", lambda *args: next(found))
+    monkeypatch.setattr(accuracy.tables, "vgs_for_gm_over_id", lambda *args: next(found))
     point = accuracy.draw_point(np.random.default_rng(1), FlatTable("flat", 27), "nmos-00", "nmos",
                                 "tt", 27, "saturation")
     assert point.vgs == 1.0123
 
 
 def test_point_that_cannot_be_drawn_fails(monkeypatch):
-    monkeypatch.setattr(accuracy, "vgs_for_gm_id", lambda *args: None)
+    monkeypatch.setattr(accuracy.tables, "vgs_for_gm_over_id", lambda *args: None)
     with pytest.raises(accuracy.AccuracyError, match="no triode point found in flat"):
         accuracy.draw_point(np.random.default_rng(1), FlatTable("flat", 27), "nmos-00", "nmos",
                             "tt", 27, "triode")

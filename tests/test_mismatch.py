@@ -219,10 +219,10 @@ class LawTable:
     def at(self, quantity, length_um, vgs, vds, vsb=0.0, finger_um=10.0):
         assert self.lengths[0] - 1e-9 <= length_um <= self.lengths[-1] + 1e-9
         assert 0.5 - 1e-9 <= finger_um <= 10.0 + 1e-9
-        overdrive = max(vgs - self.vt, 0.0)
+        overdrive = np.maximum(np.asarray(vgs) - self.vt, 0.0)
         scale = self.k / length_um * finger_um ** self.power
-        return {"id": scale * overdrive ** 2, "gm": 2 * scale * overdrive, "gds": 0.0,
-                "dlnid_dl": -1 / length_um, "dlnid_dlnw": self.power}[quantity]
+        return {"id": scale * overdrive ** 2, "gm": 2 * scale * overdrive, "gds": 0.0 * overdrive,
+                "dlnid_dl": -1 / length_um + 0.0 * overdrive, "dlnid_dlnw": self.power + 0.0 * overdrive}[quantity]
 
 
 def test_slopes_of_the_square_law():

@@ -80,35 +80,6 @@ def gm_over_id(table, length_um, vgs, vds, vsb, finger_um):
     return look_up(table, "gm", length_um, vgs, vds, vsb, finger_um) / current
 
 
-def vgs_for_gm_id(table, target, length_um, vds, vsb, finger_um):
-    """Gate voltage above the gm/Id peak where the table gives target, or None.
-
-    The gate axis is walked up to the first step over which gm/Id falls
-    through target, and that step is then halved.
-    """
-    def ratio(vgs):
-        return gm_over_id(table, length_um, vgs, vds, vsb, finger_um)
-
-    # Grid step that holds the target
-    axis = table.axes["vgs"]
-    current = look_up(table, "id", length_um, axis, vds, vsb, finger_um)
-    ratios = np.where(current > 0, look_up(table, "gm", length_um, axis, vds, vsb, finger_um)
-                      / np.where(current > 0, current, 1.0), -math.inf)
-    steps = np.flatnonzero((ratios[:-1] > target) & (target >= ratios[1:]))
-    if not steps.size:
-        return None
-    low, high = float(axis[steps[0]]), float(axis[steps[0] + 1])
-
-    # Bisection within it
-    for _ in range(24):
-        middle = (low + high) / 2
-        if ratio(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 # ------------------------------------------------------------------------------
 # Draw
 # ------------------------------------------------------------------------------
@@ -151,7 +122,7 @@ def draw_point(rng, table, name, device, corner, temp, region):
             vds = draw_off_grid(rng, *span, table.axes["vds"])
             target = rng.uniform(*GM_ID)
 
-            vgs = vgs_for_gm_id(table, target, length, vds, vsb, finger)
+            vgs = tables.vgs_for_gm_over_id(table, target, length, vds, vsb, finger)
             if vgs is None:
                 continue
             vgs = round(vgs, DIGITS)

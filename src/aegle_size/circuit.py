@@ -31,9 +31,9 @@ class CircuitError(RuntimeError):
 class Models:
     """Table cuts of one corner, made once per length and finger width in a process.
 
-    A cut reads its device at every bias with the look-up of the tables,
-    clipped onto the grid: a device driven off it (negative Vds in a sweep)
-    reads the edge value, and its margin shows the fault.
+    A cut reads its device at every bias with the look-up of the tables. A
+    device driven off the grid (negative Vds in a sweep) carries its current
+    on by its edge slopes, and its margin shows the fault.
     """
 
     def __init__(self, device_tables, process, temp):

@@ -29,23 +29,11 @@ class LawError(ValueError):
 
 
 def density_for(table, length_um, gm_over_id, vds=VDS_V, vsb=VSB_V):
-    """Drain current per um at which gm/Id falls to gm_over_id, by bisection in Vgs."""
-    def ratio(vgs):
-        current = table.at("id", length_um, vgs, vds, vsb)
-        return table.at("gm", length_um, vgs, vds, vsb) / current
-
-    # Start where the device conducts 1 nA/um, well into weak inversion
-    low = table.vgs_for(1e-9, length_um, vds, vsb)
-    high = table.axes["vgs"][-1]
-    if not ratio(low) > gm_over_id > ratio(high):
+    """Drain current per um at which gm/Id falls to gm_over_id."""
+    vgs = tables.vgs_for_gm_over_id(table, gm_over_id, length_um, vds, vsb)
+    if vgs is None:
         raise LawError(f"{table.name}: gm/Id = {gm_over_id:g} /V is not reached at L = {length_um:g} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if ratio(middle) > gm_over_id:
-            low = middle
-        else:
-            high = middle
-    return table.at("id", length_um, (low + high) / 2, vds, vsb)
+    return table.at("id", length_um, vgs, vds, vsb)
 
 
 def law_ratio(table, length_um, id_per_um, vds=VDS_V, vsb=VSB_V):

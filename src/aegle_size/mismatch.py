@@ -60,7 +60,6 @@ SEED            = 1
 SPREAD          = 3.6
 
 FINGER_RANGE_UM = (0.5, 10.0)
-FLOOR_A_UM      = 1e-9      # lowest current density of the diode search
 GATES           = "gates.txt"
 OUTPUT          = "mismatch.txt"
 
@@ -238,26 +237,10 @@ def slopes(table, l_um, finger_um, vgs, vds, vsb=0.0):
 
 def diode_bias(table, l_um, gm_over_id, finger_um, vsb=0.0):
     """Vgs and current per um of a diode-connected device (Vds = Vgs) at a target gm/Id."""
-    def ratio(vgs):
-        return (table.at("gm", l_um, vgs, vgs, vsb=vsb, finger_um=finger_um)
-                / table.at("id", l_um, vgs, vgs, vsb=vsb, finger_um=finger_um))
-
-    grid = table.axes["vgs"]
-    conducting = [vgs for vgs in grid
-                  if vgs > 0 and table.at("id", l_um, vgs, vgs, vsb=vsb, finger_um=finger_um) >= FLOOR_A_UM]
-    if not conducting:
-        raise MismatchError(f"{table.name}: the diode never reaches {FLOOR_A_UM:g} A/um at L = {l_um:g} um")
-    low, high = conducting[0], float(grid[-1])
-    if not ratio(low) > gm_over_id > ratio(high):
+    vgs = tables.vgs_for_gm_over_id(table, gm_over_id, l_um, None, vsb, finger_um)
+    if vgs is None:
         raise MismatchError(f"{table.name}: gm/Id = {gm_over_id:g} /V is not reached by the diode "
                             f"at L = {l_um:g} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if ratio(middle) > gm_over_id:
-            low = middle
-        else:
-            high = middle
-    vgs = (low + high) / 2
     return vgs, table.at("id", l_um, vgs, vgs, vsb=vsb, finger_um=finger_um)
 
 

@@ -376,6 +376,7 @@ CUT_CACHE      = 64         # cuts of about 3 MB, shared by every table of a pro
 CUTS           = OrderedDict()
 CUT_LOCK       = threading.Lock()
 ID, GM, GDS, GMB = (SLOTS.index(name) for name in ("id", "gm", "gds", "gmb"))
+GM_ID_BISECTIONS = 36       # a 50 mV gate step to below 1 pV
 
 
 def bracket(grid, value, label):
@@ -594,6 +595,10 @@ def along_length(values, inverse, index, t):
     return value, slope / step
 
 
+def cut_key(table, length_um, finger_um):
+    return str(table.path), round(float(length_um), 9), round(float(finger_um), 9)
+
+
 class Cut:
     """One device table cut at one length and finger width, over the whole bias grid.
 
@@ -632,13 +637,40 @@ class Cut:
                                     table.to_fine(per_finger)[..., None].astype(np.float32)], axis=-1)
         self.vsb, self.vgs, self.vds = table.axes["vsb"], table.axes["vgs"], table.axes["vds"]
         self.name = f"{table.name} L={length_um:g} finger={finger_um:g}"
-        self.key = (str(table.path), round(float(length_um), 9), round(float(finger_um), 9))
+        self.key = cut_key(table, length_um, finger_um)
 
     def lookup(self, vgs, vds, vsb, conductance=True):
         """Every slot at once, shape (*bias shape, slots), per um where it scales."""
         vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
         gather = lambda i, j, k, slot=slice(None): self.data[i, j, k, slot].astype(float)
         return interpolate(gather, self.vsb, self.vgs, self.vds, vsb, vgs, vds, conductance)
+
+
+def vgs_for_gm_over_id(table, target, length_um, vds=None, vsb=0.0, finger_um=WIDTH_UM):
+    """Gate-source voltage above the gm/Id peak at which a table's gm/Id falls to target, or None.
+
+    vds None reads a diode (Vds = Vgs). The first gate step over which gm/Id
+    falls through target is found on the table's grid, then halved.
+    """
+    def ratio(vgs):
+        drain = vgs if vds is None else vds
+        current = np.asarray(table.at("id", length_um, vgs, drain, vsb, finger_um=finger_um))
+        gm = np.asarray(table.at("gm", length_um, vgs, drain, vsb, finger_um=finger_um))
+        return np.where(current > 0, gm / np.where(current > 0, current, 1.0), -np.inf)
+
+    axis = table.axes["vgs"]
+    ratios = ratio(axis)
+    steps = np.flatnonzero((ratios[:-1] > target) & (target >= ratios[1:]))
+    if not steps.size:
+        return None
+    low, high = float(axis[steps[0]]), float(axis[steps[0] + 1])
+    for _ in range(GM_ID_BISECTIONS):
+        middle = (low + high) / 2
+        if ratio(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 class Table:
@@ -687,8 +719,7 @@ class Table:
         self.reference = reference
         self.log_current = np.ascontiguousarray(reference[..., ID], dtype=float)
         self.path = path
-        self.width_um = WIDTH_UM
-        self.log_fingers = np.log(np.append(self.fingers, self.width_um))
+        self.log_fingers = np.log(np.append(self.fingers, WIDTH_UM))
         self.to_vsb = resampling(self.axes["vsb"], self.finger_vsb)
         self.to_vds = resampling(self.axes["vds"], self.finger_vds)
 
@@ -726,24 +757,19 @@ class Table:
         them. The limit on the slopes keeps the cubic within its two ends where
         the current sits on its floor and gmb/Id means nothing.
         """
-        if len(self.finger_vsb) < 2:
-            bulk_slope = None
-        if bulk_slope is None and coarse.ndim == 4:
-            return np.einsum("ac,cgdq,bd->agbq", self.to_vsb.astype(coarse.dtype), coarse,
-                             self.to_vds.astype(coarse.dtype), optimize=True)
-        if bulk_slope is None:
-            moved = np.tensordot(self.to_vsb, coarse, axes=(1, 0))
+        if bulk_slope is None or len(self.finger_vsb) < 2:
+            moved = np.tensordot(self.to_vsb.astype(coarse.dtype), coarse, axes=(1, 0))
         else:
             index, t = locate(self.finger_vsb, self.axes["vsb"])
             step = (self.finger_vsb[index + 1] - self.finger_vsb[index])[:, None, None]
             moved, _ = hermite(coarse[index], coarse[index + 1], step * bulk_slope[index],
                                step * bulk_slope[index + 1], t[:, None, None])
-        moved = np.tensordot(self.to_vds, np.moveaxis(moved, 2, 0), axes=(1, 0))
-        return np.moveaxis(moved, 0, 2)
+        moved = np.tensordot(moved, self.to_vds.astype(moved.dtype), axes=(2, 1))
+        return np.moveaxis(moved, -1, 2)
 
     def cut(self, length_um, finger_um=WIDTH_UM):
         """A cut at one length and finger width, kept among the last CUT_CACHE of the process."""
-        key = (str(self.path), round(float(length_um), 9), round(float(finger_um), 9))
+        key = cut_key(self, length_um, finger_um)
         with CUT_LOCK:
             found = CUTS.get(key)
             if found is not None:
@@ -807,7 +833,6 @@ class Tables:
         if name not in self.loaded:
             self.loaded[name] = Table(self.folder / self.index[name])
         return self.loaded[name]
-
 
 
 LOADED = {}
