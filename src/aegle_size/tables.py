@@ -503,7 +503,7 @@ def interpolate(gather, vsb_axis, vgs_axis, vds_axis, vsb, vgs, vds, conductance
 
     # gds is read as itself, never as the slope of the current: the model's
     # ids leaves out the avalanche current that its gds carries, so above
-    # about 2 V the chord of ids falls to a third of the mean gds at long L,
+    # about 3 V the chord of ids falls to a fifth to a third of the mean gds,
     # and a narrow finger's departure, read on a coarse drain grid, tilts the
     # chord as well. ln(gds) follows cubics through four points along Vsb and
     # Vds, because it falls tenfold within 0.2 V at the knee, and a line along

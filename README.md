@@ -23,8 +23,8 @@ ntap1 and ptap1 PCells and placed and routed with gdstk. The M1 halves sit in fo
 order A B B A about the M2 row, M2P and M2N are interdigitated in one VDD n-well, every row ends in
 dummy gates, and a ptap1 ring on VSS surrounds the cell. Each row has an ntap1 at both ends, and a
 row whose middle lies more than 20 um (LU.a) from them gets an ntap1 along each side as well,
-joined to the end taps in Metal1: at the default's L of 3.5 um the M2 row's middle lies 20.29 um
-from its end taps.
+joined to the end taps in Metal1: at the L of 3.5 um that `make sizes` at 8c3cdb4 gives the
+attenuator, the M2 row's middle lies 20.29 um from its end taps (floorplan.latchup_reach).
 
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
@@ -156,9 +156,10 @@ Each table sweeps one device at a 10 um reference finger over 16 lengths from 0.
 and Vds from 0 to 3.3 V in 50 mV and 75 mV steps and 13 back-bias points to 2.5 V, and records the
 drain current, gm, gds, gmb, the threshold, Vdsat and the model's whole capacitance matrix per um of
 width. A second sweep takes nine narrower fingers from 0.5 to 8 um at every length, on a coarse
-grid of Vds (0.075, 0.3, 0.9, 1.8 and 3.3 V) and Vsb (0, 0.8 and 2 V), because narrow fingers
-carry up to 1.6 times the reference current per um and the departure is far from monotone in
-width or length. Every device is read at its drawn finger width. A finger outside 0.5 to 10 um
+grid of Vds (0.075, 0.3, 0.9, 1.8 and 3.3 V) and Vsb (0, 0.8 and 2 V). Narrow fingers depart far
+from the reference, and not monotonically in width or length: in the nmos tt, 27 C table of
+`make tables` at 8c3cdb4 (Vgs 0.75 V, Vds 1.65 V), a 1 um finger carries 1.54 times the reference
+current per um at L = 1 um and 0.99 times at L = 3 um. Every device is read at its drawn finger width. A finger outside 0.5 to 10 um
 stops the look-up with an error naming the table and the width, so the solver keeps its fingers in
 that range.
 
@@ -174,9 +175,10 @@ The table below gives the interpolation along each axis.
 | finger width | the departure from the reference linearly in ln(width), along Vsb by a cubic through its gmb |
 
 gds is read as itself rather than as the slope of the current, because the model's ids leaves out
-the avalanche current that its gds carries, and above about 2 V the chord of ids falls to a third
-of the gds at long L. For a Newton step the network reads the slope of the interpolated current instead, so its
-Jacobian is the derivative of its own currents. A bias past the grid's edge (a drain reversed in a
+the avalanche current that its gds carries. In the nmos tt, 27 C table of `make tables` at 8c3cdb4
+(L = 5 um), the chord of ids from Vds 3.225 to 3.3 V is 0.27 of the mean of the two gds at Vgs
+0.6 V and 0.21 at 1.2 V. For a Newton step the network reads the slope of the interpolated current instead,
+so its Jacobian is the derivative of its own currents. A bias past the grid's edge (a drain reversed in a
 sweep) carries the current on by its edge slopes.
 
 build/tables/accuracy.txt holds the tables against ngspice at 48 points per device, drawn with a
@@ -208,8 +210,9 @@ build/tables/mismatch.txt holds the model against a 1000-pair Monte Carlo of the
 mos_tt_mismatch section (fixed seeds, diode-connected pairs, tt, 27 C) at three sizes, W/L of 1/0.5,
 1/4 and 20/5 um, and gm/Id of 5 and 12 /V for each device type. tests/test_mismatch.py holds each
 configuration within 8% (3.6 standard errors of a sigma from 1000 pairs) and shows that the check
-can tell the terms apart: with the kit's threshold term set to 0, the Monte Carlo still gives about
-1 mV at W/L 1/4 um, which the remaining terms predict within 4%.
+can tell the terms apart: with the kit's threshold term set to 0 at W/L 1/4 um and gm/Id 5 /V, its
+Monte Carlo gives 1.154 mV (nmos) and 0.960 mV (pmos), against 1.132 and 0.993 mV from the
+remaining terms (`pytest -s -k tells_the_models_apart tests/test_mismatch.py` at 005e038).
 
 ### 2.3 How the predicted figures moved
 
