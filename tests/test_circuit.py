@@ -77,6 +77,39 @@ def test_stamps_agree_with_a_finite_difference(models):
         assert matrix[0, 0, column] == pytest.approx(slope, rel=0.05, abs=1e-9)
 
 
+def test_junctions_of_shared_diffusions_are_stamped(models):
+    """Each junction is the single finger's times the factor of the drawn device."""
+    size = ota.Device("nmos", 2.0, 6, 2.0)
+    network = circuit.Network([("MJ", "nmos", "D", "G", "S", "B", size)], ["D", "G", "S", "B"], models)
+    values = network.evaluate(np.array([[1.0, 0.9, 0.2, 0.0]]))
+    shared = network.capacitance(values)[0]
+    network.junctions[:] = 1.0
+    single = network.capacitance(values)[0]
+    drain, gate, source, bulk = (network.index[net] for net in ("D", "G", "S", "B"))
+    factors = tables.junction_scale("nmos", 6, 2.0, 2.0)
+    for node, factor, name in ((drain, factors[0], "cjd"), (source, factors[1], "cjs")):
+        junction = values[0, circuit.QUANTITIES.index(name), 0]
+        assert single[node, node] - shared[node, node] == pytest.approx((1 - factor) * junction, rel=1e-9)
+        assert shared[node, bulk] - single[node, bulk] == pytest.approx((1 - factor) * junction, rel=1e-9)
+    assert shared[gate, gate] == single[gate, gate]
+
+
+def test_source_junction_on_the_bulk_net_stamps_nothing(models):
+    size = ota.Device("pmos", 10.0, 38, 6.5)
+    network = circuit.Network([("MW", "pmos", "D", "G", "VDD", "VDD", size)], ["D", "G", "VDD"], models)
+    values = network.evaluate(np.array([[1.65, 2.0, 3.3]]))
+    shared = network.capacitance(values)
+    network.junctions[:, 1] = 1.0
+    assert np.array_equal(network.capacitance(values), shared)
+
+
+def test_network_without_the_kit_names_the_device(models, monkeypatch, tmp_path):
+    rows, _ = diode()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(circuit.CircuitError, match="MD: junction factors: kit model file missing"):
+        circuit.Network(rows, ["VSS"], models)
+
+
 def test_current_with_no_path_fails(models):
     rows, _ = diode()
     network = circuit.Network(rows, ["VSS"], models)

@@ -4,6 +4,8 @@
 
 import json
 import os
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -470,16 +472,111 @@ def test_pmos_threshold_rises_with_back_bias(built_tables):
     assert table.at("vth", 3.0, 1.2, 1.0, 1.0) > table.at("vth", 3.0, 1.2, 1.0, 0.0) + 0.05
 
 
-@pytest.mark.xfail(strict=True, reason="the tables hold one finger's junction capacitance "
-                                       "(misses:tables:junction-shared-diffusion)")
-def test_junction_capacitance_of_shared_diffusions(built_tables, tmp_path):
-    """A 6-finger nmos shares its drain and source diffusions, which a one-finger table does not see."""
-    table = built_tables.get("nmos", "tt", 27)
-    deck = "\n".join(["* shared diffusions", *spice.header("tt", 27), "vd d 0 1.0", "vg g 0 0.9", "vb b 0 0",
-                      "xm d g 0 b sg13_hv_nmos w=12u l=2u ng=6", ".control", *spice.control_preamble(), "op",
-                      "print @n.xm.nsg13_hv_nmos[cjd] @n.xm.nsg13_hv_nmos[cjs]", ".endc", ".end", ""])
+# ------------------------------------------------------------------------------
+# Shared diffusions
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def junction_kit(tmp_path, monkeypatch):
+    """The corner library, subcircuits and PSP cards under a PDK_ROOT of their own."""
+    real = spice.kit_files()
+    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice" / "models"
+    osdi = models.parent / "osdi"
+    models.mkdir(parents=True)
+    osdi.mkdir()
+    for name in (real["corners"].name, tables.SUBCIRCUIT_FILE, "sg13g2_moshv_parm.lib"):
+        shutil.copy(real["corners"].parent / name, models / name)
+    for key in ("osdi", "osdi_nqs"):
+        (osdi / real[key].name).symlink_to(real[key])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return models
+
+
+@pytest.mark.parametrize("kind", tuple(tables.DEVICES))
+def test_junction_scale_follows_the_drawn_diffusions(kind):
+    assert tables.junction_scale(kind, 1, 2.0, 2.0) == (1.0, 1.0)
+    drain, source = tables.junction_scale(kind, 2, 10.0, 2.0)
+    assert source == pytest.approx(1.0, rel=1e-12)
+    assert 0.4 < drain < 0.7
+    drain, source = tables.junction_scale(kind, 7, 2.0, 2.0)
+    assert drain == source
+    wide = tables.junction_scale(kind, 38, 10.0, 6.5)
+    assert 0.4 < wide[0] < wide[1] < tables.junction_scale(kind, 24, 10.0, 6.5)[1]
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 2.5, 2.0, True, "6", None])
+def test_garbled_finger_count_fails(fingers):
+    with pytest.raises(tables.TableError, match="finger count"):
+        tables.junction_scale("nmos", fingers, 2.0, 2.0)
+
+
+@pytest.mark.parametrize("finger_um, length_um", [(0.0, 2.0), (2.0, -1.0), (float("nan"), 2.0)])
+def test_garbled_size_fails(finger_um, length_um):
+    with pytest.raises(tables.TableError, match="not a positive length"):
+        tables.junction_scale("nmos", 2, finger_um, length_um)
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(tables.TableError, match="no device kind 'nfet'"):
+        tables.junction_scale("nfet", 2, 2.0, 2.0)
+
+
+def test_junction_kit_copy_reads_alike(junction_kit, monkeypatch):
+    copied = tables.junction_scale("pmos", 5, 2.0, 1.0)
+    monkeypatch.undo()
+    assert copied == tables.junction_scale("pmos", 5, 2.0, 1.0)
+
+
+def edit(path, pattern, replacement):
+    text = path.read_text()
+    changed, found = re.subn(pattern, replacement, text, count=1, flags=re.MULTILINE)
+    assert found, pattern
+    path.write_text(changed)
+
+
+@pytest.mark.parametrize("kind, name, pattern, replacement, message", [
+    ("nmos", tables.SUBCIRCUIT_FILE, r"\bz1=0\.34e-6", "z1=0.34x", "z1 = 0.34x is not a number"),
+    ("nmos", tables.SUBCIRCUIT_FILE, r"^\.include sg13g2_moshv_parm\.lib", "", "names no parameter file"),
+    ("nmos", "sg13g2_moshv_parm.lib", r"swjuncap      =  3\.0", "swjuncap      =  2.0", "swjuncap = 2"),
+    ("nmos", "sg13g2_moshv_parm.lib", r"pgat(\s*)=", r"pgate\1=", "sets no pgat"),
+    ("pmos", "cornerMOShv.lib", r"sg13g2_hv_pmos_cjorsti= 1\.0800", "sg13g2_hv_pmos_cjorsti= 1.0500",
+     "scales the junction parts unequally"),
+])
+def test_junction_rules_that_do_not_read_fail(junction_kit, kind, name, pattern, replacement, message):
+    edit(junction_kit / name, pattern, replacement)
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        tables.junction_scale(kind, 5, 2.0, 1.0)
+
+
+def test_missing_subcircuit_file_names_it(junction_kit):
+    (junction_kit / tables.SUBCIRCUIT_FILE).unlink()
+    with pytest.raises(tables.TableError, match=f"{tables.SUBCIRCUIT_FILE}: kit file missing"):
+        tables.junction_scale("nmos", 2, 2.0, 2.0)
+
+
+@pytest.mark.parametrize("kind, finger_um, fingers, length_um, corner, temp, vsb", [
+    ("nmos", 2.0, 6, 2.0, "tt", 27, 0.0),
+    ("pmos", 2.0, 5, 1.0, "tt", 27, 0.5),
+    ("pmos", 2.5, 4, 3.0, "ss", 125, 0.5),
+    ("pmos", 4.0, 1, 2.0, "tt", 27, 0.0),
+])
+def test_junction_capacitance_of_shared_diffusions(built_tables, tmp_path, kind, finger_um, fingers, length_um,
+                                                   corner, temp, vsb):
+    """A device of several fingers shares its inner drains and sources, which the factors carry."""
+    model = tables.DEVICES[kind]
+    sign = 1 if kind == "nmos" else -1
+    vgs, vds = 0.9, 1.0
+    width = finger_um * fingers
+    deck = "\n".join(["* shared diffusions", *spice.header(corner, temp),
+                      f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}",
+                      f"xm d g 0 b {model} w={width:g}u l={length_um:g}u ng={fingers}",
+                      ".control", *spice.control_preamble(), "op",
+                      f"print @n.xm.n{model}[cjd] @n.xm.n{model}[cjs]", ".endc", ".end", ""])
     log = spice.run(deck, tmp_path)
-    for name in ("cjd", "cjs"):
-        simulated = abs(spice.printed(log, f"@n.xm.nsg13_hv_nmos[{name}]"))
-        looked_up = 12 * table.at(name, 2.0, 0.9, 1.0, 0.0, finger_um=2.0)
+    table = built_tables.get(kind, corner, temp)
+    factors = dict(zip(("cjd", "cjs"), tables.junction_scale(kind, fingers, finger_um, length_um)))
+    if fingers == 1:
+        assert factors == {"cjd": 1.0, "cjs": 1.0}
+    for name, factor in factors.items():
+        simulated = abs(spice.printed(log, f"@n.xm.n{model}[{name}]"))
+        looked_up = width * factor * table.at(name, length_um, vgs, vds, vsb, finger_um=finger_um)
         assert looked_up == pytest.approx(simulated, rel=0.15, abs=0), name

@@ -70,6 +70,28 @@ def stacked(cuts):
     return STACKS[tuple(distinct)], np.array([distinct.index(key) for key in keys])
 
 
+KINDS = ("nmos", "pmos")
+
+
+def check_row(number, row):
+    """A device row must name its kind, four nets and a drawn size."""
+    try:
+        path, kind, drain, gate, source, bulk, size = row
+    except (TypeError, ValueError):
+        raise CircuitError(f"device {number}: {row!r} is not (path, kind, drain, gate, source, bulk, size)") from None
+    if kind not in KINDS:
+        raise CircuitError(f"{path}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    for name, net in zip(("drain", "gate", "source", "bulk"), (drain, gate, source, bulk)):
+        if not isinstance(net, str) or not net.strip():
+            raise CircuitError(f"{path}: {name} net {net!r} is not a name")
+    try:
+        sound = (size.finger_um > 0 and size.l_um > 0 and isinstance(size.fingers, int) and size.fingers >= 1)
+    except (AttributeError, TypeError):
+        sound = False
+    if not sound:
+        raise CircuitError(f"{path}: size {size!r} is not a drawn device")
+
+
 class Network:
     """Devices on named nets; fixed nets are held by sources, the rest solved.
 
@@ -78,6 +100,8 @@ class Network:
     """
 
     def __init__(self, rows, fixed, models, wells=None):
+        for number, row in enumerate(rows):
+            check_row(number, row)
         self.rows = rows
         self.fixed = list(fixed)
         nets = []
@@ -95,6 +119,13 @@ class Network:
             except CircuitError as error:
                 raise CircuitError(f"{row[0]}: {error}") from None
         self.widths = np.array([row[6].w_um for row in rows])
+        # drain and source factors on the single finger's junctions
+        self.junctions = np.empty((len(rows), 2))
+        for number, row in enumerate(rows):
+            try:
+                self.junctions[number] = tables.junction_scale(row[1], row[6].fingers, row[6].finger_um, row[6].l_um)
+            except tables.TableError as error:
+                raise CircuitError(f"{row[0]}: {error}") from None
         self.terminals = np.array([[self.index[net] for net in row[2:6]] for row in rows])
         self.signs = np.array([1.0 if row[1] == "nmos" else -1.0 for row in rows])
         self.wells = wells or {}
@@ -201,7 +232,8 @@ class Network:
         """Capacitance matrix of every case over all nets, in F.
 
         Each device adds its intrinsic charge derivatives, dQ(terminal)/dV(terminal),
-        which are not reciprocal, then its overlaps and junctions.
+        which are not reciprocal, then its overlaps and junctions. The junctions
+        are those of its drawn fingers, which share their inner diffusions.
         """
         cases = values.shape[2]
         size = len(self.nets)
@@ -209,6 +241,7 @@ class Network:
         c = {name: values[:, QUANTITIES.index(name)] for name in QUANTITIES if name.startswith("c")}
         for number in range(len(self.rows)):
             drain, gate, source, bulk = self.terminals[number]
+            drain_factor, source_factor = self.junctions[number]
             cgb = c["cgg"][number] - c["cgs"][number] - c["cgd"][number]
             cdb = c["cdd"][number] - c["cdg"][number] - c["cds"][number]
             csb = c["css"][number] - c["csg"][number] - c["csd"][number]
@@ -225,7 +258,8 @@ class Network:
                     # the bulk's charge balances the other three
                     matrix[:, bulk, column_net] -= value
             for first, second, value in ((gate, source, c["cgsol"][number]), (gate, drain, c["cgdol"][number]),
-                                         (source, bulk, c["cjs"][number]), (drain, bulk, c["cjd"][number])):
+                                         (source, bulk, c["cjs"][number] * source_factor),
+                                         (drain, bulk, c["cjd"][number] * drain_factor)):
                 if first == second:
                     continue
                 matrix[:, first, first] += value

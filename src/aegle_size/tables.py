@@ -5,7 +5,9 @@
 import argparse
 import json
 import math
+import numbers
 import os
+import re
 import shutil
 import struct
 import sys
@@ -844,6 +846,179 @@ def shared(folder=DEFAULT_DIR):
     if key not in LOADED:
         LOADED[key] = Tables(folder)
     return LOADED[key]
+
+
+# ------------------------------------------------------------------------------
+# Shared diffusions
+# ------------------------------------------------------------------------------
+# The tables hold the junctions of one finger. In a device of several fingers
+# each drain or source between two gates serves both, and the kit's
+# subcircuit draws the areas and perimeters that way. PSP splits a junction
+# into its bottom, its gate edge (the effective width of every finger) and
+# its STI edge (the rest of the perimeter), each graded on its own.
+SUBCIRCUIT_FILE = "sg13g2_moshv_mod.lib"
+DIFFUSION_RULES = ("z1", "z2", "wmin")
+GEOMETRY_RULES  = ("wot", "wvaro", "wvarl", "wvarw")
+JUNCTION_PARTS  = ("bot", "sti", "gat")
+JUNCTION_MODES  = {"swgeo": 1, "swjuncap": 3, "swjunasym": 0}
+
+# The factors move by under 3% over the drain sweep, so the parts are weighed
+# once, at the middle of it, with the kit's zero-bias values at the junction
+# reference temperature.
+JUNCTION_BIAS_V = VDS_MAX / 2
+JUNCTION_RULES  = {}
+KIT_PARAMETER   = re.compile(r"(\w+)\s*=\s*('[^']*'|\S+)")
+CORNER_SCALED   = re.compile(r"'\s*(\S+?)\s*\*\s*(\w+)\s*'")
+
+
+def kit_statements(path):
+    """Statements of a kit file with continuation lines joined and comment lines dropped."""
+    if not path.is_file():
+        raise TableError(f"{path}: kit file missing, needed for the junction factors")
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and found:
+            found[-1] += " " + stripped[1:]
+        else:
+            found.append(stripped)
+    return found
+
+
+def kit_value(path, statement, name):
+    """One parameter of a kit statement, and the corner multiplier that scales it, if any."""
+    values = {key.lower(): value for key, value in KIT_PARAMETER.findall(statement)}
+    if name not in values:
+        raise TableError(f"{path}: {statement.split()[1]} sets no {name}")
+    text = values[name]
+    scaled = CORNER_SCALED.fullmatch(text)
+    try:
+        return (float(scaled.group(1)), scaled.group(2).lower()) if scaled else (float(text), None)
+    except ValueError:
+        raise TableError(f"{path}: {name} = {text} is not a number") from None
+
+
+def check_corner_multipliers(path, names):
+    """Every corner section must scale the junction parts alike, so one factor serves every corner."""
+    section, found = None, {}
+    for statement in kit_statements(path):
+        words = statement.split()
+        if words[0].lower() == ".lib" and len(words) == 2:
+            section = words[1]
+        match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", statement, re.IGNORECASE)
+        if match and match.group(1).lower() in names:
+            try:
+                found.setdefault(section, {})[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise TableError(f"{path}: {statement!r} is not a plain number") from None
+    if not found:
+        raise TableError(f"{path}: no corner sets {', '.join(sorted(names))}")
+    for section, values in found.items():
+        if set(values) != set(names) or len(set(values.values())) != 1:
+            raise TableError(f"{path}: corner {section} scales the junction parts unequally ({values})")
+
+
+def junction_rules(kind):
+    """Diffusion rules of the kit's subcircuit and the junction parameters of its PSP card, read once."""
+    if kind not in DEVICES:
+        raise TableError(f"no device kind {kind!r}, expected one of {', '.join(DEVICES)}")
+    try:
+        corners = spice.kit_files()["corners"]
+    except spice.SpiceError as error:
+        raise TableError(f"junction factors: {error}") from None
+    key = (kind, str(corners))
+    if key in JUNCTION_RULES:
+        return JUNCTION_RULES[key]
+
+    # subcircuit defaults, its parameter include and its PSP card
+    path = corners.parent / SUBCIRCUIT_FILE
+    statements = kit_statements(path)
+    subcircuit = DEVICES[kind]
+    start = next((number for number, statement in enumerate(statements)
+                  if re.match(rf"\.subckt\s+{subcircuit}\s", statement, re.IGNORECASE)), None)
+    if start is None:
+        raise TableError(f"{path}: no subcircuit {subcircuit}")
+    end = next((number for number in range(start, len(statements))
+                if statements[number].lower().startswith(".ends")), len(statements))
+    body = statements[start + 1:end]
+    rules = {name: kit_value(path, statements[start], name)[0] for name in DIFFUSION_RULES}
+    include = next((statement.split()[1] for statement in body if statement.lower().startswith(".include")), None)
+    model = next((statement.split()[5] for statement in body
+                  if re.match(rf"N{subcircuit}\s", statement, re.IGNORECASE) and len(statement.split()) > 5), None)
+    if include is None or model is None:
+        raise TableError(f"{path}: {subcircuit} names no parameter file or no PSP model")
+
+    card_path = corners.parent / include
+    card = next((statement for statement in kit_statements(card_path)
+                 if re.match(rf"\.model\s+{model}\s", statement, re.IGNORECASE)), None)
+    if card is None:
+        raise TableError(f"{card_path}: no model {model}")
+    for name, expected in JUNCTION_MODES.items():
+        value = kit_value(card_path, card, name)[0]
+        if value != expected:
+            raise TableError(f"{card_path}: {model} has {name} = {value:g}, the junction factors "
+                             f"follow {name} = {expected}")
+    rules.update((name, kit_value(card_path, card, name)[0]) for name in GEOMETRY_RULES)
+
+    # The corners scale cjor by multipliers, which drop out of the ratio
+    # only when each corner scales the three parts alike
+    multipliers = []
+    for part in JUNCTION_PARTS:
+        rules[f"cjor{part}"], multiplier = kit_value(card_path, card, f"cjor{part}")
+        multipliers.append(multiplier)
+        for name in (f"vbir{part}", f"p{part}"):
+            rules[name] = kit_value(card_path, card, name)[0]
+    if any(multipliers):
+        if not all(multipliers):
+            raise TableError(f"{card_path}: {model} scales only some junction parts by corner")
+        check_corner_multipliers(corners, set(multipliers))
+    JUNCTION_RULES[key] = rules
+    return rules
+
+
+def diffusions(fingers, finger_m, rules):
+    """Drain and source (area, perimeter) in m2 and m, as the kit's subcircuit draws them."""
+    width = max(finger_m, rules["wmin"])
+    z1, z2 = rules["z1"], rules["z2"]
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        both = (width * (z1 + inner * z2), 2 * (width * (inner + 1) + z1 + inner * z2))
+        return both, both
+    inner = max(fingers - 2, 0) / 2
+    drain = (width * z2 / 2 * fingers, (width + z2) * fingers)
+    source = (width * (2 * z1 + inner * z2), 2 * (width * (2 + inner) + 2 * z1 + inner * z2))
+    return drain, source
+
+
+def junction_scale(kind, fingers, finger_um, length_um):
+    """Factors on a single finger's cjd and cjs for a device of that many fingers (ng).
+
+    The tables read fingers times one finger; the factor is what sharing
+    leaves of it. One finger gives exactly 1.
+    """
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise TableError(f"finger count {fingers!r} is not a whole number of at least 1")
+    for name, value in (("finger width", finger_um), ("length", length_um)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not (math.isfinite(value) and value > 0):
+            raise TableError(f"{name} {value!r} um is not a positive length")
+    rules = junction_rules(kind)
+
+    # capacitance per m2 or m of each part at the weighing bias
+    per_unit = {part: rules[f"cjor{part}"] * (1 + JUNCTION_BIAS_V / rules[f"vbir{part}"]) ** -rules[f"p{part}"]
+                for part in JUNCTION_PARTS}
+    finger_m = finger_um * 1e-6
+    variation = rules["wvaro"] * (1 + rules["wvarl"] / length_um) * (1 + rules["wvarw"] / finger_um)
+    gate_edge = max(finger_m + variation - 2 * rules["wot"], 1e-9)
+
+    def capacitance(area, perimeter, count):
+        return (per_unit["bot"] * area + per_unit["sti"] * max(perimeter - count * gate_edge, 0.0)
+                + per_unit["gat"] * count * gate_edge)
+
+    single = capacitance(*diffusions(1, finger_m, rules)[0], 1)
+    return tuple(capacitance(area, perimeter, fingers) / (fingers * single)
+                 for area, perimeter in diffusions(fingers, finger_m, rules))
 
 
 if __name__ == "__main__":
