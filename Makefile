@@ -91,7 +91,7 @@ sizes: $(WHOLE)
 
 $(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) signoff/ota.limits.toml \
           $(addprefix src/aegle_size/,solver.py circuit.py ota.py attenuator.py design.py \
-                                      equation.py tables.py fullscale.py floorplan.py mismatch.py)
+                                      equation.py tables.py fullscale.py floorplan.py mismatch.py loaded.py)
 	time $(PYTHON) -m aegle_size.solver build $(DESIGN)
 
 # ------------------------------------------------------------------------------

@@ -72,3 +72,17 @@ def spec_corners(path=LIMITS):
         return [(corner["name"], corner["process"], int(corner["temp"])) for corner in corners]
     except (OSError, KeyError, TypeError, ValueError) as error:
         raise DesignError(f"{path}: no corner table ({error})") from None
+
+
+def spec_limit(name, bound, path=LIMITS):
+    """The min or max of one row of the specification."""
+    try:
+        rows = [row for row in tomllib.loads(Path(path).read_text())["spec"] if row["name"] == name]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"{path}: no specification table ({error})") from None
+    if len(rows) != 1 or bound not in rows[0]:
+        raise DesignError(f"{path}: no single row {name} with a {bound}")
+    value = rows[0][bound]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignError(f"{path}: {name} {bound} = {value!r} is not a number")
+    return float(value)

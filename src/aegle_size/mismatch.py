@@ -184,15 +184,23 @@ def terms(kind):
 # ------------------------------------------------------------------------------
 # Sigma of one device and of a pair
 # ------------------------------------------------------------------------------
-def current_sigma(terms, w_um, l_um, gm_over_id, dlnid_dl, dlnid_dlnw):
-    """Relative sigma of the drain current at fixed terminal voltages."""
+TERM_NAMES = ("threshold", "factor", "width", "length")
+
+
+def current_terms(terms, w_um, l_um, gm_over_id, dlnid_dl, dlnid_dlnw):
+    """Relative sigma of the drain current of each term alone, at fixed terminal voltages."""
     w_um, l_um = np.asarray(w_um, dtype=float), np.asarray(l_um, dtype=float)
     area = np.sqrt(w_um * l_um)
-    threshold = np.asarray(gm_over_id) * terms.threshold_v_um / area
-    factor = terms.current_factor_um / area
-    width = terms.width_sigma_um / w_um * (1 + np.asarray(dlnid_dlnw))
-    length = np.asarray(dlnid_dl) * terms.length_sigma_um
-    return np.sqrt(threshold ** 2 + factor ** 2 + width ** 2 + length ** 2)
+    return {"threshold": np.asarray(gm_over_id) * terms.threshold_v_um / area,
+            "factor": terms.current_factor_um / area * np.ones_like(np.asarray(gm_over_id, dtype=float)),
+            "width": terms.width_sigma_um / w_um * (1 + np.asarray(dlnid_dlnw)),
+            "length": np.asarray(dlnid_dl) * terms.length_sigma_um}
+
+
+def current_sigma(terms, w_um, l_um, gm_over_id, dlnid_dl, dlnid_dlnw):
+    """Relative sigma of the drain current at fixed terminal voltages."""
+    parts = current_terms(terms, w_um, l_um, gm_over_id, dlnid_dl, dlnid_dlnw)
+    return np.sqrt(sum(value ** 2 for value in parts.values()))
 
 
 def gate_sigma(terms, w_um, l_um, gm_over_id, dlnid_dl, dlnid_dlnw, conductance_over_id=None):

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import attenuator, circuit, equation, fullscale, mismatch, ota, tables
+from . import attenuator, circuit, equation, fullscale, loaded, mismatch, ota, tables
 from . import design as design_inputs
 
 # ------------------------------------------------------------------------------
@@ -24,11 +24,9 @@ BIAS_FINGERS   = 2          # fingers of each input diode
 BIAS_FINGER_UM = 2.0
 BIAS_L_UM      = 2.0
 GRID_UM        = 0.5
-FULL_SCALE_V   = 0.6        # linear input range, differential peak
-SWING_V        = 0.6        # OUT either side of VCM
 SQUARE_LAW_5   = 0.624      # Vid / Vov of a square-law pair at 5% compression
 IREF_WINDOW    = (0.85, 1.15)
-SPANS          = {"top": 1.0, "bottom": 0.1}
+SPAN_NAMES     = ("top", "bottom")
 LAW_POINTS     = 10
 VCM_RANGE      = (1.2, 1.65)
 
@@ -37,14 +35,12 @@ VCM_RANGE      = (1.2, 1.65)
 # ------------------------------------------------------------------------------
 OFFSET_SIGMA_MV  = 4.5
 OFFSET_SYST_MV   = 1.0
-TAU_SUM_NS       = 1e3 / (2 * math.pi * 50.0)
 SAT_MARGIN_V     = 0.05
 LOAD_SWING       = 0.5
 SUPPLY_UA        = 400.0
 IC_FLOOR         = 10.0     # inversion coefficient of both pairs at the bottom
 GM_TOLERANCE     = 0.10
 SLOPE_ERROR_PCT  = 10.0
-HOT_CORNERS      = ("tt_hot", "ss_hot", "ff_hot", "sf_hot", "fs_hot")
 
 # n-well to substrate, outer well of the kit's diodes.lib (doutcaparea_mod),
 # with the well drawn 1 um outside a row of fingers at 1 um pitch beyond L
@@ -75,8 +71,8 @@ CASES = {
     "balanced": lambda vcm, vid: (vcm + vid / 2, vcm - vid / 2),
     "single":   lambda vcm, vid: (vcm + vid, np.full_like(vid, vcm)),
 }
-SWEEP_V  = np.round(np.arange(-0.9, 0.9001, 0.02), 6)
 STEP_HALVINGS = 4
+SWEEP_STEPS   = 30          # per linear range, out to 1.5 times it each way
 
 
 class SolverError(ValueError):
@@ -95,6 +91,28 @@ class Sizing:
 
     def rows(self):
         return ota.flat(self.att, self.devices)
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What the design inputs fix in every prediction."""
+    spans: dict                 # IBIAS over IBIAS_TOP at each end of the span
+    linear_range_v: float       # differential peak, and OUT either side of VCM
+    load_f: float
+    supply_v: float
+    gm_top_us: float
+    bandwidth_hz: float         # least loaded gm bandwidth of the specification
+    offset_mv: float            # limit of mean plus 3 sigma of the specification
+
+
+def setup_of(inputs):
+    try:
+        bandwidth = 1e6 * design_inputs.spec_limit("gm_bandwidth", "min")
+        offset = design_inputs.spec_limit("offset", "max")
+    except design_inputs.DesignError as error:
+        raise SolverError(str(error)) from None
+    return Setup({"top": 1.0, "bottom": 1.0 / inputs.tuning_span}, inputs.linear_range_v,
+                 1e-12 * inputs.load_pf, inputs.supply_v, inputs.gm_top_us, bandwidth, offset)
 
 
 TERMS = {}
@@ -167,22 +185,49 @@ class Bench:
 # ------------------------------------------------------------------------------
 # Small-signal figures
 # ------------------------------------------------------------------------------
-def small_signal(bench, voltages):
-    """eta, Av, gm1, AI, gm, supply and offsets of every case at Vid = 0."""
+def differential(network, conductance):
+    """Io and every node's response to 1 V of balanced Vid with OUT held, per case."""
+    free = len(network.free)
+    drive = np.zeros(len(network.nets))
+    drive[network.index["INP"]], drive[network.index["INN"]] = 0.5, -0.5
+    g = conductance[:, :free, :free] + circuit.GMIN * np.eye(free)
+    nodes = np.linalg.solve(g, -(conductance[:, :free, free:] @ drive[free:])[..., None])[..., 0]
+    full = np.concatenate([nodes, np.broadcast_to(drive[free:], (len(nodes), len(drive) - free))], axis=1)
+    io = -(conductance[:, network.index["OUT"], :] * full).sum(axis=1)
+    return io, full
+
+
+def null_of(bench, voltages):
+    """Balanced Vid of each case that nulls Io, one Newton step from where it stands."""
+    network = bench.network
+    current, conductance = network.stamps(network.evaluate(voltages))
+    io, _ = differential(network, conductance)
+    return current[:, network.index["OUT"]] / io
+
+
+def at_null(bench, voltages, ibias_ua, iref_ua):
+    """Operating points moved to the input null, OUT held at VCM."""
+    vcm = bench.sizing.common_mode_v
+    null = null_of(bench, voltages)
+    moved = bench.solve(vcm + null / 2, vcm - null / 2, vcm, ibias_ua, iref_ua, bench.start_from(voltages))
+    return moved, null + null_of(bench, moved)
+
+
+def small_signal(bench, voltages, null=None):
+    """eta, Av, gm1, AI, gm, supply and offsets of every case at its operating point.
+
+    Each device's mismatch is a current across its channel, one term at a
+    time (threshold, current factor, W and L with the kit's own sigmas),
+    and reaches the input through the network's response at the null.
+    """
     network = bench.network
     values = network.evaluate(voltages)
     current, conductance = network.stamps(values)
+    io, full = differential(network, conductance)
     free = len(network.free)
     conductance[:, :free, :free] += circuit.GMIN * np.eye(free)
     index = network.index
     out = index["OUT"]
-
-    # differential drive, one volt
-    drive = np.zeros(len(network.nets))
-    drive[index["INP"]], drive[index["INN"]] = 0.5, -0.5
-    fixed_part = conductance[:, :free, free:] @ drive[free:]
-    nodes = np.linalg.solve(conductance[:, :free, :free], -fixed_part[..., None])[..., 0]
-    full = np.concatenate([nodes, np.broadcast_to(drive[free:], (len(nodes), len(drive) - free))], axis=1)
 
     def device_current(path):
         number = [row[0] for row in network.rows].index(path)
@@ -195,32 +240,34 @@ def small_signal(bench, voltages):
     va = full[:, index["VA_P"]] - full[:, index["VA_N"]]
     vb = full[:, index["VB_P"]] - full[:, index["VB_N"]]
     pair = device_current("XPAIR.MI1") - device_current("XPAIR.MI2")
-    io = -(conductance[:, out, :] * full).sum(axis=1)
     figures = {"eta": va, "av": vb / va, "gm1_us": 1e6 * pair / vb, "ai": io / pair, "gm_us": 1e6 * io}
 
     # systematic offset and supply
-    figures["offset_systematic_mv"] = 1e3 * current[:, out] / io
+    figures["offset_systematic_mv"] = 1e3 * (current[:, out] / io if null is None else null)
     figures["vdd_ua"] = 1e6 * current[:, index["VDD"]]
 
-    # offset of every device's mismatch, each as a current across its channel:
-    # threshold, current factor, W and L with the kit's own sigmas
-    sigma = {}
+    # Io of a unit current from each device's drain to its source
     inverse = np.linalg.inv(conductance[:, :free, :free])
     slot = {name: circuit.QUANTITIES.index(name) for name in ("id", "gm", "dlnid_dl", "dlnid_dlnw")}
+    sigma, terms = {}, {name: 0.0 for name in mismatch.TERM_NAMES}
     for number, row in enumerate(network.rows):
         path, kind, size = row[0], row[1], row[6]
         drain, gate, source, bulk = network.terminals[number]
         current = values[number, slot["id"]]
-        relative = mismatch.current_sigma(mismatch_terms(kind), size.w_um, size.l_um,
-                                          values[number, slot["gm"]] / current,
-                                          values[number, slot["dlnid_dl"]], values[number, slot["dlnid_dlnw"]])
-        push = np.zeros((len(nodes), len(network.nets)))
+        push = np.zeros((len(io), len(network.nets)))
         push[:, drain] += 1.0
         push[:, source] -= 1.0
         response = -(inverse @ push[:, :free, None])[..., 0]
         change = -(conductance[:, out, :free] * response).sum(axis=1) - push[:, out]
-        sigma[path] = 1e3 * np.abs(change / io) * current * relative
+        referred = 1e3 * np.abs(change / io) * current
+        parts = mismatch.current_terms(mismatch_terms(kind), size.w_um, size.l_um,
+                                       values[number, slot["gm"]] / current,
+                                       values[number, slot["dlnid_dl"]], values[number, slot["dlnid_dlnw"]])
+        for name, relative in parts.items():
+            terms[name] = terms[name] + (referred * relative) ** 2
+        sigma[path] = referred * np.sqrt(sum(relative ** 2 for relative in parts.values()))
     figures["offset_devices_mv"] = sigma
+    figures["offset_terms_mv"] = {name: np.sqrt(value) for name, value in terms.items()}
     figures["gm_over_id"] = {row[0]: values[number, slot["gm"]] / values[number, slot["id"]]
                              for number, row in enumerate(network.rows)}
     figures["offset_sigma_mv"] = np.sqrt(sum(value ** 2 for value in sigma.values()))
@@ -270,14 +317,14 @@ def node_poles(bench, voltages, values, conductance):
             "schematic_pole_hz": bare_poles, "capacitance": capacitance}
 
 
-def gm_bandwidth(bench, values, conductance, capacitance):
-    """-3 dB frequency of the short-circuit gm, from the same network."""
+def short_circuit_bandwidth(bench, values, conductance, capacitance):
+    """-3 dB frequency of the short-circuit gm, OUT held, from the same network."""
     network = bench.network
     free = len(network.free)
     out = network.index["OUT"]
     drive = np.zeros(len(network.nets))
     drive[network.index["INP"]], drive[network.index["INN"]] = 0.5, -0.5
-    frequencies = np.logspace(5, 10, 201)
+    frequencies = loaded.FREQUENCIES
     gains = []
     for frequency in frequencies:
         matrix = conductance + 2j * math.pi * frequency * capacitance
@@ -286,13 +333,11 @@ def gm_bandwidth(bench, values, conductance, capacitance):
         full = np.concatenate([nodes, np.broadcast_to(drive[free:], (len(nodes), len(drive) - free))], axis=1)
         gains.append(np.abs((matrix[:, out, :] * full).sum(axis=1)))
     gains = np.array(gains)
-    ratio = gains / gains[0]
-    result = np.full(gains.shape[1], frequencies[-1])
-    for case in range(gains.shape[1]):
-        below = np.flatnonzero(ratio[:, case] < 1 / math.sqrt(2))
-        if below.size:
-            result[case] = frequencies[below[0]]
-    return result
+    try:
+        return np.array([loaded.band_edge(frequencies, gains[:, case] / gains[0, case])
+                         for case in range(gains.shape[1])])
+    except loaded.BandError as error:
+        raise circuit.CircuitError(f"short-circuit gm bandwidth: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -316,11 +361,22 @@ def margins(bench, voltages, values):
     return {row[0]: vds[number] - vdsat[number] for number, row in enumerate(bench.network.rows)}
 
 
-def sweep(bench, conditions, grid=SWEEP_V):
-    """Io and each stage's output over SWEEP_V for every condition.
+def sweep_grid(range_v):
+    """Vid of the full sweeps, in steps of 1/30 of the linear range out to 1.5 times it."""
+    return np.round(range_v * np.arange(-1.5 * SWEEP_STEPS, 1.5 * SWEEP_STEPS + 1) / SWEEP_STEPS, 9)
+
+
+def peaks_grid(range_v):
+    """Vid of the screening sweeps: thirds of the linear range."""
+    return np.round(range_v * np.arange(-3, 4) / 3, 9)
+
+
+def sweep(bench, conditions, grid, peak_v):
+    """Io, each stage's output and the solved points over grid for every condition.
 
     conditions is a list of (drive, ibias_ua, iref_ua, vout). The sweep runs
-    out from Vid = 0 each way, each point starting from the last.
+    out from Vid = 0 each way, each point starting from the last. Margins
+    are kept at Vid = 0 and +/- peak_v.
     """
     vcm = bench.sizing.common_mode_v
     count = len(conditions)
@@ -377,35 +433,91 @@ def sweep(bench, conditions, grid=SWEEP_V):
         points["pair"].append(found["XPAIR.MI1"] - found["XPAIR.MI2"])
         points["load3"].append(found["XDVA.MA3"])
         points["load4"].append(found["XDVA.MA4"])
-        if abs(abs(grid[position]) - FULL_SCALE_V) < 1e-9 or position == zero:
-            peaks[round(float(grid[position]), 3)] = margins(bench, voltages, values)
-    return {name: np.array(value).T for name, value in points.items()}, peaks
+        if abs(abs(grid[position]) - peak_v) < 1e-9 or position == zero:
+            peaks[round(float(grid[position]), 9)] = margins(bench, voltages, values)
+    return {name: np.array(value).T for name, value in points.items()}, peaks, solved
 
 
-def stage_errors(curves, at_v=FULL_SCALE_V):
-    """Each stage's departure from its own small-signal line at +/- at_v, per condition.
+# Each stage's own share of the 5% by which Io may depart from its line at
+# full scale. The attenuator's even-order error cannot be cancelled behind
+# it, so it takes half.
+CHAIN         = (("attenuator", None, "va"), ("dva", "va", "vb"), ("pair", "vb", "pair"),
+                 ("mirrors", "pair", "io"))
+STAGE_SHARES  = {"attenuator": 0.5, "dva": 0.2, "pair": 0.2, "mirrors": 0.1}
+STAGE_DEVICES = {"attenuator": ("XATT.",), "dva": ("XDVA.", "XBIAS."), "pair": ("XPAIR.",),
+                 "mirrors": ("XP1.", "XP2.", "XN.")}
+
+
+def stage_deviations(curves, grid):
+    """Each stage's relative departure from its own small-signal line, {stage: (cases, points)}.
 
     Each stage's output is fitted against its input as full_scale() does,
-    and the slope is taken from the fit at Vid = 0.
+    and the slope is taken from the fit at Vid = 0, where the departure is
+    left undefined.
     """
-    zero = int(np.argmin(np.abs(SWEEP_V)))
-    chain = (("attenuator", None, "va"), ("dva", "va", "vb"), ("pair", "vb", "pair"), ("mirrors", "pair", "io"))
-    errors = {}
-    for name, source, target in chain:
-        x = np.broadcast_to(SWEEP_V, curves[target].shape) if source is None else curves[source]
+    zero = int(np.argmin(np.abs(grid)))
+    deviations = {}
+    for name, source, target in CHAIN:
+        x = np.broadcast_to(grid, curves[target].shape) if source is None else curves[source]
         y = curves[target]
-        worst = np.zeros(y.shape[0])
+        found = np.full(y.shape, np.nan)
         for case in range(y.shape[0]):
             fit = np.polynomial.Polynomial.fit(x[case], y[case], FIT_DEGREE)
             slope = fit.deriv()(x[case, zero])
-            for peak in (at_v, -at_v):
-                k = int(np.argmin(np.abs(SWEEP_V - peak)))
-                line = slope * (x[case, k] - x[case, zero])
-                deviation = (fit(x[case, k]) - fit(x[case, zero]) - line) / line
-                if abs(deviation) > abs(worst[case]):
-                    worst[case] = deviation
-        errors[name] = worst
+            line = slope * (x[case] - x[case, zero])
+            with np.errstate(divide="ignore", invalid="ignore"):
+                found[case] = (fit(x[case]) - fit(x[case, zero]) - line) / line
+            found[case, zero] = np.nan
+        deviations[name] = found
+    return deviations
+
+
+def stage_errors(deviations, grid, at_v):
+    """Each stage's departure at +/- at_v, the larger of the two, per condition."""
+    ends = [int(np.argmin(np.abs(grid - peak))) for peak in (at_v, -at_v)]
+    errors = {}
+    for name, found in deviations.items():
+        pair = found[:, ends]
+        errors[name] = pair[np.arange(len(pair)), np.argmax(np.abs(pair), axis=1)]
     return errors
+
+
+def linear_range(vid, deviation, share, guard=None):
+    """Smallest |Vid| past the guard at which |deviation| reaches share, and whether the sweep ended first.
+
+    Between two points the crossing is interpolated linearly in |deviation|.
+    A sweep that never reaches the share gives its own end as a lower bound.
+    """
+    guard = NULL_GUARD_V if guard is None else guard
+    vid = np.asarray(vid, dtype=float)
+    deviation = np.asarray(deviation, dtype=float)
+    if vid.ndim != 1 or vid.shape != deviation.shape or len(vid) < 3:
+        raise SolverError("linear range: Vid and the departure differ in shape or hold under three points")
+    if not np.all(np.isfinite(vid)) or np.any(np.diff(vid) <= 0):
+        raise SolverError("linear range: Vid is not finite and rising")
+    if not share > 0:
+        raise SolverError(f"linear range: share {share} is not positive")
+    zero = int(np.argmin(np.abs(vid)))
+    found = []
+    for order in (range(zero + 1, len(vid)), range(zero - 1, -1, -1)):
+        previous, value = None, None
+        for k in order:
+            if abs(vid[k]) < guard:
+                continue
+            if not np.isfinite(deviation[k]):
+                raise SolverError(f"linear range: departure at Vid = {vid[k]:g} V is not finite")
+            size = abs(deviation[k])
+            if size >= share:
+                if previous is None:
+                    value = abs(vid[k])
+                else:
+                    low_v, low = previous
+                    value = low_v + (share - low) * (abs(vid[k]) - low_v) / (size - low)
+                break
+            previous = (abs(vid[k]), size)
+        found.append((value, False) if value is not None else (abs(vid[order[-1]]) if len(order) else 0.0, True))
+    value, bounded = min(found, key=lambda item: item[0])
+    return float(value), bounded
 
 
 NULL_GUARD_V = 0.02
@@ -445,15 +557,16 @@ def full_scale(vid, io):
     return float(min(sides))
 
 
-def full_scales(curves):
-    return np.array([full_scale(SWEEP_V, io) for io in curves["io"]])
+def full_scales(curves, grid):
+    return np.array([full_scale(grid, io) for io in curves["io"]])
 
 
 # ------------------------------------------------------------------------------
 # Predicted figures at one corner
 # ------------------------------------------------------------------------------
-def law_currents():
-    return np.logspace(-1, 0, LAW_POINTS) * IBIAS_TOP_UA
+def law_currents(setup):
+    """IBIAS of the gm-law points, log-spaced over the span, bottom first."""
+    return np.logspace(math.log10(setup.spans["bottom"]), 0, LAW_POINTS) * IBIAS_TOP_UA
 
 
 def slope_error_pct(ibias, gm):
@@ -479,16 +592,17 @@ def overdrive(bench, voltages, values, path):
     return vgs - values[number, circuit.QUANTITIES.index("vth")]
 
 
-def predict_corner(sizing, models, vdd=3.3, full=True):
-    bench = Bench(sizing, models, vdd)
+def predict_corner(sizing, models, setup, full=True):
+    bench = Bench(sizing, models, setup.supply_v)
     vcm = sizing.common_mode_v
-    ibias_points = law_currents()
+    ibias_points = law_currents(setup)
     fractions = (1.0,) + IREF_WINDOW
     ibias = np.tile(ibias_points, len(fractions))
     iref = np.repeat(np.array(fractions) * IREF_UA, LAW_POINTS)
     count = len(ibias)
     voltages = bench.solve(np.full(count, vcm), vcm, vcm, ibias, iref)
-    figures, values, conductance, _ = small_signal(bench, voltages)
+    voltages, null = at_null(bench, voltages, ibias, iref)
+    figures, values, conductance, _ = small_signal(bench, voltages, null)
     figures["supply_ua"] = figures["vdd_ua"] + ibias + iref
 
     top, bottom = LAW_POINTS - 1, 0
@@ -497,7 +611,7 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         entry = {name: float(figures[name][number])
                  for name in ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua",
                               "offset_systematic_mv", "offset_sigma_mv")}
-        for key in ("offset_devices_mv", "gm_over_id"):
+        for key in ("offset_devices_mv", "offset_terms_mv", "gm_over_id"):
             entry[key] = {path: float(value[number]) for path, value in figures[key].items()}
         result["spans"][span] = entry
     result["iref"] = {}
@@ -514,12 +628,13 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
     result["dva_inversion"] = float(inversion(bench, voltages, values, "XDVA.MA1")[bottom])
     result["pair_inversion"] = float(inversion(bench, voltages, values, "XPAIR.MI1")[bottom])
 
-    # node time constants at both ends of the span, iref nominal
+    # node poles and time constants at both ends of the span, iref nominal,
+    # printed as diagnostics beside the loaded bandwidth
     spans = [top, bottom]
     chosen_voltages = voltages[spans]
     chosen_values, chosen_g = values[:, :, spans], conductance[spans]
     poles = node_poles(bench, chosen_voltages, chosen_values, chosen_g)
-    bandwidth = gm_bandwidth(bench, chosen_values, chosen_g, poles["capacitance"])
+    bandwidth = short_circuit_bandwidth(bench, chosen_values, chosen_g, poles["capacitance"])
     result["poles"] = {}
     for position, span in enumerate(("top", "bottom")):
         entry = {}
@@ -532,32 +647,65 @@ def predict_corner(sizing, models, vdd=3.3, full=True):
         result["poles"][span] = entry
         paths = [sum(entry[net]["tau_ns"] for net in path) for path in (PATH_P, PATH_N)]
         result["spans"][span]["tau_sum_ns"] = float(np.mean(paths))
-        result["spans"][span]["gm_bandwidth_mhz"] = float(bandwidth[position] / 1e6)
+        result["spans"][span]["short_circuit_bandwidth_mhz"] = float(bandwidth[position] / 1e6)
 
-    result.update(large_signal(bench, vcm, full))
+    result.update(large_signal(bench, setup, full))
     return result
 
 
-PEAKS_V = np.array([-0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6])
+def ac_label(span, iref, drive, delta=0.0):
+    return f"{span}/iref{iref:g}/balanced" if drive == "balanced" else f"{span}/iref{iref:g}/inp{delta:+.1f}"
 
 
-def large_signal(bench, vcm, full=True):
-    conditions, labels = [], []
-    for span, fraction in SPANS.items():
+def loaded_bandwidths(bench, setup, solved, grid, positions):
+    """Loaded gm bandwidth in MHz of every AC condition, with and without the n-wells.
+
+    positions maps an AC label to the (condition, Vid) of the sweep whose
+    operating point it takes.
+    """
+    network = bench.network
+    labels = list(positions)
+    voltages = np.array([solved[int(np.argmin(np.abs(grid - vid)))][condition]
+                         for condition, vid in positions.values()])
+    drives = [{"INP": 0.5, "INN": -0.5} if label.endswith("balanced") else {"INP": 1.0} for label in labels]
+    values = network.evaluate(voltages)
+    _, conductance = network.stamps(values)
+    network.wells = {}
+    bare = network.capacitance(values)
+    network.wells = bench.well_values(voltages)
+    capacitance = network.capacitance(values)
+    found = {}
+    for prefix, matrix in (("", capacitance), ("schematic_", bare)):
+        edge, top, own = loaded.bandwidths(network, conductance, matrix, drives, setup.load_f)
+        found[f"{prefix}gm_bandwidth_mhz"] = {label: float(value / 1e6) for label, value in zip(labels, edge)}
+        found[f"{prefix}load_fraction"] = {label: float(value) for label, value in zip(labels, top)}
+        found[f"{prefix}own_bandwidth_mhz"] = {label: float(value / 1e6) for label, value in zip(labels, own)}
+    return found
+
+
+def large_signal(bench, setup, full=True):
+    vcm = bench.sizing.common_mode_v
+    swing = setup.linear_range_v
+    conditions, labels, positions = [], [], {}
+    for span, fraction in setup.spans.items():
         for iref in IREF_WINDOW:
             for drive in CASES:
-                for delta in (-SWING_V, 0.0, SWING_V):
+                for delta in (-swing, 0.0, swing):
+                    if delta == 0.0:
+                        peaks = (0.0,) if drive == "balanced" else (-swing, 0.0, swing)
+                        for vid in peaks:
+                            positions[ac_label(span, iref, drive, vid)] = (len(conditions), vid)
                     conditions.append((drive, fraction * IBIAS_TOP_UA, iref * IREF_UA, vcm + delta))
                     labels.append(f"{span}/iref{iref:g}/{drive}/out{delta:+.1f}")
-    grid = SWEEP_V if full else PEAKS_V
-    curves, peaks = sweep(bench, conditions, grid)
+    grid = sweep_grid(swing) if full else peaks_grid(swing)
+    curves, peaks, solved = sweep(bench, conditions, grid, swing)
 
     zero = int(np.argmin(np.abs(grid)))
-    swing = np.zeros(len(conditions))
+    load_swing = np.zeros(len(conditions))
     for name in ("load3", "load4"):
-        for peak in (FULL_SCALE_V, -FULL_SCALE_V):
+        for peak in (swing, -swing):
             k = int(np.argmin(np.abs(grid - peak)))
-            swing = np.maximum(swing, np.abs(curves[name][:, k] / curves[name][:, zero] - 1))
+            load_swing = np.maximum(load_swing, np.abs(curves[name][:, k] / curves[name][:, zero] - 1))
 
     worst_margin = {}
     sums = np.full(len(conditions), np.inf)
@@ -569,19 +717,28 @@ def large_signal(bench, vcm, full=True):
                 continue
             k = int(np.argmin(values))
             if path not in worst_margin or values[k] < worst_margin[path][0]:
-                worst_margin[path] = (float(values[k]), f"{labels[k]}/vid{peak:+.1f}")
+                worst_margin[path] = (float(values[k]), f"{labels[k]}/vid{peak:+.2g}")
         sums = np.minimum(sums, np.minimum(table["XDVA.MA1"] + table["XPAIR.MI2"],
                                            table["XDVA.MA2"] + table["XPAIR.MI1"]))
     result = {
-        "load_swing": {label: float(value) for label, value in zip(labels, swing)},
+        "load_swing": {label: float(value) for label, value in zip(labels, load_swing)},
         "margins_v": worst_margin,
         "margin_sum_v": {label: float(value) for label, value in zip(labels, sums)},
     }
+    result.update(loaded_bandwidths(bench, setup, solved, grid, positions))
     if full:
-        errors = stage_errors(curves)
-        result["full_scale_v"] = {label: float(value) for label, value in zip(labels, full_scales(curves))}
+        deviations = stage_deviations(curves, grid)
+        errors = stage_errors(deviations, grid, swing)
+        result["full_scale_v"] = {label: float(value) for label, value in zip(labels, full_scales(curves, grid))}
         result["stage_errors_pct"] = {label: {name: float(100 * errors[name][k]) for name in errors}
                                       for k, label in enumerate(labels)}
+        result["linear_range_v"] = {}
+        for k, label in enumerate(labels):
+            result["linear_range_v"][label] = {}
+            for name in deviations:
+                value, bounded = linear_range(grid, deviations[name][k],
+                                              STAGE_SHARES[name] * fullscale.DEVIATION)
+                result["linear_range_v"][label][name] = {"volts": float(value), "bounded": bounded}
     return result
 
 
@@ -665,11 +822,11 @@ def ratio_fingers(current_ua, reference_ua, reference_fingers, what):
     return int(round(fingers))
 
 
-def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
+def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas, setup):
     """Every device but the attenuator's, from the knobs at tt, 27 C."""
     nmos, pmos = device_tables.get("nmos", "tt", 27), device_tables.get("pmos", "tt", 27)
     id_ua, ic3_ua, k, ai = knobs["id_ua"], knobs["ic3_ua"], knobs["k"], int(knobs["ai"])
-    floor = eta * FULL_SCALE_V / SQUARE_LAW_5 * FLOOR_MARGIN
+    floor = eta * setup.linear_range_v / SQUARE_LAW_5 * FLOOR_MARGIN
     scale = lambda group: math.sqrt(areas.get(group, 1.0))
     devices = {}
 
@@ -690,7 +847,7 @@ def devices_for(knobs, eta, device_tables, it_ua, pair_width_um, areas):
     # its source sits near 1.5 V and its drain about 0.8 V above it
     length = knobs["dva_l_um"] * scale("dva_pair")
     # rounded down, so the density and with it the overdrive only rise
-    pair = sized("nmos", nmos, id_ua / 2 * SPANS["bottom"] * 1e-6, length, floor, 0.8, 1.5, down=True)
+    pair = sized("nmos", nmos, id_ua / 2 * setup.spans["bottom"] * 1e-6, length, floor, 0.8, 1.5, down=True)
     devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
 
     # DVA loads, cancel sources and sinks
@@ -733,10 +890,10 @@ BASE_LENGTHS = {"dva_pair": "dva_l_um", "dva_load": "bias_l_um", "pair": "pair_l
                 "mirror_p": "mirror_l_um", "mirror_n": "mirror_l_um"}
 
 
-def tt_figures(sizing, models, vdd):
-    bench = Bench(sizing, models, vdd)
+def tt_figures(sizing, models, setup):
+    bench = Bench(sizing, models, setup.supply_v)
     vcm = sizing.common_mode_v
-    ibias = np.array([IBIAS_TOP_UA, IBIAS_TOP_UA / 10])
+    ibias = IBIAS_TOP_UA * np.array([setup.spans["top"], setup.spans["bottom"]])
     voltages = bench.solve(np.full(2, vcm), vcm, vcm, ibias, IREF_UA)
     figures = small_signal(bench, voltages)[0]
     return figures
@@ -755,14 +912,15 @@ def attenuator_at(vcm, inputs, device_tables, source="design"):
 
 def size_at(vcm, knobs, inputs, device_tables, source="design", stage=None):
     """A whole sizing at one common mode, from the knobs."""
+    setup = setup_of(inputs)
     att, eta = stage or attenuator_at(vcm, inputs, device_tables, source)
     models = circuit.Models(device_tables, "tt", 27)
     target = inputs.gm_top_us
     it_ua, pair_width, areas = 40.0, None, {}
     for round_number in range(6):
-        devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas)
+        devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas, setup)
         sizing = Sizing(vcm, att, devices)
-        figures = tt_figures(sizing, models, inputs.supply_v)
+        figures = tt_figures(sizing, models, setup)
         gm = float(figures["gm_us"][0])
         if not gm > 0:
             raise SolverError(f"{source}: the sizing at VCM = {vcm:g} V has no transconductance")
@@ -781,7 +939,7 @@ def size_at(vcm, knobs, inputs, device_tables, source="design", stage=None):
         else:
             # then the pair's width, as gm follows its square root at a fixed current
             pair_width = devices["ota_pair.MI1"].w_um / math.sqrt(areas.get("pair", 1.0)) * (target / gm) ** 2
-    devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas)
+    devices = devices_for(knobs, eta, device_tables, it_ua, pair_width, areas, setup)
     currents = {"ibias_top_ua": IBIAS_TOP_UA, "iref_ua": IREF_UA, "id_ua": knobs["id_ua"],
                 "ic3_ua": knobs["ic3_ua"], "k": knobs["k"], "it_ua": it_ua, "ai": int(knobs["ai"])}
     return Sizing(vcm, att, devices, currents)
@@ -841,13 +999,14 @@ class Constraint:
     missed: list
     bound: float = 0.0
     sense: str = "max"
+    rank: float | None = None    # the figure that the merit weighs, when it is not the worst
 
     @property
     def met(self):
         return self.margin >= 0
 
 
-def constraints(corners, target_gm_us):
+def constraints(corners, setup):
     """The solver's own constraints over every corner of a prediction."""
     found = []
 
@@ -863,10 +1022,11 @@ def constraints(corners, target_gm_us):
         found.append(Constraint(name, limit, unit, value, margin, f"{corner} {where}".strip(),
                                 {key: item[0] for key, item in per_corner.items()}, missed, bound, sense))
 
+    target = setup.gm_top_us
     tt = corners["tt"]["spans"]["top"]["gm_us"]
-    margin = GM_TOLERANCE * target_gm_us - abs(tt - target_gm_us)
-    found.append(Constraint("gm_target", f"within {100 * GM_TOLERANCE:g}% of {target_gm_us:g}", "uS", tt,
-                            margin, "tt top", {"tt": tt}, [] if margin >= 0 else ["tt"], target_gm_us, "near"))
+    margin = GM_TOLERANCE * target - abs(tt - target)
+    found.append(Constraint("gm_target", f"within {100 * GM_TOLERANCE:g}% of {target:g}", "uS", tt,
+                            margin, "tt top", {"tt": tt}, [] if margin >= 0 else ["tt"], target, "near"))
     add("supply_current", f"<= {SUPPLY_UA:g}", "uA",
         {name: (item["supply_ua"], "top") for name, item in corners.items()}, "max", SUPPLY_UA)
 
@@ -881,11 +1041,25 @@ def constraints(corners, target_gm_us):
     add("offset_systematic", f"<= {OFFSET_SYST_MV:g}", "mV",
         {name: worst_span(item, "offset_systematic_mv", True) for name, item in corners.items()},
         "max", OFFSET_SYST_MV)
-    add("time_constants", f"<= {TAU_SUM_NS:.2f}", "ns",
-        {name: worst_span(item, "tau_sum_ns") for name, item in corners.items() if name in HOT_CORNERS},
-        "max", TAU_SUM_NS)
+    def least(item, key):
+        label = min(item[key], key=item[key].get)
+        return item[key][label], label
+
+    # A response that never comes within 3 dB reads 0 whatever its shape, so
+    # the merit weighs it by its own -3 dB frequency times its plateau's share
+    # of the bound, and a sizing that brings more of gm to the load ranks better
+    def ranked(item):
+        return min(value if value > 0 else
+                   item["own_bandwidth_mhz"][label] * item["load_fraction"][label] / loaded.WITHIN
+                   for label, value in item["gm_bandwidth_mhz"].items())
+
+    megahertz = setup.bandwidth_hz / 1e6
+    add("gm_bandwidth", f">= {megahertz:g}", "MHz",
+        {name: least(item, "gm_bandwidth_mhz") for name, item in corners.items()}, "min", megahertz)
+    found[-1].rank = min(ranked(item) for item in corners.values())
+    floor = setup.linear_range_v / SQUARE_LAW_5
     add("dva_overdrive", ">= floor", "V",
-        {name: (item["dva_overdrive_v"] - item["spans"]["bottom"]["eta"] * FULL_SCALE_V / SQUARE_LAW_5, "bottom")
+        {name: (item["dva_overdrive_v"] - item["spans"]["bottom"]["eta"] * floor, "bottom")
          for name, item in corners.items()}, "min", 0.0)
     add("pair_inversion", f">= {IC_FLOOR:g}", "IC",
         {name: (min(item["dva_inversion"], item["pair_inversion"]), "bottom") for name, item in corners.items()},
@@ -906,8 +1080,9 @@ def constraints(corners, target_gm_us):
         add("margin_sum", f">= {2 * SAT_MARGIN_V:g}", "V",
             {name: extreme(item, "margin_sum_v", min) for name, item in corners.items()}, "min", 2 * SAT_MARGIN_V)
         if "full_scale_v" in next(iter(corners.values())):
-            add("full_scale", f">= {FULL_SCALE_V:g}", "V",
-                {name: extreme(item, "full_scale_v", min) for name, item in corners.items()}, "min", FULL_SCALE_V)
+            add("full_scale", f">= {setup.linear_range_v:g}", "V",
+                {name: extreme(item, "full_scale_v", min) for name, item in corners.items()}, "min",
+                setup.linear_range_v)
     add("slope_error", f"<= {SLOPE_ERROR_PCT:g}", "%",
         {name: (max(item["slope_error_pct"].values()), "") for name, item in corners.items()},
         "max", SLOPE_ERROR_PCT)
@@ -916,7 +1091,7 @@ def constraints(corners, target_gm_us):
 
 # Misses of these constraints count by the factor they are off, so that one
 # far beyond its limit cannot outweigh all the others; the rest count in volts
-RATIO_MISSES = ("supply_current", "offset_sigma", "offset_systematic", "time_constants", "pair_inversion",
+RATIO_MISSES = ("supply_current", "offset_sigma", "offset_systematic", "gm_bandwidth", "pair_inversion",
                 "load_swing", "full_scale", "slope_error")
 VOLT_SCALE   = {"gm_target": 5.0, "dva_overdrive": 0.1, "saturation_margin": 0.1, "margin_sum": 0.1}
 RATIO_FLOOR  = 0.01         # of the limit, for a figure at or near zero
@@ -929,7 +1104,7 @@ def merit(found):
         if item.met:
             continue
         if item.name in RATIO_MISSES:
-            value = max(abs(item.worst), RATIO_FLOOR * item.bound)
+            value = max(abs(item.worst if item.rank is None else item.rank), RATIO_FLOOR * item.bound)
             total += abs(math.log(value / item.bound))
         else:
             total += -item.margin / VOLT_SCALE[item.name]
@@ -945,13 +1120,13 @@ SEARCH_OFFSET  = (OFFSET_SIGMA_MV, 3 * OFFSET_SIGMA_MV, 9 * OFFSET_SIGMA_MV)
 
 
 def corner_task(arguments):
-    sizing, folder, vdd, (name, process, temp), full = arguments
-    return name, predict_corner(sizing, circuit.Models(tables.shared(folder), process, temp), vdd, full)
+    sizing, folder, setup, (name, process, temp), full = arguments
+    return name, predict_corner(sizing, circuit.Models(tables.shared(folder), process, temp), setup, full)
 
 
-def predict(sizing, device_tables, vdd, corners, full=True):
+def predict(sizing, device_tables, setup, corners, full=True):
     """Predicted figures of every corner, one worker process per core."""
-    return dict(run_pool(corner_task, [(sizing, device_tables.folder, vdd, corner, full) for corner in corners]))
+    return dict(run_pool(corner_task, [(sizing, device_tables.folder, setup, corner, full) for corner in corners]))
 
 
 # Then each knob alone is moved from the best so far, pass by pass
@@ -970,10 +1145,11 @@ def trial_task(arguments):
     vcm, knobs, inputs, folder, stage, screen, source = arguments
     device_tables = tables.shared(folder)
     try:
+        setup = setup_of(inputs)
         sizing = size_at(vcm, knobs, inputs, device_tables, source, stage)
         found = constraints({name: predict_corner(sizing, circuit.Models(device_tables, process, temp),
-                                                  inputs.supply_v, full=False)
-                             for name, process, temp in screen}, inputs.gm_top_us)
+                                                  setup, full=False)
+                             for name, process, temp in screen}, setup)
     except (SolverError, circuit.CircuitError, tables.TableError) as error:
         return None, str(error), []
     # the supply limit is held in every trial, the rest weighed by merit
@@ -1065,7 +1241,40 @@ def search(inputs, device_tables, corners, source="design"):
     return best[1], best[2], trials
 
 
-def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
+def stage_sigma(offsets, stage):
+    prefixes = STAGE_DEVICES[stage]
+    return math.sqrt(sum(value ** 2 for path, value in offsets.items() if path.startswith(prefixes)))
+
+
+def dynamic_ranges(corners_found, setup):
+    """Each stage's linear range over its input-referred sigma, at both span ends
+    and at the corners of highest and lowest gm there.
+
+    The linear range is the least over the conditions of that span end.
+    """
+    rows = []
+    for span in SPAN_NAMES:
+        gm = {name: item["spans"][span]["gm_us"] for name, item in corners_found.items()}
+        for which, name in (("highest", max(gm, key=gm.get)), ("lowest", min(gm, key=gm.get))):
+            item = corners_found[name]
+            ranges = {label: value for label, value in item["linear_range_v"].items()
+                      if label.startswith(f"{span}/")}
+            if not ranges:
+                raise SolverError(f"{name}: no linear range at the {span} of the span")
+            for stage in STAGE_SHARES:
+                label = min(ranges, key=lambda key: ranges[key][stage]["volts"])
+                volts, bounded = ranges[label][stage]["volts"], ranges[label][stage]["bounded"]
+                sigma = stage_sigma(item["spans"][span]["offset_devices_mv"], stage)
+                if not sigma > 0:
+                    raise SolverError(f"{name}, {span}: the {stage} has no offset sigma")
+                rows.append({"span": span, "gm": which, "corner": name, "gm_us": gm[name], "stage": stage,
+                             "share_pct": 100 * STAGE_SHARES[stage] * fullscale.DEVIATION,
+                             "range_v": volts, "bounded": bounded, "where": label,
+                             "sigma_mv": sigma, "ratio": 1e3 * volts / sigma})
+    return {"needed": setup.linear_range_v / (1e-3 * setup.offset_mv / 3), "rows": rows}
+
+
+def record_for(sizing, knobs, corners_found, op_figures, found, trials, source, setup):
     predicted = {}
     for name, item in corners_found.items():
         predicted[name] = {}
@@ -1079,8 +1288,13 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
         predicted[name]["supply_ua"] = item["supply_ua"]
         for key in ("dva_overdrive_v", "dva_inversion", "pair_inversion"):
             predicted[name][key] = item[key]
-        for key in ("full_scale_v", "stage_errors_pct", "load_swing", "margin_sum_v"):
+        for key in ("full_scale_v", "stage_errors_pct", "linear_range_v", "load_swing", "margin_sum_v",
+                    *(f"{prefix}{figure}" for prefix in ("", "schematic_")
+                      for figure in ("gm_bandwidth_mhz", "load_fraction", "own_bandwidth_mhz"))):
             predicted[name][key] = item[key]
+        predicted[name]["stage_sigma_mv"] = {
+            span: {stage: stage_sigma(item["spans"][span]["offset_devices_mv"], stage) for stage in STAGE_SHARES}
+            for span in SPAN_NAMES}
         predicted[name]["margins_v"] = {path: {"volts": value, "case": where}
                                         for path, (value, where) in item["margins_v"].items()}
     tt = corners_found["tt"]
@@ -1089,16 +1303,20 @@ def record_for(sizing, knobs, corners_found, op_figures, found, trials, source):
         "common_mode_v": sizing.common_mode_v,
         "ibias_top_ua": IBIAS_TOP_UA,
         "iref_ua": IREF_UA,
+        "span_fractions": dict(setup.spans),
+        "linear_range_v": setup.linear_range_v,
+        "load_pf": 1e12 * setup.load_f,
         "currents": sizing.currents,
         "knobs": knobs,
         "attenuator": asdict(sizing.att),
         "devices": ota.device_record(sizing.devices),
         "predicted": predicted,
-        "offset_devices_mv": {span: tt["spans"][span]["offset_devices_mv"] for span in SPANS},
-        "gm_over_id": {span: tt["spans"][span]["gm_over_id"] for span in SPANS},
+        "offset_devices_mv": {span: tt["spans"][span]["offset_devices_mv"] for span in SPAN_NAMES},
+        "gm_over_id": {span: tt["spans"][span]["gm_over_id"] for span in SPAN_NAMES},
         "poles": tt["poles"],
-        "margins": {span: op_figures[span][0] for span in SPANS},
-        "load_currents_ua": {span: op_figures[span][1] for span in SPANS},
+        "dynamic_range": dynamic_ranges(corners_found, setup),
+        "margins": {span: op_figures[span][0] for span in SPAN_NAMES},
+        "load_currents_ua": {span: op_figures[span][1] for span in SPAN_NAMES},
         "constraints": [{"name": item.name, "limit": item.limit, "unit": item.unit, "worst": item.worst,
                          "margin": item.margin, "met": item.met, "where": item.where,
                          "by_corner": item.by_corner, "missed": item.missed} for item in found],
@@ -1132,7 +1350,34 @@ def table_text(record, corner_names):
         state = "met   " if item["met"] else "MISSED"
         lines.append(f"{state} {item['name']:18s} worst {item['worst']:.4g} {item['unit']}, "
                      f"margin {item['margin']:+.4g}, at {item['where']}")
+    lines += ["", *dynamic_text(record["dynamic_range"], record["linear_range_v"]),
+              "", *diagnostic_text(record)]
     return "\n".join(lines)
+
+
+def dynamic_text(dynamic, range_v):
+    lines = [f"Dynamic range of each stage: the Vid at which its own error reaches its share of the 5% "
+             f"(least over the conditions), over its input-referred offset sigma. "
+             f"{range_v:g} V of full scale with the offset limit at 3 sigma need {dynamic['needed']:.3g}.",
+             f"{'span':7s} {'gm':8s} {'corner':8s} {'gm_uS':>7s} {'stage':11s} {'share_%':>7s} {'range_V':>8s} "
+             f"{'sigma_mV':>8s} {'range/sigma':>11s}  condition"]
+    for row in dynamic["rows"]:
+        shown = (">=" if row["bounded"] else "") + f"{row['range_v']:.3g}"
+        lines.append(f"{row['span']:7s} {row['gm']:8s} {row['corner']:8s} {row['gm_us']:7.4g} {row['stage']:11s} "
+                     f"{row['share_pct']:7.2g} {shown:>8s} {row['sigma_mv']:8.3g} {row['ratio']:11.3g}  "
+                     f"{row['where']}")
+    return lines
+
+
+def diagnostic_text(record):
+    tt = record["predicted"]["tt"]
+    lines = ["Diagnostics at tt, not judged: the sum of node time constants along the signal paths, "
+             "and the short-circuit gm bandwidth with OUT held."]
+    for span in SPAN_NAMES:
+        lines.append(f"{span:7s} time constants {tt[span]['tau_sum_ns']:.4g} ns, short-circuit bandwidth "
+                     f"{tt[span]['short_circuit_bandwidth_mhz']:.4g} MHz, offset terms "
+                     + ", ".join(f"{name} {value:.3g} mV" for name, value in tt[span]["offset_terms_mv"].items()))
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -1144,15 +1389,18 @@ REPORT = "sizes.txt"
 
 def solve(inputs, device_tables, source="design"):
     corners = design_inputs.spec_corners()
+    setup = setup_of(inputs)
     sizing, knobs, trials = search(inputs, device_tables, corners, source)
     try:
-        found = predict(sizing, device_tables, inputs.supply_v, corners, full=True)
+        found = predict(sizing, device_tables, setup, corners, full=True)
         models = circuit.Models(device_tables, "tt", 27)
-        op_figures = {span: op_cases(sizing, models, inputs.supply_v, fraction) for span, fraction in SPANS.items()}
+        op_figures = {span: op_cases(sizing, models, inputs.supply_v, fraction)
+                      for span, fraction in setup.spans.items()}
     except (circuit.CircuitError, tables.TableError) as error:
         raise SolverError(f"{source}: {error}") from None
-    checked = constraints(found, inputs.gm_top_us)
-    return record_for(sizing, knobs, found, op_figures, checked, trials, source), [c[0] for c in corners]
+    checked = constraints(found, setup)
+    record = record_for(sizing, knobs, found, op_figures, checked, trials, source, setup)
+    return record, [c[0] for c in corners]
 
 
 def main(argv=None):
