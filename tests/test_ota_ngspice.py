@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from aegle_size import design, ota, otabench, spice
@@ -24,13 +25,20 @@ FULL_SCALE_RELATIVE = 0.20
 OFFSET_MV = 0.25
 FULL_SCALE_CORNERS = ("tt", "ss_cold")
 FULL_SCALE_CASES = tuple(f"{span}_{drive}" for span in SPANS for drive in otabench.DRIVES)
+BANDWIDTH_DRIVES = ("balanced", "inp-0.6", "inp+0.0", "inp+0.6")
+BANDWIDTH_IREF = 0.85
+OFFSET_SAMPLES = 200
+OFFSET_SEED = 1
+OFFSET_SIGMA_RELATIVE = 0.10
 
 # ------------------------------------------------------------------------------
 # Listed misses
 # ------------------------------------------------------------------------------
 # A row "misses:solver:KIND:FIRST:SECOND  reason" of signoff/pending marks one
 # case below as a strict xfail. KIND is a figure (FIRST a corner, SECOND a
-# span), pole (a net and a span), margin or load_current (a device and a case).
+# span), pole (a net and a span), margin or load_current (a device and a case),
+# gm_bandwidth, load_fraction or own_bandwidth (a span and a drive) or
+# offset_sigma (tt and a span).
 
 MISS_PREFIX = "misses:solver:"
 
@@ -45,7 +53,11 @@ def solver_misses(text, corners=CORNERS, spans=SPANS, cases=CASES):
     allowed.update({"pole": (None, spans), "margin": (None, cases),
                     "load_current": (otabench.LOADS, cases),
                     "full_scale": (FULL_SCALE_CORNERS, FULL_SCALE_CASES),
-                    "systematic_offset": (FULL_SCALE_CORNERS, FULL_SCALE_CASES)})
+                    "systematic_offset": (FULL_SCALE_CORNERS, FULL_SCALE_CASES),
+                    "gm_bandwidth": (spans, BANDWIDTH_DRIVES),
+                    "load_fraction": (spans, BANDWIDTH_DRIVES),
+                    "own_bandwidth": (spans, BANDWIDTH_DRIVES),
+                    "offset_sigma": (("tt",), spans)})
     misses = {}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split(None, 1)
@@ -130,6 +142,16 @@ def measured(record, tmp_path_factory):
     for drive in CASES:
         tasks[("margins", drive)] = (
             lambda drive=drive: otabench.margins(record, NETLIST, drive, "top", folder / "margins" / drive))
+    for span in SPANS:
+        for drive in BANDWIDTH_DRIVES:
+            tasks[("bandwidth", span, drive)] = (
+                lambda span=span, drive=drive:
+                otabench.loaded_bandwidth(record, NETLIST, "tt", span, drive, BANDWIDTH_IREF,
+                                          folder / "bandwidth" / f"{span}_{drive}"))
+    for span in SPANS:
+        runs = otabench.offset_tasks(record, NETLIST, span, OFFSET_SAMPLES, OFFSET_SEED, folder / "offset" / span)
+        for seed, task in runs.items():
+            tasks[("offset", span, seed)] = task
 
     def kept(task):
         try:
@@ -242,6 +264,61 @@ def test_systematic_offset_prediction(record, measured, kind, corner, label):
         f"systematic offset at {corner}, {span}: solver {predicted:.4g} mV, ngspice {value:.4g} mV")
 
 
+@pytest.mark.parametrize("kind, span, drive", [case("gm_bandwidth", span, drive)
+                                               for span in SPANS for drive in BANDWIDTH_DRIVES])
+def test_loaded_bandwidth_prediction(record, measured, kind, span, drive):
+    # tt, the record's load on OUT, which is held at VCM at DC only
+    value = result(measured, ("bandwidth", span, drive))
+    label = f"{span}/iref{BANDWIDTH_IREF:g}/{drive}"
+    predicted = prediction(record, "predicted", "tt", "schematic_gm_bandwidth_mhz", label)
+    message = (f"loaded gm bandwidth at tt, {label}: solver {predicted:.4g} MHz, "
+               f"ngspice {value['mhz']:.4g} MHz at a DC gm of {value['gm_us']:.4g} uS")
+    print(message)
+
+    # A response that never comes within 3 dB reads 0, and only 0 meets it
+    if value["mhz"] == 0:
+        assert predicted == 0, f"{message}, never within 3 dB in ngspice"
+    else:
+        assert within_relative(predicted, value["mhz"]), (
+            f"{message} ({100 * relative_error(predicted, value['mhz']):+.1f}% against {100 * RELATIVE:g}%)")
+
+
+SHAPES = {"load_fraction": ("schematic_load_fraction", "plateau", ""),
+          "own_bandwidth": ("schematic_own_bandwidth_mhz", "own_mhz", " MHz")}
+
+
+@pytest.mark.parametrize("kind, span, drive", [case(kind, span, drive) for kind in SHAPES
+                                               for span in SPANS for drive in BANDWIDTH_DRIVES])
+def test_loaded_response_prediction(record, measured, kind, span, drive):
+    # the share of gm that reaches the load in the band, and the -3 dB
+    # frequency from that share, which hold the response when the figure is 0
+    key, field, unit = SHAPES[kind]
+    value = result(measured, ("bandwidth", span, drive))[field]
+    label = f"{span}/iref{BANDWIDTH_IREF:g}/{drive}"
+    predicted = prediction(record, "predicted", "tt", key, label)
+    message = (f"{kind} at tt, {label}: solver {predicted:.4g}{unit}, ngspice {value:.4g}{unit} "
+               f"({100 * relative_error(predicted, value):+.1f}% against {100 * RELATIVE:g}%)")
+    print(message)
+    assert within_relative(predicted, value), message
+
+
+@pytest.mark.parametrize("kind, corner, span", [case("offset_sigma", "tt", span) for span in SPANS])
+def test_offset_sigma_prediction(record, measured, kind, corner, span):
+    # At 200 samples a sigma has a standard error of 5%, so the bar is two of
+    # them wide. The seed is fixed, so the verdict repeats.
+    keys = [key for key in measured if key[:2] == ("offset", span)]
+    samples = 1e3 * np.concatenate([result(measured, key) for key in keys])
+    if len(samples) != OFFSET_SAMPLES:
+        pytest.fail(f"offset Monte Carlo at {span}: {len(samples)} samples, expected {OFFSET_SAMPLES}")
+    sigma, mean = float(np.std(samples, ddof=1)), float(np.mean(samples))
+    predicted = prediction(record, "predicted", corner, span, "offset_sigma_mv")
+    message = (f"offset sigma at {corner}, {span}: solver {predicted:.4g} mV, ngspice {sigma:.4g} mV "
+               f"({100 * relative_error(predicted, sigma):+.1f}% against {100 * OFFSET_SIGMA_RELATIVE:g}%), "
+               f"mean {mean:+.3g} mV over {len(samples)} samples from seed {OFFSET_SEED}")
+    print(message)
+    assert within_relative(predicted, sigma, OFFSET_SIGMA_RELATIVE), message
+
+
 # ------------------------------------------------------------------------------
 # Comparison limits
 # ------------------------------------------------------------------------------
@@ -281,12 +358,16 @@ def test_pending_rows_of_every_kind():
         "misses:solver:pole:XN.B:top         a feedback node",
         "misses:solver:margin:XPAIR.MI1:single_+0.6  pair at its edge",
         "misses:solver:load_current:XDVA.MA4:balanced_-0.6  load starves",
+        "misses:solver:gm_bandwidth:bottom:inp+0.6  output capacitance",
+        "misses:solver:offset_sigma:tt:top  mirror term",
         "aegle:solver  the solver is not built yet"])
     assert solver_misses(text) == {
         ("eta", "ss_cold", "bottom"): "square law at the bottom",
         ("pole", "XN.B", "top"): "a feedback node",
         ("margin", "XPAIR.MI1", "single_+0.6"): "pair at its edge",
-        ("load_current", "XDVA.MA4", "balanced_-0.6"): "load starves"}
+        ("load_current", "XDVA.MA4", "balanced_-0.6"): "load starves",
+        ("gm_bandwidth", "bottom", "inp+0.6"): "output capacitance",
+        ("offset_sigma", "tt", "top"): "mirror term"}
 
 
 @pytest.mark.parametrize("row, message", [
@@ -300,8 +381,12 @@ def test_pending_rows_of_every_kind():
     ("misses:solver:pole:VB_P:bottom_  reason", "'bottom_' is not one of"),
     ("misses:solver:margin:XDVA.MA1:single_+0.7  reason", "'single_\\+0.7' is not one of"),
     ("misses:solver:load_current:XDVA.MA5:balanced_0  reason", "'XDVA.MA5' is not one of"),
+    ("misses:solver:gm_bandwidth:top:inp+0.3  reason", "'inp\\+0.3' is not one of"),
+    ("misses:solver:gm_bandwidth:balanced:top  reason", "'balanced' is not one of"),
+    ("misses:solver:offset_sigma:ss_cold:top  reason", "'ss_cold' is not one of"),
+    ("misses:solver:offset_sigma:tt:middle  reason", "'middle' is not one of"),
 ], ids=["short", "long", "no reason", "empty field", "kind", "corner", "span", "pole span", "case",
-        "load device"])
+        "load device", "bandwidth drive", "bandwidth order", "offset corner", "offset span"])
 def test_garbled_pending_row_fails(row, message):
     with pytest.raises(PendingError, match=f"pending line 2: .*{message}"):
         solver_misses("# rows\n" + row + "\n")
@@ -328,4 +413,7 @@ def test_every_listed_miss_names_a_case():
     cases |= {("load_current", device, drive) for device in otabench.LOADS for drive in CASES}
     cases |= {("full_scale", corner, label) for corner in FULL_SCALE_CORNERS for label in FULL_SCALE_CASES}
     cases |= {("systematic_offset", corner, f"{span}_balanced") for corner in FULL_SCALE_CORNERS for span in SPANS}
+    cases |= {(kind, span, drive) for kind in ("gm_bandwidth", *SHAPES)
+              for span in SPANS for drive in BANDWIDTH_DRIVES}
+    cases |= {("offset_sigma", "tt", span) for span in SPANS}
     assert not sorted(set(MISSES) - cases)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import attenuator, design, ota, spice
+from . import attenuator, design, loaded, mismatch, ota, spice
 from .fullscale import TransferError, analyse, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -18,7 +18,7 @@ BENCH = ROOT / "benches" / "ota_op.sp"
 RUNS = ROOT / "build" / "otabench"
 
 SMALL_SIGNAL  = ("eta", "av", "gm1_us", "ai", "gm_us", "supply_ua")
-SPANS         = {"top": 1.0, "bottom": 0.1}
+SPANS         = ("top", "bottom")
 HELD_NETS     = ("VDD", "VSS", "INP", "INN", "OUT")
 LOADS         = ("XDVA.MA3", "XDVA.MA4")
 TOP_GM_LIMIT  = 0.01
@@ -54,13 +54,25 @@ def number(record, key):
     return float(value)
 
 
+def span_fraction(record, span):
+    fractions = record.get("span_fractions")
+    if not isinstance(fractions, dict):
+        raise BenchError("sizes record has no span_fractions, so IBIAS of the span is unknown")
+    if span not in fractions:
+        raise BenchError(f"sizes record: span_fractions has no {span}")
+    value = fractions[span]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise BenchError(f"sizes record: span_fractions {span} = {value!r} is not a positive number")
+    return float(value)
+
+
 def conditions(record, span):
     """Common mode in volts, IBIAS and IREF in uA, for one end of the tuning span."""
     if span not in SPANS:
         raise BenchError(f"no span {span!r}, expected one of {', '.join(SPANS)}")
-    return (number(record, "common_mode_v"),
-            SPANS[span] * number(record, "ibias_top_ua"),
-            number(record, "iref_ua"))
+    vcm, ibias_ua, iref_ua = (number(record, key) for key in ("common_mode_v", "ibias_top_ua", "iref_ua"))
+    return vcm, span_fraction(record, span) * ibias_ua, iref_ua
 
 
 def corner(name):
@@ -423,3 +435,248 @@ def margins(record, netlist_path, case, span="top", folder=None):
     found = {path: spice.printed(log, f"{path}.margin") for path in paths}
     loads = {device: spice.printed(log, f"{device}.load_ua") for device in LOADS}
     return {"margins": finite(found, str(folder)), "load_currents_ua": finite(loads, str(folder))}
+
+
+# ------------------------------------------------------------------------------
+# Loaded gm bandwidth
+# ------------------------------------------------------------------------------
+LOAD_SWEEP_HZ  = (1e3, 1e11)
+LOAD_POINTS    = 40         # per decade
+LOAD_FILE      = "loaded.txt"
+
+# 1e12 H is 6e15 ohm at 1 kHz, five decades above the output resistance at
+# tt (0.2 GOhm at the top of the span, 9 GOhm at the bottom), and resonates
+# with 0.5 pF near 0.2 Hz, well below the sweep.
+HOLD_H         = 1e12
+
+
+def loaded_drives(record):
+    """{label: DC offset of INP from VCM in volts}, None for the balanced drive."""
+    reach = number(record, "linear_range_v")
+    drives = {"balanced": None}
+    for delta in (-reach, 0.0, reach):
+        drives[f"inp{delta:+.1f}"] = delta
+    return drives
+
+
+def loaded_deck(record, netlist, corner_name, span, drive_name, iref_fraction):
+    drives = loaded_drives(record)
+    if drive_name not in drives:
+        raise BenchError(f"no drive {drive_name!r}, expected one of {', '.join(drives)}")
+    if isinstance(iref_fraction, bool) or not isinstance(iref_fraction, (int, float)) \
+            or not iref_fraction > 0:
+        raise BenchError(f"IREF fraction {iref_fraction!r} is not a positive number")
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    load_pf = number(record, "load_pf")
+    process, temp = corner(corner_name)
+
+    # single drive holds INN at VCM and offsets INP at DC
+    delta = drives[drive_name]
+    if delta is None:
+        inputs = drive(vcm, ac=True)
+    else:
+        inputs = ["VSS   VSS 0 0", f"VCM   CM  0 {vcm:g}", f"VDP   INP CM {delta:g} AC 1",
+                  "VDN   INN CM 0"]
+    iref_ua = iref_fraction * iref_ua
+    body = [*inputs,
+            "",
+            "* short-circuit copy",
+            *sources(vcm, ibias_ua, iref_ua),
+            "XOTA  VDD VSS INP INN OUT IBIAS IREF ota",
+            "",
+            "* loaded copy, held at VCM by LHOLD at DC only",
+            *sources(vcm, ibias_ua, iref_ua, suffix="_LOAD"),
+            "XLOAD VDD_LOAD VSS INP INN LOAD IBIAS_LOAD IREF_LOAD ota",
+            f"LHOLD LOAD OUT_LOAD {HOLD_H:g}",
+            "VSENSE LOAD CAP 0",
+            f"CLOAD CAP VSS {load_pf:g}p"]
+
+    # The ratio reads gm_dc from plot ac1, so the gm run must stay the first ac
+    start, stop = LOAD_SWEEP_HZ
+    control = [f"ac lin 1 {SMALL_HZ:g} {SMALL_HZ:g}",
+               "let gm_dc = real(i(vout) / (v(inp) - v(inn)))",
+               "let gm_us = 1e6 * gm_dc",
+               "print gm_us",
+               "set wr_singlescale", "set wr_vecnames",
+               f"ac dec {LOAD_POINTS} {start:g} {stop:g}",
+               "let ratio = mag(i(vsense)) / (ac1.gm_dc * mag(v(inp) - v(inn)))",
+               f"wrdata {LOAD_FILE} ratio"]
+    title = (f"ota loaded gm bandwidth, {drive_name} drive, {corner_name}, {span} of the span, "
+             f"IREF {iref_fraction:g} of nominal")
+    return deck(title, process, temp, netlist, body, control)
+
+
+def sweep_points(start, stop, per_decade):
+    return round(per_decade * math.log10(stop / start)) + 1
+
+
+def read_loaded(path):
+    """Band edge in Hz, plateau and own -3 dB frequency in Hz of the ratio sweep ngspice wrote."""
+    try:
+        frequency, ratio = read_columns(path, ["frequency", "ratio"])
+    except TransferError as error:
+        raise BenchError(str(error)) from None
+    expected = sweep_points(*LOAD_SWEEP_HZ, LOAD_POINTS)
+    if len(frequency) != expected:
+        raise BenchError(f"{path}: {len(frequency)} frequencies, expected {expected}")
+    try:
+        return loaded.shape(frequency, ratio)
+    except loaded.BandError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def loaded_bandwidth(record, netlist_path, corner_name, span, drive, iref_fraction, folder=None):
+    """Loaded gm bandwidth, plateau, own -3 dB frequency in MHz and the DC short-circuit gm in uS of one drive."""
+    netlist = netlist_file(netlist_path)
+    text = loaded_deck(record, netlist, corner_name, span, drive, iref_fraction)
+    folder = Path(folder) if folder else \
+        RUNS / "loaded" / f"{corner_name}_{span}_iref{iref_fraction:g}_{drive}"
+    (folder / LOAD_FILE).unlink(missing_ok=True)
+    log = spice.run(text, folder, "loaded")
+    try:
+        gm_us = spice.printed(log, "gm_us")
+    except spice.SpiceError as error:
+        raise BenchError(f"{folder}: {error}") from None
+    if not (math.isfinite(gm_us) and gm_us > 0):
+        raise BenchError(f"{folder}: DC short-circuit gm is {gm_us} uS")
+    edge, plateau, own = read_loaded(folder / LOAD_FILE)
+    return {"mhz": edge / 1e6, "plateau": plateau, "own_mhz": own / 1e6, "gm_us": gm_us}
+
+
+# ------------------------------------------------------------------------------
+# Offset Monte Carlo
+# ------------------------------------------------------------------------------
+# Every copy of the top cell draws its own mismatch. A current-controlled
+# source closes each copy's loop, Vid = -R i(VOUT), so one solution nulls
+# every copy's output current with OUT held at VCM.
+#
+# A fixed R of 1e5 ohm or more, started cold, either fails to converge or
+# lands on a solution with the inputs hundreds of volts apart. R is therefore
+# raised from 1 ohm by a DC sweep of its decade, each step starting from the
+# last solution, and tanh bounds Vid to 0.3 V. The null is missed by Vid over
+# R gm, which falls by sqrt(10) each step, so a last step that moves Vid by
+# under SETTLED leaves it within half of SETTLED.
+
+OFFSET_COPIES  = 25         # per deck, each deck with its own seed
+LOOP_DECADES   = (0.0, 10.0, 0.5)
+LOOP_CLAMP_V   = 0.3
+SETTLED        = 1e-3       # relative change of Vid over the last step
+SETTLED_V      = 1e-6
+OFFSET_FILE    = "offsets.txt"
+
+
+def mismatch_header():
+    """The kit's mismatch section in place of the plain tt section, 27 C."""
+    corners = spice.kit_files()["corners"]
+    return [f".lib {corners} {mismatch.SECTION}", *spice.header("tt", 27)[1:]]
+
+
+def offset_deck(record, netlist, span, copies, seed, sweep=None):
+    """copies of the ota on one seed, each closed on its own null by its loop.
+
+    sweep = (start, stop, step) opens every loop and sweeps Vid of all
+    copies together instead, writing each output current.
+    """
+    if isinstance(copies, bool) or not isinstance(copies, int) or copies < 1:
+        raise BenchError(f"no offset deck of {copies!r} copies")
+    vcm, ibias_ua, iref_ua = conditions(record, span)
+    names = [f"v(vid{index})" for index in range(copies)]
+
+    # loop gain or open sweep
+    if sweep is None:
+        start, stop, step = LOOP_DECADES
+        control_source = f"VGAIN GAIN 0 {start:g}"
+        feedback = (f"BVID{{index}} VID{{index}} 0 V = -{LOOP_CLAMP_V:g} * "
+                    f"tanh(pow(10, v(gain)) * i(VOUT{{index}}) / {LOOP_CLAMP_V:g})")
+        control = [f"dc VGAIN {start:g} {stop:g} {step:g}", f"wrdata {OFFSET_FILE} {' '.join(names)}"]
+    else:
+        start, stop, step = sweep
+        control_source = "VSWEEP SWEEP 0 0"
+        feedback = "EVID{index} VID{index} 0 SWEEP 0 1"
+        currents = [f"i(vout{index})" for index in range(copies)]
+        control = [f"dc VSWEEP {start:g} {stop:g} {step:g}", f"wrdata {OFFSET_FILE} {' '.join(currents)}"]
+
+    # The default reltol leaves microvolts between two valid solutions. KLU is
+    # left out because its gmin stepping fails on some seeds, after which the
+    # transient op can run for many minutes; Sparse 1.3 takes a third longer.
+    lines = [f"* ota offset Monte Carlo, {span} of the span, {copies} copies, seed {seed}",
+             *mismatch_header(),
+             f".options seed={seed} reltol=1e-6 vntol=1e-9 abstol=1e-15",
+             f".include {netlist}",
+             "",
+             "VDD   VDD 0 {vdd}",
+             "VSS   VSS 0 0",
+             f"VCM   CM  0 {vcm:g}",
+             control_source]
+    for index in range(copies):
+        lines += ["",
+                  f"IBIAS{index} VDD IBIAS{index} {ibias_ua:g}u",
+                  f"IREF{index} VDD IREF{index} {iref_ua:g}u",
+                  f"VOUT{index} OUT{index} 0 {vcm:g}",
+                  feedback.format(index=index),
+                  f"EINP{index} INP{index} CM VID{index} 0 0.5",
+                  f"EINN{index} INN{index} CM VID{index} 0 -0.5",
+                  f"X{index} VDD VSS INP{index} INN{index} OUT{index} IBIAS{index} IREF{index} ota"]
+    lines += ["", ".control", *spice.control_preamble(), "set wr_singlescale", "set wr_vecnames",
+              *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_offsets(path, copies):
+    """Vid of every copy at the sweep's last loop gain, in volts."""
+    names = [f"v(vid{index})" for index in range(copies)]
+    try:
+        gain, *columns = read_columns(path, ["v-sweep", *names])
+    except TransferError as error:
+        raise BenchError(str(error)) from None
+    start, stop, step = LOOP_DECADES
+    expected = round((stop - start) / step) + 1
+    if len(gain) != expected or abs(gain[-1] - stop) > 1e-6:
+        raise BenchError(f"{path}: loop gain swept over {len(gain)} steps, expected {expected} "
+                         f"up to 1e{stop:g} ohm")
+    values = np.array(columns)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: a Vid is not finite")
+
+    offsets, previous = values[:, -1], values[:, -2]
+    clamped = np.flatnonzero(np.abs(offsets) > LOOP_CLAMP_V / 2)
+    if clamped.size:
+        raise BenchError(f"{path}: copy {clamped[0]} sits at {offsets[clamped[0]]:.4g} V, "
+                         f"near the loop's {LOOP_CLAMP_V:g} V bound")
+    unsettled = np.flatnonzero(np.abs(offsets - previous) > SETTLED * np.abs(offsets) + SETTLED_V)
+    if unsettled.size:
+        index = unsettled[0]
+        raise BenchError(f"{path}: copy {index} still moves from {previous[index]:.6g} to "
+                         f"{offsets[index]:.6g} V over the last step of loop gain")
+    return offsets
+
+
+def offset_run(record, netlist_path, span, copies, seed, folder):
+    netlist = netlist_file(netlist_path)
+    text = offset_deck(record, netlist, span, copies, seed)
+    folder = Path(folder)
+    (folder / OFFSET_FILE).unlink(missing_ok=True)
+    spice.run(text, folder, "offset")
+    return read_offsets(folder / OFFSET_FILE, copies)
+
+
+def offset_tasks(record, netlist_path, span, samples, seed, folder=None):
+    """One task per deck of OFFSET_COPIES copies, keyed by its seed, in order."""
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise BenchError(f"no Monte Carlo of {samples!r} samples")
+    root = Path(folder) if folder else RUNS / "offset" / f"{span}_seed{seed}"
+    tasks = {}
+    for index, first in enumerate(range(0, samples, OFFSET_COPIES)):
+        copies, deck_seed = min(OFFSET_COPIES, samples - first), seed + index
+        tasks[f"seed{deck_seed}"] = (
+            lambda copies=copies, deck_seed=deck_seed:
+            offset_run(record, netlist_path, span, copies, deck_seed, root / f"seed{deck_seed}"))
+    return tasks
+
+
+def offset_samples(record, netlist_path, span, samples, seed, folder=None):
+    """Input offset of every sample in volts, tt, 27 C, IREF nominal, OUT at VCM."""
+    netlist_file(netlist_path)
+    conditions(record, span)
+    runs = parallel(offset_tasks(record, netlist_path, span, samples, seed, folder))
+    return np.concatenate(list(runs.values()))
