@@ -421,9 +421,12 @@ it.
 6. Cases from the measurements of the first whole-OTA sizing
 =============================================================
 
-The fourth review round measured the device tables and the first solver sizing against the kit.
-Its first finding concerns the tables, and the table below gives it with the runs that cover it.
-The later findings of that round come with the loaded-bandwidth, optimizer and feasibility work.
+The fourth review round measured the device tables and the first solver sizing against the kit,
+read the changed plan once more (34 to 38), and tried an independent sizing at the top of the span
+(39). The table below gives each finding with the test or run that covers it here, or the issue that
+will. Figures of the default sizing come from `make sizes` of the commit that closes the
+loaded-bandwidth issue (build/sizes.txt and build/sizes.json), and ngspice figures from
+tests/test_ota_ngspice.py on its netlist.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +464,122 @@ The later findings of that round come with the loaded-bandwidth, optimizer and f
        22.1 and 40.0 mV of the 200-sample Monte Carlo of finding 33 (18.18 and 38.70 mV before).
        The 15% comparisons of eta, Av, gm1, AI, gm and supply current with ngspice at eleven
        corners pass unchanged (tests/test_ota_ngspice.py).
+   * - 29
+     - The merit is the log of the factor by which each constraint misses, so the hopeless offset and
+       time-constant rows dominate it, and the one-knob walk keeps k at 0, though the gm-law probe
+       shows k near 3.5 cutting the slope error from 35% to 7%.
+     - medium
+     - Differential evolution with a fixed seed and count, a local polish and a ranking by priority
+       replace the one-knob walk.
+     - Not built yet: the optimizer issue (make search, the committed knob file and its reproduction
+       in CI, a short search that reaches the known optimum of a reduced problem).
+   * - 30
+     - At the smallest mirror multiplier each side of the output mirrors carries 2.4 uA at the bottom
+       of the span for a 50 uS target. A ratio sigma of 0.36% puts a PMOS mirror's pole near 4 MHz
+       there and near 12 MHz at the top with the same device.
+     - high
+     - The solver judges the loaded gm bandwidth at both span ends and prints each stage's dynamic
+       range (its linear range over its input-referred sigma) at both span ends and at the corners of
+       highest and lowest gm. The front of offset against bandwidth at the supply limit belongs to
+       the study.
+     - The dynamic-range table of build/sizes.txt, which CI prints with the constraint table: at the
+       bottom of the span the mirrors reach 102 to 106 and the DVA 24 to 35 against the 90 that
+       0.6 V of full scale and 20 mV of 3-sigma offset need together (tests/test_solver.py holds the
+       choice of corners in both orders). Not built yet: build/front.txt for both target gm values
+       (optimizer and feasibility issues).
+   * - 31
+     - In the first solver sizing the DVA's IREF sinks MA7 and MA8 gave 12.7 mV of the 38 mV sigma
+       at the bottom of the span, because their current error is compared with a pair current ten
+       times smaller than at the top.
+     - high
+     - The resistive DVA load (lever 2) removes the sinks, and a load current that partly follows ID
+       (k > 0) lowers IC3 / (ID/2).
+     - The offset of every device at the null (build/sizes.json, offset_devices_mv): the default
+       sizing's sinks give 8.1 mV of its 14.9 mV at tt, bottom of the span. Not built yet: lever 2
+       and its constraint table in the feasibility study.
+   * - 32
+     - An AC run of the first sizing's netlist into 0.5 pF gave 8.4 MHz at the top and 12.1 MHz at
+       the bottom (tt) against 6.5 and 3.6 MHz from the sum of node time constants. The loaded figure
+       was about 0.75 of the short-circuit one, because the OTA's own output capacitance takes a
+       share of the current.
+     - high
+     - The solver judges the loaded gm bandwidth from its network's AC response with the load on
+       OUT, held at VCM at DC only, at both span ends, both IREF ends, balanced drive and INP alone
+       at VCM and 0.6 V either side, at every corner (src/aegle_size/loaded.py). The time-constant
+       sum is printed as a diagnostic. The junction capacitance of multi-finger devices now follows
+       the kit's shared diffusions, which took 80 fF off OUT.
+     - tests/test_ota_ngspice.py, an AC run of the netlist at tt, both span ends, IREF 0.85, four
+       drives, within 15%. The default sizing reads 0 MHz in both, because the load takes only 0.519
+       to 0.542 of gm in the band (ngspice 0.551 to 0.577), and the -3 dB frequencies from that
+       share agree within 0.6% (0.778 to 0.964 MHz). tests/test_otabench.py holds a sizing of small
+       devices (tests/cases/ota_sizes.json) within 3 dB: 11.73 against 11.81 MHz at the top of the
+       span and 16.10 against 16.48 MHz at the bottom. tests/test_loaded.py checks the response of a
+       hand-built network against its formula and the band edge 3 dB either side.
+       aegle:solver:gm_bandwidth holds the row open. These figures are printed by
+       `pytest -rP -k "loaded or case_loaded" tests/test_ota_ngspice.py tests/test_otabench.py`.
+   * - 33
+     - At tt, 200 fixed-seed samples of the first sizing gave 22.1 mV against a predicted 18.2 mV at
+       the top of the span, and a threshold-only run the same, so the sensitivities were short.
+     - medium
+     - Each operating point is moved to the input null, and the network refers the current of each
+       device's threshold, current-factor, W and L terms, with the kit's own values, to the input.
+     - tests/test_ota_ngspice.py, a 200-sample Monte Carlo of mos_tt_mismatch (seed 1, tt, both
+       span ends) within 10%: 9.352 mV against 8.774 mV predicted at the top and 14.49 against
+       14.87 mV at the bottom, printed by `pytest -rP -k offset_sigma_prediction
+       tests/test_ota_ngspice.py`. At 200 samples a sigma has a standard error of 5%, so the bar is
+       two of them wide and the fixed seed makes the verdict repeat.
+   * - 34
+     - The gm_bandwidth row holds at the bottom of the span too, where the bound puts a PMOS mirror
+       near 4 MHz and, with the whole 4.5 mV on the mirrors and a 100 uS target, still only 18.9 MHz.
+     - high
+     - The plan states the bound at the bottom and at the corners of lowest gm, ranks the top of the
+       span first, and records three attempts at the bottom rows. A row out of reach stays printed
+       with its best figure and the work goes on to layout.
+     - The constraint table judges the loaded bandwidth at the bottom of the span at every corner.
+       Not built yet: the bottom front in build/front.txt (optimizer issue), the three recorded
+       attempts (feasibility issue) and the AC bench at the bottom of the span at tt_hot (whole-OTA
+       testbench issue).
+   * - 35
+     - With the cancel sources at exactly ID/2 the midpoint diode of the resistive load carries only
+       their error, so VB goes to a rail for one sign of it and above the pair's window for the
+       other.
+     - high
+     - A wide midpoint diode carries a constant current from an IREF sink, at least five times the
+       worst 3-sigma common-mode error, and the solver models VB_CM at both span ends.
+     - Not built yet: lever 2 in the feasibility study, with an operating point at both span ends and
+       eleven corners over 30 mismatch samples.
+   * - 36
+     - 1/RL does not follow ID, so the resistive load behaves as k = 0, where the gm-law probe gave a
+       34.8% slope error.
+     - high
+     - A diode-connected load carrying k ID sits in parallel with each resistor.
+     - Not built yet: the tuning bench with the resistive load at ff_cold and ss_hot (feasibility
+       issue).
+   * - 37
+     - Misses normalised by their limit stop at 100% for a lower bound but not for an upper one, so a
+       sizing with full scale 0 V ranks above one with 0.58 V at almost the same offset.
+     - high
+     - Symmetric log ratios, a zero on a lower bound scoring without limit, and a tier compared over
+       its sorted misses.
+     - Not built yet: the optimizer issue. Until then a figure of zero counts as 1% of its limit, and
+       a loaded bandwidth of zero counts by its own -3 dB frequency times its plateau's share of the
+       3 dB bound (tests/test_solver.py, both orders).
+   * - 38
+     - With a target gm of 100 uS, or tables moved by 10 to 45%, CI solves from knobs searched for
+       other inputs and stays green, since the misses already stand on pending.
+     - medium
+     - The knob file records content digests of the design inputs, the constraint set and the table
+       builder, and each row's predicted figure.
+     - Not built yet: the optimizer issue. Every design input now reaches its constraint, and
+       tests/test_solver.py changes tuning_span, linear_range_v and load_pf one at a time on the
+       default sizing and sees pair inversion, the bottom offset, the saturation margin, the load
+       swing and the load's share of gm move.
+   * - 39
+     - An independent sizing at the top of the span, 100 uS, five attempts, reached 35.1 MHz of loaded
+       bandwidth with 33.0 mV of offset (mean plus 3 sigma), and at 50 uS met 50 MHz only at 43 mV.
+     - high
+     - The ranking balances the top-of-span misses over sorted log ratios, the study draws the front
+       at the top and records its attempts, and rows that stay apart are printed unmet with their
+       best figures.
+     - The constraint table judges both rows at the top of the span. Not built yet: the front at the
+       top for 50 and 100 uS (optimizer and feasibility issues).

@@ -11,8 +11,8 @@ and sg13_hv_pmos, swept in ngspice at the process corners and temperatures of th
 chooses the common mode VCM, sizes the attenuator, the DVA with its loads and bias cancel devices,
 the transconductance pair, the three improved Wilson mirrors and the bias branches, and writes the
 netlist of every stage and of the top cell ota. The default sizing misses most of the solver's own
-constraints (offset, time constants, inversion, headroom, full scale and slope error), which is the
-known conflict of this architecture at 3.3 V. Each missed constraint stands open in signoff/pending,
+constraints (offset, loaded gm bandwidth, inversion, headroom, full scale and slope error), which is
+the known conflict of this architecture at 3.3 V. Each missed constraint stands open in signoff/pending,
 and the choice of architecture follows in the feasibility study.
 
 The first laid-out cell is the differential active attenuator, ota_attenuator. Its sizes come from
@@ -97,8 +97,9 @@ bottom of the span, and the tail of the transconductance pair and its width are 
 target gm. Four corners (tt, ss_hot, fs_cold and ff_cold, where the supply current is highest)
 screen each trial. A trial over 400 uA is taken only when every trial is. Otherwise the trial of least merit wins, and is then predicted at all eleven
 corners. The merit adds the misses: the log of the factor by which a figure misses its limit for
-currents, offsets, time constants, the inversion coefficient, the load swing, full scale and the
-slope error, and the shortfall over 0.1 V for margins and the overdrive floor.
+currents, offsets, the loaded gm bandwidth, the inversion coefficient, the load swing, full scale and
+the slope error, and the shortfall over 0.1 V for margins and the overdrive floor. A figure of zero
+counts as 1% of its limit.
 
 The constraints are listed below. Each is printed with its worst value, its margin and where it
 falls, and in build/sizes.txt with its value at every corner, a missed one marked with an asterisk.
@@ -109,7 +110,7 @@ falls, and in build/sizes.txt with its value at every corner, a missed one marke
 | supply_current | at most 400 uA, IBIAS and IREF included | every corner, top, IREF 0.85 and 1.15 |
 | offset_sigma | at most 4.5 mV (1 sigma) | every corner, both span ends |
 | offset_systematic | at most 1 mV | every corner, both span ends |
-| time_constants | at most 3.18 ns, the mean of the two signal paths' sums of R C | hot corners, both span ends |
+| gm_bandwidth | at least 50 MHz, the load's current over Vid within 3 dB of the DC short-circuit gm | every corner, both span ends, IREF 0.85 and 1.15, balanced drive and INP alone at VCM and 0.6 V either side |
 | dva_overdrive | DVA pair's Vgs - Vth at least eta 0.6 V / 0.624 | every corner, bottom of the span |
 | pair_inversion | inversion coefficient of both pairs at least 10 | every corner, bottom of the span |
 | saturation_margin | Vds - Vdsat at least 50 mV, the attenuator's triode devices aside | every corner, both span ends, IREF ends, balanced and single-ended drive at 0.6 V, OUT at VCM and 0.6 V either side |
@@ -118,10 +119,44 @@ falls, and in build/sizes.txt with its value at every corner, a missed one marke
 | full_scale | composed transfer of all four stages at least 0.6 V | the same cases, swept |
 | slope_error | gm at ten log-spaced IBIAS within 10% of a line through the origin | every corner, IREF 0.85, 1 and 1.15 |
 
+The design inputs set the conditions of these constraints as the table below gives. The embedded
+default's inputs are the specification's own conditions.
+
+| Input | Default | Sets |
+|---|---|---|
+| gm_top_us | 50 uS | gm_target, the transconductance pair's tail and width |
+| tuning_span | 10 | IBIAS at the bottom of the span (IBIAS_TOP / tuning_span), the ten gm-law points, the current at which the DVA pair is held to its floor |
+| linear_range_v | 0.6 V | the full_scale limit, the DVA overdrive floor, the Vid peaks of the margins and the load swing, OUT either side of VCM, INP of the single-ended AC conditions, each stage's error at full scale |
+| load_pf | 0.5 pF | the load of the gm bandwidth |
+| supply_v | 3.3 V | VDD |
+| common_mode_v | chosen | VCM, searched from 1.2 to 1.65 V unless given |
+
+The gm bandwidth is predicted as the specification defines its row (src/aegle_size/loaded.py). At
+each condition the network is linearised at the operating point of the composed sweep, OUT joins the
+solved nets in AC with the load to VSS, and the load's current over Vid is compared with the DC
+short-circuit gm of the same point, from 1 kHz to 100 GHz at 40 points per decade. The figure is the
+frequency at which this ratio leaves 3 dB of 1 after first coming within it. Far above the roll-off
+the overlap capacitances carry the input straight to the load and the ratio climbs back, so the
+search stops once the ratio has fallen to a tenth of its largest value, and a response that has not
+come within 3 dB by then gives 0. The OTA's own output capacitance takes its share of the current,
+so the plateau of the ratio (the share of gm that reaches the load in the band) and the -3 dB
+frequency from that plateau are recorded beside the figure. The judged figure includes the n-well
+junctions, and the schematic figure, which ngspice is compared with, leaves them out. The sum of
+node time constants along the two signal paths and the short-circuit bandwidth with OUT held are
+printed as diagnostics only.
+
+build/sizes.txt also gives the dynamic range of each stage at both span ends, at the corners of
+highest and lowest gm there. It is the Vid at which the stage's own departure from its small-signal
+line reaches the stage's share of the 5%, least over the conditions of the composed sweep, over the
+stage's input-referred offset sigma. The shares are 2.5% for the attenuator, 1% each for the DVA and
+the transconductance pair and 0.5% for the mirrors. 0.6 V of full scale and 20 mV of 3-sigma offset
+need a ratio of 0.6 V / 6.67 mV = 90 together.
+
 build/sizes.json holds the sizing and every prediction: eta, Av, gm1, AI, gm and the supply current
-at each corner and span end, the offset of each stage, each node's pole and time constant, the
-least margin of every device with its case, the DVA load currents, the full scale and each stage's
-share of the 5% in every case. A design that cannot be sized at all (no overdrive for the attenuator,
+at each corner and span end, the offset of each stage and of each mismatch term, each node's pole and
+time constant, the loaded gm bandwidth with its plateau in every AC condition, the least margin of
+every device with its case, the DVA load currents, the full scale, each stage's share of the 5% and
+its linear range in every case. A design that cannot be sized at all (no overdrive for the attenuator,
 no operating point) stops `make sizes` with one line naming the design file, the input and the
 reason, and leaves no sizing in build/.
 
@@ -149,6 +184,8 @@ that misses is listed in signoff/pending under misses:solver and runs as a stric
 | DVA load currents | the same | 15% |
 | full scale, OUT at VCM, IREF 0.85 | DC transfer, tt and ss_cold, both span ends, balanced and single-ended | 20% |
 | systematic offset | null of the same transfer, balanced | 0.25 mV |
+| loaded gm bandwidth, the load's share of gm in the band and the -3 dB frequency from that share, without the n-wells | AC run with OUT held at VCM by an inductor at DC only and the load on OUT, tt, both span ends, IREF 0.85, balanced drive and INP alone at VCM and 0.6 V either side | 15% |
+| offset sigma | one operating point of 25 copies of the OTA per seed, each closed on its own null, 200 samples of mos_tt_mismatch from seed 1, tt, both span ends | 10% |
 
 ### 2.1 Device tables
 
@@ -187,6 +224,14 @@ gm/Id from 3 to 19 /V, one point in four in triode. The limits are 5% for Id and
 and Cgg, and tests/test_accuracy.py holds every figure to them. A figure past its limit stands as a
 strict expected failure and a misses:tables:accuracy row in signoff/pending.
 
+The tables hold the junction capacitances of one finger. A device of several fingers shares its
+inner diffusions, so the network scales its cjd and cjs by the ratio of the kit's diffusion areas
+and perimeters for the drawn finger count to those of as many single fingers
+(tables.junction_scale). The bottom, isolation-edge and gate-edge parts are weighed as the kit's
+model card weighs them at 1.65 V of reverse bias. The factor on the drain is 0.53 (nmos) and 0.52
+(pmos) for any even count. The factor on the source is 1 for two fingers, whose sources lie at
+both outer ends, 0.69 and 0.68 for six and 0.55 for 38. tests/test_tables.py holds the scaled figures within 15% of ngspice for four devices.
+
 ### 2.2 Offset model
 
 The mismatch terms are read from the kit's model files when the solver runs
@@ -203,8 +248,10 @@ the terms as read.
 
 The relative sigma of a device's current at fixed terminal voltages is the root sum of squares of
 gm/Id times the threshold term, the current-factor term, sigma W / W times (1 + dln(Id)/dln(finger)),
-and dln(Id)/dL times sigma L, with both sensitivities read from the tables. The solver pushes that
-current across each device's channel and refers the output change to the input.
+and dln(Id)/dL times sigma L, with both sensitivities read from the tables. Each operating point is
+first moved to the input that nulls Io. The solver then pushes each term's current across each
+device's channel, refers the output change to the input through the network, and adds the terms and
+devices in quadrature.
 
 build/tables/mismatch.txt holds the model against a 1000-pair Monte Carlo of the kit's
 mos_tt_mismatch section (fixed seeds, diode-connected pairs, tt, 27 C) at three sizes, W/L of 1/0.5,
@@ -245,6 +292,30 @@ the margin sum, and misses offset (15.48 mV at ss_cold, bottom of the span), the
 pair inversion, saturation margin, full scale and slope error, each listed in signoff/pending. Its
 offset target sets areas that put the time-constant sum at 893 ns, and several devices at L = 20 um,
 beyond the kit's stated model range of 10 um.
+
+### 2.4 Loaded bandwidth and dynamic range of the default sizing
+
+With the loaded gm bandwidth judged in place of the time-constant sum, the search returns the same
+default sizing (`make sizes` at the commit that judges the loaded bandwidth, build/sizes.txt): VCM
+1.65 V, an offset target of 13.5 mV, a DVA tail of 30 uA and a transconductance pair tail of 65 uA.
+It never comes within 3 dB of gm. The output mirrors' drains, 380 and 240 um wide, take nearly half
+of Io from the 0.5 pF load, so the load receives 0.52 to 0.54 of gm in the band at tt, and the
+response falls 3 dB below that share at 0.78 to 1.1 MHz. Its offset sigma is 8.77 mV at tt, top of the span, and
+14.87 mV at the bottom, where the DVA's IREF sinks MA7 and MA8 give 8.1 mV. The table below gives
+the dynamic range of each stage at the corners of highest and lowest gm, against the 90 that full
+scale and offset need together.
+
+| Stage | Top, ff_cold | Top, ss_hot | Bottom, ff_cold | Bottom, ss_hot |
+|---|---|---|---|---|
+| attenuator | 171 | 152 | 171 | 152 |
+| DVA | 49.2 | 46.7 | 23.7 | 34.8 |
+| transconductance pair | 59.8 | 21.4 | 147 | 146 |
+| mirrors | 329 or more | 246 or more | 102 or more | 106 or more |
+
+The pair's linear range is least with OUT at VCM + 0.6 V, where its drain margin is gone, and the
+DVA's with INP alone driven, where the attenuator's even-order error moves VA. The sizes behind these
+figures are those of the netlist in netlist/, so tests/test_ota_ngspice.py measures the same
+circuit.
 
 ## 3. Tools
 
