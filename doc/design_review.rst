@@ -424,9 +424,9 @@ it.
 The fourth review round measured the device tables and the first solver sizing against the kit,
 read the changed plan once more (34 to 38), and tried an independent sizing at the top of the span
 (39). The table below gives each finding with the test or run that covers it here, or the issue that
-will. Figures of the default sizing come from `make sizes` of the commit that closes the
-loaded-bandwidth issue (build/sizes.txt and build/sizes.json), and ngspice figures from
-tests/test_ota_ngspice.py on its netlist.
+will. Figures of the default sizing come from `make sizes` at c58dd63 (build/sizes.txt and
+build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/test_otabench.py at
+88c3857 on its netlist.
 
 .. list-table::
    :header-rows: 1

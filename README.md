@@ -296,7 +296,7 @@ beyond the kit's stated model range of 10 um.
 ### 2.4 Loaded bandwidth and dynamic range of the default sizing
 
 With the loaded gm bandwidth judged in place of the time-constant sum, the search returns the same
-default sizing (`make sizes` at the commit that judges the loaded bandwidth, build/sizes.txt): VCM
+default sizing (`make sizes` at c58dd63, build/sizes.txt): VCM
 1.65 V, an offset target of 13.5 mV, a DVA tail of 30 uA and a transconductance pair tail of 65 uA.
 It never comes within 3 dB of gm. The output mirrors' drains, 380 and 240 um wide, take nearly half
 of Io from the 0.5 pF load, so the load receives 0.52 to 0.54 of gm in the band at tt, and the
