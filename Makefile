@@ -14,6 +14,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export TIMEFORMAT   := wall time %R s
 
 DESIGN  ?= design/ota.toml
+KNOBS   ?= $(dir $(DESIGN))$(basename $(notdir $(DESIGN))).knobs.json
 VIEWS   ?= netlist
 INPUTS  := build/design.toml
 TABLES  := build/tables/index.json
@@ -30,7 +31,7 @@ GDS     := build/gds/ota_attenuator.gds
 NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup tables mismatch sizes netlist layout signoff pytest test clean FORCE
+.PHONY: all setup tables mismatch search front sizes netlist layout signoff pytest test clean FORCE
 
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
@@ -85,14 +86,26 @@ $(MISMATCH): $(TABLES) src/aegle_size/mismatch.py
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-# The solver writes its best sizing with every missed constraint marked, and
-# fails only on inputs that cannot be sized at all.
+# make search runs differential evolution over the knobs, outside CI, and
+# writes them to $(KNOBS) for the design, to be committed. make sizes solves
+# from that file; it fails when the file was searched for other inputs or
+# when a rebuilt figure is worse than the recorded one, and writes the best
+# sizing with every missed constraint marked otherwise.
+SOLVER  := $(addprefix src/aegle_size/,solver.py predict.py sizing.py constraints.py report.py knobfile.py \
+                                       circuit.py ota.py attenuator.py design.py equation.py tables.py \
+                                       fullscale.py floorplan.py mismatch.py loaded.py)
+
+search: $(VENV)/ready $(INPUTS) $(TABLES)
+	time $(PYTHON) -m aegle_size.search build $(DESIGN)
+
+front: $(VENV)/ready $(INPUTS) $(TABLES)
+	time $(PYTHON) -m aegle_size.search build $(DESIGN) --front
+
 sizes: $(WHOLE)
 
-$(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) signoff/ota.limits.toml \
-          $(addprefix src/aegle_size/,solver.py circuit.py ota.py attenuator.py design.py \
-                                      equation.py tables.py fullscale.py floorplan.py mismatch.py loaded.py)
-	time $(PYTHON) -m aegle_size.solver build $(DESIGN)
+# A missing knob file is the solver's to report, after the design's own faults
+$(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) $(wildcard $(KNOBS)) signoff/ota.limits.toml $(SOLVER)
+	time $(PYTHON) -m aegle_size.solver build $(DESIGN) $(KNOBS)
 
 # ------------------------------------------------------------------------------
 # Netlist

@@ -42,6 +42,17 @@ def test_feedthrough_far_above_the_roll_off_is_not_the_band():
     assert loaded.band_edge(FREQUENCY, ratio) == pytest.approx(50e6, rel=0.02)
 
 
+def test_feedthrough_after_a_shallow_dip_is_not_the_band():
+    # the dip stays above a tenth of the plateau, yet the rise after it is
+    # the input fed straight through
+    ratio = one_pole(5e6, 0.68) + FREQUENCY / 1e9
+    assert ratio[np.argmin(ratio)] > loaded.ROLL_OFF * 0.68
+    assert loaded.band_edge(FREQUENCY, ratio) == 0.0
+    edge, top, own = loaded.shape(FREQUENCY, ratio)
+    assert top == pytest.approx(0.68, rel=0.01)
+    assert own == pytest.approx(5e6, rel=0.05)
+
+
 def test_peaking_past_3_db_ends_the_band():
     f = FREQUENCY
     ratio = one_pole(1e9) * (1 + 0.8 * np.exp(-np.log(f / 100e6) ** 2))

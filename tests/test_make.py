@@ -12,6 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 OTHER = "tests/cases/common_mode_1v4.toml"
+OTHER_KNOBS = "tests/cases/common_mode_1v4.knobs.json"
 NETLIST = "build/netlist/ota_attenuator.spice"
 PARAMS = "build/netlist/ota_attenuator.param"
 GDS = "build/gds/ota_attenuator.gds"
@@ -57,8 +58,7 @@ def built(project, name=NETLIST):
 
 def test_design_content_drives_the_build(project):
     # Each change of content runs the solver, so one project walks through
-    # the cases in turn. The way back to the default is the search over every
-    # common mode, which the default's own build already runs.
+    # the cases in turn. Each design brings its own knob file.
     assert make(project, "netlist").returncode == 0
     default = built(project)
     vcm = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
@@ -67,6 +67,7 @@ def test_design_content_drives_the_build(project):
     # a design file older than the netlist still counts
     design = project / "mine.toml"
     shutil.copy(project / OTHER, design)
+    shutil.copy(project / OTHER_KNOBS, project / "mine.knobs.json")
     past = (project / NETLIST).stat().st_mtime - 3600
     os.utime(design, (past, past))
     result = make(project, "netlist", DESIGN="mine.toml")
@@ -108,6 +109,15 @@ def test_design_that_cannot_be_sized_stops_make(project):
     assert result.returncode != 0
     assert "low_supply.toml: supply_v = 1.8" in result.stderr
     assert "Traceback" not in result.stderr
+    assert not (project / NETLIST).exists()
+
+
+def test_design_without_knobs_stops_make(project):
+    design = project / "unsearched.toml"
+    design.write_text((project / OTHER).read_text().replace("gm_top_us      = 50", "gm_top_us      = 60"))
+    result = make(project, "netlist", DESIGN="unsearched.toml")
+    assert result.returncode != 0
+    assert "unsearched.knobs.json: no knob file, run make search" in result.stderr
     assert not (project / NETLIST).exists()
 
 

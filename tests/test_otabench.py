@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import circuit, design, ota, otabench, solver, spice, tables
+from aegle_size import circuit, design, ota, otabench, predict, spice, tables
 from aegle_size.fullscale import analyse, read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -286,9 +286,9 @@ def test_loaded_bench_gm_meets_small_signal(case_netlist, tmp_path):
 @pytest.fixture(scope="module")
 def case_prediction():
     att, devices, record = ota.read(CASE_SIZES)
-    sizing = solver.Sizing(record["common_mode_v"], att, devices, {})
+    sizing = predict.Sizing(record["common_mode_v"], att, devices, {})
     models = circuit.Models(tables.shared(ROOT / "build" / "tables"), "tt", 27)
-    return solver.predict_corner(sizing, models, solver.setup_of(design.load()), full=False)
+    return predict.predict_corner(sizing, models, predict.setup_of(design.load()), full=False)
 
 
 @pytest.mark.parametrize("label", ["top/iref0.85/balanced", "top/iref0.85/inp+0.6",

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aegle_size import circuit, design, loaded, mismatch, ota, solver, tables
+from aegle_size import circuit, constraints, design, loaded, mismatch, ota, predict, report, solver, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "build" / "sizes.json"
@@ -23,7 +23,7 @@ PENDING = ROOT / "signoff" / "pending"
 # ------------------------------------------------------------------------------
 # Every value sits exactly on its limit, so each is met with zero margin.
 
-SETUP = solver.Setup({"top": 1.0, "bottom": 0.1}, 0.6, 0.5e-12, 3.3, 50.0, 50e6, 20.0)
+SETUP = predict.Setup({"top": 1.0, "bottom": 0.1}, 0.6, 0.5e-12, 3.3, 50.0, 50e6, 20.0)
 
 
 def corner(**changes):
@@ -35,10 +35,10 @@ def corner(**changes):
         "dva_inversion": 10.0,
         "pair_inversion": 10.0,
         "slope_error_pct": {"1": 10.0, "0.85": 10.0, "1.15": 10.0},
-        "margins_v": {"XDVA.MA1": (0.05, "case")},
-        "load_swing": {"case": 0.5},
-        "margin_sum_v": {"case": 0.1},
-        "full_scale_v": {"case": 0.6},
+        "margins_v": {"XDVA.MA1": (0.05, "top/case")},
+        "load_swing": {"top/case": 0.5},
+        "margin_sum_v": {"top/case": 0.1},
+        "full_scale_v": {"top/case": 0.6},
         "gm_bandwidth_mhz": {"top/iref0.85/balanced": 50.0, "bottom/iref1.15/inp+0.6": 50.0},
         "load_fraction": {"top/iref0.85/balanced": 0.9, "bottom/iref1.15/inp+0.6": 0.9},
         "own_bandwidth_mhz": {"top/iref0.85/balanced": 60.0, "bottom/iref1.15/inp+0.6": 60.0},
@@ -61,7 +61,7 @@ def by_name(found):
 
 
 def test_every_constraint_met_on_its_limit():
-    found = by_name(solver.constraints(prediction(), SETUP))
+    found = by_name(constraints.constraints(prediction(), SETUP))
     assert len(found) == 12
     assert all(item.met for item in found.values()), [item.name for item in found.values() if not item.met]
 
@@ -73,10 +73,10 @@ PAST = [
     ("gm_bandwidth", {"gm_bandwidth_mhz": {"top/iref0.85/balanced": 50.0, "bottom/iref1.15/inp+0.6": 49.999}}),
     ("dva_overdrive", {"dva_overdrive_v": 0.312 * 0.6 / 0.624 - 0.001}),
     ("pair_inversion", {"pair_inversion": 9.99}),
-    ("saturation_margin", {"margins_v": {"XDVA.MA1": (0.049, "case")}}),
-    ("load_swing", {"load_swing": {"case": 0.501}}),
-    ("margin_sum", {"margin_sum_v": {"case": 0.099}}),
-    ("full_scale", {"full_scale_v": {"case": 0.599}}),
+    ("saturation_margin", {"margins_v": {"XDVA.MA1": (0.049, "top/case")}}),
+    ("load_swing", {"load_swing": {"top/case": 0.501}}),
+    ("margin_sum", {"margin_sum_v": {"top/case": 0.099}}),
+    ("full_scale", {"full_scale_v": {"top/case": 0.599}}),
     ("slope_error", {"slope_error_pct": {"1": 10.0, "0.85": 10.01, "1.15": 10.0}}),
 ]
 
@@ -84,7 +84,7 @@ PAST = [
 @pytest.mark.parametrize("name, changes", PAST, ids=[name for name, _ in PAST])
 def test_just_past_a_limit_is_missed_there(name, changes):
     corners = {"tt": corner(), "ss_hot": corner(**changes)}
-    found = by_name(solver.constraints(corners, SETUP))
+    found = by_name(constraints.constraints(corners, SETUP))
     assert not found[name].met
     assert found[name].missed == ["ss_hot"]
     assert found[name].where.startswith("ss_hot")
@@ -94,14 +94,14 @@ def test_just_past_a_limit_is_missed_there(name, changes):
 @pytest.mark.parametrize("gm, met", [(55.0, True), (55.01, False), (44.99, False), (45.0, True)])
 def test_gm_target_either_side(gm, met):
     corners = {"tt": corner(**{"spans/top/gm_us": gm}), "ss_hot": corner()}
-    assert by_name(solver.constraints(corners, SETUP))["gm_target"].met is met
+    assert by_name(constraints.constraints(corners, SETUP))["gm_target"].met is met
 
 
 @pytest.mark.parametrize("first, second", [(4.6, 5.0), (5.0, 4.6)])
 def test_worst_corner_in_either_order(first, second):
     corners = {"tt": corner(), "tt_hot": corner(**{"spans/top/offset_sigma_mv": first}),
                "ss_hot": corner(**{"spans/bottom/offset_sigma_mv": second})}
-    found = by_name(solver.constraints(corners, SETUP))["offset_sigma"]
+    found = by_name(constraints.constraints(corners, SETUP))["offset_sigma"]
     worst = "tt_hot top" if first > second else "ss_hot bottom"
     assert found.worst == max(first, second)
     assert found.where == worst
@@ -110,16 +110,16 @@ def test_worst_corner_in_either_order(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.04, 0.02), (0.02, 0.04)])
 def test_least_margin_in_either_order(first, second):
-    item = corner(margins_v={"XDVA.MA1": (first, "a"), "XPAIR.MI1": (second, "b")})
-    found = by_name(solver.constraints({"tt": item, "ss_hot": corner()}, SETUP))["saturation_margin"]
+    item = corner(margins_v={"XDVA.MA1": (first, "top/a"), "XPAIR.MI1": (second, "bottom/b")})
+    found = by_name(constraints.constraints({"tt": item, "ss_hot": corner()}, SETUP))["saturation_margin"]
     assert found.worst == min(first, second)
-    assert found.where == ("tt XPAIR.MI1 b" if second < first else "tt XDVA.MA1 a")
+    assert found.where == ("tt XPAIR.MI1 bottom/b" if second < first else "tt XDVA.MA1 top/a")
 
 
 @pytest.mark.parametrize("first, second", [(20.0, 30.0), (30.0, 20.0)])
 def test_least_bandwidth_in_either_order(first, second):
     item = corner(gm_bandwidth_mhz={"top/iref0.85/balanced": first, "bottom/iref0.85/inp-0.6": second})
-    found = by_name(solver.constraints({"tt": corner(), "ff_cold": item}, SETUP))["gm_bandwidth"]
+    found = by_name(constraints.constraints({"tt": corner(), "ff_cold": item}, SETUP))["gm_bandwidth"]
     assert found.worst == min(first, second)
     assert found.where == ("ff_cold top/iref0.85/balanced" if first < second else "ff_cold bottom/iref0.85/inp-0.6")
     assert found.missed == ["ff_cold"]
@@ -127,7 +127,7 @@ def test_least_bandwidth_in_either_order(first, second):
 
 def test_bandwidth_judged_at_every_corner():
     corners = {"tt": corner(gm_bandwidth_mhz={"top/iref0.85/balanced": 10.0}), "ss_hot": corner()}
-    assert by_name(solver.constraints(corners, SETUP))["gm_bandwidth"].missed == ["tt"]
+    assert by_name(constraints.constraints(corners, SETUP))["gm_bandwidth"].missed == ["tt"]
 
 
 @pytest.mark.parametrize("path", ["spans/bottom/offset_sigma_mv", "gm_bandwidth_mhz"])
@@ -139,69 +139,127 @@ def test_prediction_missing_a_figure_fails(path):
         target = target[key]
     del target[last]
     with pytest.raises(KeyError):
-        solver.constraints({"tt": item, "ss_hot": corner()}, SETUP)
+        constraints.constraints({"tt": item, "ss_hot": corner()}, SETUP)
 
 
 def test_prediction_without_a_bandwidth_condition_fails():
     with pytest.raises(ValueError):
-        solver.constraints({"tt": corner(gm_bandwidth_mhz={})}, SETUP)
+        constraints.constraints({"tt": corner(gm_bandwidth_mhz={})}, SETUP)
 
 
 def test_constraints_follow_the_linear_range():
-    narrow = solver.Setup({"top": 1.0, "bottom": 0.1}, 0.3, 0.5e-12, 3.3, 50.0, 50e6, 20.0)
-    item = corner(full_scale_v={"case": 0.45})
-    wide = by_name(solver.constraints({"tt": item}, SETUP))
-    narrowed = by_name(solver.constraints({"tt": item}, narrow))
+    narrow = predict.Setup({"top": 1.0, "bottom": 0.1}, 0.3, 0.5e-12, 3.3, 50.0, 50e6, 20.0)
+    item = corner(full_scale_v={"top/case": 0.45})
+    wide = by_name(constraints.constraints({"tt": item}, SETUP))
+    narrowed = by_name(constraints.constraints({"tt": item}, narrow))
     assert not wide["full_scale"].met and narrowed["full_scale"].met
     assert narrowed["dva_overdrive"].margin > wide["dva_overdrive"].margin
 
 
-def test_merit_counts_each_ratio_by_its_factor():
-    corners = {"tt": corner(), "ss_hot": corner(supply_ua=440.0, pair_inversion=5.0)}
-    assert solver.merit(solver.constraints(corners, SETUP)) == pytest.approx(math.log(1.1) + math.log(2.0))
+# ------------------------------------------------------------------------------
+# Ranking
+# ------------------------------------------------------------------------------
+
+def tiers_of(**changes):
+    return constraints.tiers(constraints.constraints({"tt": corner(), "ss_hot": corner(**changes)}, SETUP))
 
 
-def test_merit_counts_a_zero_figure_at_its_floor():
-    corners = {"tt": corner(), "ss_hot": corner(full_scale_v={"case": 0.0})}
-    assert solver.merit(solver.constraints(corners, SETUP)) == pytest.approx(math.log(1 / solver.RATIO_FLOOR))
+def test_ratio_scores_by_its_log():
+    found = tiers_of(supply_ua=440.0, pair_inversion=5.0)
+    assert found["top"] == pytest.approx([math.log(1.1)])
+    assert found["bottom"] == pytest.approx([math.log(2.0)])
 
 
-def test_merit_counts_margins_in_volts():
-    corners = {"tt": corner(), "ss_hot": corner(margins_v={"XDVA.MA1": (0.03, "case")})}
-    assert solver.merit(solver.constraints(corners, SETUP)) == pytest.approx(0.02 / 0.1)
+def test_zero_on_a_lower_bound_scores_without_limit():
+    assert tiers_of(full_scale_v={"top/case": 0.0})["top"] == [math.inf]
+
+
+def test_margin_scores_by_its_shortfall_in_volts():
+    assert tiers_of(margins_v={"XDVA.MA1": (0.03, "bottom/case")})["bottom"] == pytest.approx([0.2])
+
+
+def test_gm_target_scores_past_its_tolerance():
+    assert tiers_of(**{"spans/top/gm_us": 50.0})["top"] == []
+    found = constraints.tiers(constraints.constraints({"tt": corner(**{"spans/top/gm_us": 60.0})}, SETUP))
+    assert found["top"] == pytest.approx([math.log(1.2) - math.log(1.1)])
+
+
+def test_sizing_that_meets_everything_has_no_misses():
+    found = constraints.constraints(prediction(), SETUP)
+    assert constraints.tiers(found) == {"top": [], "bottom": []}
+    assert constraints.scalar(found) == pytest.approx(400.0 / 1e3)
+
+
+def sizing_a_b():
+    # A is dead at full scale with 60 mV of offset, B reaches 0.58 V with 61 mV
+    a = corner(full_scale_v={"top/case": 0.0}, **{"spans/top/offset_sigma_mv": 60.0})
+    b = corner(full_scale_v={"top/case": 0.58}, **{"spans/top/offset_sigma_mv": 61.0})
+    return [constraints.constraints({"tt": item}, SETUP) for item in (a, b)]
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_merit_weighs_a_zero_bandwidth_by_its_response(order):
+def test_live_stage_ranks_above_a_dead_one(order):
+    found = [sizing_a_b()[k] for k in order]
+    by_key = min(range(2), key=lambda k: constraints.key(found[k]))
+    by_scalar = min(range(2), key=lambda k: constraints.scalar(found[k]))
+    assert order[by_key] == 1 and order[by_scalar] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_top_of_the_span_ranks_first(order):
+    # the same miss at the bottom ranks above it at the top
+    shapes = [corner(**{"spans/top/offset_sigma_mv": 9.0}), corner(**{"spans/bottom/offset_sigma_mv": 9.0})]
+    found = [constraints.constraints({"tt": shapes[k]}, SETUP) for k in order]
+    best = min(range(2), key=lambda k: constraints.key(found[k]))
+    assert order[best] == 1
+    assert order[min(range(2), key=lambda k: constraints.scalar(found[k]))] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_tier_compares_its_sorted_misses_largest_first(order):
+    # [log 3, log 1.2] ranks above [log 3.3]
+    shapes = [corner(**{"spans/top/offset_sigma_mv": 13.5}),
+              corner(**{"spans/top/offset_sigma_mv": 4.5 * 3.3})]
+    shapes[0]["spans"]["top"]["offset_systematic_mv"] = 1.2
+    found = [constraints.constraints({"tt": shapes[k]}, SETUP) for k in order]
+    assert order[min(range(2), key=lambda k: constraints.key(found[k]))] == 0
+    assert order[min(range(2), key=lambda k: constraints.scalar(found[k]))] == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_over_supply_ranks_last(order):
+    shapes = [corner(supply_ua=400.01), corner(full_scale_v={"top/case": 0.0})]
+    found = [constraints.constraints({"tt": shapes[k]}, SETUP) for k in order]
+    assert order[min(range(2), key=lambda k: constraints.key(found[k]))] == 1
+    assert order[min(range(2), key=lambda k: constraints.scalar(found[k]))] == 1
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_zero_bandwidth_ranks_by_its_response(order):
     # neither comes within 3 dB; the one that brings more of gm to the load
     # over a wider band ranks better
     label = "top/iref0.85/balanced"
     shapes = [(0.3, 0.6), (0.55, 1.0)]
-    merits = []
+    found = []
     for fraction, own in (shapes[k] for k in order):
         item = corner(gm_bandwidth_mhz={label: 0.0}, load_fraction={label: fraction}, own_bandwidth_mhz={label: own})
-        found = solver.constraints({"tt": corner(), "ss_hot": item}, SETUP)
-        assert by_name(found)["gm_bandwidth"].worst == 0.0
-        merits.append(solver.merit(found))
+        found.append(constraints.constraints({"tt": item}, SETUP))
+        assert by_name(found[-1])["gm_bandwidth"].worst == 0.0
     better = order.index(1)
-    assert merits[better] < merits[1 - better]
-    assert merits[better] == pytest.approx(math.log(50.0 / (1.0 * 0.55 / loaded.WITHIN)))
-
-
-def test_merit_of_a_sizing_that_meets_everything_is_zero():
-    assert solver.merit(solver.constraints(prediction(), SETUP)) == 0.0
+    assert min(range(2), key=lambda k: constraints.key(found[k])) == better
+    assert constraints.tiers(found[better])["top"] == pytest.approx([math.log(50.0 / (1.0 * 0.55 / loaded.WITHIN))])
 
 
 # ------------------------------------------------------------------------------
 # Figures of a transfer
 # ------------------------------------------------------------------------------
-GRID = solver.sweep_grid(0.6)
+GRID = predict.sweep_grid(0.6)
 
 
 def test_sweep_grids_of_a_linear_range():
     assert GRID == pytest.approx(np.arange(-45, 46) * 0.02, abs=1e-12)
-    assert solver.peaks_grid(0.3) == pytest.approx([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3], abs=1e-12)
-    assert 0.3 in solver.sweep_grid(0.3) and -0.3 in solver.sweep_grid(0.3)
+    assert predict.peaks_grid(0.3) == pytest.approx([-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3], abs=1e-12)
+    assert 0.3 in predict.sweep_grid(0.3) and -0.3 in predict.sweep_grid(0.3)
 
 
 @pytest.mark.parametrize("low, high", [(4.0, 1.0), (1.0, 4.0)])
@@ -209,7 +267,7 @@ def test_linear_range_is_the_nearer_side(low, high):
     # a departure a Vid^2 reaches its share at sqrt(share / a), either side
     vid = GRID
     deviation = np.where(vid > 0, high, low) * vid ** 2
-    found, bounded = solver.linear_range(vid, deviation, 0.01)
+    found, bounded = predict.linear_range(vid, deviation, 0.01)
     assert found == pytest.approx(math.sqrt(0.01 / max(low, high)), abs=0.002)
     assert not bounded
 
@@ -218,14 +276,14 @@ def test_linear_range_is_the_nearer_side(low, high):
 def test_linear_range_either_side_of_the_sweep_end(share, inside):
     # the departure at the sweep's end, 0.9 V, is exactly 0.1
     deviation = 0.1 * (GRID / 0.9) ** 2
-    found, bounded = solver.linear_range(GRID, deviation, share)
+    found, bounded = predict.linear_range(GRID, deviation, share)
     assert bounded is not inside
     assert bool(found < 0.9) is inside
 
 
 def test_linear_range_skips_the_null():
     deviation = 0.5 * np.abs(GRID) ** 0.1 * (np.abs(GRID) < 0.015) + GRID ** 2
-    assert solver.linear_range(GRID, deviation, 0.01)[0] == pytest.approx(0.1, abs=0.002)
+    assert predict.linear_range(GRID, deviation, 0.01)[0] == pytest.approx(0.1, abs=0.002)
 
 
 @pytest.mark.parametrize("vid, deviation, share, message", [
@@ -235,8 +293,8 @@ def test_linear_range_skips_the_null():
     (GRID, GRID ** 2, 0.0, "not positive"),
 ], ids=["nan", "falling", "shape", "share"])
 def test_garbled_linear_range_fails(vid, deviation, share, message):
-    with pytest.raises(solver.SolverError, match=message):
-        solver.linear_range(vid, deviation, share)
+    with pytest.raises(predict.SolverError, match=message):
+        predict.linear_range(vid, deviation, share)
 
 
 def dynamic_corner(gm_top, gm_bottom, range_v=0.3, scales=(1.0, 2.0)):
@@ -247,7 +305,7 @@ def dynamic_corner(gm_top, gm_bottom, range_v=0.3, scales=(1.0, 2.0)):
                                                                   "XP1.MW1": 1.0, "XN.MW1": 1.0}}
         for condition, scale in zip("ab", scales):
             item["linear_range_v"][f"{span}/{condition}"] = {
-                stage: {"volts": range_v * scale, "bounded": False} for stage in solver.STAGE_SHARES}
+                stage: {"volts": range_v * scale, "bounded": False} for stage in predict.STAGE_SHARES}
     return item
 
 
@@ -257,7 +315,7 @@ def test_dynamic_range_at_the_corners_of_highest_and_lowest_gm(order, scales):
     gm = {"ff_cold": (60.0, 6.5), "ss_hot": (40.0, 4.0)}
     corners = {name: dynamic_corner(*gm[name], range_v=(0.3 if name == "ff_cold" else 0.2) / min(scales),
                                     scales=scales) for name in order}
-    found = solver.dynamic_ranges(corners, SETUP)
+    found = report.dynamic_ranges(corners, SETUP)
     picked = {(row["span"], row["gm"]): row["corner"] for row in found["rows"]}
     assert picked == {("top", "highest"): "ff_cold", ("top", "lowest"): "ss_hot",
                       ("bottom", "highest"): "ff_cold", ("bottom", "lowest"): "ss_hot"}
@@ -272,8 +330,8 @@ def test_dynamic_range_of_a_stage_without_mismatch_fails():
     item = dynamic_corner(50.0, 5.0)
     for span in ("top", "bottom"):
         del item["spans"][span]["offset_devices_mv"]["XATT.M1PA"]
-    with pytest.raises(solver.SolverError, match="attenuator has no offset sigma"):
-        solver.dynamic_ranges({"tt": item}, SETUP)
+    with pytest.raises(predict.SolverError, match="attenuator has no offset sigma"):
+        report.dynamic_ranges({"tt": item}, SETUP)
 
 
 def test_slope_error_by_hand():
@@ -281,7 +339,7 @@ def test_slope_error_by_hand():
     gm = np.array([1.0, 3.0])
     fit = (1 * 1 + 2 * 3) / (1 + 4)
     expected = 100 * max(abs(1 - fit) / fit, abs(3 - 2 * fit) / (2 * fit))
-    assert solver.slope_error_pct(ibias, gm) == pytest.approx(expected)
+    assert predict.slope_error_pct(ibias, gm) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("offset", [0.0, 0.004, -0.01])
@@ -292,7 +350,7 @@ def test_full_scale_of_a_tanh_from_its_null(offset):
     expected = 0.3930 * 0.5
     # the slope fitted over eight steps each side reads a little low, which can
     # move the trip one step out
-    assert solver.full_scale(vid, io) == pytest.approx(expected, abs=0.03)
+    assert predict.full_scale(vid, io) == pytest.approx(expected, abs=0.03)
 
 
 def test_full_scale_through_a_look_up_ripple():
@@ -300,11 +358,11 @@ def test_full_scale_through_a_look_up_ripple():
     # must not trip the 5% test near the null
     vid = GRID
     io = np.tanh(vid / 0.5) + 0.02 * 0.05 / (2 * np.pi) * np.sin(2 * np.pi * vid / 0.05)
-    assert solver.full_scale(vid, io) == pytest.approx(0.3930 * 0.5, abs=0.03)
+    assert predict.full_scale(vid, io) == pytest.approx(0.3930 * 0.5, abs=0.03)
 
 
 def test_full_scale_of_a_flat_transfer_is_zero():
-    assert solver.full_scale(GRID, np.ones_like(GRID)) == 0.0
+    assert predict.full_scale(GRID, np.ones_like(GRID)) == 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -317,7 +375,7 @@ def record():
 
 
 def test_common_mode_chosen_within_its_range(record):
-    low, high = solver.VCM_RANGE
+    low, high = predict.VCM_RANGE
     assert low <= record["common_mode_v"] <= high
 
 
@@ -362,7 +420,7 @@ def test_offset_counts_more_than_the_threshold(record):
 
 def test_time_constant_sum_is_the_mean_of_both_paths(record):
     taus = {net: value["tau_ns"] for net, value in record["poles"]["top"].items()}
-    expected = (sum(taus[net] for net in solver.PATH_P) + sum(taus[net] for net in solver.PATH_N)) / 2
+    expected = (sum(taus[net] for net in predict.PATH_P) + sum(taus[net] for net in predict.PATH_N)) / 2
     assert record["predicted"]["tt"]["top"]["tau_sum_ns"] == pytest.approx(expected)
 
 
@@ -413,7 +471,7 @@ def test_default_inputs_are_the_specification_conditions_by_value():
     assert sorted(rows["gm_bandwidth"]["at"]["input_delta_v"]) == [-DEFAULT.linear_range_v, 0.0,
                                                                      DEFAULT.linear_range_v]
     assert sorted(rows["gm_bandwidth"]["at"]["ibias_fraction"]) == [1 / DEFAULT.tuning_span, 1.0]
-    assert sorted(rows["gm_bandwidth"]["at"]["iref_fraction"]) == list(solver.IREF_WINDOW)
+    assert sorted(rows["gm_bandwidth"]["at"]["iref_fraction"]) == list(predict.IREF_WINDOW)
     assert f"a {DEFAULT.load_pf:g} pF load" in rows["gm_bandwidth"]["about"]
     corners = tomllib.loads(design.LIMITS.read_text())["corner"]
     assert {corner["vdd"] for corner in corners} == {DEFAULT.supply_v}
@@ -421,24 +479,24 @@ def test_default_inputs_are_the_specification_conditions_by_value():
 
 def test_setup_follows_the_design_inputs():
     changed = design.Design(**{**DEFAULT.__dict__, "tuning_span": 20.0, "linear_range_v": 0.3, "load_pf": 5.0})
-    setup = solver.setup_of(changed)
+    setup = predict.setup_of(changed)
     assert setup.spans == {"top": 1.0, "bottom": 0.05}
     assert setup.linear_range_v == 0.3
     assert setup.load_f == pytest.approx(5e-12, rel=1e-12, abs=0)
-    assert solver.setup_of(DEFAULT).bandwidth_hz == 50e6
+    assert predict.setup_of(DEFAULT).bandwidth_hz == 50e6
 
 
 @pytest.fixture(scope="module")
 def screened():
     att, devices, record = ota.read(RECORD)
-    sizing = solver.Sizing(record["common_mode_v"], att, devices, record["currents"])
+    sizing = predict.Sizing(record["common_mode_v"], att, devices, record["currents"])
     models = circuit.Models(tables.shared(ROOT / "build" / "tables"), "tt", 27)
 
     def run(**changes):
         inputs = design.Design(**{**DEFAULT.__dict__, **changes})
-        setup = solver.setup_of(inputs)
-        item = solver.predict_corner(sizing, models, setup, full=False)
-        return item, by_name(solver.constraints({"tt": item}, setup))
+        setup = predict.setup_of(inputs)
+        item = predict.predict_corner(sizing, models, setup, full=False)
+        return item, by_name(constraints.constraints({"tt": item}, setup))
     return run
 
 

@@ -44,31 +44,47 @@ def band_edge(frequency, ratio):
     """Frequency at which ratio leaves 3 dB of 1 after first coming within it, in Hz.
 
     ratio is |I(load)| / (|Vid| gm at DC). The crossing is interpolated in
-    log-log between the last point within 3 dB and the next one. Far above
-    the roll-off the gate-drain capacitances carry the input straight to the
-    load and the ratio climbs again, so the search stops once the ratio has
-    fallen to ROLL_OFF of its largest value so far: a response that has
-    not come within 3 dB by then gives 0. One still within 3 dB at the
-    sweep's end, or one that neither came within 3 dB nor rolled off, is
-    undecided and raises.
+    log-log between the last point within 3 dB and the next one. A response
+    that rolls off (see roll_off) before it comes within 3 dB gives 0. One
+    still within 3 dB at the sweep's end, or one that neither came within
+    3 dB nor rolled off, is undecided and raises.
     """
     frequency, ratio = checked(frequency, ratio)
     band = first_band(frequency, ratio)
     return 0.0 if band is None else crossing(frequency, ratio, band[1] - 1)
 
 
+def roll_off(ratio):
+    """Index at which the response has rolled off, or None.
+
+    Far above the roll-off the gate-drain capacitances carry the input
+    straight to the load and the ratio climbs again, so the response counts
+    as rolled off once it has fallen to ROLL_OFF of its largest value so
+    far, or once it rises again after falling 3 dB below that value.
+    """
+    largest, falling = 0.0, False
+    for k, value in enumerate(ratio):
+        if falling and value > ratio[k - 1]:
+            return k
+        largest = max(largest, value)
+        if value < ROLL_OFF * largest:
+            return k
+        falling = falling or value < WITHIN * largest
+    return None
+
+
 def first_band(frequency, ratio):
     """(first, past) indices of the first stretch within 3 dB, or None if the ratio rolls off first."""
     inside = (ratio >= WITHIN) & (ratio <= 1 / WITHIN)
-    first, largest = None, 0.0
+    end = roll_off(ratio)
+    first = None
     for k in range(len(frequency)):
         if inside[k]:
             first = k if first is None else first
             continue
         if first is not None:
             return first, k
-        largest = max(largest, ratio[k])
-        if ratio[k] < ROLL_OFF * largest:
+        if end is not None and k >= end:
             return None
     if first is not None:
         raise BandError(f"still within 3 dB at the sweep's end, {frequency[-1]:.4g} Hz")
@@ -78,12 +94,10 @@ def first_band(frequency, ratio):
 def plateau(frequency, ratio):
     """Largest ratio before the roll-off: the share of gm that reaches the load in the band."""
     frequency, ratio = checked(frequency, ratio)
-    largest = 0.0
-    for value in ratio:
-        if value < ROLL_OFF * largest:
-            return largest
-        largest = max(largest, value)
-    raise BandError(f"no roll-off by the sweep's end, {frequency[-1]:.4g} Hz")
+    end = roll_off(ratio)
+    if end is None:
+        raise BandError(f"no roll-off by the sweep's end, {frequency[-1]:.4g} Hz")
+    return float(np.max(ratio[:end]))
 
 
 def shape(frequency, ratio):

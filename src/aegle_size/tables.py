@@ -840,6 +840,14 @@ class Tables:
 LOADED = {}
 
 
+def configuration():
+    """The builder's grids, devices and corners, for the knob file's digest."""
+    return {"devices": DEVICES, "corners": list(CORNERS), "temperatures": list(TEMPERATURES),
+            "width_um": WIDTH_UM, "lengths_um": list(LENGTHS_UM), "vgs": [VGS_STEP, VGS_MAX],
+            "vds": [VDS_STEP, VDS_MAX], "vsb": [float(value) for value in VSB], "fingers_um": list(FINGERS_UM),
+            "finger_vsb": list(FINGER_VSB), "finger_vds": list(FINGER_VDS), "quantities": QUANTITIES}
+
+
 def shared(folder=DEFAULT_DIR):
     """The tables of a folder, loaded once per process and inherited by its forks."""
     key = str(Path(folder).resolve())
