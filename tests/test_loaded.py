@@ -62,13 +62,33 @@ def test_peaking_past_3_db_ends_the_band():
 
 
 def test_shape_of_a_response_within_3_db():
-    # the band's own largest ratio and the figure itself; peaking and the
-    # feedthrough above it leave no roll-off to read a plateau from
+    # the plateau and its own edge are read from the roll-off as for a
+    # response outside 3 dB, so the two agree at the bound
     f = FREQUENCY
-    ratio = one_pole(1e9) * (1 + 0.8 * np.exp(-np.log(f / 100e6) ** 2)) + f / 3e9
+    ratio = one_pole(1e9) * (1 + 0.8 * np.exp(-np.log(f / 100e6) ** 2)) + f / 3e11
     edge, top, own = loaded.shape(f, ratio)
-    assert edge == own == loaded.band_edge(f, ratio)
-    assert loaded.WITHIN <= top <= 1 / loaded.WITHIN
+    assert edge == loaded.band_edge(f, ratio) > 0
+    assert top == pytest.approx(float(np.max(ratio[:loaded.roll_off(ratio)])))
+    assert own == loaded.band_edge(f, ratio / top)
+
+
+def test_shape_of_a_peak_into_feedthrough():
+    # the peak never falls 3 dB before the feedthrough takes over, so the
+    # band's own largest ratio and the figure stand in
+    f = FREQUENCY
+    ratio = one_pole(1e9) * (1 + 1.5 * np.exp(-np.log(f / 100e6) ** 2)) + f / 1e8
+    assert loaded.roll_off(ratio) is None
+    edge, top, own = loaded.shape(f, ratio)
+    assert edge == own == loaded.band_edge(f, ratio) > 0
+    assert top <= 1 / loaded.WITHIN
+
+
+@pytest.mark.parametrize("plateau", [0.7072, 0.7070])
+def test_own_edge_either_side_of_3_db(plateau):
+    # the own edge does not jump where the figure does
+    edge, top, own = loaded.shape(FREQUENCY, one_pole(20e6, plateau))
+    assert (edge > 0) is (plateau > loaded.WITHIN)
+    assert own == pytest.approx(20e6, rel=0.005)
 
 
 def test_plateau_and_own_edge():

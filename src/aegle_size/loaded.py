@@ -103,18 +103,22 @@ def plateau(frequency, ratio):
 def shape(frequency, ratio):
     """The figure, the plateau and the -3 dB frequency from the plateau.
 
-    A response within 3 dB gives the largest ratio of its band as the
-    plateau and the figure itself as its own edge. One that never comes
-    within 3 dB has rolled off, so its plateau is the largest ratio before
-    that and its own edge is where it falls 3 dB below it.
+    The plateau is the largest ratio before the roll-off and the own edge
+    is where the ratio falls 3 dB below it, whether or not the response
+    comes within 3 dB of gm. A response that peaks into its feedthrough
+    without rolling off has neither, so its plateau is the largest ratio
+    of its band and its own edge the figure.
     """
     frequency, ratio = checked(frequency, ratio)
-    band = first_band(frequency, ratio)
-    if band is not None:
-        edge = crossing(frequency, ratio, band[1] - 1)
-        return edge, float(np.max(ratio[band[0]:band[1]])), edge
-    top = plateau(frequency, ratio)
-    return 0.0, top, band_edge(frequency, ratio / top) if top > 0 else 0.0
+    edge = band_edge(frequency, ratio)
+    end = roll_off(ratio)
+    if end is None:
+        if edge == 0:
+            raise BandError(f"no roll-off by the sweep's end, {frequency[-1]:.4g} Hz")
+        first, past = first_band(frequency, ratio)
+        return edge, float(np.max(ratio[first:past])), edge
+    top = float(np.max(ratio[:end]))
+    return edge, top, band_edge(frequency, ratio / top) if top > 0 else 0.0
 
 
 def crossing(frequency, ratio, last):
