@@ -120,3 +120,11 @@ def test_fixed_common_mode_leaves_vcm_out_of_the_search():
     assert "vcm_v" not in sizing.knob_names(fixed)
     assert "vcm_v" in sizing.knob_names(DEFAULT)
     assert sizing.common_mode(sizing.KNOBS, fixed) == 1.4
+
+
+def test_search_starts_from_the_knobs_given():
+    start = dict(sizing.KNOBS, it_ua=85.0, id_ua=45.0)
+    trials = search.Trials(toy_context(), task=toy_task, workers=1)
+    search.minimise(trials, seed=3, population=2, generations=0, polish=0, start=start)
+    first = dict(trials.order[0])
+    assert (first["it_ua"], first["id_ua"]) == (85.0, 45.0)

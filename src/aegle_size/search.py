@@ -130,17 +130,19 @@ def unused(vector):
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
-def minimise(trials, seed=SEED, population=POPULATION, generations=GENERATIONS, polish=POLISH):
+def minimise(trials, seed=SEED, population=POPULATION, generations=GENERATIONS, polish=POLISH, start=None):
     """Differential evolution with a fixed seed and count, then a Nelder-Mead polish from its best.
 
     The population is ranked as a whole through the trials' map, so the
-    result does not depend on the number of worker processes.
+    result does not depend on the number of worker processes. start, a set
+    of knobs, takes the place of the first member of the population.
     """
     names = trials.context.names
     bounds = [BOUNDS[name][:2] for name in names]
+    first = None if start is None else [start[name] for name in names]
     optimize.differential_evolution(unused, bounds, strategy="best1bin", maxiter=generations,
                                     popsize=population, tol=0.0, atol=0.0, seed=seed, polish=False,
-                                    init="latinhypercube", updating="deferred", workers=trials)
+                                    init="latinhypercube", updating="deferred", workers=trials, x0=first)
     if polish:
         start = trials.best()["knobs"]
         low = np.array([bound[0] for bound in bounds])
@@ -213,8 +215,12 @@ def front_task(arguments):
             "bandwidth_mhz": bandwidth[0], "ranked_mhz": bandwidth[1], "feasible": excess == 0}
 
 
-def front(inputs, device_tables, source="design", seed=SEED):
-    """Best loaded bandwidth for each offset target, bottom of the span first, then the top."""
+def front(inputs, device_tables, source="design", seed=SEED, start=None):
+    """Best loaded bandwidth for each offset target, bottom of the span first, then the top.
+
+    Each point's search starts from the knobs given, so that it is never
+    worse than that sizing where the sizing meets the target.
+    """
     corners = design_inputs.spec_corners()
     rows = []
     for span in ("bottom", "top"):
@@ -222,7 +228,7 @@ def front(inputs, device_tables, source="design", seed=SEED):
             context = context_for(inputs, device_tables, corners, source, goal=(span, target))
             prepare(context)
             trials = Trials(context, task=front_task)
-            best = minimise(trials, seed, FRONT_POPULATION, FRONT_GENERATIONS, polish=0)
+            best = minimise(trials, seed, FRONT_POPULATION, FRONT_GENERATIONS, polish=0, start=start)
             rows.append({"span": span, "target_mv": target, **{key: best.get(key) for key in (
                 "feasible", "bandwidth_mhz", "ranked_mhz", "offset_mv", "supply_ua")}, "knobs": best["knobs"],
                 "trials": len(trials.order)})
@@ -285,10 +291,13 @@ def main(argv=None):
         inputs = design_inputs.load(source)
         device_tables = tables.shared(out_dir / "tables")
         if args.front:
+            # the design's own knobs start every point, for either target gm
+            path = knobfile.path_for(source)
+            start = knobfile.read(path, inputs)[0] if path.is_file() else None
             fronts = {}
             for gm in FRONT_GM:
                 chosen = inputs if gm is None else replace(inputs, gm_top_us=gm)
-                fronts[chosen.gm_top_us] = front(chosen, device_tables, source, args.seed)
+                fronts[chosen.gm_top_us] = front(chosen, device_tables, source, args.seed, start)
             (out_dir / "front.txt").write_text(front_text(fronts))
             front_plot(fronts, out_dir / "front.png")
             print(front_text(fronts), end="")
