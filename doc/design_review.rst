@@ -471,8 +471,10 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - medium
      - Differential evolution with a fixed seed and count, a local polish and a ranking by priority
        replace the one-knob walk.
-     - Not built yet: the optimizer issue (make search, the committed knob file and its reproduction
-       in CI, a short search that reaches the known optimum of a reduced problem).
+     - `make search` (src/aegle_size/search.py) writes design/ota.knobs.json, from which CI solves.
+       tests/test_search.py holds that a short search reaches the optimum of a bowl on the knob grid
+       and of a one-knob problem of the real sizing (IT alone, tt, against every step), and that a
+       count-limited search gives the same trials on one worker as on two.
    * - 30
      - At the smallest mirror multiplier each side of the output mirrors carries 2.4 uA at the bottom
        of the span for a 50 uS target. A ratio sigma of 0.36% puts a PMOS mirror's pole near 4 MHz
@@ -485,8 +487,10 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - The dynamic-range table of build/sizes.txt, which CI prints with the constraint table: at the
        bottom of the span the mirrors reach 102 to 106 and the DVA 24 to 35 against the 90 that
        0.6 V of full scale and 20 mV of 3-sigma offset need together (tests/test_solver.py holds the
-       choice of corners in both orders). Not built yet: build/front.txt for both target gm values
-       (optimizer and feasibility issues).
+       choice of corners in both orders). build/front.txt of `make front` at 2edcad4 gives the best
+       loaded bandwidth found at each offset target for 50 and 100 uS; every point lies below
+       10 MHz, worst over the screening corners (README section 2.5). With 198 trials a point is a
+       lower bound, and the feasibility issue takes the front further.
    * - 31
      - In the first solver sizing the DVA's IREF sinks MA7 and MA8 gave 12.7 mV of the 38 mV sigma
        at the bottom of the span, because their current error is compared with a pair current ten
@@ -517,6 +521,11 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        hand-built network against its formula and the band edge 3 dB either side.
        aegle:solver:gm_bandwidth holds the row open. These figures are printed by
        `pytest -rP -k "loaded or case_loaded" tests/test_ota_ngspice.py tests/test_otabench.py`.
+       The sizing of make search (netlist at 88dd1bf) comes within 3 dB at tt in seven of the
+       eight cases: 21.44 to 23.99 MHz against 23.66 to 24.37 MHz at the top of the span and 4.81
+       to 5.29 MHz against 5.21 to 5.70 MHz at the bottom. Its eighth case, bottom of the span with
+       INP at VCM + 0.6 V, reads 0 against 2.905 MHz, because the load's share of gm, 0.697 in the
+       solver and 0.742 in ngspice, lies on either side of 0.708; it stands as a listed miss.
    * - 33
      - At tt, 200 fixed-seed samples of the first sizing gave 22.1 mV against a predicted 18.2 mV at
        the top of the span, and a threshold-only run the same, so the sensitivities were short.
@@ -527,7 +536,9 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        span ends) within 10%: 9.352 mV against 8.774 mV predicted at the top and 14.49 against
        14.87 mV at the bottom, printed by `pytest -rP -k offset_sigma_prediction
        tests/test_ota_ngspice.py`. At 200 samples a sigma has a standard error of 5%, so the bar is
-       two of them wide and the fixed seed makes the verdict repeat.
+       two of them wide and the fixed seed makes the verdict repeat. For the sizing of make search
+       (88dd1bf) the same run gives 17.83 against 17.87 mV at the top and 28.75 against 30.46 mV at
+       the bottom.
    * - 34
      - The gm_bandwidth row holds at the bottom of the span too, where the bound puts a PMOS mirror
        near 4 MHz and, with the whole 4.5 mV on the mirrors and a 100 uS target, still only 18.9 MHz.
@@ -536,9 +547,9 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        span first, and records three attempts at the bottom rows. A row out of reach stays printed
        with its best figure and the work goes on to layout.
      - The constraint table judges the loaded bandwidth at the bottom of the span at every corner.
-       Not built yet: the bottom front in build/front.txt (optimizer issue), the three recorded
-       attempts (feasibility issue) and the AC bench at the bottom of the span at tt_hot (whole-OTA
-       testbench issue).
+       The bottom front of `make front` at 2edcad4 reaches at most 0.77 MHz (100 uS, 45 mV) and no
+       trial meets 20 mV there. Not built yet: the three recorded attempts (feasibility issue) and
+       the AC bench at the bottom of the span at tt_hot (whole-OTA testbench issue).
    * - 35
      - With the cancel sources at exactly ID/2 the midpoint diode of the resistive load carries only
        their error, so VB goes to a rail for one sign of it and above the pair's window for the
@@ -561,19 +572,22 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - high
      - Symmetric log ratios, a zero on a lower bound scoring without limit, and a tier compared over
        its sorted misses.
-     - Not built yet: the optimizer issue. Until then a figure of zero counts as 1% of its limit, and
-       a loaded bandwidth of zero counts by its own -3 dB frequency times its plateau's share of the
-       3 dB bound (tests/test_solver.py, both orders).
+     - src/aegle_size/constraints.py scores and tiers every constraint. tests/test_solver.py ranks
+       B above A in both orders, by the exact order and by the sum that differential evolution
+       minimises, and holds the tiers, the sorted misses and the supply limit apart. A loaded
+       bandwidth of zero ranks by its own -3 dB frequency times its plateau's share of the 3 dB
+       bound.
    * - 38
      - With a target gm of 100 uS, or tables moved by 10 to 45%, CI solves from knobs searched for
        other inputs and stays green, since the misses already stand on pending.
      - medium
      - The knob file records content digests of the design inputs, the constraint set and the table
        builder, and each row's predicted figure.
-     - Not built yet: the optimizer issue. Every design input now reaches its constraint, and
-       tests/test_solver.py changes tuning_span, linear_range_v and load_pf one at a time on the
-       default sizing and sees pair inversion, the bottom offset, the saturation margin, the load
-       swing and the load's share of gm move.
+     - The knob file records the digests and figures, and `make sizes` stops on either
+       (tests/test_knobfile.py: a copy of the inputs at 100 uS, a knob moved by a fifth, a knob off
+       its step, a missing or garbled file, each with one line and no sizing written). Every design
+       input reaches its constraint, and tests/test_solver.py changes tuning_span, linear_range_v and
+       load_pf one at a time on the default sizing.
    * - 39
      - An independent sizing at the top of the span, 100 uS, five attempts, reached 35.1 MHz of loaded
        bandwidth with 33.0 mV of offset (mean plus 3 sigma), and at 50 uS met 50 MHz only at 43 mV.
@@ -581,5 +595,7 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - The ranking balances the top-of-span misses over sorted log ratios, the study draws the front
        at the top and records its attempts, and rows that stay apart are printed unmet with their
        best figures.
-     - The constraint table judges both rows at the top of the span. Not built yet: the front at the
-       top for 50 and 100 uS (optimizer and feasibility issues).
+     - The constraint table judges both rows at the top of the span. The top front of `make front`
+       at 2edcad4 reaches 9.08 MHz (50 uS) and 6.61 MHz (100 uS) at 60 mV, worst over the screening
+       corners; the searched default reaches 21 to 24 MHz at tt with 54 mV at 3 sigma. The
+       feasibility issue records the attempts at the top.

@@ -43,7 +43,9 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
 
 The steps also run alone as `make setup`, `make tables`, `make mismatch`, `make sizes`,
-`make netlist`, `make layout`, `make pytest` and `make signoff`. Everything generated is written
+`make netlist`, `make layout`, `make pytest` and `make signoff`. Two more run outside CI and take
+tens of minutes: `make search` searches the knobs of the design and writes its knob file, which is
+committed, and `make front` writes build/front.txt and build/front.png (section 2.5). Everything generated is written
 under build/. `make tables` sweeps the devices into build/tables/, one table per device at each
 process and temperature of the specification's corners (section 2.1), and writes two reports:
 build/tables/accuracy.txt, the tables against ngspice at points off every grid line, and
@@ -88,18 +90,47 @@ look-up as the tables' own (section 2.1). The same network gives the small-signa
 driving-point impedance of every internal node and the input offset of every device's mismatch,
 with the kit's own terms for the threshold, the current factor, W and L (section 2.2).
 
-The search tries VCM at 1.2, 1.35, 1.5 and 1.65 V, unless the design file fixes common_mode_v, each
-with three offset targets that set the areas. From the best of these it then moves one choice at a
-time: the mirror ratio AI, the DVA load current IC3, its share k of the tail current, the DVA tail
-current and the transconductance pair's overdrive. The other choices follow fixed rules at tt,
-27 C: IBIAS_TOP and IREF are 10 uA, the DVA pair's overdrive is held 20% above its floor at the
-bottom of the span, and the tail of the transconductance pair and its width are trimmed to the
-target gm. Four corners (tt, ss_hot, fs_cold and ff_cold, where the supply current is highest)
-screen each trial. A trial over 400 uA is taken only when every trial is. Otherwise the trial of least merit wins, and is then predicted at all eleven
-corners. The merit adds the misses: the log of the factor by which a figure misses its limit for
-currents, offsets, the loaded gm bandwidth, the inversion coefficient, the load swing, full scale and
-the slope error, and the shortfall over 0.1 V for margins and the overdrive floor. A figure of zero
-counts as 1% of its limit.
+A sizing follows from its knobs by fixed rules at tt, 27 C (src/aegle_size/sizing.py): IBIAS_TOP
+and IREF are 10 uA, every device carries its current at its knob's overdrive and length, the DVA
+pair's overdrive is held 20% above its floor at the bottom of the span, the areas of five groups
+follow their shares of the offset target at the bottom of the span over three rounds, and the
+width of the transconductance pair is then trimmed to the target gm. The table below gives the
+knobs with the ranges and steps that the search moves them over.
+
+| Knob | Range | Step |
+|---|---|---|
+| vcm_v, the common mode, unless the design fixes it | 1.2 to 1.65 V | 0.05 V |
+| id_ua, ic3_ua, it_ua: DVA tail, DVA load current, pair tail | 10 to 80, 5 to 40, 20 to 160 uA | 5 uA |
+| k, the load current per unit ID | 0 to 0.45 | whole cancel fingers of 2.5 uA |
+| ai, the PMOS mirror ratio | 1 to 4 | 1 |
+| load_vov_v, pair_vov_v, mirror_p_vov_v, mirror_n_vov_v | 0.15 to 0.6, 0.2 to 1, 0.1 to 0.5, 0.1 to 0.5 V | 10 mV |
+| load_l_um, dva_l_um, pair_l_um, mirror_l_um, bias_l_um | 0.5 (bias 1) to 10 um | 0.5 um |
+| finger_um, the widest finger of the signal devices | 2 to 10 um | 0.5 um |
+| offset_mv, the offset target at the bottom of the span | 3 to 60 mV | 0.5 mV |
+| share_dva_pair, share_dva_load, share_pair, share_mirror_p, share_mirror_n | 0.25 to 4 | 0.05 |
+
+`make search` (src/aegle_size/search.py) runs scipy's differential evolution over the knobs with a
+fixed seed, a population of five per knob and six generations, then a Nelder-Mead polish of 40
+trials from the best point. Four corners (tt, ss_hot, fs_cold and ff_cold, where the supply current
+is highest) screen each trial, one worker process per core, and the population is ranked as a whole,
+so the result does not depend on the number of workers. It writes the chosen knobs to
+design/ota.knobs.json (beside the design file, for any other design) with the run, the seed and the
+commit that made them, content digests of the design inputs, the constraint set with the locked
+limits, and the table builder's grids, and the worst figure of every constraint at all eleven
+corners. `make sizes`, which CI runs, solves from that file without searching. It stops with one
+line when the file is missing or garbled, when a digest differs, when a knob is off its range or
+step, or when a rebuilt figure is worse than the recorded one.
+
+Trials are ranked by priority. Every constraint at the top of the span, at every corner and
+condition, comes first, then those at the bottom of the span, then the supply current, and a trial
+over 400 uA ranks below every trial within it. A constraint scores the log of its figure's ratio to
+its limit, so a zero on a lower bound scores without limit, and margins in volts score their
+shortfall over 0.1 V. The slope error, which the bottom of the span sets, ranks with the bottom. A
+tier is compared over its misses sorted largest first. Differential evolution needs one number, so it
+minimises a sum that weighs the k-th largest miss of a tier by 0.01^k and keeps the tiers apart by
+scale, and the best trial is then taken by the exact order. A loaded gm bandwidth of 0 ranks by its
+own -3 dB frequency times its plateau's share of the 3 dB bound, so that a sizing that brings more of
+gm to the load ranks better. The ranking changes no limit and drops no constraint.
 
 The constraints are listed below. Each is printed with its worst value, its margin and where it
 falls, and in build/sizes.txt with its value at every corner, a missed one marked with an asterisk.
@@ -317,6 +348,50 @@ DVA's with INP alone driven, where the attenuator's even-order error moves VA. T
 figures are those of the netlist in netlist/, so tests/test_ota_ngspice.py measures the same
 circuit.
 
+### 2.5 The searched default sizing and the front
+
+Differential evolution chose another default sizing (design/ota.knobs.json, from `make search` at
+e379cdd, 797 trials, which the same command reproduced exactly at 88dd1bf; build/sizes.txt of
+`make sizes` from it): VCM 1.5 V, a DVA tail of 60 uA with
+k = 0.125, a transconductance pair tail of 80 uA, AI = 1 and an offset target of 53.5 mV. Against
+the sizing of section 2.4 it trades offset for the other rows. The table below gives the worst
+figure of each missed constraint over the eleven corners for both.
+
+| Constraint | Section 2.4 | Searched |
+|---|---|---|
+| offset_sigma | 15.49 mV | 31.61 mV |
+| gm_bandwidth | 0 MHz | 0 MHz (2.57 to 2.96 MHz at tt_cold, ss_cold and fs_cold) |
+| pair_inversion | 4.053 | 3.881 |
+| saturation_margin | -0.357 V | -0.052 V |
+| full_scale | 0 V | 0.336 V |
+| slope_error | 27.05% | 14.44% |
+
+Its supply current is 338.6 uA at ff_cold. At tt the load takes 0.70 to 0.97 of gm in the band and
+the response falls 3 dB below that share at 2.5 to 23.7 MHz. The loaded gm bandwidth reads 0 in the
+conditions where the share stays below 0.708, mostly at the bottom of the span, and 21 to 24 MHz at
+the top of the span at tt, within 10% of ngspice (tests/test_ota_ngspice.py at 9943c04). The DVA now sets
+the offset and, at 10 to 22, the least dynamic range of any stage, against the 90 needed.
+
+`make front` (at 2edcad4, build/front.txt and build/front.png) searches, for 10, 20, 30, 45 and
+60 mV of 3-sigma offset (mean plus 3 sigma, worst over the screening corners) at each end of the
+span, the best loaded gm bandwidth there at the supply limit, each point with 198 trials that start
+from the design's own knobs, for 50 and 100 uS. The figure is the worst over the four screening
+corners and the eight AC conditions of that end, and a bandwidth of 0 is drawn by its ranked
+figure. The table below gives the ranked figure in MHz, with a dash where no trial met the offset.
+
+| Offset target | 50 uS, bottom | 50 uS, top | 100 uS, bottom | 100 uS, top |
+|---|---|---|---|---|
+| 10 mV | - | - | - | - |
+| 20 mV | - | 0.896 | - | 0.165 |
+| 30 mV | 0.153 | 1.42 | 0.0873 | 0.761 |
+| 45 mV | 0.284 (within 3 dB) | 1.91 | 0.765 (within 3 dB) | 5.95 |
+| 60 mV | 0.267 | 9.08 | 0.565 | 6.61 (within 3 dB) |
+
+Every point lies far below the 50 MHz of the specification, and no trial reached 10 mV at either
+end. With 198 trials in 22 knobs each point is a lower bound on what the architecture reaches, not
+its front, and the points do not rise monotonically with the target. The feasibility study takes the
+front further with the levers of the plan.
+
 ## 3. Tools
 
 The project needs the following tools on the machine, with the ihp-sg13g2 kit under $PDK_ROOT
@@ -347,8 +422,8 @@ as named.
 
 | Path | Contents |
 |---|---|
-| design/ | design inputs |
-| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, solver and its table-based network, netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
+| design/ | design inputs and the knob file that make search writes for them |
+| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, the table-based network (circuit.py), the predicted figures of a sizing (predict.py, loaded.py), the sizing rules (sizing.py), the constraints and their ranking (constraints.py), the search and the front (search.py), the knob file (knobfile.py), the constraint table (report.py) and the solver command (solver.py), netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
