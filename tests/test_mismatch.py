@@ -5,7 +5,6 @@
 import dataclasses
 import math
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -51,19 +50,9 @@ def test_terms_are_the_kit_values(kind):
 
 
 @pytest.fixture
-def kit_copy(tmp_path, monkeypatch):
+def kit_copy(private_kit):
     """The three model files the terms need, under a PDK_ROOT of their own."""
-    real = spice.kit_files()
-    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice" / "models"
-    osdi = models.parent / "osdi"
-    models.mkdir(parents=True)
-    osdi.mkdir()
-    for name in (real["corners"].name, mismatch.PARAMETER_FILE, mismatch.USAGE_FILE):
-        shutil.copy(real["corners"].parent / name, models / name)
-    for key in ("osdi", "osdi_nqs"):
-        (osdi / real[key].name).symlink_to(real[key])
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return models
+    return private_kit(mismatch.PARAMETER_FILE, mismatch.USAGE_FILE)
 
 
 def edit(path, pattern, replacement, count=0):

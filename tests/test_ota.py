@@ -29,14 +29,6 @@ def write_record(tmp_path, record):
     return path
 
 
-@pytest.fixture(scope="module")
-def case_netlist(tmp_path_factory):
-    att, devices, _ = ota.read(CASE_SIZES)
-    path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    path.write_text(ota.netlist(att, devices))
-    return path
-
-
 @pytest.fixture(params=["case", "built"])
 def netlist(request, case_netlist):
     """A netlist and the sizes record it was written from."""
@@ -482,7 +474,7 @@ def test_peak_is_the_greater_bump_in_either_order(heights):
     ([1.0, 10.0, 1e3], [100.0, 50.0], "differ in shape"),
     ([1.0], [100.0], "under two points"),
     ([1.0, 1e3, 1e2], [100.0, 100.0, 1.0], "not positive and rising"),
-    ([1.0, 1e3, 1e4], [100.0, -100.0, 1.0], "not positive"),
+    ([1.0, 1e3, 1e4], [100.0, -100.0, 1.0], "negative"),
 ], ids=["nan", "shape", "one point", "falling frequency", "negative"])
 def test_garbled_impedance_fails(frequency, magnitude, message):
     with pytest.raises(otabench.BenchError, match=message):

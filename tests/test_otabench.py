@@ -18,17 +18,7 @@ DRIVES = ("balanced", "inp-0.6", "inp+0.0", "inp+0.6")
 
 
 def case_record():
-    record = json.loads(CASE_SIZES.read_text())
-    record.update({"span_fractions": {"top": 1.0, "bottom": 0.1}, "load_pf": 0.5, "linear_range_v": 0.6})
-    return record
-
-
-@pytest.fixture(scope="module")
-def case_netlist(tmp_path_factory):
-    att, devices, _ = ota.read(CASE_SIZES)
-    path = tmp_path_factory.mktemp("netlist") / "ota.spice"
-    path.write_text(ota.netlist(att, devices))
-    return path
+    return json.loads(CASE_SIZES.read_text())
 
 
 # ------------------------------------------------------------------------------
@@ -170,8 +160,8 @@ def test_record_without_span_fractions_fails(case_netlist, tmp_path, measure):
 
 @pytest.mark.parametrize("fractions, message", [
     ({"top": 1.0}, "span_fractions has no bottom"),
-    ({"top": 1.0, "bottom": 0}, "span_fractions bottom = 0 is not a positive number"),
-    ({"top": 1.0, "bottom": "0.1"}, "span_fractions bottom = '0.1' is not a positive number"),
+    ({"top": 1.0, "bottom": 0}, "span_fractions: bottom = 0 is not a positive number"),
+    ({"top": 1.0, "bottom": "0.1"}, "span_fractions: bottom = '0.1' is not a positive number"),
     ([1.0, 0.1], "no span_fractions"),
 ], ids=["missing span", "zero", "text", "list"])
 def test_garbled_span_fractions_fail(fractions, message):

@@ -5,7 +5,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -476,19 +475,9 @@ def test_pmos_threshold_rises_with_back_bias(built_tables):
 # Shared diffusions
 # ------------------------------------------------------------------------------
 @pytest.fixture
-def junction_kit(tmp_path, monkeypatch):
+def junction_kit(private_kit):
     """The corner library, subcircuits and PSP cards under a PDK_ROOT of their own."""
-    real = spice.kit_files()
-    models = tmp_path / "pdk" / spice.KIT / "libs.tech" / "ngspice" / "models"
-    osdi = models.parent / "osdi"
-    models.mkdir(parents=True)
-    osdi.mkdir()
-    for name in (real["corners"].name, tables.SUBCIRCUIT_FILE, "sg13g2_moshv_parm.lib"):
-        shutil.copy(real["corners"].parent / name, models / name)
-    for key in ("osdi", "osdi_nqs"):
-        (osdi / real[key].name).symlink_to(real[key])
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    return models
+    return private_kit(tables.SUBCIRCUIT_FILE, "sg13g2_moshv_parm.lib")
 
 
 @pytest.mark.parametrize("kind", tuple(tables.DEVICES))

@@ -30,7 +30,7 @@ def checked(frequency, ratio):
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
     if frequency.ndim != 1 or frequency.shape != ratio.shape or len(frequency) < 2:
-        raise BandError("frequency and ratio differ in shape or hold under two points")
+        raise BandError("frequency and magnitude differ in shape or hold under two points")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))):
         raise BandError("a value of the response is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):

@@ -44,13 +44,13 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Record and conditions
 # ------------------------------------------------------------------------------
-def number(record, key):
+def number(record, key, owner="sizes record"):
     if key not in record:
-        raise BenchError(f"sizes record has no {key}")
+        raise BenchError(f"{owner} has no {key}")
     value = record[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
             or value <= 0:
-        raise BenchError(f"sizes record: {key} = {value!r} is not a positive number")
+        raise BenchError(f"{owner}: {key} = {value!r} is not a positive number")
     return float(value)
 
 
@@ -58,13 +58,7 @@ def span_fraction(record, span):
     fractions = record.get("span_fractions")
     if not isinstance(fractions, dict):
         raise BenchError("sizes record has no span_fractions, so IBIAS of the span is unknown")
-    if span not in fractions:
-        raise BenchError(f"sizes record: span_fractions has no {span}")
-    value = fractions[span]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-            or value <= 0:
-        raise BenchError(f"sizes record: span_fractions {span} = {value!r} is not a positive number")
-    return float(value)
+    return number(fractions, span, "sizes record: span_fractions")
 
 
 def conditions(record, span):
@@ -297,14 +291,10 @@ def transfer(record, netlist_path, corner_name, span, drive_name, folder=None):
 def pole(frequency, magnitude):
     """|Z| at the sweep's start, the first frequency at which |Z| falls to 1/sqrt(2) of it,
     and the peak, the largest |Z| below that frequency over the first."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.asarray(magnitude, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or len(frequency) < 2:
-        raise BenchError("impedance sweep: frequency and |Z| differ in shape or hold under two points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise BenchError("impedance sweep: a value is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise BenchError("impedance sweep: frequency is not positive and rising")
+    try:
+        frequency, magnitude = loaded.checked(frequency, magnitude)
+    except loaded.BandError as error:
+        raise BenchError(f"impedance sweep: {error}") from None
     if np.any(magnitude <= 0):
         raise BenchError("impedance sweep: |Z| is not positive")
 

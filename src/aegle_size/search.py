@@ -100,17 +100,13 @@ class Trials:
         return from_vector(vector, self.context.names, dict(self.context.base))
 
     def rank(self, points):
-        batch = [self.knobs(vector) for vector in points]
-        new = []
-        for knobs in batch:
-            name = tuple(sorted(knobs.items()))
-            if name not in self.known and name not in [tuple(sorted(item.items())) for item in new]:
-                new.append(knobs)
-        for knobs, result in zip(new, run_pool(self.task, [(knobs, self.context) for knobs in new], self.workers)):
-            name = tuple(sorted(knobs.items()))
+        batch = [tuple(sorted(self.knobs(vector).items())) for vector in points]
+        new = list(dict.fromkeys(name for name in batch if name not in self.known))
+        results = run_pool(self.task, [(dict(name), self.context) for name in new], self.workers)
+        for name, result in zip(new, results):
             self.known[name] = result
             self.order.append(name)
-        return [self.known[tuple(sorted(knobs.items()))] for knobs in batch]
+        return [self.known[name] for name in batch]
 
     def __call__(self, function, points):
         return [result["scalar"] for result in self.rank(list(points))]
