@@ -597,5 +597,6 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        best figures.
      - The constraint table judges both rows at the top of the span. The top front of `make front`
        at 2edcad4 reaches 9.08 MHz (50 uS) and 6.61 MHz (100 uS) at 60 mV, worst over the screening
-       corners; the searched default reaches 21 to 24 MHz at tt with 54 mV at 3 sigma. The
+       corners; the searched default reaches 20.4 to 23.7 MHz at tt, top of the span, with 54 mV
+       at 3 sigma (`make sizes` at 33978c7). The
        feasibility issue records the attempts at the top.

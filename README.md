@@ -351,8 +351,8 @@ circuit.
 ### 2.5 The searched default sizing and the front
 
 Differential evolution chose another default sizing (design/ota.knobs.json, from `make search` at
-e379cdd, 797 trials, which the same command reproduced exactly at 88dd1bf; build/sizes.txt of
-`make sizes` from it): VCM 1.5 V, a DVA tail of 60 uA with
+e379cdd, 797 trials, which the same command reproduced exactly at 88dd1bf; build/sizes.txt and
+build/sizes.json of `make sizes` from it at 33978c7): VCM 1.5 V, a DVA tail of 60 uA with
 k = 0.125, a transconductance pair tail of 80 uA, AI = 1 and an offset target of 53.5 mV. Against
 the sizing of section 2.4 it trades offset for the other rows. The table below gives the worst
 figure of each missed constraint over the eleven corners for both.
@@ -367,9 +367,10 @@ figure of each missed constraint over the eleven corners for both.
 | slope_error | 27.05% | 14.44% |
 
 Its supply current is 338.6 uA at ff_cold. At tt the load takes 0.70 to 0.97 of gm in the band and
-the response falls 3 dB below that share at 2.5 to 23.7 MHz. The loaded gm bandwidth reads 0 in the
-conditions where the share stays below 0.708, mostly at the bottom of the span, and 21 to 24 MHz at
-the top of the span at tt, within 10% of ngspice (tests/test_ota_ngspice.py at 9943c04). The DVA now sets
+the response falls 3 dB below that share at 5.1 to 27.9 MHz. The loaded gm bandwidth reads 0 in the
+conditions where the share stays below 0.708, mostly at the bottom of the span, and 20.4 to 23.7 MHz
+at the top of the span at tt. Without the n-wells it reads 21.4 to 24.0 MHz there against 23.7 to
+24.4 MHz from ngspice (tests/test_ota_ngspice.py at 9943c04). The DVA now sets
 the offset and, at 10 to 22, the least dynamic range of any stage, against the 90 needed.
 
 `make front` (at 2edcad4, build/front.txt and build/front.png) searches, for 10, 20, 30, 45 and
