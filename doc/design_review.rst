@@ -511,7 +511,7 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        OUT, held at VCM at DC only, at both span ends, both IREF ends, balanced drive and INP alone
        at VCM and 0.6 V either side, at every corner (src/aegle_size/loaded.py). The time-constant
        sum is printed as a diagnostic. The junction capacitance of multi-finger devices now follows
-       the kit's shared diffusions, which took 80 fF off OUT.
+       the kit's shared diffusions.
      - tests/test_ota_ngspice.py, an AC run of the netlist at tt, both span ends, IREF 0.85, four
        drives, within 15%. The default sizing reads 0 MHz in both, because the load takes only 0.519
        to 0.542 of gm in the band (ngspice 0.551 to 0.577), and the -3 dB frequencies from that

@@ -259,9 +259,10 @@ The tables hold the junction capacitances of one finger. A device of several fin
 inner diffusions, so the network scales its cjd and cjs by the ratio of the kit's diffusion areas
 and perimeters for the drawn finger count to those of as many single fingers
 (tables.junction_scale). The bottom, isolation-edge and gate-edge parts are weighed as the kit's
-model card weighs them at 1.65 V of reverse bias. The factor on the drain is 0.53 (nmos) and 0.52
-(pmos) for any even count. The factor on the source is 1 for two fingers, whose sources lie at
-both outer ends, 0.69 and 0.68 for six and 0.55 for 38. tests/test_tables.py holds the scaled figures within 15% of ngspice for four devices.
+model card weighs them at 1.65 V of reverse bias. For 10 um fingers (tables.junction_scale at
+15104a9) the factor on the drain is 0.53 (nmos) and 0.52 (pmos) for any even count, and the factor
+on the source is 1 for two fingers, whose sources lie at both outer ends, 0.69 and 0.68 for six and
+0.55 for 38. tests/test_tables.py holds the scaled figures within 15% of ngspice for four devices.
 
 ### 2.2 Offset model
 
