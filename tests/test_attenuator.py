@@ -461,10 +461,22 @@ def test_too_little_area_widens_the_fingers(monkeypatch):
     assert sizes.w1_um * sizes.l_um >= 16 * 3.5 + 0.01
 
 
-def test_b_out_of_reach_fails(monkeypatch):
-    monkeypatch.setattr(attenuator, "ETA_TARGET", 0.7)
-    with pytest.raises(attenuator.SizingError, match="design: supply_v = 3.3, .* no B from"):
-        attenuator.sizes_for(ALONE)
+def test_b_out_of_reach_fails():
+    with pytest.raises(attenuator.SizingError, match="design: supply_v = 3.3, .* no B from .* eta = 0.7 "):
+        attenuator.sizes_for(ALONE, eta=0.7)
+
+
+@pytest.mark.parametrize("eta", [0.3, 0.45])
+def test_sizes_follow_the_target_eta(eta):
+    sizes = attenuator.sizes_for(ALONE, eta=eta)
+    estimate = attenuator.estimate(sizes, ALONE)
+    assert estimate["eta_table"] == pytest.approx(eta, rel=attenuator.ETA_TOLERANCE)
+
+
+@pytest.mark.parametrize("leg_ua", [17.5, 35.0])
+def test_sizes_follow_the_leg_current(leg_ua):
+    sizes = attenuator.sizes_for(ALONE, leg_ua=leg_ua)
+    assert attenuator.estimate(sizes, ALONE)["leg_current_ua"] == pytest.approx(leg_ua, rel=0.15)
 
 
 def test_sizing_without_the_pmos_table_fails(tmp_path):

@@ -38,6 +38,12 @@ def test_good_file_loads(tmp_path):
     assert design.load(write(tmp_path, GOOD)).load_pf == 0.5
 
 
+def test_output_stage_is_the_baseline_unless_named(tmp_path):
+    assert design.load(write(tmp_path, GOOD)).output_stage == "wilson"
+    chosen = design.load(write(tmp_path, GOOD + 'output_stage = "wide_swing"\n'))
+    assert chosen.output_stage == "wide_swing"
+
+
 @pytest.mark.parametrize("text, message", [
     pytest.param(GOOD.replace("load_pf        = 0.5\n", ""), "missing input load_pf",
                  id="missing key"),
@@ -57,6 +63,9 @@ def test_good_file_loads(tmp_path):
                  id="zero capacitance"),
     pytest.param(GOOD.replace("= 10", "= 0.9999"), "tuning_span = 0.9999 must exceed 1",
                  id="span below one"),
+    pytest.param(GOOD + 'output_stage = "cascode"\n', "output_stage = 'cascode' is none of wilson, wide_swing",
+                 id="unknown output stage"),
+    pytest.param(GOOD + "output_stage = 1\n", "output_stage = 1 is none of", id="output stage a number"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     with pytest.raises(design.DesignError, match=message):

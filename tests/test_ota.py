@@ -216,6 +216,49 @@ def test_record_missing_device_fails(tmp_path):
         ota.flat(att, devices)
 
 
+def wide_swing_record():
+    """The case record with its NMOS output and bias cells renamed to the wide-swing ones."""
+    record = case_record()
+    devices = {}
+    for key, value in record["devices"].items():
+        key = key.replace("ota_mirror_n.", "ota_mirror_nw.").replace("ota_bias.", "ota_bias_w.")
+        devices[key] = value
+    devices["ota_bias_w.MB4"] = dict(devices["ota_bias_w.MB3"])
+    devices["ota_bias_w.MB5"] = {"kind": "nmos", "finger_um": 1.0, "fingers": 1, "l_um": 2.0}
+    record["devices"] = devices
+    return record
+
+
+def test_wide_swing_record_writes_its_own_cells(tmp_path):
+    att, devices, _ = ota.read(write_record(tmp_path, wide_swing_record()))
+    assert ota.output_stage(devices) == "wide_swing"
+    cells = subcircuits(ota.netlist(att, devices))
+    assert {"ota_mirror_nw", "ota_bias_w"} <= set(cells) and not {"ota_mirror_n", "ota_bias"} & set(cells)
+    top = {fields[0]: fields[1:] for fields in cells["ota"][1]}
+    assert top["XN"] == ["VSS", "NIN", "OUT", "VC", "ota_mirror_nw"]
+    rows = {row[0]: row[1:6] for row in ota.flat(att, devices)}
+    # the cascodes' gates on VC, the mirror devices' gates on the input
+    assert rows["XN.MW3"] == ("nmos", "OUT", "VC", "XN.B", "VSS")
+    assert rows["XN.MW1"][2] == rows["XN.MW2"][2] == "NIN"
+    assert rows["XBIAS.MB5"] == ("nmos", "VC", "VC", "VSS", "VSS")
+
+
+def test_record_of_both_output_stages_fails(tmp_path):
+    record = wide_swing_record()
+    record["devices"]["ota_mirror_n.MW1"] = record["devices"]["ota_mirror_nw.MW1"]
+    att, devices, _ = ota.read(write_record(tmp_path, record))
+    with pytest.raises(ota.RecordError, match="both ota_mirror_n and ota_mirror_nw"):
+        ota.netlist(att, devices)
+
+
+def test_wide_swing_record_missing_its_bias_fails(tmp_path):
+    record = wide_swing_record()
+    del record["devices"]["ota_bias_w.MB5"]
+    att, devices, _ = ota.read(write_record(tmp_path, record))
+    with pytest.raises(ota.RecordError, match="no size for ota_bias_w.MB5"):
+        ota.flat(att, devices)
+
+
 def test_record_with_wrong_kind_fails(tmp_path):
     record = case_record()
     record["devices"]["ota_dva.MA3"]["kind"] = "nmos"

@@ -133,15 +133,15 @@ def table_eta(table, b, length_um, inputs, fingers=equation.REFERENCE_FINGERS):
                               fingers=fingers)
 
 
-def b_for_target(table, length_um, inputs, cause="design"):
+def b_for_target(table, length_um, inputs, cause="design", eta=ETA_TARGET):
     """B at which the table gives the target eta, by bisection."""
     low, high = B_RANGE
-    if not table_eta(table, low, length_um, inputs) < ETA_TARGET < table_eta(table, high, length_um, inputs):
-        raise SizingError(f"{cause}: no B from {low:g} to {high:g} gives eta = {ETA_TARGET:g} "
+    if not table_eta(table, low, length_um, inputs) < eta < table_eta(table, high, length_um, inputs):
+        raise SizingError(f"{cause}: no B from {low:g} to {high:g} gives eta = {eta:g} "
                           f"at L = {length_um:g} um")
     for _ in range(B_BISECTIONS):
         middle = math.sqrt(low * high)
-        if table_eta(table, middle, length_um, inputs) < ETA_TARGET:
+        if table_eta(table, middle, length_um, inputs) < eta:
             low = middle
         else:
             high = middle
@@ -165,8 +165,12 @@ def check(cause, name, value, bounds, unit):
                           f"outside {low:g} to {high:g} {unit}")
 
 
-def sizes_for(inputs, source="design", floors=None, folder=None):
-    """Sizes for the design inputs; a design outside the stated ranges raises."""
+def sizes_for(inputs, source="design", floors=None, folder=None, eta=ETA_TARGET, leg_ua=LEG_CURRENT_UA):
+    """Sizes for the design inputs at a target eta and leg current; a design outside the stated ranges raises.
+
+    The whole-OTA solver moves eta and the leg current as knobs, so B and L
+    follow the attenuator's share of the single-ended full scale.
+    """
     if inputs.common_mode_v is None:
         raise SizingError(f"{source}: common_mode_v is not set, so the attenuator alone cannot be sized; "
                           f"make sizes chooses it")
@@ -174,14 +178,15 @@ def sizes_for(inputs, source="design", floors=None, folder=None):
     everything = device_tables(folder)
     try:
         table = everything.get("pmos", "tt", 27)
-        available = (inputs.supply_v - inputs.common_mode_v - threshold(table)) * (1 - ETA_TARGET)
+        available = (inputs.supply_v - inputs.common_mode_v - threshold(table)) * (1 - eta)
         check(cause, "overdrive", available, OVERDRIVE_V, "V")
         floors = finger_floors() if floors is None else floors
 
         # B depends a little on L, so the first pass takes L of reference
         length = REFERENCE_L_UM
         for _ in range(2):
-            sizes = draw(table, b_for_target(table, length, inputs, cause), inputs, floors, cause, length)
+            sizes = draw(table, b_for_target(table, length, inputs, cause, eta), inputs, floors, cause, length,
+                         eta, leg_ua)
             length = sizes.l_um
 
         check(cause, "leg current", 1e6 * operating_point(table, sizes, inputs)[1], LEG_RANGE_UA, "uA")
@@ -190,29 +195,29 @@ def sizes_for(inputs, source="design", floors=None, folder=None):
     return sizes
 
 
-def nearest_current(table, candidates, inputs):
-    """The candidate, in rising L, whose leg current lies nearest LEG_CURRENT_UA.
+def nearest_current(table, candidates, inputs, leg_ua=LEG_CURRENT_UA):
+    """The candidate, in rising L, whose leg current lies nearest leg_ua.
 
     The leg current falls as L rises, so the target is bracketed by
     bisection and the nearer of the two bracketing lengths is taken.
     """
     current = lambda position: 1e6 * operating_point(table, candidates[position], inputs)[1]
     low, high = 0, len(candidates) - 1
-    if current(low) <= LEG_CURRENT_UA:
+    if current(low) <= leg_ua:
         return candidates[low]
-    if current(high) >= LEG_CURRENT_UA:
+    if current(high) >= leg_ua:
         return candidates[high]
     while high - low > 1:
         middle = (low + high) // 2
-        if current(middle) > LEG_CURRENT_UA:
+        if current(middle) > leg_ua:
             low = middle
         else:
             high = middle
-    nearer = low if abs(current(low) - LEG_CURRENT_UA) <= abs(current(high) - LEG_CURRENT_UA) else high
+    nearer = low if abs(current(low) - leg_ua) <= abs(current(high) - leg_ua) else high
     return candidates[nearer]
 
 
-def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
+def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM, eta=ETA_TARGET, leg_ua=LEG_CURRENT_UA):
     """Finger widths near B, and the L that sets the leg current nearest its target.
 
     The narrowest M2 finger whose grid offers an M1 finger within the eta
@@ -230,14 +235,14 @@ def draw(table, b, inputs, floors, cause, length=REFERENCE_L_UM):
     while True:
         check(cause, "M2 finger width", finger2, FINGER_UM, "um")
         options = {GRID_UM * math.floor(finger2 * b / GRID_UM), GRID_UM * math.ceil(finger2 * b / GRID_UM)}
-        errors = {finger1: abs(table_eta(table, finger1 / finger2, length, inputs, (finger1, finger2)) / ETA_TARGET - 1)
+        errors = {finger1: abs(table_eta(table, finger1 / finger2, length, inputs, (finger1, finger2)) / eta - 1)
                   for finger1 in sorted(options) if finger1 >= max(floors["m1_finger_um"], GRID_UM)}
         if errors and min(errors.values()) <= ETA_TOLERANCE:
             finger1 = min(errors, key=errors.get)
             check(cause, "M1 finger width", finger1, FINGER_UM, "um")
             candidates = [Sizes(l_um=length, m1_finger_um=finger1, m1_fingers=M1_FINGERS,
                                 m2_finger_um=finger2, m2_fingers=M2_FINGERS) for length in lengths]
-            sizes = nearest_current(table, candidates, inputs)
+            sizes = nearest_current(table, candidates, inputs, leg_ua)
             if sizes.w1_um * sizes.l_um >= area_needed(sizes.b):
                 return sizes
         finger2 += GRID_UM

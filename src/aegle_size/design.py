@@ -11,7 +11,10 @@ DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
 
 
-OPTIONAL = ("common_mode_v",)
+OPTIONAL = ("common_mode_v", "output_stage")
+# Inputs that name a choice of architecture, with their allowed values; the
+# first is the baseline's
+CHOICES = {"output_stage": ("wilson", "wide_swing")}
 
 
 class DesignError(ValueError):
@@ -26,6 +29,7 @@ class Design:
     load_pf: float
     supply_v: float
     common_mode_v: float | None = None      # chosen by the solver when absent
+    output_stage: str = CHOICES["output_stage"][0]   # the NMOS output mirror
 
 
 def load(path=DEFAULT):
@@ -50,6 +54,11 @@ def load(path=DEFAULT):
         if name not in raw:
             continue
         value = raw[name]
+        if name in CHOICES:
+            if value not in CHOICES[name]:
+                raise DesignError(f"{path}: {name} = {value!r} is none of {', '.join(CHOICES[name])}")
+            values[name] = value
+            continue
         # TOML booleans are ints to Python, so they are refused by type first
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise DesignError(f"{path}: {name} = {value!r} is not a number")

@@ -123,13 +123,13 @@ def drive(vcm, ac=False):
             "EDN   INN CM INP CM -1"]
 
 
-def stages(nets=None, cells=None):
-    """The top cell's instances, placed at the deck's top level as INSTANCES has them.
+def stages(record, nets=None, cells=None):
+    """The top cell's instances of the record's stages, placed at the deck's top level.
 
     nets renames an instance's nets and cells swaps its cell, each keyed by instance.
     """
     lines = []
-    for instance, cell, connections in ota.INSTANCES:
+    for instance, cell, connections in ota.instances(record.get("devices", {})):
         renamed = (nets or {}).get(instance, {})
         connections = [renamed.get(net, net) for net in connections]
         lines.append(f"{instance} {' '.join(connections)} {(cells or {}).get(instance, cell)}")
@@ -195,7 +195,7 @@ def small_signal_deck(record, netlist, corner_name, span):
             *sources(vcm, ibias_ua, iref_ua),
             "VMI1  DP DP_PAIR 0",
             "VMI2  DN DN_PAIR 0",
-            *stages(nets={"XPAIR": {"DP": "DP_PAIR", "DN": "DN_PAIR"}}),
+            *stages(record, nets={"XPAIR": {"DP": "DP_PAIR", "DN": "DN_PAIR"}}),
             "",
             *sources(vcm, ibias_ua, iref_ua, suffix="_CELL"),
             "XOTA VDD_CELL VSS INP INN OUT_CELL IBIAS_CELL IREF_CELL ota"]
@@ -328,7 +328,7 @@ def pole_deck(record, netlist, net, span):
     probe, cells = [], {}
     instance, _, inner = net.rpartition(".")
     if instance:
-        cell = {name: cell for name, cell, _ in ota.INSTANCES}[instance]
+        cell = {name: cell for name, cell, _ in ota.instances(record.get("devices", {}))}[instance]
         header, *block = subcircuit(netlist, cell)
         cells[instance] = f"{cell}_probe_{inner.lower()}"
         probe = [header.replace(cell, cells[instance], 1), *block[:-1],
@@ -338,7 +338,7 @@ def pole_deck(record, netlist, net, span):
         probe = [injection.format(net=net)]
         observed = net.lower()
 
-    body = [*probe, *drive(vcm), *sources(vcm, ibias_ua, iref_ua), *stages(cells=cells)]
+    body = [*probe, *drive(vcm), *sources(vcm, ibias_ua, iref_ua), *stages(record, cells=cells)]
     control = ["set wr_singlescale", "set wr_vecnames",
                f"ac dec {SWEEP_POINTS} {SWEEP_HZ[0]:g} {SWEEP_HZ[1]:g}",
                f"let z = mag(v({observed}))",

@@ -89,6 +89,7 @@ class Setup:
     gm_top_us: float
     bandwidth_hz: float         # least loaded gm bandwidth of the specification
     offset_mv: float            # limit of mean plus 3 sigma of the specification
+    output_stage: str = "wilson"    # the NMOS output mirror
 
 
 def setup_of(inputs):
@@ -98,7 +99,8 @@ def setup_of(inputs):
     except design_inputs.DesignError as error:
         raise SolverError(str(error)) from None
     return Setup({"top": 1.0, "bottom": 1.0 / inputs.tuning_span}, inputs.linear_range_v,
-                 1e-12 * inputs.load_pf, inputs.supply_v, inputs.gm_top_us, bandwidth, offset)
+                 1e-12 * inputs.load_pf, inputs.supply_v, inputs.gm_top_us, bandwidth, offset,
+                 inputs.output_stage)
 
 
 TERMS = {}
@@ -140,7 +142,8 @@ def guess(vdd):
     return {"VA_P": vdd - 0.4, "VA_N": vdd - 0.4, "VB_P": vdd - 1.05, "VB_N": vdd - 1.05,
              "XDVA.SA": vdd - 2.15, "XPAIR.SI": vdd - 2.4, "DP": vdd - 1.9, "DN": vdd - 1.9,
              "XP1.B": vdd - 1.0, "XP1.C": vdd - 1.0, "XP2.B": vdd - 1.0, "XP2.C": vdd - 1.0,
-             "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9}
+             "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9,
+             "VC": 1.2}
 
 
 class Bench:

@@ -47,12 +47,14 @@ class Context:
 STAGES = {}
 
 
-def stage(vcm, context):
-    """The attenuator at one common mode, made once per worker process."""
-    key = (vcm, context.inputs, context.folder)
+def stage(knobs, context):
+    """The attenuator at one common mode, eta and leg current, made once per worker process."""
+    vcm = common_mode(knobs, context.inputs)
+    key = (vcm, knobs["att_eta"], knobs["att_leg_ua"], context.inputs, context.folder)
     if key not in STAGES:
         try:
-            STAGES[key] = attenuator_at(vcm, context.inputs, tables.shared(context.folder), context.source)
+            STAGES[key] = attenuator_at(vcm, context.inputs, tables.shared(context.folder), context.source,
+                                        knobs["att_eta"], knobs["att_leg_ua"])
         except SolverError as error:
             STAGES[key] = str(error)
     if isinstance(STAGES[key], str):
@@ -65,7 +67,7 @@ def screened(knobs, context):
     device_tables = tables.shared(context.folder)
     setup = setup_of(context.inputs)
     sizing = size_at(knobs, context.inputs, device_tables, context.source,
-                     stage(common_mode(knobs, context.inputs), context))
+                     stage(knobs, context))
     corners = {name: predict_corner(sizing, circuit.Models(device_tables, process, temp), setup, full=False)
                for name, process, temp in context.screen}
     return sizing, corners, constraints.constraints(corners, setup)
@@ -182,7 +184,7 @@ def search(inputs, device_tables, source="design", seed=SEED, population=POPULAT
     corners = design_inputs.spec_corners()
     context = context_for(inputs, device_tables, corners, source)
     if inputs.common_mode_v is not None:
-        stage(inputs.common_mode_v, context)
+        stage(KNOBS, context)
     prepare(context)
     trials = Trials(context)
     best = minimise(trials, seed, population, generations, polish)

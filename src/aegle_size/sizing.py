@@ -21,6 +21,8 @@ from .predict import (BIAS_FINGER_UM, BIAS_FINGERS, BIAS_L_UM, GRID_UM, IBIAS_TO
 # are the one-knob search's last default.
 KNOBS = {
     "vcm_v":           1.65,
+    "att_eta":         attenuator.ETA_TARGET,      # attenuator gain at tt, 27 C
+    "att_leg_ua":      attenuator.LEG_CURRENT_UA,  # attenuator leg current at tt, 27 C
     "id_ua":           30.0,     # DVA tail
     "ic3_ua":          10.0,     # DVA load current from IREF
     "k":               0.0,      # extra load current per unit ID
@@ -36,6 +38,7 @@ KNOBS = {
     "mirror_l_um":     1.0,
     "bias_l_um":       BIAS_L_UM,
     "finger_um":       10.0,     # widest finger of the signal devices
+    "cascode_v":       0.1,      # VC above a wide-swing output device's Vgs + Vov
     "offset_mv":       13.5,
     "share_dva_pair":  1.0,
     "share_dva_load":  1.0,
@@ -47,6 +50,8 @@ KNOBS = {
 # Range and step of each knob in the search
 BOUNDS = {
     "vcm_v":           (VCM_RANGE[0], VCM_RANGE[1], 0.05),
+    "att_eta":         (0.2, 0.55, 0.01),
+    "att_leg_ua":      (attenuator.LEG_RANGE_UA[0], attenuator.LEG_RANGE_UA[1], 2.5),
     "id_ua":           (10.0, 80.0, 5.0),
     "ic3_ua":          (5.0, 40.0, 5.0),
     "k":               (0.0, 0.45, None),
@@ -62,6 +67,7 @@ BOUNDS = {
     "mirror_l_um":     (0.5, 10.0, 0.5),
     "bias_l_um":       (1.0, 10.0, 0.5),
     "finger_um":       (2.0, 10.0, 0.5),
+    "cascode_v":       (0.0, 0.4, 0.01),
     "offset_mv":       (3.0, 60.0, 0.5),
     "share_dva_pair":  (0.25, 4.0, 0.05),
     "share_dva_load":  (0.25, 4.0, 0.05),
@@ -215,8 +221,18 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
     devices["ota_mirror_p.MW2"] = devices["ota_mirror_p.MW3"] = wide
     length = knobs["mirror_l_um"] * scale("mirror_n")
     unit = sized("nmos", nmos, ai * it_ua / 2 * 1e-6, length, knobs["mirror_n_vov_v"], widest=widest)
+    cell = "ota_mirror_nw" if setup.output_stage == "wide_swing" else "ota_mirror_n"
     for name in ("MW1", "MW2", "MW3", "MW4"):
-        devices[f"ota_mirror_n.{name}"] = unit
+        devices[f"{cell}.{name}"] = unit
+    if setup.output_stage == "wide_swing":
+        # VC from a copy of IBIAS into a diode at two overdrives and the cascode
+        # knob above its threshold, both currents following IBIAS
+        bias = {key.replace("ota_bias.", "ota_bias_w."): devices.pop(key) for key in list(devices)
+                if key.startswith("ota_bias.")}
+        devices.update(bias)
+        devices["ota_bias_w.MB4"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
+        devices["ota_bias_w.MB5"] = sized("nmos", nmos, IBIAS_TOP_UA * 1e-6, unit.l_um,
+                                          2 * knobs["mirror_n_vov_v"] + knobs["cascode_v"], widest=widest)
     return devices
 
 
@@ -238,10 +254,12 @@ def tt_figures(sizing, models, setup):
     return figures
 
 
-def attenuator_at(vcm, inputs, device_tables, source="design"):
-    """Attenuator sizes and its table eta at tt, 27 C, at one common mode."""
+def attenuator_at(vcm, inputs, device_tables, source="design", eta=attenuator.ETA_TARGET,
+                  leg_ua=attenuator.LEG_CURRENT_UA):
+    """Attenuator sizes and its table eta at tt, 27 C, at one common mode, target eta and leg current."""
     try:
-        att = attenuator.sizes_for(replace(inputs, common_mode_v=vcm), source, folder=device_tables.folder)
+        att = attenuator.sizes_for(replace(inputs, common_mode_v=vcm), source, folder=device_tables.folder,
+                                   eta=eta, leg_ua=leg_ua)
         eta = attenuator.table_eta(device_tables.get("pmos", "tt", 27), att.b, att.l_um,
                                    replace(inputs, common_mode_v=vcm), attenuator.fingers_of(att))
     except attenuator.SizingError as error:
@@ -262,7 +280,7 @@ def size_at(knobs, inputs, device_tables, source="design", stage=None):
     """
     setup = setup_of(inputs)
     vcm = common_mode(knobs, inputs)
-    att, eta = stage or attenuator_at(vcm, inputs, device_tables, source)
+    att, eta = stage or attenuator_at(vcm, inputs, device_tables, source, knobs["att_eta"], knobs["att_leg_ua"])
     models = circuit.Models(device_tables, "tt", 27)
     target = inputs.gm_top_us
     weights = {group: knobs[f"share_{group}"] for group in OFFSET_GROUPS}
