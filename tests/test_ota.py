@@ -259,6 +259,15 @@ def test_wide_swing_record_missing_its_bias_fails(tmp_path):
         ota.flat(att, devices)
 
 
+def test_wide_swing_output_without_its_bias_cell_fails(tmp_path):
+    record = wide_swing_record()
+    record["devices"] = {key.replace("ota_bias_w.", "ota_bias."): value for key, value in record["devices"].items()
+                         if key not in ("ota_bias_w.MB4", "ota_bias_w.MB5")}
+    att, devices, _ = ota.read(write_record(tmp_path, record))
+    with pytest.raises(ota.RecordError, match="sizes ota_mirror_nw without ota_bias_w"):
+        ota.netlist(att, devices)
+
+
 def test_record_with_wrong_kind_fails(tmp_path):
     record = case_record()
     record["devices"]["ota_dva.MA3"]["kind"] = "nmos"

@@ -8,7 +8,7 @@
 
 import numpy as np
 
-from . import tables
+from . import resistor, tables
 
 GMIN         = 1e-12      # S from every node to VSS, for a defined matrix
 MAX_STEP_V   = 0.2        # Newton step limit per node
@@ -38,6 +38,20 @@ class Models:
 
     def __init__(self, device_tables, process, temp):
         self.tables = {kind: device_tables.get(kind, process, temp) for kind in ("nmos", "pmos")}
+        self.temp = temp
+
+    def resistor(self, size):
+        """(resistance in ohm, capacitance of each end in F) of an rppd at this corner's temperature.
+
+        The MOS corners name no resistor corner, so the sheet resistance is
+        the kit's typical one at every corner.
+        """
+        try:
+            values = resistor.card()
+            return (resistor.resistance(size.finger_um, size.l_um, self.temp, values),
+                    resistor.end_capacitance(size.finger_um, size.l_um, values))
+        except resistor.ResistorError as error:
+            raise CircuitError(str(error)) from None
 
     def get(self, kind, length_um, finger_um=tables.WIDTH_UM):
         try:
@@ -71,6 +85,7 @@ def stacked(cuts):
 
 
 KINDS = ("nmos", "pmos")
+RESISTORS = ("rppd",)
 
 
 def check_row(number, row):
@@ -79,8 +94,8 @@ def check_row(number, row):
         path, kind, drain, gate, source, bulk, size = row
     except (TypeError, ValueError):
         raise CircuitError(f"device {number}: {row!r} is not (path, kind, drain, gate, source, bulk, size)") from None
-    if kind not in KINDS:
-        raise CircuitError(f"{path}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    if kind not in KINDS + RESISTORS:
+        raise CircuitError(f"{path}: kind {kind!r} is not one of {', '.join(KINDS + RESISTORS)}")
     for name, net in zip(("drain", "gate", "source", "bulk"), (drain, gate, source, bulk)):
         if not isinstance(net, str) or not net.strip():
             raise CircuitError(f"{path}: {name} net {net!r} is not a name")
@@ -95,17 +110,23 @@ def check_row(number, row):
 class Network:
     """Devices on named nets; fixed nets are held by sources, the rest solved.
 
-    rows are (path, kind, drain, gate, source, bulk, size) as ota.flat() gives.
-    wells maps a net to its n-well capacitance in F, added to VSS.
+    rows are (path, kind, drain, gate, source, bulk, size) as ota.flat() gives;
+    an rppd row is (path, "rppd", end, end, substrate, substrate, size), with
+    the drawn width as its finger width. wells maps a net to its n-well
+    capacitance in F, added to VSS.
     """
 
     def __init__(self, rows, fixed, models, wells=None):
         for number, row in enumerate(rows):
             check_row(number, row)
+        self.resistors = [row for row in rows if row[1] in RESISTORS]
+        rows = [row for row in rows if row[1] in KINDS]
+        if not rows:
+            raise CircuitError("a network needs at least one transistor")
         self.rows = rows
         self.fixed = list(fixed)
         nets = []
-        for row in rows:
+        for row in rows + self.resistors:
             for net in row[2:6]:
                 if net not in nets and net not in self.fixed:
                     nets.append(net)
@@ -134,6 +155,11 @@ class Network:
                     and np.array_equal(model.vds, self.models[0].vds)):
                 raise CircuitError(f"{model.name}: bias axes differ from {self.models[0].name}")
         self.stacked, self.cut_of = stacked(self.models)
+        # each resistor as (end, end, substrate, conductance, capacitance of each end)
+        self.linear = []
+        for row in self.resistors:
+            ohms, farads = models.resistor(row[6])
+            self.linear.append((self.index[row[2]], self.index[row[3]], self.index[row[4]], 1.0 / ohms, farads))
         # voltages and sensitivities are read as they are, the rest per um of width
         plain = np.isin(QUANTITIES, VOLTAGES + SENSITIVITIES)
         self.scale = np.where(plain[None, :], 1.0, self.widths[:, None])
@@ -160,8 +186,11 @@ class Network:
         sign = self.signs[:, None]
         return sign * (gate - source), sign * (drain - source), sign * (source - bulk)
 
-    def stamps(self, values):
-        """Current leaving each net and the conductance matrix, per case."""
+    def stamps(self, values, voltages=None):
+        """Current leaving each net and the conductance matrix, per case.
+
+        A network with resistors needs the node voltages for their currents.
+        """
         cases = values.shape[2]
         size = len(self.nets)
         q = {name: values[:, QUANTITIES.index(name)] for name in ("id", "gm", "gds", "gmb")}
@@ -181,6 +210,16 @@ class Network:
         np.add.at(matrix, (np.tile(drain, 4), columns), slopes)
         np.add.at(matrix, (np.tile(source, 4), columns), -slopes)
         current, matrix = current.T, np.moveaxis(matrix, 2, 0)
+        if self.linear and voltages is None:
+            raise CircuitError("the currents of a network with resistors need its node voltages")
+        for first, second, _, conductance, _ in self.linear:
+            flowing = conductance * (voltages[:, first] - voltages[:, second])
+            current[:, first] += flowing
+            current[:, second] -= flowing
+            matrix[:, first, first] += conductance
+            matrix[:, second, second] += conductance
+            matrix[:, first, second] -= conductance
+            matrix[:, second, first] -= conductance
         return current, matrix
 
     # --------------------------------------------------------------------------
@@ -206,7 +245,7 @@ class Network:
 
         for iteration in range(ITERATIONS):
             values = self.evaluate(voltages, conductance=False)
-            current, matrix = self.stamps(values)
+            current, matrix = self.stamps(values, voltages)
             residual = current[:, :count] - source + GMIN * voltages[:, :count]
             jacobian = matrix[:, :count, :count] + GMIN * np.eye(count)
             step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
@@ -266,6 +305,13 @@ class Network:
                 matrix[:, second, second] += value
                 matrix[:, first, second] -= value
                 matrix[:, second, first] -= value
+        for first, second, substrate, _, farads in self.linear:
+            for end in (first, second):
+                if end != substrate:
+                    matrix[:, end, end] += farads
+                    matrix[:, substrate, substrate] += farads
+                    matrix[:, end, substrate] -= farads
+                    matrix[:, substrate, end] -= farads
         for net, value in self.wells.items():
             if net in self.index:
                 matrix[:, self.index[net], self.index[net]] += value

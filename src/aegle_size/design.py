@@ -11,10 +11,10 @@ DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
 
 
-OPTIONAL = ("common_mode_v", "output_stage")
+OPTIONAL = ("common_mode_v", "output_stage", "dva_load")
 # Inputs that name a choice of architecture, with their allowed values; the
 # first is the baseline's
-CHOICES = {"output_stage": ("wilson", "wide_swing")}
+CHOICES = {"output_stage": ("wilson", "wide_swing"), "dva_load": ("diode", "resistive")}
 
 
 class DesignError(ValueError):
@@ -30,6 +30,7 @@ class Design:
     supply_v: float
     common_mode_v: float | None = None      # chosen by the solver when absent
     output_stage: str = CHOICES["output_stage"][0]   # the NMOS output mirror
+    dva_load: str = CHOICES["dva_load"][0]           # the DVA's load
 
 
 def load(path=DEFAULT):

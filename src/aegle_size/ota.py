@@ -15,7 +15,7 @@ from pathlib import Path
 from . import attenuator
 from . import design as design_inputs
 
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos", "rppd": "rppd"}
 
 # ------------------------------------------------------------------------------
 # Stage cells
@@ -36,6 +36,27 @@ CELLS = {
             ("MA6", "pmos", "VB_N", "PB", "VDD", "VDD"),
             ("MA7", "nmos", "VB_P", "IREF", "VSS", "VSS"),
             ("MA8", "nmos", "VB_N", "IREF", "VSS", "VSS"),
+        ),
+    },
+    # Resistive DVA load: an rppd pair from VB_P to VB_N, whose midpoint VM
+    # sits one Vsg below VDD on a wide PMOS diode that carries a constant
+    # current from one IREF sink; the diodes MA3 and MA4 carry k ID beside
+    # the resistors, and the cancel sources the rest of ID/2. The sink is
+    # common to both sides, so its error adds no differential offset.
+    "ota_dva_r": {
+        "ports": ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB"),
+        "devices": (
+            ("MA1", "nmos", "VB_N", "VA_P", "SA", "VSS"),
+            ("MA2", "nmos", "VB_P", "VA_N", "SA", "VSS"),
+            ("MA0", "nmos", "SA", "IBIAS", "VSS", "VSS"),
+            ("MA3", "pmos", "VB_P", "VB_P", "VDD", "VDD"),
+            ("MA4", "pmos", "VB_N", "VB_N", "VDD", "VDD"),
+            ("MA5", "pmos", "VB_P", "PB", "VDD", "VDD"),
+            ("MA6", "pmos", "VB_N", "PB", "VDD", "VDD"),
+            ("RL1", "rppd", "VB_P", "VM", "VSS", "VSS"),
+            ("RL2", "rppd", "VB_N", "VM", "VSS", "VSS"),
+            ("MA9", "pmos", "VM", "VM", "VDD", "VDD"),
+            ("MA7", "nmos", "VM", "IREF", "VSS", "VSS"),
         ),
     },
     "ota_pair": {
@@ -101,7 +122,6 @@ CELLS = {
         ),
     },
 }
-OUTPUT_STAGES = ("wilson", "wide_swing")
 
 # ------------------------------------------------------------------------------
 # Top cell
@@ -117,26 +137,49 @@ INSTANCES = (
     ("XN",    "ota_mirror_n",  ("VSS", "NIN", "OUT")),
     ("XBIAS", "ota_bias",      ("VDD", "VSS", "IBIAS", "IREF", "PB")),
 )
-# The instances that the wide-swing output replaces
-WIDE_SWING = {
-    "XN":    ("XN",    "ota_mirror_nw", ("VSS", "NIN", "OUT", "VC")),
-    "XBIAS": ("XBIAS", "ota_bias_w",    ("VDD", "VSS", "IBIAS", "IREF", "PB", "VC")),
+# Cells of the alternatives, by the instance they stand in for, with their
+# nets; a cell that needs another names it
+VARIANTS = {
+    "XN":    {"ota_mirror_nw": ("VSS", "NIN", "OUT", "VC")},
+    "XBIAS": {"ota_bias_w":    ("VDD", "VSS", "IBIAS", "IREF", "PB", "VC")},
+    "XDVA":  {"ota_dva_r":     ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB")},
 }
+TOGETHER = (("ota_mirror_nw", "ota_bias_w"),)
 
 
-def output_stage(devices):
-    """The NMOS output stage that a device record holds sizes for; a record of both raises."""
-    held = {cell for cell in ("ota_mirror_n", "ota_mirror_nw") if any(key.startswith(cell + ".") for key in devices)}
-    if len(held) > 1:
-        raise RecordError("the record sizes both ota_mirror_n and ota_mirror_nw")
-    return "wide_swing" if held == {"ota_mirror_nw"} else "wilson"
+def held(devices, cell):
+    return any(key.startswith(cell + ".") for key in devices)
 
 
 def instances(devices):
-    """The top cell's instances for the stages that the device record sizes."""
-    if output_stage(devices) == "wilson":
-        return INSTANCES
-    return tuple(WIDE_SWING.get(instance[0], instance) for instance in INSTANCES)
+    """The top cell's instances for the cells that the device record sizes.
+
+    A record that sizes a stage in two cells, or one cell of a pair that
+    works only together, raises.
+    """
+    chosen = []
+    for instance, cell, nets in INSTANCES:
+        found = [(name, connections) for name, connections in VARIANTS.get(instance, {}).items()
+                 if held(devices, name)]
+        if found and held(devices, cell):
+            raise RecordError(f"the record sizes both {cell} and {found[0][0]}")
+        chosen.append((instance, *found[0]) if found else (instance, cell, nets))
+    cells = {cell for _, cell, _ in chosen}
+    for pair in TOGETHER:
+        if len(cells & set(pair)) == 1:
+            raise RecordError(f"the record sizes {' and '.join(sorted(cells & set(pair)))} "
+                              f"without {' and '.join(sorted(set(pair) - cells))}")
+    return tuple(chosen)
+
+
+def output_stage(devices):
+    """The NMOS output stage that a device record sizes."""
+    return "wide_swing" if dict((i, c) for i, c, _ in instances(devices))["XN"] == "ota_mirror_nw" else "wilson"
+
+
+def dva_load(devices):
+    """The DVA load that a device record sizes."""
+    return "resistive" if dict((i, c) for i, c, _ in instances(devices))["XDVA"] == "ota_dva_r" else "diode"
 
 
 @dataclass(frozen=True)
@@ -203,6 +246,9 @@ def lookup(devices, cell, name):
 # Netlist
 # ------------------------------------------------------------------------------
 def device_line(name, kind, drain, gate, source, bulk, size):
+    if kind == "rppd":
+        # an rppd row holds its two ends and the substrate
+        return f"X{name} {drain} {gate} {source} rppd w={size.finger_um:g}u l={size.l_um:g}u"
     return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[kind]} "
             f"w={size.w_um:g}u l={size.l_um:g}u ng={size.fingers}")
 

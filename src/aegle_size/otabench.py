@@ -151,8 +151,9 @@ def subcircuit(netlist, cell):
 
 
 def deck(title, process, temp, netlist, body, control):
-    return "\n".join([f"* {title}", *spice.header(process, temp), f".include {netlist}", "",
-                      *body, "", ".control", *spice.control_preamble(), *control,
+    resistors = spice.has_resistors(Path(netlist).read_text())
+    return "\n".join([f"* {title}", *spice.header(process, temp, resistors=resistors), f".include {netlist}", "",
+                      *body, "", ".control", *spice.control_preamble(resistors), *control,
                       ".endc", ".end", ""])
 
 
@@ -398,8 +399,9 @@ def bench_parameters(vcm, inp_v, inn_v, ibias_ua, iref_ua):
 def bench_deck(netlist, process="tt", temp=27):
     """benches/ota_op.sp with the kit's models and the netlist put in after its title."""
     title, *body = BENCH.read_text().splitlines()
-    return "\n".join([title, *spice.header(process, temp), f".include {netlist}",
-                      ".control", *spice.control_preamble(), ".endc", *body]) + "\n"
+    resistors = spice.has_resistors(Path(netlist).read_text())
+    return "\n".join([title, *spice.header(process, temp, resistors=resistors), f".include {netlist}",
+                      ".control", *spice.control_preamble(resistors), ".endc", *body]) + "\n"
 
 
 def margins(record, netlist_path, case, span="top", folder=None):
@@ -555,10 +557,13 @@ SETTLED_V      = 1e-6
 OFFSET_FILE    = "offsets.txt"
 
 
-def mismatch_header():
-    """The kit's mismatch section in place of the plain tt section, 27 C."""
-    corners = spice.kit_files()["corners"]
-    return [f".lib {corners} {mismatch.SECTION}", *spice.header("tt", 27)[1:]]
+def mismatch_header(resistors=False):
+    """The kit's mismatch sections in place of the plain tt sections, 27 C."""
+    files = spice.kit_files(resistors)
+    lines = [f".lib {files['corners']} {mismatch.SECTION}"]
+    if resistors:
+        lines.append(f".lib {files['resistors']} {spice.RESISTOR_CORNER}_mismatch")
+    return lines + [line for line in spice.header("tt", 27) if not line.startswith(".lib")]
 
 
 def offset_deck(record, netlist, span, copies, seed, sweep=None):
@@ -590,7 +595,7 @@ def offset_deck(record, netlist, span, copies, seed, sweep=None):
     # left out because its gmin stepping fails on some seeds, after which the
     # transient op can run for many minutes; Sparse 1.3 takes a third longer.
     lines = [f"* ota offset Monte Carlo, {span} of the span, {copies} copies, seed {seed}",
-             *mismatch_header(),
+             *mismatch_header(spice.has_resistors(Path(netlist).read_text())),
              f".options seed={seed} reltol=1e-6 vntol=1e-9 abstol=1e-15",
              f".include {netlist}",
              "",
@@ -607,7 +612,8 @@ def offset_deck(record, netlist, span, copies, seed, sweep=None):
                   f"EINP{index} INP{index} CM VID{index} 0 0.5",
                   f"EINN{index} INN{index} CM VID{index} 0 -0.5",
                   f"X{index} VDD VSS INP{index} INN{index} OUT{index} IBIAS{index} IREF{index} ota"]
-    lines += ["", ".control", *spice.control_preamble(), "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", *spice.control_preamble(spice.has_resistors(Path(netlist).read_text())),
+              "set wr_singlescale", "set wr_vecnames",
               *control, ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -47,7 +47,7 @@ PATH_N  = ("VA_P", "VB_N", "DN", "XP2.B", "XP2.C", "NIN", "XN.B", "XN.C")
 GROUPS  = {
     "attenuator": ("XATT.",),
     "dva_pair":   ("XDVA.MA1", "XDVA.MA2"),
-    "dva_load":   ("XDVA.MA3", "XDVA.MA4", "XDVA.MA5", "XDVA.MA6", "XDVA.MA7", "XDVA.MA8"),
+    "dva_load":   ("XDVA.MA3", "XDVA.MA4", "XDVA.MA5", "XDVA.MA6", "XDVA.MA7", "XDVA.MA8", "XDVA.MA9"),
     "pair":       ("XPAIR.MI1", "XPAIR.MI2"),
     "mirror_p":   ("XP1.", "XP2."),
     "mirror_n":   ("XN.",),
@@ -90,6 +90,7 @@ class Setup:
     bandwidth_hz: float         # least loaded gm bandwidth of the specification
     offset_mv: float            # limit of mean plus 3 sigma of the specification
     output_stage: str = "wilson"    # the NMOS output mirror
+    dva_load: str = "diode"         # the DVA's load
 
 
 def setup_of(inputs):
@@ -100,7 +101,7 @@ def setup_of(inputs):
         raise SolverError(str(error)) from None
     return Setup({"top": 1.0, "bottom": 1.0 / inputs.tuning_span}, inputs.linear_range_v,
                  1e-12 * inputs.load_pf, inputs.supply_v, inputs.gm_top_us, bandwidth, offset,
-                 inputs.output_stage)
+                 inputs.output_stage, inputs.dva_load)
 
 
 TERMS = {}
@@ -143,7 +144,7 @@ def guess(vdd):
              "XDVA.SA": vdd - 2.15, "XPAIR.SI": vdd - 2.4, "DP": vdd - 1.9, "DN": vdd - 1.9,
              "XP1.B": vdd - 1.0, "XP1.C": vdd - 1.0, "XP2.B": vdd - 1.0, "XP2.C": vdd - 1.0,
              "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9,
-             "VC": 1.2}
+             "VC": 1.2, "XDVA.VM": vdd - 1.05}
 
 
 class Bench:
@@ -189,7 +190,7 @@ def differential(network, conductance):
 def null_of(bench, voltages):
     """Balanced Vid of each case that nulls Io, one Newton step from where it stands."""
     network = bench.network
-    current, conductance = network.stamps(network.evaluate(voltages))
+    current, conductance = network.stamps(network.evaluate(voltages), voltages)
     io, _ = differential(network, conductance)
     return current[:, network.index["OUT"]] / io
 
@@ -211,7 +212,7 @@ def small_signal(bench, voltages, null=None):
     """
     network = bench.network
     values = network.evaluate(voltages)
-    current, conductance = network.stamps(values)
+    current, conductance = network.stamps(values, voltages)
     io, full = differential(network, conductance)
     free = len(network.free)
     conductance[:, :free, :free] += circuit.GMIN * np.eye(free)
@@ -414,7 +415,7 @@ def sweep(bench, conditions, grid, peak_v):
     for position in range(len(grid)):
         voltages = solved[position]
         values = bench.network.evaluate(voltages)
-        current, _ = bench.network.stamps(values)
+        current, _ = bench.network.stamps(values, voltages)
         found = drain_currents(bench, values, ("XPAIR.MI1", "XPAIR.MI2", "XDVA.MA3", "XDVA.MA4"))
         points["io"].append(-current[:, index["OUT"]])
         points["va"].append(voltages[:, index["VA_P"]] - voltages[:, index["VA_N"]])
@@ -658,7 +659,7 @@ def loaded_bandwidths(bench, setup, solved, grid, positions):
                          for condition, vid in positions.values()])
     drives = [{"INP": 0.5, "INN": -0.5} if label.endswith("balanced") else {"INP": 1.0} for label in labels]
     values = network.evaluate(voltages)
-    _, conductance = network.stamps(values)
+    _, conductance = network.stamps(values, voltages)
     network.wells = {}
     bare = network.capacitance(values)
     network.wells = bench.well_values(voltages)

@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import attenuator, circuit, ota, tables
+from . import attenuator, circuit, ota, resistor, tables
 from .predict import (BIAS_FINGER_UM, BIAS_FINGERS, BIAS_L_UM, GRID_UM, IBIAS_TOP_UA, IREF_UA, GROUPS,
                       SQUARE_LAW_5, VCM_RANGE, Bench, SolverError, Sizing, setup_of, small_signal)
 
@@ -39,6 +39,7 @@ KNOBS = {
     "bias_l_um":       BIAS_L_UM,
     "finger_um":       10.0,     # widest finger of the signal devices
     "cascode_v":       0.1,      # VC above a wide-swing output device's Vgs + Vov
+    "load_r_kohm":     40.0,     # each resistor of the resistive DVA load
     "offset_mv":       13.5,
     "share_dva_pair":  1.0,
     "share_dva_load":  1.0,
@@ -68,6 +69,7 @@ BOUNDS = {
     "bias_l_um":       (1.0, 10.0, 0.5),
     "finger_um":       (2.0, 10.0, 0.5),
     "cascode_v":       (0.0, 0.4, 0.01),
+    "load_r_kohm":     (5.0, 200.0, 1.0),
     "offset_mv":       (3.0, 60.0, 0.5),
     "share_dva_pair":  (0.25, 4.0, 0.05),
     "share_dva_load":  (0.25, 4.0, 0.05),
@@ -196,14 +198,27 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
     devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
 
     # DVA loads, cancel sources and sinks
-    load_ua = ic3_ua + k * id_ua
     length = knobs["load_l_um"] * scale("dva_load")
-    load = sized("pmos", pmos, load_ua * 1e-6, length, knobs["load_vov_v"], widest=widest)
-    devices["ota_dva.MA3"] = devices["ota_dva.MA4"] = load
     cancel = ratio_fingers((1 - 2 * k) * id_ua / 2, IBIAS_TOP_UA, PB_FINGERS, "cancel current")
-    devices["ota_dva.MA5"] = devices["ota_dva.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
-    devices["ota_dva.MA7"] = devices["ota_dva.MA8"] = bias_device(
-        "nmos", ratio_fingers(ic3_ua, IREF_UA, BIAS_FINGERS, "IC3"), load_finger, load_length)
+    sink = bias_device("nmos", ratio_fingers(ic3_ua, IREF_UA, BIAS_FINGERS, "IC3"), load_finger, load_length)
+    if setup.dva_load == "resistive":
+        # the diodes beside the resistors carry k ID, drawn for at least
+        # LEAST_LOAD_UA; the midpoint diode carries IC3 at the loads' overdrive,
+        # so that both sit at about one Vsg and the resistors carry little DC
+        cell = "ota_dva_r"
+        moved = {key.replace("ota_dva.", f"{cell}."): devices.pop(key) for key in list(devices)
+                 if key.startswith("ota_dva.")}
+        devices.update(moved)
+        load = sized("pmos", pmos, max(k * id_ua, LEAST_LOAD_UA) * 1e-6, length, knobs["load_vov_v"], widest=widest)
+        devices[f"{cell}.MA9"] = sized("pmos", pmos, ic3_ua * 1e-6, length, knobs["load_vov_v"], widest=widest)
+        devices[f"{cell}.RL1"] = devices[f"{cell}.RL2"] = load_resistor(knobs["load_r_kohm"])
+        devices[f"{cell}.MA7"] = sink
+    else:
+        cell = "ota_dva"
+        load = sized("pmos", pmos, (ic3_ua + k * id_ua) * 1e-6, length, knobs["load_vov_v"], widest=widest)
+        devices[f"{cell}.MA7"] = devices[f"{cell}.MA8"] = sink
+    devices[f"{cell}.MA3"] = devices[f"{cell}.MA4"] = load
+    devices[f"{cell}.MA5"] = devices[f"{cell}.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
 
     # transconductance pair
     if pair_width_um is None:
@@ -234,6 +249,27 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
         devices["ota_bias_w.MB5"] = sized("nmos", nmos, IBIAS_TOP_UA * 1e-6, unit.l_um,
                                           2 * knobs["mirror_n_vov_v"] + knobs["cascode_v"], widest=widest)
     return devices
+
+
+LEAST_LOAD_UA = 1.0
+RESISTOR_W_UM = 1.0
+MAX_RESISTOR_L_UM = 1000.0
+
+
+def load_resistor(kohm):
+    """An rppd of RESISTOR_W_UM whose typical value at 27 C is kohm, L on the 0.5 um grid."""
+    try:
+        values = resistor.card()
+        unit = resistor.resistance(RESISTOR_W_UM, 1.0, 27.0, values) - resistor.resistance(RESISTOR_W_UM, 0.5, 27.0,
+                                                                                            values)
+        ends = resistor.resistance(RESISTOR_W_UM, 1.0, 27.0, values) - unit * 2
+    except resistor.ResistorError as error:
+        raise SolverError(str(error)) from None
+    length = GRID_UM * round((1e3 * kohm - ends) / unit / GRID_UM / 2)
+    if not GRID_UM <= length <= MAX_RESISTOR_L_UM:
+        raise SolverError(f"a load resistor of {kohm:g} kohm needs L = {length:g} um, outside "
+                          f"{GRID_UM:g} to {MAX_RESISTOR_L_UM:g} um")
+    return ota.Device("rppd", RESISTOR_W_UM, 1, length)
 
 
 def group_sigma(offsets, group):

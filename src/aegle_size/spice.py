@@ -20,7 +20,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-def kit_files():
+def kit_files(resistors=False):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
@@ -28,24 +28,39 @@ def kit_files():
     files = {"corners": ngspice / "models" / "cornerMOShv.lib",
              "osdi": ngspice / "osdi" / "psp103.osdi",
              "osdi_nqs": ngspice / "osdi" / "psp103_nqs.osdi"}
+    if resistors:
+        files.update({"resistors": ngspice / "models" / "cornerRES.lib",
+                      "osdi_r3": ngspice / "osdi" / "r3_cmc.osdi"})
     for path in files.values():
         if not path.is_file():
             raise SpiceError(f"kit model file missing: {path}")
     return files
 
 
-def header(corner="tt", temp=27, supply_v=3.3):
+RESISTOR_CORNER = "res_typ"   # the MOS corners name none, so the rppd stays typical
+
+
+def header(corner="tt", temp=27, supply_v=3.3, resistors=False):
     if corner not in CORNERS:
         raise SpiceError(f"no MOS corner {corner!r} in {KIT}")
-    files = kit_files()
-    return [f".lib {files['corners']} mos_{corner}",
-            f".temp {temp:g}",
-            f".param vdd = {supply_v:g}"]
+    files = kit_files(resistors)
+    lines = [f".lib {files['corners']} mos_{corner}"]
+    if resistors:
+        lines.append(f".lib {files['resistors']} {RESISTOR_CORNER}")
+    return lines + [f".temp {temp:g}", f".param vdd = {supply_v:g}"]
 
 
-def control_preamble():
-    files = kit_files()
-    return [f"pre_osdi {files['osdi']}", f"pre_osdi {files['osdi_nqs']}", "set num_threads = 1"]
+def control_preamble(resistors=False):
+    files = kit_files(resistors)
+    loads = [f"pre_osdi {files['osdi']}", f"pre_osdi {files['osdi_nqs']}"]
+    if resistors:
+        loads.append(f"pre_osdi {files['osdi_r3']}")
+    return loads + ["set num_threads = 1"]
+
+
+def has_resistors(netlist_text):
+    """Whether a netlist places the kit's rppd."""
+    return re.search(r"^\s*X\S+(\s+\S+){3}\s+rppd\b", netlist_text, re.MULTILINE | re.IGNORECASE) is not None
 
 
 def run(deck, folder, name="run"):

@@ -1,0 +1,292 @@
+# ==============================================================================
+# feasibility.py : figures of the feasibility study (doc/feasibility.rst)
+# ==============================================================================
+#
+# python -m aegle_size.feasibility OUT_DIR SIZES.json DESIGN.toml
+#
+# Two estimates of the architecture's budgets, computed with the solver's
+# tables and network for a sizes record:
+#
+#   1. The attenuator's own single-ended full scale: INN at VCM, INP swept
+#      alone, and the smallest |Vid| at which VA_P - VA_N departs 5% from
+#      its own small-signal line, at every corner of the specification.
+#   2. The VB pole once offset at the bottom of the span sets the
+#      transconductance pair's area: the pair grown, at equal W/L, until its
+#      own input-referred sigma at the bottom of the span is a given share,
+#      and the VB node's pole, eta * Av and the loaded gm bandwidth read
+#      from the network at tt, 27 C.
+
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from . import attenuator, circuit, ota, spice, tables
+from . import design as design_inputs
+from .predict import GROUPS, SolverError, Sizing, predict_corner, setup_of
+
+# ------------------------------------------------------------------------------
+# Attenuator alone, single-ended
+# ------------------------------------------------------------------------------
+DEVIATION     = 0.05        # of the specification's full scale
+SWEEP_V       = 0.9         # INP swept this far either side of VCM
+STEP_V        = 0.01
+FIT_DEGREE    = 7
+GUARD_V       = 0.02        # the departure is left undefined at the null
+ATTENUATOR_FIXED = ("VDD", "VSS", "INP", "INN")
+
+
+class StudyError(ValueError):
+    pass
+
+
+def attenuator_rows(sizes):
+    return [(f"XATT.{name}", kind, *nets, size) for name, kind, *nets, size in ota.attenuator_devices(sizes)]
+
+
+def single_ended_grid():
+    steps = int(round(SWEEP_V / STEP_V))
+    return np.round(STEP_V * np.arange(-steps, steps + 1), 9)
+
+
+def departure(vid, va):
+    """Relative departure of va from its small-signal line at Vid = 0, from a polynomial fit.
+
+    The fit smooths the piecewise-linear look-up of the tables; ngspice's
+    curve is read through the same fit so that both figures are alike.
+    """
+    vid, va = np.asarray(vid, dtype=float), np.asarray(va, dtype=float)
+    if vid.ndim != 1 or vid.shape != va.shape or len(vid) <= FIT_DEGREE + 1:
+        raise StudyError(f"departure: Vid and VA differ in shape or hold {len(vid)} points, "
+                         f"at least {FIT_DEGREE + 2} needed")
+    if not (np.all(np.isfinite(vid)) and np.all(np.isfinite(va))):
+        raise StudyError("departure: a point of the transfer is not finite")
+    if np.any(np.diff(vid) <= 0) or not vid[0] < 0 < vid[-1]:
+        raise StudyError("departure: Vid must rise through 0")
+    fit = np.polynomial.Polynomial.fit(vid, va, FIT_DEGREE)
+    zero = int(np.argmin(np.abs(vid)))
+    slope = fit.deriv()(vid[zero])
+    if not slope > 0:
+        raise StudyError(f"departure: the small-signal gain {slope:.3g} is not positive")
+    line = slope * (vid - vid[zero])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        found = (fit(vid) - fit(vid[zero]) - line) / line
+    found[zero] = 0.0
+    return found, float(slope)
+
+
+def side_reach(vid, found, sign):
+    """|Vid| on one side at which |departure| first reaches 5%, interpolated; None if it never does."""
+    chosen = np.flatnonzero(sign * vid >= GUARD_V)
+    chosen = chosen[np.argsort(np.abs(vid[chosen]))]
+    previous = None
+    for k in chosen:
+        size = abs(found[k])
+        if size >= DEVIATION:
+            if previous is None:
+                return float(abs(vid[k]))
+            low_v, low = previous
+            return float(low_v + (DEVIATION - low) * (abs(vid[k]) - low_v) / (size - low))
+        previous = (abs(vid[k]), size)
+    return None
+
+
+def five_percent(vid, va):
+    """(|Vid| at which the departure first reaches 5%, the side on which it does, the gain at the null).
+
+    A transfer that stays within 5% on both sides of the sweep raises: its
+    figure is only a lower bound.
+    """
+    found, slope = departure(vid, va)
+    vid = np.asarray(vid, dtype=float)
+    sides = {side: side_reach(vid, found, sign) for side, sign in (("+", 1.0), ("-", -1.0))}
+    reached = {side: value for side, value in sides.items() if value is not None}
+    if not reached:
+        raise StudyError(f"five percent: the departure stays under {DEVIATION:.0%} out to "
+                         f"{min(-vid[0], vid[-1]):g} V on both sides")
+    side = min(reached, key=reached.get)
+    return reached[side], side, slope
+
+
+def attenuator_alone(sizes, vcm, device_tables, corners, supply_v):
+    """{corner: (5% point in V, side, gain)} of the attenuator alone, INN at VCM, INP swept."""
+    rows = attenuator_rows(sizes)
+    grid = single_ended_grid()
+    count = len(grid)
+    found = {}
+    for name, process, temp in corners:
+        try:
+            network = circuit.Network(rows, ATTENUATOR_FIXED, circuit.Models(device_tables, process, temp))
+            fixed = {"VDD": np.full(count, supply_v), "VSS": np.zeros(count), "INP": vcm + grid,
+                     "INN": np.full(count, vcm)}
+            voltages = network.solve(fixed, {}, {"VA_P": supply_v - 0.4, "VA_N": supply_v - 0.4})
+        except (circuit.CircuitError, tables.TableError) as error:
+            raise StudyError(f"attenuator at {name}: {error}") from None
+        va = network.voltage(voltages, "VA_P") - network.voltage(voltages, "VA_N")
+        found[name] = five_percent(grid, va)
+    return found
+
+
+def attenuator_deck(sizes, vcm, process, temp, supply_v):
+    """ngspice deck of the same single-ended sweep of the attenuator alone."""
+    body = attenuator.netlist(sizes).splitlines()
+    lines = [f"* {attenuator.CELL} alone, single-ended: INN at VCM, INP swept",
+             *spice.header(process, temp, supply_v), "", *body,
+             "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VCM cm 0 {vcm:g}", "VDP inp cm 0", "VDN inn cm 0",
+             f"XDUT vdd vss inp inn va_p va_n {attenuator.CELL}", "",
+             ".control", *spice.control_preamble(), "set wr_singlescale", "set wr_vecnames",
+             f"dc VDP {-SWEEP_V:g} {SWEEP_V:g} {STEP_V:g}",
+             "let vid = v(inp) - v(inn)", "let va = v(va_p) - v(va_n)",
+             "wrdata attenuator_single.txt vid va", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_sweep(path):
+    """Vid and VA columns of a wrdata file; a missing or garbled file raises."""
+    path = Path(path)
+    try:
+        lines = path.read_text().split("\n")
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no sweep written") from None
+    header = lines[0].split()
+    if "vid" not in header or "va" not in header:
+        raise StudyError(f"{path}: columns {header}, expected vid and va")
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise StudyError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise StudyError(f"{path}: rows do not hold the {len(header)} columns of the header")
+    return data[:, header.index("vid")], data[:, header.index("va")]
+
+
+def attenuator_ngspice(sizes, vcm, process, temp, supply_v, folder):
+    spice.run(attenuator_deck(sizes, vcm, process, temp, supply_v), folder, "attenuator_single")
+    return five_percent(*read_sweep(Path(folder) / "attenuator_single.txt"))
+
+
+# ------------------------------------------------------------------------------
+# The VB pole with the pair's area set by its offset share at the bottom
+# ------------------------------------------------------------------------------
+PAIR = ("ota_pair.MI1", "ota_pair.MI2")
+VB_NETS = ("VB_P", "VB_N")
+
+
+def grown_pair(devices, growth):
+    """The devices with the transconductance pair's W and L each grown by sqrt(growth)."""
+    if not growth > 0 or not math.isfinite(growth):
+        raise StudyError(f"pair growth {growth} is not a positive number")
+    scale = math.sqrt(growth)
+    found = dict(devices)
+    for key in PAIR:
+        if key not in devices:
+            raise StudyError(f"no size for {key}")
+        size = devices[key]
+        width = size.finger_um * size.fingers * scale
+        fingers = max(1, math.ceil(width / size.finger_um - 1e-9))
+        found[key] = replace(size, fingers=fingers, l_um=round(size.l_um * scale / 0.5) * 0.5 or 0.5)
+    return found
+
+
+def pair_sigma(figures, span):
+    terms = figures["spans"][span]["offset_devices_mv"]
+    return math.sqrt(sum(value ** 2 for path, value in terms.items() if path.startswith(GROUPS["pair"])))
+
+
+def vb_figures(sizing, device_tables, setup):
+    """eta * Av, the pair's sigma, C and pole of VB, and the loaded gm bandwidth at tt, 27 C."""
+    figures = predict_corner(sizing, circuit.Models(device_tables, "tt", 27), setup, full=True)
+    found = {}
+    for span in ("top", "bottom"):
+        entry = figures["spans"][span]
+        poles = figures["poles"][span]
+        found[span] = {
+            "eta_av": entry["eta"] * entry["av"],
+            "pair_multiplier": 1 / (entry["eta"] * entry["av"]),
+            "pair_sigma_mv": pair_sigma(figures, span),
+            "offset_sigma_mv": entry["offset_sigma_mv"],
+            "vb_c_ff": max(poles[net]["c_ff"] for net in VB_NETS),
+            "vb_pole_mhz": min(poles[net]["mhz"] for net in VB_NETS),
+            "gm_bandwidth_mhz": min(value for label, value in figures["gm_bandwidth_mhz"].items()
+                                    if label.startswith(span)),
+            "short_circuit_mhz": entry["short_circuit_bandwidth_mhz"],
+        }
+    return found
+
+
+def pair_share(sizing, device_tables, setup, share_mv, rounds=3):
+    """The figures before and after the pair is grown to its share of offset at the bottom.
+
+    Since the pair's sigma falls as the square root of its area only where
+    its own bias holds, the growth is found over a few rounds.
+    """
+    if not share_mv > 0:
+        raise StudyError(f"share {share_mv:g} mV is not positive")
+    before = vb_figures(sizing, device_tables, setup)
+    devices, growth, after = sizing.devices, 1.0, before
+    for _ in range(rounds):
+        growth *= (after["bottom"]["pair_sigma_mv"] / share_mv) ** 2
+        devices = grown_pair(sizing.devices, growth)
+        after = vb_figures(replace(sizing, devices=devices), device_tables, setup)
+    area = lambda chosen: chosen[PAIR[0]].w_um * chosen[PAIR[0]].l_um
+    return {"before": before, "after": after, "growth": growth,
+            "area_um2": (area(sizing.devices), area(devices)), "pair": (sizing.devices[PAIR[0]], devices[PAIR[0]])}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+PAIR_SHARE_MV = 5.5         # the share of design review finding 21
+
+
+def report(record_path, design_path, device_tables):
+    att, devices, record = ota.read(record_path)
+    inputs = replace(design_inputs.load(design_path), common_mode_v=record["common_mode_v"])
+    setup = setup_of(inputs)
+    corners = design_inputs.spec_corners()
+    lines = [f"Feasibility figures of {record_path} (design {design_path}), VCM {inputs.common_mode_v:g} V",
+             "",
+             "Attenuator alone, INN at VCM and INP swept: |Vid| at which VA_P - VA_N departs 5% from its line",
+             f"{'corner':8s} {'five_pct_V':>10s} {'side':>4s} {'eta0':>6s}"]
+    for name, (value, side, slope) in attenuator_alone(att, inputs.common_mode_v, device_tables, corners,
+                                                       inputs.supply_v).items():
+        lines.append(f"{name:8s} {value:10.3f} {side:>4s} {slope:6.3f}")
+    sizing = Sizing(record["common_mode_v"], att, devices, record.get("currents", {}))
+    study = pair_share(sizing, device_tables, setup, PAIR_SHARE_MV)
+    lines += ["",
+              f"Transconductance pair grown to {PAIR_SHARE_MV:g} mV (1 sigma) of its own at the bottom of the span, "
+              f"at tt, 27 C: area x {study['growth']:.3g}, {study['area_um2'][0]:.4g} -> "
+              f"{study['area_um2'][1]:.4g} um2 per device",
+              f"{'case':7s} {'span':7s} {'eta_Av':>7s} {'1/eta_Av':>8s} {'pair_mV':>8s} {'sigma_mV':>8s} "
+              f"{'C_VB_fF':>8s} {'VB_MHz':>7s} {'gm_bw_MHz':>9s} {'short_MHz':>9s}"]
+    for case in ("before", "after"):
+        for span in ("top", "bottom"):
+            entry = study[case][span]
+            lines.append(f"{case:7s} {span:7s} {entry['eta_av']:7.3f} {entry['pair_multiplier']:8.2f} "
+                         f"{entry['pair_sigma_mv']:8.2f} {entry['offset_sigma_mv']:8.2f} {entry['vb_c_ff']:8.0f} "
+                         f"{entry['vb_pole_mhz']:7.2f} {entry['gm_bandwidth_mhz']:9.3g} "
+                         f"{entry['short_circuit_mhz']:9.3g}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python -m aegle_size.feasibility OUT_DIR SIZES.json DESIGN.toml", file=sys.stderr)
+        return 2
+    out_dir, record_path, design_path = (Path(value) for value in argv)
+    try:
+        text = report(record_path, design_path, tables.shared(out_dir / "tables"))
+    except (StudyError, SolverError, ota.RecordError, design_inputs.DesignError, tables.TableError,
+            circuit.CircuitError, json.JSONDecodeError) as error:
+        print(f"feasibility: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+# ==============================================================================
+# test_feasibility.py : figures of the feasibility study
+# ==============================================================================
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aegle_size import attenuator, feasibility, ota, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE_SIZES = ROOT / "tests" / "cases" / "ota_sizes.json"
+TABLES = ROOT / "build" / "tables"
+
+
+def even_order(vid, reach_v, sign=1.0):
+    """A transfer whose departure is linear in Vid and reaches 5% at reach_v on the side of sign."""
+    a = 0.05 / reach_v
+    return 0.4 * vid * (1 - sign * a * vid)
+
+
+# ------------------------------------------------------------------------------
+# The 5% point
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("sign, side", [(1.0, "-"), (-1.0, "+")])
+def test_five_percent_of_an_even_order_transfer(sign, side):
+    # an even-order error reaches 5% at the same |Vid| on both sides; the
+    # bending term compresses one side and expands the other
+    vid = feasibility.single_ended_grid()
+    value, found_side, slope = feasibility.five_percent(vid, even_order(vid, 0.5, sign))
+    assert value == pytest.approx(0.5, abs=1e-3)
+    assert slope == pytest.approx(0.4, rel=1e-6)
+    assert found_side in ("+", "-")
+
+
+@pytest.mark.parametrize("first", ["+", "-"])
+def test_five_percent_takes_the_nearer_side_in_either_order(first):
+    vid = feasibility.single_ended_grid()
+    near, far = 0.3, 0.6
+    # a cubic departure of its own on each side, nearer on the first side
+    reach = np.where(vid >= 0, near if first == "+" else far, near if first == "-" else far)
+    va = 0.4 * vid * (1 - 0.05 * (vid / reach) ** 2)
+    value, side, _ = feasibility.five_percent(vid, va)
+    assert side == first
+    assert value == pytest.approx(near, abs=0.02)
+
+
+@pytest.mark.parametrize("reach, raises", [(0.89, False), (0.91, True)])
+def test_five_percent_just_inside_and_past_the_sweep(reach, raises):
+    vid = feasibility.single_ended_grid()
+    va = 0.4 * vid * (1 - 0.05 * (vid / reach) ** 2)
+    if raises:
+        with pytest.raises(feasibility.StudyError, match="stays under 5% out to 0.9 V on both sides"):
+            feasibility.five_percent(vid, va)
+    else:
+        assert feasibility.five_percent(vid, va)[0] == pytest.approx(reach, abs=0.01)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("nan", "not finite"),
+    ("falling", "must rise through 0"),
+    ("short", "at least 9 needed"),
+    ("inverted", "gain .* is not positive"),
+])
+def test_garbled_transfer_fails(case, message):
+    vid = feasibility.single_ended_grid()
+    va = even_order(vid, 0.5)
+    if case == "nan":
+        va[10] = np.nan
+    elif case == "falling":
+        vid = vid[::-1].copy()
+    elif case == "short":
+        vid, va = np.array([-0.1, 0.0, 0.1]), np.array([-0.04, 0.0, 0.04])
+    else:
+        va = -va
+    with pytest.raises(feasibility.StudyError, match=message):
+        feasibility.five_percent(vid, va)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no sweep written"),
+    ("vid io\n0 0\n", "columns .* expected vid and va"),
+    ("vid va\n0.1 x\n", "unparsed line"),
+    ("v-sweep vid va\n0.1 0.1\n", "rows do not hold the 3 columns"),
+])
+def test_missing_or_garbled_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(feasibility.StudyError, match=message):
+        feasibility.read_sweep(path)
+
+
+# ------------------------------------------------------------------------------
+# The pair grown to its share
+# ------------------------------------------------------------------------------
+def case_devices():
+    return ota.read(CASE_SIZES)[1]
+
+
+def test_grown_pair_doubles_width_and_length_at_four_times_the_area():
+    devices = case_devices()
+    grown = feasibility.grown_pair(devices, 4.0)
+    before, after = devices["ota_pair.MI1"], grown["ota_pair.MI1"]
+    assert after.w_um == pytest.approx(2 * before.w_um, rel=0.2)
+    assert after.l_um == pytest.approx(2 * before.l_um, abs=0.25)
+    assert grown["ota_dva.MA1"] == devices["ota_dva.MA1"]
+
+
+@pytest.mark.parametrize("growth", [0.0, -1.0, float("nan")])
+def test_grown_pair_refuses_a_growth_that_is_no_positive_number(growth):
+    with pytest.raises(feasibility.StudyError, match="not a positive number"):
+        feasibility.grown_pair(case_devices(), growth)
+
+
+def test_grown_pair_without_the_pair_fails():
+    devices = case_devices()
+    del devices["ota_pair.MI2"]
+    with pytest.raises(feasibility.StudyError, match="no size for ota_pair.MI2"):
+        feasibility.grown_pair(devices, 2.0)
+
+
+def test_pair_share_refuses_a_share_of_zero():
+    with pytest.raises(feasibility.StudyError, match="share 0 mV is not positive"):
+        feasibility.pair_share(None, None, None, 0.0)
+
+
+def test_report_of_a_missing_record_fails(tmp_path, capsys):
+    assert feasibility.main([str(ROOT / "build"), str(tmp_path / "absent.json"), str(ROOT / "design" / "ota.toml")]) == 1
+    assert "no sizes" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Second simulation: the attenuator's 5% point against ngspice
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_attenuator_alone_against_ngspice(tmp_path, corner):
+    record = json.loads(CASE_SIZES.read_text())
+    sizes = attenuator.Sizes(**record["attenuator"])
+    vcm = 1.65
+    process, temp = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}[corner]
+    solver = feasibility.attenuator_alone(sizes, vcm, tables.shared(TABLES), [(corner, process, temp)], 3.3)[corner]
+    ngspice = feasibility.attenuator_ngspice(sizes, vcm, process, temp, 3.3, tmp_path)
+    assert solver[1] == ngspice[1]
+    assert solver[0] == pytest.approx(ngspice[0], rel=0.05)
+    assert solver[2] == pytest.approx(ngspice[2], rel=0.03)
