@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 CHOICES = {"wide_swing": {"output_stage": "wide_swing"},
            "resistive": {"dva_load": "resistive"},
-           "both": {"output_stage": "wide_swing", "dva_load": "resistive"}}
+           "both": {"output_stage": "wide_swing", "dva_load": "resistive"},
+           "input_mirror": {"output_stage": "wide_swing", "input_mirror": "wide_swing"}}
 KNOBS = dict(sizing.KNOBS, vcm_v=1.5, mirror_n_vov_v=0.3, cascode_v=0.15, k=0.2, id_ua=40.0)
 
 
@@ -42,6 +43,7 @@ def test_alternative_netlist_holds_its_cells(alternative):
     name, chosen, _, netlist, _, _ = alternative
     text = netlist.read_text()
     assert (".subckt ota_mirror_nw " in text) == ("output_stage" in CHOICES[name])
+    assert (".subckt ota_mirror_pw " in text) == ("input_mirror" in CHOICES[name])
     assert (".subckt ota_dva_r " in text) == ("dva_load" in CHOICES[name])
     assert (" rppd w=" in text) == ("dva_load" in CHOICES[name])
 

@@ -66,6 +66,10 @@ def test_output_stage_is_the_baseline_unless_named(tmp_path):
     pytest.param(GOOD + 'output_stage = "cascode"\n', "output_stage = 'cascode' is none of wilson, wide_swing",
                  id="unknown output stage"),
     pytest.param(GOOD + "output_stage = 1\n", "output_stage = 1 is none of", id="output stage a number"),
+    pytest.param(GOOD + 'dva_load = "resistor"\n', "dva_load = 'resistor' is none of diode, resistive",
+                 id="unknown load"),
+    pytest.param(GOOD + 'input_mirror = "cascode"\n', "input_mirror = 'cascode' is none of wilson, wide_swing",
+                 id="unknown input mirror"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     with pytest.raises(design.DesignError, match=message):

@@ -128,7 +128,8 @@ def test_pair_share_refuses_a_share_of_zero():
 
 
 def test_report_of_a_missing_record_fails(tmp_path, capsys):
-    assert feasibility.main([str(ROOT / "build"), str(tmp_path / "absent.json"), str(ROOT / "design" / "ota.toml")]) == 1
+    assert feasibility.main(["report", str(ROOT / "build"), str(tmp_path / "absent.json"),
+                             str(ROOT / "design" / "ota.toml")]) == 1
     assert "no sizes" in capsys.readouterr().err
 
 
@@ -146,3 +147,39 @@ def test_attenuator_alone_against_ngspice(tmp_path, corner):
     assert solver[1] == ngspice[1]
     assert solver[0] == pytest.approx(ngspice[0], rel=0.05)
     assert solver[2] == pytest.approx(ngspice[2], rel=0.03)
+
+
+@pytest.mark.parametrize("argv", [[], ["report", "build"], ["plot", "build"], ["scan", "build", "a", "b", "c"]])
+def test_wrong_command_line_is_refused(argv, capsys):
+    assert feasibility.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_scan_of_no_knob_fails():
+    with pytest.raises(feasibility.StudyError, match="no knob 'ic4_ua'"):
+        feasibility.scan(None, None, {}, "ic4_ua", [1.0])
+
+
+def test_scan_without_values_fails():
+    with pytest.raises(feasibility.StudyError, match="no values of ic3_ua"):
+        feasibility.scan(None, None, {}, "ic3_ua", [])
+
+
+# ------------------------------------------------------------------------------
+# The attenuator grid of both polarities
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("kind, rail", [("pmos", "VDD"), ("nmos", "VSS")])
+def test_grid_rows_put_the_triode_device_on_its_rail(kind, rail):
+    rows = {row[0]: row for row in feasibility.grid_rows(2.0, 3.0, kind)}
+    assert rows["XATT.M2P"][1:6] == (kind, "VA_P", "INP", rail, rail)
+    # the saturated device's well is its source, VA
+    assert rows["XATT.M1P"][4] == rows["XATT.M1P"][5] == "VA_P"
+    assert rows["XATT.M1P"][6].w_um == pytest.approx(2.0 * rows["XATT.M2P"][6].w_um)
+
+
+def test_reach_at_share_lies_inside_the_five_percent_point():
+    corner = ("tt", "tt", 27)
+    (five, share), gain = feasibility.reach_at(feasibility.grid_rows(1.5, 3.0, "pmos"), 1.4, tables.shared(TABLES),
+                                               corner, 3.3, (0.05, 0.025))
+    assert 0 < share < five <= feasibility.SWEEP_V
+    assert 0.2 < gain < 0.6

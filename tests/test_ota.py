@@ -216,31 +216,48 @@ def test_record_missing_device_fails(tmp_path):
         ota.flat(att, devices)
 
 
-def wide_swing_record():
-    """The case record with its NMOS output and bias cells renamed to the wide-swing ones."""
+def wide_swing_record(pmos=False):
+    """The case record with its NMOS output, and its PMOS mirrors if asked, in the wide-swing cells."""
     record = case_record()
-    devices = {}
-    for key, value in record["devices"].items():
-        key = key.replace("ota_mirror_n.", "ota_mirror_nw.").replace("ota_bias.", "ota_bias_w.")
-        devices[key] = value
-    devices["ota_bias_w.MB4"] = dict(devices["ota_bias_w.MB3"])
-    devices["ota_bias_w.MB5"] = {"kind": "nmos", "finger_um": 1.0, "fingers": 1, "l_um": 2.0}
+    devices = {key.replace("ota_mirror_n.", "ota_mirror_nw."): value for key, value in record["devices"].items()}
+    devices["ota_cascode_n.MC1"] = dict(devices["ota_bias.MB3"])
+    devices["ota_cascode_n.MC2"] = {"kind": "nmos", "finger_um": 1.0, "fingers": 1, "l_um": 2.0}
+    if pmos:
+        devices = {key.replace("ota_mirror_p.", "ota_mirror_pw."): value for key, value in devices.items()}
+        devices["ota_cascode_p.MC1"] = dict(devices["ota_bias.MB1"])
+        devices["ota_cascode_p.MC2"] = {"kind": "pmos", "finger_um": 1.0, "fingers": 1, "l_um": 2.0}
     record["devices"] = devices
     return record
 
 
 def test_wide_swing_record_writes_its_own_cells(tmp_path):
     att, devices, _ = ota.read(write_record(tmp_path, wide_swing_record()))
-    assert ota.output_stage(devices) == "wide_swing"
+    assert ota.output_stage(devices) == "wide_swing" and ota.input_mirror(devices) == "wilson"
     cells = subcircuits(ota.netlist(att, devices))
-    assert {"ota_mirror_nw", "ota_bias_w"} <= set(cells) and not {"ota_mirror_n", "ota_bias"} & set(cells)
+    assert {"ota_mirror_nw", "ota_cascode_n", "ota_mirror_p"} <= set(cells)
+    assert not {"ota_mirror_n", "ota_mirror_pw", "ota_cascode_p"} & set(cells)
     top = {fields[0]: fields[1:] for fields in cells["ota"][1]}
     assert top["XN"] == ["VSS", "NIN", "OUT", "VC", "ota_mirror_nw"]
+    assert top["XCN"] == ["VDD", "VSS", "PB", "VC", "ota_cascode_n"]
     rows = {row[0]: row[1:6] for row in ota.flat(att, devices)}
     # the cascodes' gates on VC, the mirror devices' gates on the input
     assert rows["XN.MW3"] == ("nmos", "OUT", "VC", "XN.B", "VSS")
     assert rows["XN.MW1"][2] == rows["XN.MW2"][2] == "NIN"
-    assert rows["XBIAS.MB5"] == ("nmos", "VC", "VC", "VSS", "VSS")
+    assert rows["XCN.MC2"] == ("nmos", "VC", "VC", "VSS", "VSS")
+
+
+def test_wide_swing_input_mirror_writes_its_own_cells(tmp_path):
+    att, devices, _ = ota.read(write_record(tmp_path, wide_swing_record(pmos=True)))
+    assert ota.input_mirror(devices) == "wide_swing"
+    cells = subcircuits(ota.netlist(att, devices))
+    top = {fields[0]: fields[1:] for fields in cells["ota"][1]}
+    assert top["XP1"] == ["VDD", "DP", "OUT", "VCP", "ota_mirror_pw"]
+    assert top["XP2"] == ["VDD", "DN", "NIN", "VCP", "ota_mirror_pw"]
+    assert top["XCP"] == ["VDD", "VSS", "IBIAS", "VCP", "ota_cascode_p"]
+    rows = {row[0]: row[1:6] for row in ota.flat(att, devices)}
+    # the pair's drain is one Vsg below VDD, the cascodes in wells on their sources
+    assert rows["XP1.MW1"] == ("pmos", "XP1.C", "DP", "VDD", "VDD")
+    assert rows["XP1.MW3"] == ("pmos", "OUT", "VCP", "XP1.B", "XP1.B")
 
 
 def test_record_of_both_output_stages_fails(tmp_path):
@@ -251,20 +268,19 @@ def test_record_of_both_output_stages_fails(tmp_path):
         ota.netlist(att, devices)
 
 
-def test_wide_swing_record_missing_its_bias_fails(tmp_path):
+def test_wide_swing_record_missing_its_cascode_bias_fails(tmp_path):
     record = wide_swing_record()
-    del record["devices"]["ota_bias_w.MB5"]
+    del record["devices"]["ota_cascode_n.MC2"]
     att, devices, _ = ota.read(write_record(tmp_path, record))
-    with pytest.raises(ota.RecordError, match="no size for ota_bias_w.MB5"):
+    with pytest.raises(ota.RecordError, match="no size for ota_cascode_n.MC2"):
         ota.flat(att, devices)
 
 
-def test_wide_swing_output_without_its_bias_cell_fails(tmp_path):
-    record = wide_swing_record()
-    record["devices"] = {key.replace("ota_bias_w.", "ota_bias."): value for key, value in record["devices"].items()
-                         if key not in ("ota_bias_w.MB4", "ota_bias_w.MB5")}
+def test_cascode_bias_without_its_mirror_fails(tmp_path):
+    record = case_record()
+    record["devices"]["ota_cascode_p.MC1"] = dict(record["devices"]["ota_bias.MB1"])
     att, devices, _ = ota.read(write_record(tmp_path, record))
-    with pytest.raises(ota.RecordError, match="sizes ota_mirror_nw without ota_bias_w"):
+    with pytest.raises(ota.RecordError, match="sizes ota_cascode_p, which no instance places"):
         ota.netlist(att, devices)
 
 

@@ -11,10 +11,11 @@ DEFAULT = Path(__file__).resolve().parents[2] / "design" / "ota.toml"
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ota.limits.toml"
 
 
-OPTIONAL = ("common_mode_v", "output_stage", "dva_load")
+OPTIONAL = ("common_mode_v", "output_stage", "dva_load", "input_mirror")
 # Inputs that name a choice of architecture, with their allowed values; the
 # first is the baseline's
-CHOICES = {"output_stage": ("wilson", "wide_swing"), "dva_load": ("diode", "resistive")}
+CHOICES = {"output_stage": ("wilson", "wide_swing"), "dva_load": ("diode", "resistive"),
+           "input_mirror": ("wilson", "wide_swing")}
 
 
 class DesignError(ValueError):
@@ -31,6 +32,7 @@ class Design:
     common_mode_v: float | None = None      # chosen by the solver when absent
     output_stage: str = CHOICES["output_stage"][0]   # the NMOS output mirror
     dva_load: str = CHOICES["dva_load"][0]           # the DVA's load
+    input_mirror: str = CHOICES["input_mirror"][0]   # the PMOS mirrors at the pair's drains
 
 
 def load(path=DEFAULT):

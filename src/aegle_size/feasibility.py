@@ -2,7 +2,9 @@
 # feasibility.py : figures of the feasibility study (doc/feasibility.rst)
 # ==============================================================================
 #
-# python -m aegle_size.feasibility OUT_DIR SIZES.json DESIGN.toml
+# python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml
+# python -m aegle_size.feasibility attenuators OUT_DIR
+# python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...
 #
 # Two estimates of the architecture's budgets, computed with the solver's
 # tables and network for a sizes record:
@@ -78,18 +80,18 @@ def departure(vid, va):
     return found, float(slope)
 
 
-def side_reach(vid, found, sign):
-    """|Vid| on one side at which |departure| first reaches 5%, interpolated; None if it never does."""
+def side_reach(vid, found, sign, limit=DEVIATION):
+    """|Vid| on one side at which |departure| first reaches limit, interpolated; None if it never does."""
     chosen = np.flatnonzero(sign * vid >= GUARD_V)
     chosen = chosen[np.argsort(np.abs(vid[chosen]))]
     previous = None
     for k in chosen:
         size = abs(found[k])
-        if size >= DEVIATION:
+        if size >= limit:
             if previous is None:
                 return float(abs(vid[k]))
             low_v, low = previous
-            return float(low_v + (DEVIATION - low) * (abs(vid[k]) - low_v) / (size - low))
+            return float(low_v + (limit - low) * (abs(vid[k]) - low_v) / (size - low))
         previous = (abs(vid[k]), size)
     return None
 
@@ -169,6 +171,82 @@ def attenuator_ngspice(sizes, vcm, process, temp, supply_v, folder):
 
 
 # ------------------------------------------------------------------------------
+# Lever 6: the mirrored polarity's NMOS attenuator alone
+# ------------------------------------------------------------------------------
+# M2 in triode with its source on VSS, M1 saturated with its drain on VDD and
+# its source and isolated p-well on VA, both gates on the input. The study
+# runs it before anything else of the mirrored polarity, since the full
+# scale rests on it: the solver's share of the attenuator is half of the 5%.
+MIRRORED_B       = (0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
+MIRRORED_L_UM    = (1.0, 2.0, 3.0, 6.0)
+MIRRORED_VCM_V   = (1.2, 1.4, 1.65)
+MIRRORED_W2_UM   = 8.0        # four fingers of 2 um
+MIRRORED_FINGER  = 2.0
+MIRRORED_SHARE   = 0.025      # predict.STAGE_SHARES["attenuator"] of the 5%
+
+
+def grid_rows(b, length_um, kind="nmos"):
+    """Attenuator legs of ratio B on the study's grid: the mirrored NMOS one, or the committed PMOS one."""
+    fingers1 = max(1, round(b * MIRRORED_W2_UM / MIRRORED_FINGER))
+    triode = ota.Device(kind, MIRRORED_FINGER, int(round(MIRRORED_W2_UM / MIRRORED_FINGER)), length_um)
+    saturated = ota.Device(kind, MIRRORED_FINGER, fingers1, length_um)
+    rail, far = ("VSS", "VDD") if kind == "nmos" else ("VDD", "VSS")
+    rows = []
+    for side, gate, out in (("P", "INP", "VA_P"), ("N", "INN", "VA_N")):
+        rows.append((f"XATT.M2{side}", kind, out, gate, rail, rail, triode))
+        rows.append((f"XATT.M1{side}", kind, far, gate, out, out, saturated))
+    return rows
+
+
+def reach_at(rows, vcm, device_tables, corner, supply_v, limits):
+    """The least |Vid| over both sides at which the single-ended departure reaches each limit, and the gain.
+
+    A side that stays within a limit over the whole sweep counts as the sweep's end.
+    """
+    _, process, temp = corner
+    grid = single_ended_grid()
+    count = len(grid)
+    network = circuit.Network(rows, ATTENUATOR_FIXED, circuit.Models(device_tables, process, temp))
+    fixed = {"VDD": np.full(count, supply_v), "VSS": np.zeros(count), "INP": vcm + grid, "INN": np.full(count, vcm)}
+    start = 0.4 if rows[0][1] == "nmos" else supply_v - 0.4
+    voltages = network.solve(fixed, {}, {"VA_P": start, "VA_N": start})
+    va = network.voltage(voltages, "VA_P") - network.voltage(voltages, "VA_N")
+    found, slope = departure(grid, va)
+    reaches = []
+    for limit in limits:
+        sides = [side_reach(grid, found, sign, limit) for sign in (1.0, -1.0)]
+        reaches.append(min(SWEEP_V if value is None else value for value in sides))
+    return reaches, slope
+
+
+def attenuator_grid(device_tables, corners, supply_v, kind="nmos", share=MIRRORED_SHARE):
+    """Each (VCM, B, L) of the grid with its least single-ended reach at 5% and at share over the corners.
+
+    A point whose operating point or transfer fails at a corner reaches 0
+    there. The rows come best first by the reach at share.
+    """
+    rows = []
+    for vcm in MIRRORED_VCM_V:
+        for b in MIRRORED_B:
+            for length in MIRRORED_L_UM:
+                devices = grid_rows(b, length, kind)
+                reach5, reach_share, gains = [], [], []
+                for corner in corners:
+                    try:
+                        (five, shared), slope = reach_at(devices, vcm, device_tables, corner, supply_v,
+                                                         (DEVIATION, share))
+                    except (StudyError, circuit.CircuitError):
+                        five, shared, slope = 0.0, 0.0, float("nan")
+                    reach5.append(five)
+                    reach_share.append(shared)
+                    gains.append(slope)
+                rows.append({"vcm_v": vcm, "b": b, "l_um": length, "reach_v": min(reach5),
+                             "share_v": min(reach_share),
+                             "eta": float(np.nanmin(gains)) if np.any(np.isfinite(gains)) else float("nan")})
+    return sorted(rows, key=lambda row: (-row["share_v"], -row["reach_v"]))
+
+
+# ------------------------------------------------------------------------------
 # The VB pole with the pair's area set by its offset share at the bottom
 # ------------------------------------------------------------------------------
 PAIR = ("ota_pair.MI1", "ota_pair.MI2")
@@ -237,6 +315,37 @@ def pair_share(sizing, device_tables, setup, share_mv, rounds=3):
 
 
 # ------------------------------------------------------------------------------
+# One knob moved from a searched sizing
+# ------------------------------------------------------------------------------
+def scan(inputs, device_tables, knobs, name, values, source="design"):
+    """The worst figure of every constraint at every corner, for each value of one knob."""
+    from . import constraints as checks
+    from .sizing import BOUNDS, quantized, size_at
+    from .predict import predict
+    if name not in BOUNDS:
+        raise StudyError(f"no knob {name!r}")
+    if not values:
+        raise StudyError(f"no values of {name} to scan")
+    setup = setup_of(inputs)
+    rows = []
+    for value in values:
+        moved = quantized(dict(knobs, **{name: value}))
+        sizing = size_at(moved, inputs, device_tables, source)
+        found = checks.constraints(predict(sizing, device_tables, setup, design_inputs.spec_corners()), setup)
+        rows.append((moved[name], {item.name: (item.worst, item.where, item.met) for item in found}))
+    return rows
+
+
+def scan_text(name, rows):
+    names = list(rows[0][1])
+    lines = [f"{name:>10s} " + " ".join(f"{item:>17s}" for item in names)]
+    for value, found in rows:
+        cells = [f"{found[item][0]:16.4g}{'' if found[item][2] else '*'}" for item in names]
+        lines.append(f"{value:10g} " + " ".join(f"{cell:>17s}" for cell in cells))
+    return "\n".join(lines) + "\n* marks a missed constraint\n"
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 PAIR_SHARE_MV = 5.5         # the share of design review finding 21
@@ -272,14 +381,49 @@ def report(record_path, design_path, device_tables):
     return "\n".join(lines) + "\n"
 
 
+USAGE = ("usage: python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml\n"
+         "       python -m aegle_size.feasibility attenuators OUT_DIR\n"
+         "       python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...")
+GRID_CORNERS = ("tt", "ss_cold", "fs_cold", "sf_cold", "ff_hot")
+
+
+def attenuators_text(device_tables):
+    corners = [corner for corner in design_inputs.spec_corners() if corner[0] in GRID_CORNERS]
+    lines = [f"Attenuator legs alone on the study's grid (W2 {MIRRORED_W2_UM:g} um, W1 = B W2), INN at VCM, INP "
+             f"swept, least reach over {', '.join(GRID_CORNERS)}: the 5% point and the point of the solver's "
+             f"{MIRRORED_SHARE:.1%} share, best five of each polarity",
+             f"{'kind':5s} {'VCM_V':>5s} {'B':>4s} {'L_um':>4s} {'five_pct_V':>10s} {'share_V':>7s} {'eta_min':>7s}"]
+    for kind in ("pmos", "nmos"):
+        for row in attenuator_grid(device_tables, corners, 3.3, kind)[:5]:
+            lines.append(f"{kind:5s} {row['vcm_v']:5.2f} {row['b']:4g} {row['l_um']:4g} {row['reach_v']:10.3f} "
+                         f"{row['share_v']:7.3f} {row['eta']:7.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python -m aegle_size.feasibility OUT_DIR SIZES.json DESIGN.toml", file=sys.stderr)
+    command, arguments = (argv[0], argv[1:]) if argv else (None, [])
+    shapes = {"report": lambda n: n == 3, "attenuators": lambda n: n == 1, "scan": lambda n: n >= 5}
+    if command not in shapes or not shapes[command](len(arguments)):
+        print(USAGE, file=sys.stderr)
         return 2
-    out_dir, record_path, design_path = (Path(value) for value in argv)
+    out_dir = Path(arguments[0])
     try:
-        text = report(record_path, design_path, tables.shared(out_dir / "tables"))
+        device_tables = tables.shared(out_dir / "tables")
+        if command == "report":
+            text = report(Path(arguments[1]), Path(arguments[2]), device_tables)
+        elif command == "attenuators":
+            text = attenuators_text(device_tables)
+        else:
+            from . import knobfile
+            design_path, knob_path, name = Path(arguments[1]), Path(arguments[2]), arguments[3]
+            try:
+                values = [float(value) for value in arguments[4:]]
+            except ValueError as error:
+                raise StudyError(f"scan: {error}") from None
+            inputs = design_inputs.load(design_path)
+            knobs, _ = knobfile.read(knob_path, inputs)
+            text = scan_text(name, scan(inputs, device_tables, knobs, name, values, str(design_path)))
     except (StudyError, SolverError, ota.RecordError, design_inputs.DesignError, tables.TableError,
             circuit.CircuitError, json.JSONDecodeError) as error:
         print(f"feasibility: {error}", file=sys.stderr)

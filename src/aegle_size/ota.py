@@ -107,18 +107,32 @@ CELLS = {
             ("MW4", "nmos", "IN", "VC", "C", "VSS"),
         ),
     },
-    # The bias inputs with the cascode gate VC of the wide-swing output: a
-    # copy of IBIAS from PB into a diode of about a quarter of the mirror's
-    # W/L, so VC follows the mirror's Vgs over the span
-    "ota_bias_w": {
-        "ports": ("VDD", "VSS", "IBIAS", "IREF", "PB", "VC"),
+    # Wide-swing PMOS input mirror of ratio AI: the pair's drain sits one Vsg
+    # below VDD instead of two, the cascodes in their own wells on B and C
+    "ota_mirror_pw": {
+        "ports": ("VDD", "IN", "OUT", "VCP"),
         "devices": (
-            ("MB1", "nmos", "IBIAS", "IBIAS", "VSS", "VSS"),
-            ("MB2", "nmos", "PB", "IBIAS", "VSS", "VSS"),
-            ("MB3", "pmos", "PB", "PB", "VDD", "VDD"),
-            ("MR1", "nmos", "IREF", "IREF", "VSS", "VSS"),
-            ("MB4", "pmos", "VC", "PB", "VDD", "VDD"),
-            ("MB5", "nmos", "VC", "VC", "VSS", "VSS"),
+            ("MW1", "pmos", "C", "IN", "VDD", "VDD"),
+            ("MW2", "pmos", "B", "IN", "VDD", "VDD"),
+            ("MW3", "pmos", "OUT", "VCP", "B", "B"),
+            ("MW4", "pmos", "IN", "VCP", "C", "C"),
+        ),
+    },
+    # Cascode gates of the wide-swing mirrors: a copy of IBIAS into a diode
+    # at about a quarter of the mirror's W/L, so each follows its mirror's
+    # Vgs over the span
+    "ota_cascode_n": {
+        "ports": ("VDD", "VSS", "PB", "VC"),
+        "devices": (
+            ("MC1", "pmos", "VC", "PB", "VDD", "VDD"),
+            ("MC2", "nmos", "VC", "VC", "VSS", "VSS"),
+        ),
+    },
+    "ota_cascode_p": {
+        "ports": ("VDD", "VSS", "IBIAS", "VCP"),
+        "devices": (
+            ("MC1", "nmos", "VCP", "IBIAS", "VSS", "VSS"),
+            ("MC2", "pmos", "VCP", "VCP", "VDD", "VDD"),
         ),
     },
 }
@@ -138,13 +152,17 @@ INSTANCES = (
     ("XBIAS", "ota_bias",      ("VDD", "VSS", "IBIAS", "IREF", "PB")),
 )
 # Cells of the alternatives, by the instance they stand in for, with their
-# nets; a cell that needs another names it
+# nets, and the instances that a cell needs beside it
 VARIANTS = {
-    "XN":    {"ota_mirror_nw": ("VSS", "NIN", "OUT", "VC")},
-    "XBIAS": {"ota_bias_w":    ("VDD", "VSS", "IBIAS", "IREF", "PB", "VC")},
-    "XDVA":  {"ota_dva_r":     ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB")},
+    "XP1":  {"ota_mirror_pw": ("VDD", "DP", "OUT", "VCP")},
+    "XP2":  {"ota_mirror_pw": ("VDD", "DN", "NIN", "VCP")},
+    "XN":   {"ota_mirror_nw": ("VSS", "NIN", "OUT", "VC")},
+    "XDVA": {"ota_dva_r":     ("VDD", "VSS", "VA_P", "VA_N", "VB_P", "VB_N", "IBIAS", "IREF", "PB")},
 }
-TOGETHER = (("ota_mirror_nw", "ota_bias_w"),)
+NEEDS = {
+    "ota_mirror_nw": ("XCN", "ota_cascode_n", ("VDD", "VSS", "PB", "VC")),
+    "ota_mirror_pw": ("XCP", "ota_cascode_p", ("VDD", "VSS", "IBIAS", "VCP")),
+}
 
 
 def held(devices, cell):
@@ -154,8 +172,8 @@ def held(devices, cell):
 def instances(devices):
     """The top cell's instances for the cells that the device record sizes.
 
-    A record that sizes a stage in two cells, or one cell of a pair that
-    works only together, raises.
+    A record that sizes a stage in two cells, or sizes a cell that no
+    instance places, raises.
     """
     chosen = []
     for instance, cell, nets in INSTANCES:
@@ -164,22 +182,32 @@ def instances(devices):
         if found and held(devices, cell):
             raise RecordError(f"the record sizes both {cell} and {found[0][0]}")
         chosen.append((instance, *found[0]) if found else (instance, cell, nets))
-    cells = {cell for _, cell, _ in chosen}
-    for pair in TOGETHER:
-        if len(cells & set(pair)) == 1:
-            raise RecordError(f"the record sizes {' and '.join(sorted(cells & set(pair)))} "
-                              f"without {' and '.join(sorted(set(pair) - cells))}")
+    for needed in dict.fromkeys(NEEDS[cell] for _, cell, _ in chosen if cell in NEEDS):
+        chosen.append(needed)
+    placed = {cell for _, cell, _ in chosen}
+    stray = sorted({key.split(".")[0] for key in devices} - placed)
+    if stray:
+        raise RecordError(f"the record sizes {', '.join(stray)}, which no instance places")
     return tuple(chosen)
+
+
+def chosen_cell(devices, instance):
+    return {name: cell for name, cell, _ in instances(devices)}[instance]
 
 
 def output_stage(devices):
     """The NMOS output stage that a device record sizes."""
-    return "wide_swing" if dict((i, c) for i, c, _ in instances(devices))["XN"] == "ota_mirror_nw" else "wilson"
+    return "wide_swing" if chosen_cell(devices, "XN") == "ota_mirror_nw" else "wilson"
+
+
+def input_mirror(devices):
+    """The PMOS mirrors at the pair's drains that a device record sizes."""
+    return "wide_swing" if chosen_cell(devices, "XP1") == "ota_mirror_pw" else "wilson"
 
 
 def dva_load(devices):
     """The DVA load that a device record sizes."""
-    return "resistive" if dict((i, c) for i, c, _ in instances(devices))["XDVA"] == "ota_dva_r" else "diode"
+    return "resistive" if chosen_cell(devices, "XDVA") == "ota_dva_r" else "diode"
 
 
 @dataclass(frozen=True)

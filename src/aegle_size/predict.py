@@ -91,6 +91,7 @@ class Setup:
     offset_mv: float            # limit of mean plus 3 sigma of the specification
     output_stage: str = "wilson"    # the NMOS output mirror
     dva_load: str = "diode"         # the DVA's load
+    input_mirror: str = "wilson"    # the PMOS mirrors at the pair's drains
 
 
 def setup_of(inputs):
@@ -101,7 +102,7 @@ def setup_of(inputs):
         raise SolverError(str(error)) from None
     return Setup({"top": 1.0, "bottom": 1.0 / inputs.tuning_span}, inputs.linear_range_v,
                  1e-12 * inputs.load_pf, inputs.supply_v, inputs.gm_top_us, bandwidth, offset,
-                 inputs.output_stage, inputs.dva_load)
+                 inputs.output_stage, inputs.dva_load, inputs.input_mirror)
 
 
 TERMS = {}
@@ -144,7 +145,7 @@ def guess(vdd):
              "XDVA.SA": vdd - 2.15, "XPAIR.SI": vdd - 2.4, "DP": vdd - 1.9, "DN": vdd - 1.9,
              "XP1.B": vdd - 1.0, "XP1.C": vdd - 1.0, "XP2.B": vdd - 1.0, "XP2.C": vdd - 1.0,
              "NIN": vdd - 1.3, "XN.B": 0.9, "XN.C": 0.9, "PB": vdd - 1.05, "IBIAS": 0.9, "IREF": 0.9,
-             "VC": 1.2, "XDVA.VM": vdd - 1.05}
+             "VC": 1.2, "VCP": vdd - 1.5, "XDVA.VM": vdd - 1.05}
 
 
 class Bench:

@@ -228,26 +228,31 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
         pair = shaped("nmos", pair_width_um * scale("pair"), knobs["pair_l_um"] * scale("pair"), widest=widest)
     devices["ota_pair.MI1"] = devices["ota_pair.MI2"] = pair
 
-    # improved Wilson mirrors, AI in the PMOS pair, 1:1 in the NMOS
+    # improved Wilson or wide-swing mirrors, AI in the PMOS pair, 1:1 in the NMOS
     length = knobs["mirror_l_um"] * scale("mirror_p")
     unit = sized("pmos", pmos, it_ua / 2 * 1e-6, length, knobs["mirror_p_vov_v"], widest=widest)
     wide = ota.Device("pmos", unit.finger_um, unit.fingers * ai, unit.l_um)
-    devices["ota_mirror_p.MW1"] = devices["ota_mirror_p.MW4"] = unit
-    devices["ota_mirror_p.MW2"] = devices["ota_mirror_p.MW3"] = wide
+    cell = "ota_mirror_pw" if setup.input_mirror == "wide_swing" else "ota_mirror_p"
+    devices[f"{cell}.MW1"] = devices[f"{cell}.MW4"] = unit
+    devices[f"{cell}.MW2"] = devices[f"{cell}.MW3"] = wide
+    if setup.input_mirror == "wide_swing":
+        # VCP from a copy of IBIAS out of a diode at two overdrives and the
+        # cascode knob below VDD, both currents following IBIAS
+        devices["ota_cascode_p.MC1"] = bias_device("nmos", BIAS_FINGERS)
+        devices["ota_cascode_p.MC2"] = sized("pmos", pmos, IBIAS_TOP_UA * 1e-6, unit.l_um,
+                                             2 * knobs["mirror_p_vov_v"] + knobs["cascode_v"], widest=widest)
+
     length = knobs["mirror_l_um"] * scale("mirror_n")
     unit = sized("nmos", nmos, ai * it_ua / 2 * 1e-6, length, knobs["mirror_n_vov_v"], widest=widest)
     cell = "ota_mirror_nw" if setup.output_stage == "wide_swing" else "ota_mirror_n"
     for name in ("MW1", "MW2", "MW3", "MW4"):
         devices[f"{cell}.{name}"] = unit
     if setup.output_stage == "wide_swing":
-        # VC from a copy of IBIAS into a diode at two overdrives and the cascode
-        # knob above its threshold, both currents following IBIAS
-        bias = {key.replace("ota_bias.", "ota_bias_w."): devices.pop(key) for key in list(devices)
-                if key.startswith("ota_bias.")}
-        devices.update(bias)
-        devices["ota_bias_w.MB4"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
-        devices["ota_bias_w.MB5"] = sized("nmos", nmos, IBIAS_TOP_UA * 1e-6, unit.l_um,
-                                          2 * knobs["mirror_n_vov_v"] + knobs["cascode_v"], widest=widest)
+        # VC from a copy of IBIAS into a diode at two overdrives and the
+        # cascode knob above its threshold, both currents following IBIAS
+        devices["ota_cascode_n.MC1"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
+        devices["ota_cascode_n.MC2"] = sized("nmos", nmos, IBIAS_TOP_UA * 1e-6, unit.l_um,
+                                             2 * knobs["mirror_n_vov_v"] + knobs["cascode_v"], widest=widest)
     return devices
 
 
