@@ -183,3 +183,31 @@ def test_reach_at_share_lies_inside_the_five_percent_point():
                                                corner, 3.3, (0.05, 0.025))
     assert 0 < share < five <= feasibility.SWEEP_V
     assert 0.2 < gain < 0.6
+
+
+# ------------------------------------------------------------------------------
+# Second simulation: output resistance against ngspice
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("delta", [-0.6, 0.0])
+def test_output_resistance_against_ngspice(case_netlist, tmp_path, delta):
+    from dataclasses import replace
+    from aegle_size import design, otabench, predict, spice
+    att, devices, record = ota.read(CASE_SIZES)
+    vcm = record["common_mode_v"]
+    setup = predict.setup_of(replace(design.load(), common_mode_v=vcm))
+    sizing = predict.Sizing(vcm, att, devices, {})
+    where = f"top/iref1.15/out{delta:+.1f}"
+    solver = feasibility.output_resistance(sizing, tables.shared(TABLES), setup, [("tt", "tt", 27)])["tt"][2][where]
+    ibias_ua = predict.IBIAS_TOP_UA
+    iref_ua = predict.IREF_UA * 1.15
+    out = vcm + delta
+    body = ["VSS VSS 0 0", f"VINP INP 0 {vcm:g}", f"VINN INN 0 {vcm:g}", "VDD VDD 0 {vdd}",
+            f"VOUT OUT 0 {out:g}", f"IBIAS VDD IBIAS {ibias_ua:g}u", f"IREF VDD IREF {iref_ua:g}u",
+            "XOTA VDD VSS INP INN OUT IBIAS IREF ota"]
+    control = ["dc VOUT {:g} {:g} 0.01".format(out - 0.01, out + 0.01),
+               "let rout_mohm = 0.02 / abs(i(vout)[2] - i(vout)[0]) / 1e6", "print rout_mohm"]
+    log = spice.run(otabench.deck("rout", "tt", 27, case_netlist, body, control), tmp_path, "rout")
+    measured = spice.printed(log, "rout_mohm")
+    # the bench holds the inputs at VCM rather than at the null, a few mV away
+    print(f"{where}: solver {solver:.4g}, ngspice {measured:.4g} MOhm")
+    assert solver == pytest.approx(measured, rel=0.15)

@@ -315,6 +315,46 @@ def pair_share(sizing, device_tables, setup, share_mv, rounds=3):
 
 
 # ------------------------------------------------------------------------------
+# Output resistance
+# ------------------------------------------------------------------------------
+# The solver holds no constraint of its own on the output_resistance row, so
+# the study reads it from the network: OUT held at VCM and linear_range_v
+# either side of it, the input at its null, both span ends and both ends of
+# the IREF window, 1 / G(OUT, OUT) with the inputs held.
+def output_resistance(sizing, device_tables, setup, corners):
+    """{corner: (least Rout in MOhm, its condition, {condition: Rout})}."""
+    from .predict import IBIAS_TOP_UA, IREF_UA, IREF_WINDOW, Bench, at_null
+    vcm = sizing.common_mode_v
+    cases = [(span, iref, delta) for span in setup.spans for iref in IREF_WINDOW
+             for delta in (-setup.linear_range_v, 0.0, setup.linear_range_v)]
+    ibias = np.array([IBIAS_TOP_UA * setup.spans[span] for span, _, _ in cases])
+    iref = np.array([IREF_UA * fraction for _, fraction, _ in cases])
+    found = {}
+    for name, process, temp in corners:
+        bench = Bench(sizing, circuit.Models(device_tables, process, temp), setup.supply_v)
+        voltages = bench.solve(np.full(len(cases), vcm), vcm, vcm, ibias, iref)
+        voltages, _ = at_null(bench, voltages, ibias, iref)
+        moved = voltages.copy()
+        out = bench.network.index["OUT"]
+        moved[:, out] = vcm + np.array([delta for _, _, delta in cases])
+        moved = bench.network.solve({net: moved[:, bench.network.index[net]] for net in bench.network.fixed},
+                                    {"IBIAS": ibias * 1e-6, "IREF": iref * 1e-6}, bench.start_from(voltages))
+        values = bench.network.evaluate(moved)
+        _, conductance = bench.network.stamps(values, moved)
+        free = len(bench.network.free)
+        g = conductance[:, :, :]
+        # OUT driven with every other held net fixed and the free nets solved
+        inner = g[:, :free, :free] + circuit.GMIN * np.eye(free)
+        response = -np.linalg.solve(inner, g[:, :free, out][..., None])[..., 0]
+        g_out = g[:, out, out] + (g[:, out, :free] * response).sum(axis=1)
+        rout = 1e-6 / np.abs(g_out)
+        labels = [f"{span}/iref{fraction:g}/out{delta:+.1f}" for span, fraction, delta in cases]
+        worst = int(np.argmin(rout))
+        found[name] = (float(rout[worst]), labels[worst], dict(zip(labels, (float(value) for value in rout))))
+    return found
+
+
+# ------------------------------------------------------------------------------
 # One knob moved from a searched sizing
 # ------------------------------------------------------------------------------
 def scan(inputs, device_tables, knobs, name, values, source="design"):
@@ -351,19 +391,31 @@ def scan_text(name, rows):
 PAIR_SHARE_MV = 5.5         # the share of design review finding 21
 
 
-def report(record_path, design_path, device_tables):
+def report(record_path, design_path, device_tables, out_dir):
     att, devices, record = ota.read(record_path)
     inputs = replace(design_inputs.load(design_path), common_mode_v=record["common_mode_v"])
     setup = setup_of(inputs)
     corners = design_inputs.spec_corners()
     lines = [f"Feasibility figures of {record_path} (design {design_path}), VCM {inputs.common_mode_v:g} V",
              "",
-             "Attenuator alone, INN at VCM and INP swept: |Vid| at which VA_P - VA_N departs 5% from its line",
-             f"{'corner':8s} {'five_pct_V':>10s} {'side':>4s} {'eta0':>6s}"]
-    for name, (value, side, slope) in attenuator_alone(att, inputs.common_mode_v, device_tables, corners,
-                                                       inputs.supply_v).items():
-        lines.append(f"{name:8s} {value:10.3f} {side:>4s} {slope:6.3f}")
+             "Attenuator alone, INN at VCM and INP swept: |Vid| at which VA_P - VA_N departs 5% from its line, "
+             "from the tables and from ngspice",
+             f"{'corner':8s} {'five_pct_V':>10s} {'side':>4s} {'eta0':>6s} {'ngspice_V':>9s} {'side':>4s} {'eta0':>6s}"]
+    solved = attenuator_alone(att, inputs.common_mode_v, device_tables, corners, inputs.supply_v)
+    for name, process, temp in corners:
+        value, side, slope = solved[name]
+        try:
+            measured = attenuator_ngspice(att, inputs.common_mode_v, process, temp, inputs.supply_v,
+                                          Path(out_dir) / "feasibility" / "attenuator" / name)
+        except spice.SpiceError as error:
+            raise StudyError(f"attenuator at {name}: {error}") from None
+        lines.append(f"{name:8s} {value:10.3f} {side:>4s} {slope:6.3f} {measured[0]:9.3f} {measured[1]:>4s} "
+                     f"{measured[2]:6.3f}")
     sizing = Sizing(record["common_mode_v"], att, devices, record.get("currents", {}))
+    lines += ["", "Output resistance from the network, input at its null, least over the conditions (MOhm)",
+              f"{'corner':8s} {'rout_MOhm':>10s}  condition"]
+    for name, (value, where, _) in output_resistance(sizing, device_tables, setup, corners).items():
+        lines.append(f"{name:8s} {value:10.4g}  {where}")
     study = pair_share(sizing, device_tables, setup, PAIR_SHARE_MV)
     lines += ["",
               f"Transconductance pair grown to {PAIR_SHARE_MV:g} mV (1 sigma) of its own at the bottom of the span, "
@@ -411,7 +463,7 @@ def main(argv=None):
     try:
         device_tables = tables.shared(out_dir / "tables")
         if command == "report":
-            text = report(Path(arguments[1]), Path(arguments[2]), device_tables)
+            text = report(Path(arguments[1]), Path(arguments[2]), device_tables, out_dir)
         elif command == "attenuators":
             text = attenuators_text(device_tables)
         else:
