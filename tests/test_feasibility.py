@@ -211,3 +211,42 @@ def test_output_resistance_against_ngspice(case_netlist, tmp_path, delta):
     # the bench holds the inputs at VCM rather than at the null, a few mV away
     print(f"{where}: solver {solver:.4g}, ngspice {measured:.4g} MOhm")
     assert solver == pytest.approx(measured, rel=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Attempts in the solver's exact order
+# ------------------------------------------------------------------------------
+def ranked_record(top, bottom, supply_ua=300.0):
+    return {"tiers": {"top": top, "bottom": bottom},
+            "constraints": [{"name": "supply_current", "worst": supply_ua, "met": supply_ua <= 400}]}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_rank_puts_the_smaller_top_miss_first_in_either_order(order):
+    records = {"a": ranked_record([1.2, 0.1], [3.0]), "b": ranked_record([1.3], [0.1])}
+    chosen = {name: records[name] for name in order}
+    assert [name for name, _ in feasibility.ranked(chosen)] == ["a", "b"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_rank_compares_the_next_miss_when_the_largest_ties(order):
+    records = {"a": ranked_record([1.2, 0.3], []), "b": ranked_record([1.2, 0.4], [])}
+    assert [name for name, _ in feasibility.ranked({name: records[name] for name in order})] == ["a", "b"]
+
+
+def test_rank_puts_a_sizing_over_the_supply_limit_last():
+    records = {"over": ranked_record([], [], 401.0), "missing": ranked_record([2.0], [2.0], 399.0)}
+    assert [name for name, _ in feasibility.ranked(records)] == ["missing", "over"]
+
+
+@pytest.mark.parametrize("record", [{}, {"tiers": {"top": []}, "constraints": []},
+                                    {"tiers": {"top": ["x"], "bottom": []},
+                                     "constraints": [{"name": "supply_current", "worst": 1, "met": True}]}])
+def test_rank_of_a_garbled_record_fails(record):
+    with pytest.raises(feasibility.StudyError, match="no tiers or supply current"):
+        feasibility.ranked({"garbled": record})
+
+
+def test_rank_of_a_missing_record_fails(tmp_path, capsys):
+    assert feasibility.main(["rank", f"a={tmp_path / 'absent.json'}"]) == 1
+    assert "no sizes record" in capsys.readouterr().err

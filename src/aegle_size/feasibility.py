@@ -5,6 +5,7 @@
 # python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml
 # python -m aegle_size.feasibility attenuators OUT_DIR
 # python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...
+# python -m aegle_size.feasibility rank NAME=SIZES.json...
 #
 # Two estimates of the architecture's budgets, computed with the solver's
 # tables and network for a sizes record:
@@ -386,6 +387,42 @@ def scan_text(name, rows):
 
 
 # ------------------------------------------------------------------------------
+# Attempts in the solver's exact order
+# ------------------------------------------------------------------------------
+def record_key(record, where="record"):
+    """The solver's exact rank of a sizes record: over the supply limit last, each tier's sorted misses,
+    then the supply current."""
+    try:
+        tiers = record["tiers"]
+        supply = next(item for item in record["constraints"] if item["name"] == "supply_current")
+        misses = [[float(value) for value in tiers[tier]] for tier in ("top", "bottom")]
+        met, worst = bool(supply["met"]), float(supply["worst"])
+    except (KeyError, TypeError, ValueError, StopIteration) as error:
+        raise StudyError(f"{where}: no tiers or supply current ({error!r})") from None
+    return misses, met, worst
+
+
+def ranked(records):
+    """(name, key) of each named record, best first by the solver's exact order."""
+    keys = {name: record_key(record, name) for name, record in records.items()}
+    longest = max(len(values) for misses, _, _ in keys.values() for values in misses)
+    exact = lambda item: (not item[1], *(tuple(values + [0.0] * (longest - len(values))) for values in item[0]),
+                          item[2])
+    return sorted(keys.items(), key=lambda pair: exact(pair[1]))
+
+
+def rank_text(records):
+    lines = ["Attempts in the solver's exact order: each tier's misses as log ratios, largest first, then the "
+             "supply current at the top of the span",
+             f"{'attempt':28s} {'top tier':34s} {'bottom tier':34s} {'supply_uA':>9s}"]
+    for name, (misses, met, worst) in ranked(records):
+        cells = [" ".join(f"{value:.3f}" for value in values[:4]) + (" ..." if len(values) > 4 else "")
+                 for values in misses]
+        lines.append(f"{name:28s} {cells[0]:34s} {cells[1]:34s} {worst:9.1f}{'' if met else '*'}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 PAIR_SHARE_MV = 5.5         # the share of design review finding 21
@@ -435,7 +472,8 @@ def report(record_path, design_path, device_tables, out_dir):
 
 USAGE = ("usage: python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml\n"
          "       python -m aegle_size.feasibility attenuators OUT_DIR\n"
-         "       python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...")
+         "       python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...\n"
+         "       python -m aegle_size.feasibility rank NAME=SIZES.json...")
 GRID_CORNERS = ("tt", "ss_cold", "fs_cold", "sf_cold", "ff_hot")
 
 
@@ -455,10 +493,25 @@ def attenuators_text(device_tables):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     command, arguments = (argv[0], argv[1:]) if argv else (None, [])
-    shapes = {"report": lambda n: n == 3, "attenuators": lambda n: n == 1, "scan": lambda n: n >= 5}
+    shapes = {"report": lambda n: n == 3, "attenuators": lambda n: n == 1, "scan": lambda n: n >= 5,
+              "rank": lambda n: n >= 1 and all("=" in item for item in arguments)}
     if command not in shapes or not shapes[command](len(arguments)):
         print(USAGE, file=sys.stderr)
         return 2
+    if command == "rank":
+        try:
+            records = {}
+            for item in arguments:
+                name, path = item.split("=", 1)
+                try:
+                    records[name] = json.loads(Path(path).read_text())
+                except FileNotFoundError:
+                    raise StudyError(f"{path}: no sizes record") from None
+            print(rank_text(records), end="")
+        except (StudyError, json.JSONDecodeError) as error:
+            print(f"feasibility: {error}", file=sys.stderr)
+            return 1
+        return 0
     out_dir = Path(arguments[0])
     try:
         device_tables = tables.shared(out_dir / "tables")
