@@ -485,8 +485,10 @@ def attenuators_text(device_tables):
              f"{'kind':5s} {'VCM_V':>5s} {'B':>4s} {'L_um':>4s} {'five_pct_V':>10s} {'share_V':>7s} {'eta_min':>7s}"]
     for kind in ("pmos", "nmos"):
         for row in attenuator_grid(device_tables, corners, 3.3, kind)[:5]:
-            lines.append(f"{kind:5s} {row['vcm_v']:5.2f} {row['b']:4g} {row['l_um']:4g} {row['reach_v']:10.3f} "
-                         f"{row['share_v']:7.3f} {row['eta']:7.3f}")
+            # a reach at the sweep's end is only a lower bound
+            shown = lambda value, width: (f">={value:.3f}" if value >= SWEEP_V - 1e-9 else f"{value:.3f}").rjust(width)
+            lines.append(f"{kind:5s} {row['vcm_v']:5.2f} {row['b']:4g} {row['l_um']:4g} {shown(row['reach_v'], 10)} "
+                         f"{shown(row['share_v'], 7)} {row['eta']:7.3f}")
     return "\n".join(lines) + "\n"
 
 
