@@ -250,3 +250,28 @@ def test_rank_of_a_garbled_record_fails(record):
 def test_rank_of_a_missing_record_fails(tmp_path, capsys):
     assert feasibility.main(["rank", f"a={tmp_path / 'absent.json'}"]) == 1
     assert "no sizes record" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "no knob file"),
+    ("{", "no knobs"),
+    ('{"knobs": {"vcm_v": 1.5}}', "knobs are not"),
+    ("step", "off its range or step"),
+])
+def test_scan_knob_file_faults_fail(tmp_path, change, message):
+    from aegle_size import sizing
+    path = tmp_path / "a.knobs.json"
+    if change == "step":
+        path.write_text(json.dumps({"knobs": dict(sizing.quantized(sizing.KNOBS), vcm_v=1.33)}))
+    elif change is not None:
+        path.write_text(change)
+    with pytest.raises(feasibility.StudyError, match=message):
+        feasibility.read_knobs(path)
+
+
+def test_scan_reads_knobs_on_their_steps(tmp_path):
+    from aegle_size import sizing
+    path = tmp_path / "a.knobs.json"
+    knobs = sizing.quantized(sizing.KNOBS)
+    path.write_text(json.dumps({"knobs": knobs}))
+    assert feasibility.read_knobs(path) == knobs

@@ -377,6 +377,30 @@ def scan(inputs, device_tables, knobs, name, values, source="design"):
     return rows
 
 
+def read_knobs(path):
+    """The knobs of a knob file, held to the knob set and their steps but not to its digests.
+
+    A scan moves a knob away from the searched sizing anyway, so a knob
+    file searched before a later field of the design inputs still serves.
+    """
+    from .sizing import BOUNDS, quantized
+    path = Path(path)
+    try:
+        knobs = json.loads(path.read_text())["knobs"]
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no knob file") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise StudyError(f"{path}: no knobs ({error!r})") from None
+    if not isinstance(knobs, dict) or set(knobs) != set(BOUNDS):
+        raise StudyError(f"{path}: knobs are not {sorted(BOUNDS)}")
+    try:
+        if quantized(knobs) != knobs:
+            raise StudyError(f"{path}: a knob is off its range or step")
+    except (TypeError, ValueError) as error:
+        raise StudyError(f"{path}: a knob is no number ({error})") from None
+    return knobs
+
+
 def scan_text(name, rows):
     names = list(rows[0][1])
     lines = [f"{name:>10s} " + " ".join(f"{item:>17s}" for item in names)]
@@ -522,14 +546,13 @@ def main(argv=None):
         elif command == "attenuators":
             text = attenuators_text(device_tables)
         else:
-            from . import knobfile
             design_path, knob_path, name = Path(arguments[1]), Path(arguments[2]), arguments[3]
             try:
                 values = [float(value) for value in arguments[4:]]
             except ValueError as error:
                 raise StudyError(f"scan: {error}") from None
             inputs = design_inputs.load(design_path)
-            knobs, _ = knobfile.read(knob_path, inputs)
+            knobs = read_knobs(knob_path)
             text = scan_text(name, scan(inputs, device_tables, knobs, name, values, str(design_path)))
     except (StudyError, SolverError, ota.RecordError, design_inputs.DesignError, tables.TableError,
             circuit.CircuitError, json.JSONDecodeError) as error:
