@@ -24,7 +24,8 @@ KNOBS = dict(sizing.KNOBS, vcm_v=1.5, mirror_n_vov_v=0.3, cascode_v=0.15, k=0.2,
 
 @pytest.fixture(scope="module", params=list(CHOICES))
 def alternative(request, tmp_path_factory):
-    inputs = replace(design.load(), **CHOICES[request.param])
+    baseline = {name: values[0] for name, values in design.CHOICES.items()}
+    inputs = replace(design.load(), **dict(baseline, **CHOICES[request.param]))
     device_tables = tables.shared(TABLES)
     chosen = sizing.size_at(sizing.quantized(KNOBS), inputs, device_tables)
     setup = predict.setup_of(inputs)

@@ -17,7 +17,10 @@ from aegle_size import attenuator, design, equation, spice, tables
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "attenuator.sp"
 BUILT_SIZES = ROOT / "build" / "netlist" / "ota_attenuator.json"
-VCM = json.loads((ROOT / "build" / "sizes.json").read_text())["common_mode_v"]
+WHOLE = json.loads((ROOT / "build" / "sizes.json").read_text())
+VCM = WHOLE["common_mode_v"]
+# the solver's own targets of the attenuator
+AIM = {"eta": WHOLE["knobs"]["att_eta"], "leg_ua": WHOLE["knobs"]["att_leg_ua"]}
 
 # The range cases below were worked out for the attenuator alone at 1.65 V
 ALONE = dataclasses.replace(design.load(), common_mode_v=1.65)
@@ -26,7 +29,8 @@ ALONE = dataclasses.replace(design.load(), common_mode_v=1.65)
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
-    record = attenuator.write(folder, dataclasses.replace(design.load(), common_mode_v=VCM))
+    inputs = dataclasses.replace(design.load(), common_mode_v=VCM)
+    record = attenuator.write(folder, inputs, sizes=attenuator.sizes_for(inputs, **AIM))
     return folder, record
 
 
@@ -44,8 +48,8 @@ def test_sizes_within_plan(built):
     _, record = built
     sizes = attenuator.Sizes(**record["sizes"])
     estimate = record["estimate"]
-    assert estimate["eta_table"] == pytest.approx(attenuator.ETA_TARGET, rel=0.05)
-    assert estimate["leg_current_ua"] == pytest.approx(attenuator.LEG_CURRENT_UA, rel=0.1)
+    assert estimate["eta_table"] == pytest.approx(AIM["eta"], rel=0.05)
+    assert estimate["leg_current_ua"] == pytest.approx(AIM["leg_ua"], rel=0.1)
     assert sizes.l_um >= 0.45
     assert estimate["m1_area_um2"] >= estimate["m1_area_needed_um2"]
     assert estimate["offset_sigma_mv"] <= estimate["offset_share_mv"]
@@ -56,7 +60,7 @@ def test_drawn_b_is_the_finger_ratio(built):
     _, record = built
     sizes = attenuator.Sizes(**record["sizes"])
     assert sizes.b == pytest.approx(sizes.m1_finger_um / sizes.m2_finger_um)
-    assert sizes.b > equation.b_for_eta(attenuator.ETA_TARGET)
+    assert sizes.b > equation.b_for_eta(AIM["eta"])
 
 
 def test_netlist_ports_and_devices(built):
@@ -219,7 +223,7 @@ def test_measured_eta_matches_hand_calculation(tmp_path, built):
     gds1 = value["gds1a"] + value["gds1b"]
     hand = (gm1 - value["gm2"]) / (gm1 + gds1 + value["gds2"])
 
-    assert 0.2 < hand < 0.4
+    assert hand == pytest.approx(AIM["eta"], rel=0.1)
     assert measured == pytest.approx(hand, rel=0.02)
 
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE_SIZES = ROOT / "tests" / "cases" / "ota_sizes.json"
 BUILT_SIZES = ROOT / "build" / "sizes.json"
 BUILT_NETLIST = ROOT / "build" / "netlist" / "ota.spice"
-MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "rppd"}
 
 
 def case_record():
@@ -69,9 +69,10 @@ def flatten(text, top="ota"):
     def expand(cell, mapping, prefix):
         for fields in cells[cell][1]:
             if any("=" in field for field in fields):
-                d, g, s, b = (mapping.get(net, f"{prefix}.{net}" if prefix else net)
-                              for net in fields[1:5])
-                rows.append((f"{prefix}.{fields[0][1:]}", fields[5], d, g, s, b))
+                # an rppd holds two ends and the substrate, which the flat view repeats
+                nets = fields[1:4] + fields[3:4] if fields[4] == "rppd" else fields[1:5]
+                d, g, s, b = (mapping.get(net, f"{prefix}.{net}" if prefix else net) for net in nets)
+                rows.append((f"{prefix}.{fields[0][1:]}", fields[5 if fields[4] != "rppd" else 4], d, g, s, b))
             else:
                 ports, _ = cells[fields[-1]]
                 nets = [mapping.get(net, net) for net in fields[1:-1]]
@@ -117,7 +118,7 @@ def problems(text):
 def test_netlist_keeps_its_rules(netlist):
     text = netlist[0].read_text()
     assert problems(text) == []
-    assert {row[1] for row in flatten(text)} == set(MODELS)
+    assert {"sg13_hv_nmos", "sg13_hv_pmos"} <= {row[1] for row in flatten(text)} <= set(MODELS)
     assert [row for row in flatten(text) if row[1] == "sg13_hv_pmos" and row[4] != "VDD"]
 
 
@@ -155,11 +156,12 @@ def test_netlist_devices_follow_flat_view(netlist):
 def test_ngspice_reads_netlist(netlist, tmp_path):
     path, sizes = netlist
     vcm, ibias_ua, iref_ua = otabench.conditions(json.loads(sizes.read_text()), "top")
-    lines = ["* ota netlist read check", *spice.header(), f".include {path}",
+    resistors = spice.has_resistors(path.read_text())
+    lines = ["* ota netlist read check", *spice.header(resistors=resistors), f".include {path}",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", f"VINP inp 0 {vcm:g}", f"VINN inn 0 {vcm:g}",
              f"VOUT out 0 {vcm:g}", f"IBIAS vdd ibias {ibias_ua:g}u", f"IREF vdd iref {iref_ua:g}u",
              "XOTA vdd vss inp inn out ibias iref ota",
-             ".control", *spice.control_preamble(), "op", "print v(xota.va_p)", ".endc", ".end"]
+             ".control", *spice.control_preamble(resistors), "op", "print v(xota.va_p)", ".endc", ".end"]
     log = spice.run("\n".join(lines) + "\n", tmp_path, "read")
     assert vcm < spice.printed(log, "v(xota.va_p)") < 3.3
 
@@ -564,8 +566,8 @@ def test_garbled_impedance_file_fails(monkeypatch, case_netlist, tmp_path, text,
 # ------------------------------------------------------------------------------
 # Operating-point testbench
 # ------------------------------------------------------------------------------
-# The deck lists its devices itself, so it is checked against the flat view:
-# drain over source for an NMOS, source over drain for a PMOS.
+# The margin lines are written from the flat view, so they are read back
+# against it: drain over source for an NMOS, source over drain for a PMOS.
 
 MARGIN = re.compile(r"^let margin = v\((\S+)\) - v\((\S+)\) - "
                     r"abs\(@n\.xota\.(\w+)\.x(\w+)\.n(sg13_hv_[np]mos)\[vdss\]\)$")
@@ -575,8 +577,10 @@ def bench_net(net):
     return net.lower() if net in ota.PORTS else f"xota.{net.lower()}"
 
 
-def test_bench_margins_follow_flat_view():
-    lines = [line.strip() for line in otabench.BENCH.read_text().splitlines()]
+@pytest.mark.parametrize("which", ["case", "wide_swing"])
+def test_bench_margins_follow_flat_view(which):
+    record = case_record() if which == "case" else wide_swing_record(pmos=True)
+    lines = otabench.margin_lines(otabench.view(record))
     found = {}
     for number, line in enumerate(lines):
         match = MARGIN.match(line)
@@ -586,7 +590,7 @@ def test_bench_margins_follow_flat_view():
             assert name == f"{instance.upper()}.{device.upper()}"
             found[name] = (model, high, low)
     expected = {}
-    for path, kind, drain, _, source, _, _ in otabench.view(case_record()):
+    for path, kind, drain, _, source, _, _ in otabench.view(record):
         high, low = (drain, source) if kind == "nmos" else (source, drain)
         expected[path] = (ota.MODELS[kind], bench_net(high), bench_net(low))
     assert found == expected

@@ -108,7 +108,7 @@ def load():
 
 RECORD, ROWS, UNREAD = load()
 NETS = otabench.internal_nets(ROWS) if ROWS else ["unread"]
-DEVICES = [row[0] for row in ROWS] if ROWS else ["unread"]
+DEVICES = [row[0] for row in ROWS if row[1] in ("nmos", "pmos")] if ROWS else ["unread"]
 
 
 @pytest.fixture(scope="module")

@@ -392,13 +392,20 @@ def test_pending_names_each_missed_constraint(record):
     assert rows == missed
 
 
+def dva_device(record, name):
+    """The record's key of a DVA device, in whichever DVA cell the sizing draws."""
+    keys = [key for key in record["devices"] if key.split(".")[0] in ("ota_dva", "ota_dva_r") and key.endswith(f".{name}")]
+    assert len(keys) == 1, keys
+    return keys[0]
+
+
 @pytest.mark.parametrize("span", ["top", "bottom"])
 def test_dva_pair_offset_by_hand(record, span):
     # each device's Vgs error reaches the input divided by eta: the threshold,
     # and the current factor and width errors over gm/Id; L and the narrow
     # finger's slope add under 1% here and are left out
     kit = mismatch.terms("nmos")
-    size = record["devices"]["ota_dva.MA1"]
+    size = record["devices"][dva_device(record, "MA1")]
     width = size["finger_um"] * size["fingers"]
     area = width * size["l_um"]
     eta = record["predicted"]["tt"][span]["eta"]
@@ -411,7 +418,7 @@ def test_dva_pair_offset_by_hand(record, span):
 
 def test_offset_counts_more_than_the_threshold(record):
     # the threshold term alone, 7 mV um for the nmos, falls short of the whole
-    size = record["devices"]["ota_dva.MA1"]
+    size = record["devices"][dva_device(record, "MA1")]
     area = size["finger_um"] * size["fingers"] * size["l_um"]
     threshold = math.sqrt(2) * 1e3 * mismatch.terms("nmos").threshold_v_um / math.sqrt(area)
     threshold /= record["predicted"]["tt"]["top"]["eta"]

@@ -396,10 +396,40 @@ def bench_parameters(vcm, inp_v, inn_v, ibias_ua, iref_ua):
         ""])
 
 
-def bench_deck(netlist, process="tt", temp=27):
-    """benches/ota_op.sp with the kit's models and the netlist put in after its title."""
+PORTS = {net: net.lower() for net in ota.PORTS}
+
+
+def probe_node(net):
+    """The bench's name of a net of the flat view."""
+    return PORTS.get(net, f"xota.{net.lower()}")
+
+
+def probe_device(path, kind):
+    instance, name = path.split(".")
+    return f"@n.xota.{instance.lower()}.x{name.lower()}.n{ota.MODELS[kind]}"
+
+
+def margin_lines(rows):
+    """Control lines printing every transistor's Vds - Vdsat and the DVA load currents."""
+    lines = []
+    for path, kind, drain, _, source, _, _ in rows:
+        if kind not in ("nmos", "pmos"):
+            continue
+        high, low = (drain, source) if kind == "nmos" else (source, drain)
+        lines += [f"let margin = v({probe_node(high)}) - v({probe_node(low)}) - abs({probe_device(path, kind)}[vdss])",
+                  f'echo "{path}.margin = $&margin"']
+    for device in LOADS:
+        lines += [f"let load = 1e6 * abs({probe_device(device, 'pmos')}[ids])",
+                  f'echo "{device}.load_ua = $&load"']
+    return lines
+
+
+def bench_deck(netlist, rows, process="tt", temp=27):
+    """benches/ota_op.sp with the kit's models, the netlist and the margin lines of its flat view."""
     title, *body = BENCH.read_text().splitlines()
     resistors = spice.has_resistors(Path(netlist).read_text())
+    end = max(number for number, line in enumerate(body) if line.strip().lower() == ".endc")
+    body = body[:end] + margin_lines(rows) + body[end:]
     return "\n".join([title, *spice.header(process, temp, resistors=resistors), f".include {netlist}",
                       ".control", *spice.control_preamble(resistors), ".endc", *body]) + "\n"
 
@@ -410,12 +440,13 @@ def margins(record, netlist_path, case, span="top", folder=None):
     vcm, ibias_ua, iref_ua = conditions(record, span)
     if case not in CASES:
         raise BenchError(f"no drive case {case!r}, expected one of {', '.join(CASES)}")
-    paths = [row[0] for row in view(record)]
+    rows = view(record)
+    paths = [row[0] for row in rows if row[1] in ("nmos", "pmos")]
 
     folder = Path(folder) if folder else RUNS / "margins" / span / case
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ota_op.param").write_text(bench_parameters(vcm, *CASES[case], ibias_ua, iref_ua))
-    log = spice.run(bench_deck(netlist), folder, "ota_op")
+    log = spice.run(bench_deck(netlist, rows), folder, "ota_op")
 
     printed = MARGIN_LINE.findall(log)
     missing = sorted(set(paths) - set(printed))
