@@ -317,8 +317,10 @@ single-ended figures were reproduced with a second deck. The table below gives b
        for offset targets of 4.5, 13.5 and 40.5 mV at each common mode and then moves the other
        choices one at a time. Every trial misses both the offset and the time constants at the
        three corners that screen it (the search list in build/sizes.json), and the sizing it
-       keeps, at the 40.5 mV target, reaches 40.9 mV and 53.6 ns over the eleven corners. Not built yet: the
-       constraint table for each lever in the feasibility study, then the offset and ac benches at
+       keeps, at the 40.5 mV target, reaches 40.9 mV and 53.6 ns over the eleven corners. The
+       feasibility study confirms the case with the solver (doc/feasibility.rst, section 3.2: a
+       multiplier of 12.4, 500 um2 per pair device and a VB pole of 7.8 to 8.7 MHz) and gives the
+       constraint table of each lever (section 5). Not built yet: the offset and ac benches at
        IBIAS_TOP/10 on the chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
    * - 22
      - With INN at 1.65 V and INP swept alone, both attenuator devices leave strong inversion as
@@ -380,8 +382,9 @@ it.
      - high
      - The mirrored polarity is the last lever. It is evaluated only once an NMOS attenuator with
        B and L chosen by the solver meets its single-ended share at five corners.
-     - Not built yet. The solver's constraint table for that alternative in the feasibility
-       study.
+     - The feasibility study's attenuator grid (doc/feasibility.rst, section 5.6): the best NMOS
+       attenuator keeps within its 2.5% share only to 0.37 V at five corners, so the gate fails and
+       the mirrored polarity is not sized further.
    * - 25
      - In a lossy integrator the input OTA sources its peak current with OUT at VCM + 0.6 V. The
        sourcing device's overdrive rises by about 27%, which lowers the PMOS Wilson's ceiling by
@@ -490,7 +493,8 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        choice of corners in both orders). build/front.txt of `make front` at 2edcad4 gives the best
        loaded bandwidth found at each offset target for 50 and 100 uS; every point lies below
        10 MHz, worst over the screening corners (README section 2.5). With 198 trials a point is a
-       lower bound, and the feasibility issue takes the front further.
+       lower bound. The feasibility study (doc/feasibility.rst, section 4) sets it beside the
+       attempts, each a full search, none of which comes nearer than 16 mV of sigma or 9.1 MHz.
    * - 31
      - In the first solver sizing the DVA's IREF sinks MA7 and MA8 gave 12.7 mV of the 38 mV sigma
        at the bottom of the span, because their current error is compared with a pair current ten
@@ -499,8 +503,9 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - The resistive DVA load (lever 2) removes the sinks, and a load current that partly follows ID
        (k > 0) lowers IC3 / (ID/2).
      - The offset of every device at the null (build/sizes.json, offset_devices_mv): the default
-       sizing's sinks give 8.1 mV of its 14.9 mV at tt, bottom of the span. Not built yet: lever 2
-       and its constraint table in the feasibility study.
+       sizing's sinks give 8.1 mV of its 14.9 mV at tt, bottom of the span. Lever 2 of the
+       feasibility study removes them and lowers the offset sigma to 16 to 19 mV against 30 mV
+       (doc/feasibility.rst, section 5.2).
    * - 32
      - An AC run of the first sizing's netlist into 0.5 pF gave 8.4 MHz at the top and 12.1 MHz at
        the bottom (tt) against 6.5 and 3.6 MHz from the sum of node time constants. The loaded figure
@@ -548,8 +553,9 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        with its best figure and the work goes on to layout.
      - The constraint table judges the loaded bandwidth at the bottom of the span at every corner.
        The bottom front of `make front` at 2edcad4 reaches at most 0.77 MHz (100 uS, 45 mV) and no
-       trial meets 20 mV there. Not built yet: the three recorded attempts (feasibility issue) and
-       the AC bench at the bottom of the span at tt_hot (whole-OTA testbench issue).
+       trial meets 20 mV there. The feasibility study records six attempts, none above 9.1 MHz at
+       the bottom of the span (doc/feasibility.rst, section 5). Not built yet: the AC bench at the
+       bottom of the span at tt_hot (whole-OTA testbench issue).
    * - 35
      - With the cancel sources at exactly ID/2 the midpoint diode of the resistive load carries only
        their error, so VB goes to a rail for one sign of it and above the pair's window for the
@@ -557,14 +563,18 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - high
      - A wide midpoint diode carries a constant current from an IREF sink, at least five times the
        worst 3-sigma common-mode error, and the solver models VB_CM at both span ends.
-     - Not built yet: lever 2 in the feasibility study, with an operating point at both span ends and
-       eleven corners over 30 mismatch samples.
+     - The solver solves VB_CM and the midpoint from the tables at every corner and both span ends,
+       and its eta, Av and gm of the resistive load meet ngspice within 1% at tt
+       (tests/test_alternatives.py). Finding 42 shows the midpoint diode carrying 9.4 of 14.1 uA at
+       the bottom of the span. Not built yet: the operating point over 30 mismatch samples.
    * - 36
      - 1/RL does not follow ID, so the resistive load behaves as k = 0, where the gm-law probe gave a
        34.8% slope error.
      - high
      - A diode-connected load carrying k ID sits in parallel with each resistor.
-     - Not built yet: the tuning bench with the resistive load at ff_cold and ss_hot (feasibility
+     - The solver's slope error at every corner: the chosen sizing reaches 29 to 43%, and a scan of
+       the resistor from the lever 2 sizing shows it falling from 75% at 187 kOhm to 15% at 25 kOhm
+       (doc/feasibility.rst, section 5.2). Not built yet: the tuning bench (whole-OTA testbench
        issue).
    * - 37
      - Misses normalised by their limit stop at 100% for a lower bound but not for an upper one, so a
@@ -599,4 +609,85 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
        at 2edcad4 reaches 9.08 MHz (50 uS) and 6.61 MHz (100 uS) at 60 mV, worst over the screening
        corners; the searched default reaches 20.4 to 23.7 MHz at tt, top of the span, with 54 mV
        at 3 sigma (`make sizes` at 33978c7). The
-       feasibility issue records the attempts at the top.
+       feasibility study records six attempts, whose best reaches 31.8 MHz at tt, top of the span,
+       and 6.4 MHz at its worst corner (doc/feasibility.rst, section 5).
+
+7. Cases from the review of the chosen architecture
+===================================================
+
+The feasibility study chose the wide-swing NMOS output, the resistive DVA load and the wide-swing PMOS
+mirrors at the pair's drains, with VCM and the attenuator's eta and leg current searched
+(doc/feasibility.rst, section 6). One fresh reviewer read the specification and the plan with that
+change and ran ngspice on netlist/ota.spice as `make sizes` of the chosen knobs wrote it (VCM 1.5 V),
+at the eleven corners, both span ends, both ends of the IREF window and INP and OUT at VCM and
+0.6 V either side of it. The table gives each finding. Start-up from a 10 us supply ramp, second
+operating points, DC paths, the wells and bodies, output resistance (15 to 116 MOhm), gm at tt
+(50.3 uS), supply current (at most 319 uA), the output swing of both output cascodes, the load
+diodes' swing and the tails' margins showed no fault, and the resistor corners res_bcs and res_wcs
+moved none of the figures. No Monte Carlo, extraction, noise or transient run was part of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 40
+     - The cascode bias VC comes from one diode on VSS, which copies neither the cascodes' body
+       effect nor their inversion level. At the bottom of the span, input at its null and OUT at
+       VCM, the NMOS output's MW1 lies 12 to 34 mV inside triode at every corner, and node C sits
+       2.2 mV from node B, because MW4's drain is on NIN (0.64 V) and MW3's on OUT. The 0.30% ratio
+       error gives 1.18 to 2.00 mV of systematic offset at the bottom of the span, against the
+       1 mV budget.
+     - medium
+     - A replica bias: the diode at the cascodes' current density stacked on a triode copy of MW1
+       whose gate is on VC. Drawn by hand in the review it gave 0.16 to 0.64 mV at every corner and
+       both IREF ends. The solver must set its sizes.
+     - The solver's offset_systematic constraint reads 1.35 to 1.89 mV (aegle:solver:offset_systematic)
+       and its saturation margin -75 mV at XN.MW2 (aegle:solver:saturation_margin). Not built yet:
+       the replica bias in ota_cascode_n and ota_cascode_p (aegle:review:cascode_bias).
+   * - 41
+     - The input node's voltage is the sum of Vds of MW1 and MW4, so the margins of MW1 at its peak
+       current and of MW4 at its least current add to a sum that no cascode bias moves. At ff, 125 C
+       with full-scale drive the sum is 42 mV (XN) and 81 mV (XP1) at the top of the span and 63
+       and 77 mV at the bottom, under the 100 mV that two margins of 50 mV need.
+     - medium
+     - Twice the cascodes' width at equal L opens the sum to 109 mV (XN) and 153 mV (XP) at the
+       top, with at most 0.34 mV of systematic offset. The bottom of the span at ff, 125 C stays
+       at 82 to 97 mV, so the solver's margin rule in weak inversion needs review. Shorter
+       cascodes add systematic offset through DIBL (1.17 mV at L = 1 um).
+     - Not built yet: the cascode width as a sizing rule of the solver (aegle:review:cascode_window).
+   * - 42
+     - The midpoint diode MA9 is drawn at MA3's current density for the top of the span only, so
+       VB_CM follows the MA3 and MA4 diodes. At tt, bottom of the span, each resistor carries a
+       standing 2.35 uA (3.0 uA at IREF 1.15), MA3 carries 4.61 uA against k ID of 2.28 uA and MA9
+       9.44 of the sink's 14.14 uA. VB_CM moves from 2.09 to 2.40 V over the span, and gm at the
+       bottom of the span moves 5.5% over the IREF window against 1.3% at the top.
+     - low
+     - Equal source-gate voltages of MA9 and MA3 at the middle of the span halve the standing
+       current at each end. The solver models that current as part of the load.
+     - The solver's network carries the standing current already, since it solves VM and VB from
+       the tables. Not built yet: the sizing rule for MA9 (aegle:review:midpoint).
+   * - 43
+     - The cancel sources MA5 and MA6 are 7 um2 at L = 1 um. At tt a 1% step of MA5's current moves
+       the null by 7.33 mV at the top of the span and 2.60 mV at the bottom, which with the kit's
+       mismatch is 8.7 and 7.6 mV of input sigma from this pair of devices alone.
+     - medium
+     - MA5 and MA6, with MB3 to keep the ratio, about 165 um2 or more at a larger overdrive. Their
+       gates are on PB, so their area adds no capacitance on VB beyond the drain.
+     - The solver's offset record names the DVA load group (build/sizes.json, offset_sources_mv).
+       Not built yet: the cancel sources' area as a knob of the offset shares
+       (aegle:review:cancel_sources).
+   * - 44
+     - With INP at VCM + 0.6 V, ss, 125 C, top of the span, the gm response rises 1.33 times
+       (2.5 dB) above its value at 1 MHz, from capacitive feedthrough across the attenuator's M1 and
+       M2. Balanced drive peaks by at most 1.07 times. The gm_bandwidth bench's 3 dB window lets it
+       pass, and it raises a filter's Q. The attenuator was not part of the change.
+     - low
+     - The solver's network holds the overlap capacitances already; the AC bench flags any peaking
+       above 0 dB.
+     - Not built yet: the peaking figure of the ac bench (whole-OTA testbench issue,
+       aegle:review:peaking).

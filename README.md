@@ -3,17 +3,20 @@
 aegle-size sizes, draws and signs off a tunable operational transconductance amplifier (OTA) for
 gm-C channel filters on the IHP SG13G2 process, with 3.3 V thick-oxide devices. The OTA follows
 "A CMOS OTA for Voltage-Controlled Analog Signal Processing" (Van Horn and Geiger): an active
-attenuator, a differential voltage amplifier, a source-coupled transconductance pair and Wilson
-output mirrors. An npn13G2 bandgap biases it.
+attenuator, a differential voltage amplifier, a source-coupled transconductance pair and output
+mirrors. An npn13G2 bandgap biases it.
 
-The whole OTA is sized by a solver that predicts every figure from device tables of sg13_hv_nmos
-and sg13_hv_pmos, swept in ngspice at the process corners and temperatures of the specification. It
-chooses the common mode VCM, sizes the attenuator, the DVA with its loads and bias cancel devices,
-the transconductance pair, the three improved Wilson mirrors and the bias branches, and writes the
-netlist of every stage and of the top cell ota. The default sizing misses most of the solver's own
-constraints (offset, loaded gm bandwidth, inversion, headroom, full scale and slope error), which is
-the known conflict of this architecture at 3.3 V. Each missed constraint stands open in signoff/pending,
-and the choice of architecture follows in the feasibility study.
+The whole OTA is sized by a solver that predicts every figure from device tables of sg13_hv_nmos,
+sg13_hv_pmos and the kit's rppd, swept in ngspice at the process corners and temperatures of the
+specification. It chooses the common mode VCM and the attenuator's gain and current, sizes the
+attenuator, the DVA with its loads and bias cancel devices, the transconductance pair, the output
+mirrors and the bias branches, and writes the netlist of every stage and of the top cell ota. The
+feasibility study (doc/feasibility.rst) ran the baseline of the plan and each of its levers through
+the solver and chose the architecture of the embedded default: a resistive DVA load, wide-swing
+cascode mirrors at the pair's drains and a wide-swing NMOS output. No architecture it ran meets offset
+and gm bandwidth together at 3.3 V and 400 uA, and the default sizing misses most of the solver's own
+constraints (offset, systematic offset, loaded gm bandwidth, inversion, headroom, full scale and slope
+error). Each missed constraint stands open in signoff/pending with its best figure.
 
 The first laid-out cell is the differential active attenuator, ota_attenuator. Its sizes come from
 the attenuator equation, derived in sympy from the drain currents of its two devices, and from the
@@ -63,7 +66,15 @@ every specification row at each corner (build/signoff/ota/spec/values.csv).
 
 ### 1.1 Other designs
 
-`make DESIGN=FILE` builds and signs off the design inputs in FILE instead of the default. Every
+`make DESIGN=FILE` builds and signs off the design inputs in FILE instead of the default. Besides
+the design inputs of the plan, a design file may name the architecture of three stages; each left
+out takes the plan's baseline, and the embedded default names the choice of the feasibility study.
+
+| Input | Baseline | Alternative |
+|---|---|---|
+| output_stage | "wilson", the improved Wilson NMOS output | "wide_swing", a cascode mirror whose output reaches two saturation voltages |
+| dva_load | "diode", diode loads with IREF sinks | "resistive", an rppd pair with a midpoint diode on one IREF sink |
+| input_mirror | "wilson", improved Wilson PMOS mirrors | "wide_swing", cascode mirrors one Vsg below VDD | Every
 built file follows the content of the design file, so switching DESIGN, or editing the file, rebuilds
 what depends on it, and a plain `make` afterwards rebuilds the default again. A design that the
 sizing cannot serve stops the build with one line naming the file, the inputs and the reason, and
@@ -100,6 +111,7 @@ knobs with the ranges and steps that the search moves them over.
 | Knob | Range | Step |
 |---|---|---|
 | vcm_v, the common mode, unless the design fixes it | 1.2 to 1.65 V | 0.05 V |
+| att_eta, att_leg_ua: the attenuator's gain and leg current at tt, from which B and L follow | 0.2 to 0.55, 15 to 40 uA | 0.01, 2.5 uA |
 | id_ua, ic3_ua, it_ua: DVA tail, DVA load current, pair tail | 10 to 80, 5 to 40, 20 to 160 uA | 5 uA |
 | k, the load current per unit ID | 0 to 0.45 | whole cancel fingers of 2.5 uA |
 | ai, the PMOS mirror ratio | 1 to 4 | 1 |
@@ -107,6 +119,8 @@ knobs with the ranges and steps that the search moves them over.
 | load_l_um, dva_l_um, pair_l_um, mirror_l_um, bias_l_um | 0.5 (bias 1) to 10 um | 0.5 um |
 | finger_um, the widest finger of the signal devices | 2 to 10 um | 0.5 um |
 | offset_mv, the offset target at the bottom of the span | 3 to 60 mV | 0.5 mV |
+| cascode_v, the wide-swing cascode gates beyond two overdrives | 0 to 0.4 V | 10 mV |
+| load_r_kohm, each resistor of the resistive DVA load | 5 to 200 kOhm | 1 kOhm |
 | share_dva_pair, share_dva_load, share_pair, share_mirror_p, share_mirror_n | 0.25 to 4 | 0.05 |
 
 `make search` (src/aegle_size/search.py) runs scipy's differential evolution over the knobs with a
@@ -198,11 +212,15 @@ devices only. The committed copy in netlist/ is held to the built one by signoff
 |---|---|---|
 | ota_attenuator | VDD VSS INP INN VA_P VA_N | M1 halves and M2 of each leg (sg13_hv_pmos) |
 | ota_dva | VDD VSS VA_P VA_N VB_P VB_N IBIAS IREF PB | pair MA1, MA2, tail MA0, loads MA3, MA4, cancel sources MA5, MA6, sinks MA7, MA8 |
+| ota_dva_r | the same | pair, tail, diodes MA3, MA4 at k ID, cancel sources, rppd RL1, RL2 to the midpoint VM, midpoint diode MA9, IREF sink MA7 |
 | ota_pair | VSS VB_P VB_N DP DN IBIAS | pair MI1, MI2, tail MI0 |
 | ota_mirror_p | VDD IN OUT | improved Wilson MW1 to MW4, ratio AI, stacked devices in their own n-wells |
+| ota_mirror_pw | VDD IN OUT VCP | wide-swing cascode mirror MW1 to MW4, ratio AI, cascodes in their own n-wells |
 | ota_mirror_n | VSS IN OUT | improved Wilson MW1 to MW4, ratio 1 |
+| ota_mirror_nw | VSS IN OUT VC | wide-swing cascode mirror MW1 to MW4, ratio 1 |
+| ota_cascode_p, ota_cascode_n | VDD VSS IBIAS VCP, VDD VSS PB VC | a copy of IBIAS MC1 through the diode MC2 that sets the cascode gates |
 | ota_bias | VDD VSS IBIAS IREF PB | input diodes MB1, MR1 and the cancel reference MB2, MB3 |
-| ota | VDD VSS INP INN OUT IBIAS IREF | XATT, XDVA, XPAIR, XP1, XP2, XN, XBIAS |
+| ota | VDD VSS INP INN OUT IBIAS IREF | XATT, XDVA, XPAIR, XP1, XP2, XN, XBIAS, and XCP and XCN with the wide-swing mirrors |
 
 tests/test_ota_ngspice.py compares the solver with ngspice of the schematic as listed below. A case
 that misses is listed in signoff/pending under misses:solver and runs as a strict expected failure.
@@ -391,8 +409,22 @@ figure. The table below gives the ranked figure in MHz, with a dash where no tri
 
 Every point lies far below the 50 MHz of the specification, and no trial reached 10 mV at either
 end. With 198 trials in 22 knobs each point is a lower bound on what the architecture reaches, not
-its front, and the points do not rise monotonically with the target. The feasibility study takes the
-front further with the levers of the plan.
+its front, and the points do not rise monotonically with the target.
+
+### 2.6 The chosen architecture
+
+The feasibility study (doc/feasibility.rst) confirmed the plan's two estimates with the solver and
+ran every lever of the plan as a full search. The embedded default now takes the architecture of
+its lever 5, which ranks first in the solver's exact order: the resistive DVA load, the wide-swing
+PMOS mirrors and the wide-swing NMOS output, at VCM 1.5 V, an attenuator gain of 0.40, IT 35 uA and
+AI 2 (design/ota.knobs.json of `make search` at f6854de, which found the knobs and figures of the
+study's lever 5 again). At its worst corner it reaches 18.3 mV of offset sigma, 6.37 MHz of loaded gm
+bandwidth, a slope error of 42.9%, 0.28 V of full scale and 1.89 mV of systematic offset at 319 uA
+(build/sizes.txt of `make sizes` from that knob file). `python -m aegle_size.feasibility` writes the study's own figures: the
+attenuator alone against ngspice, the output resistance from the network, the VB pole with the pair
+grown to a share of offset, the attenuator grid of both polarities, one-knob scans and the ranking
+of sizes records. One fresh review of the change found five faults (doc/design_review.rst, findings
+40 to 44), which stand open in signoff/pending under aegle:review.
 
 ## 3. Tools
 
@@ -425,10 +457,10 @@ as named.
 | Path | Contents |
 |---|---|
 | design/ | design inputs and the knob file that make search writes for them |
-| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, the table-based network (circuit.py), the predicted figures of a sizing (predict.py, loaded.py), the sizing rules (sizing.py), the constraints and their ranking (constraints.py), the search and the front (search.py), the knob file (knobfile.py), the constraint table (report.py) and the solver command (solver.py), netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
+| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, the table-based network (circuit.py), the predicted figures of a sizing (predict.py, loaded.py), the sizing rules (sizing.py), the constraints and their ranking (constraints.py), the search and the front (search.py), the knob file (knobfile.py), the constraint table (report.py), the solver command (solver.py), the kit's rppd (resistor.py), the feasibility study's figures (feasibility.py), netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
 | netlist/ | generated netlists, committed with their generator named |
 | benches/ | ngspice testbenches and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, with the design inputs they use in tests/cases/ and fault patches in tests/faults/ |
-| doc/ | design review table |
+| doc/ | design review table, feasibility study (feasibility.rst) with its design files, knob files and reports in doc/feasibility/ |
