@@ -648,7 +648,8 @@ moved none of the figures. No Monte Carlo, extraction, noise or transient run wa
        both IREF ends. The solver must set its sizes.
      - The solver's offset_systematic constraint reads 1.35 to 1.89 mV (aegle:solver:offset_systematic)
        and its saturation margin -75 mV at XN.MW2 (aegle:solver:saturation_margin). Not built yet:
-       the replica bias in ota_cascode_n and ota_cascode_p (aegle:review:cascode_bias).
+       the replica bias in ota_cascode_n and ota_cascode_p (named in the row
+       aegle:solver:offset_systematic).
    * - 41
      - The input node's voltage is the sum of Vds of MW1 and MW4, so the margins of MW1 at its peak
        current and of MW4 at its least current add to a sum that no cascode bias moves. At ff, 125 C
@@ -659,7 +660,8 @@ moved none of the figures. No Monte Carlo, extraction, noise or transient run wa
        top, with at most 0.34 mV of systematic offset. The bottom of the span at ff, 125 C stays
        at 82 to 97 mV, so the solver's margin rule in weak inversion needs review. Shorter
        cascodes add systematic offset through DIBL (1.17 mV at L = 1 um).
-     - Not built yet: the cascode width as a sizing rule of the solver (aegle:review:cascode_window).
+     - Not built yet: the cascode width as a sizing rule of the solver (named in the row
+       aegle:solver:saturation_margin).
    * - 42
      - The midpoint diode MA9 is drawn at MA3's current density for the top of the span only, so
        VB_CM follows the MA3 and MA4 diodes. At tt, bottom of the span, each resistor carries a
@@ -670,7 +672,7 @@ moved none of the figures. No Monte Carlo, extraction, noise or transient run wa
      - Equal source-gate voltages of MA9 and MA3 at the middle of the span halve the standing
        current at each end. The solver models that current as part of the load.
      - The solver's network carries the standing current already, since it solves VM and VB from
-       the tables. Not built yet: the sizing rule for MA9 (aegle:review:midpoint).
+       the tables. Not built yet: the sizing rule for MA9 (named in the row aegle:solver:slope_error).
    * - 43
      - The cancel sources MA5 and MA6 are 7 um2 at L = 1 um. At tt a 1% step of MA5's current moves
        the null by 7.33 mV at the top of the span and 2.60 mV at the bottom, which with the kit's
@@ -680,14 +682,14 @@ moved none of the figures. No Monte Carlo, extraction, noise or transient run wa
        gates are on PB, so their area adds no capacitance on VB beyond the drain.
      - The solver's offset record names the DVA load group (build/sizes.json, offset_sources_mv).
        Not built yet: the cancel sources' area as a knob of the offset shares
-       (aegle:review:cancel_sources).
+       (named in the row aegle:solver:offset_sigma).
    * - 44
      - With INP at VCM + 0.6 V, ss, 125 C, top of the span, the gm response rises 1.33 times
        (2.5 dB) above its value at 1 MHz, from capacitive feedthrough across the attenuator's M1 and
        M2. Balanced drive peaks by at most 1.07 times. The gm_bandwidth bench's 3 dB window lets it
        pass, and it raises a filter's Q. The attenuator was not part of the change.
      - low
-     - The solver's network holds the overlap capacitances already; the AC bench flags any peaking
+     - The solver's network holds the overlap capacitances already. The AC bench flags any peaking
        above 0 dB.
      - Not built yet: the peaking figure of the ac bench (whole-OTA testbench issue,
-       aegle:review:peaking).
+       named in the row ota:spec:gm_bandwidth).

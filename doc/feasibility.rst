@@ -521,7 +521,8 @@ The change was reviewed by one fresh reviewer with the specification, the plan a
 bodies, the output resistance (15 to 116 MOhm), gm at tt and the supply current in order, and found
 five faults, none of which reverses the choice: the cascode bias and the saturation window of the
 wide-swing mirrors, the midpoint of the resistive load, the cancel sources' area, and gm peaking from
-the attenuator's feedthrough. Each stands open in signoff/pending under aegle:review.
+the attenuator's feedthrough. Each stands open in signoff/pending, named in the row of the
+constraint or specification row that it moves.
 
 7. Rows out of reach
 ====================

@@ -424,7 +424,7 @@ bandwidth, a slope error of 42.9%, 0.28 V of full scale and 1.89 mV of systemati
 attenuator alone against ngspice, the output resistance from the network, the VB pole with the pair
 grown to a share of offset, the attenuator grid of both polarities, one-knob scans and the ranking
 of sizes records. One fresh review of the change found five faults (doc/design_review.rst, findings
-40 to 44), which stand open in signoff/pending under aegle:review.
+40 to 44), which stand open in signoff/pending in the rows of the constraints that they move.
 
 ## 3. Tools
 
