@@ -665,3 +665,41 @@ def test_row_length_follows_the_built_pcell(tech):
     x0, _, x1, _ = notes["rows"]["M2"]
     gates = 2 * sizes["m2_fingers"] + 2
     assert x1 - x0 == pytest.approx(floorplan.row_length(tech, gates, sizes["l_um"]), abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Contacts across the ring's joints
+# ------------------------------------------------------------------------------
+# Worked by hand from the kit's DrawContArray: Cnt_a 0.16, Cnt_b 0.18 and
+# Cnt_c 0.07 um, so a bar holds floor((L - 0.14 + 0.18) / 0.34) contacts and
+# splits the rest between its ends, truncated to the 5 nm grid.
+
+@pytest.mark.parametrize("length, gap", [(1.06, 0.11), (0.98, 0.07), (1.31, 0.235), (0.32, 0.08),
+                                         (43.16, 0.08), (43.20, 0.10)])
+def test_contact_end_gap_by_hand(tech, length, gap):
+    assert floorplan.contact_end_gap(length, tech) == pytest.approx(gap, abs=1e-9)
+
+
+def test_bar_without_room_for_a_contact_fails(tech):
+    with pytest.raises(floorplan.LayoutError, match="holds no contact"):
+        floorplan.contact_end_gap(0.29, tech)
+
+
+def test_ring_contacts_keep_their_space_across_the_joints(tech):
+    plan = floorplan.plan(SIZES, tech, shapes_for(SIZES, tech))
+    (_, width), (_, height) = plan.ring_sizes
+    gap = floorplan.contact_end_gap(height, tech) + floorplan.contact_end_gap(width, tech)
+    assert gap >= tech["Cnt_b"] - 1e-9
+
+
+def test_built_ring_contacts_keep_their_space_across_the_joints(tech):
+    # the default's sizes first gave side bars of 43.16 um, whose contacts
+    # came 0.16 um from the top bar's
+    notes = ROOT / "build" / "gds" / "ota_attenuator.plan.json"
+    if not notes.is_file():
+        pytest.fail(f"{notes} is missing: run make layout first")
+    x0, y0, x1, y1 = json.loads(notes.read_text())["ring"]
+    width = floorplan.tap_width(tech)
+    height = round(y1 - y0 - 2 * width, 6)
+    gap = floorplan.contact_end_gap(height, tech) + floorplan.contact_end_gap(width, tech)
+    assert gap >= tech["Cnt_b"] - 1e-9

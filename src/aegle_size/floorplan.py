@@ -129,6 +129,21 @@ class Box:
                    max(self.x1, other.x1), max(self.y1, other.y1))
 
 
+def contact_end_gap(length, tech):
+    """Activ edge to the first contact of a ptap1 of this length, as its contact array places it.
+
+    The kit's DrawContArray fits as many contacts as the length takes and
+    splits the rest evenly between the ends, on the grid.
+    """
+    size, space, over = tech["Cnt_a"], tech["Cnt_b"], tech["Cnt_c"]
+    count = math.floor((length - 2 * over + space + 1e-9) / (size + space))
+    if count < 1:
+        raise LayoutError(f"a ptap1 of {length:g} um holds no contact")
+    spread = count * (size + space) - space + 2 * over
+    # the kit truncates the offset to its grid
+    return over + math.floor((length - spread) / 2 / tech.grid + 1e-6) * tech.grid
+
+
 def centred(cx, cy, width, height):
     return Box(cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2)
 
@@ -541,6 +556,11 @@ def plan(sizes, tech, shapes):
         inner = inner.union(box)
     inner = inner.grown(ring_clear)
     inner = Box(snap(inner.x0), snap(inner.y0), snap(inner.x1, up=True), snap(inner.y1, up=True))
+    # The side bars abut the top and bottom bars, and each ptap1 centres its
+    # own contact array, so the side bars grow a grid step at a time until
+    # the contacts across each joint keep Cnt_b
+    while contact_end_gap(inner.height, tech) + contact_end_gap(ring_width, tech) < tech["Cnt_b"] - 1e-9:
+        inner = Box(inner.x0, inner.y0, inner.x1, snap(inner.y1 + tech.grid))
     outer = inner.grown(ring_width)
     out.ring = outer
     out.ring_sizes = ((round(outer.width, 6), ring_width), (ring_width, round(inner.height, 6)))
