@@ -27,7 +27,11 @@ order A B B A about the M2 row, M2P and M2N are interdigitated in one VDD n-well
 dummy gates, and a ptap1 ring on VSS surrounds the cell. Each row has an ntap1 at both ends, and a
 row whose middle lies more than 20 um (LU.a) from them gets an ntap1 along each side as well,
 joined to the end taps in Metal1: at the L of 3.5 um that `make sizes` at 8c3cdb4 gives the
-attenuator, the M2 row's middle lies 20.29 um from its end taps (floorplan.latchup_reach).
+attenuator, the M2 row's middle lies 20.29 um from its end taps (floorplan.latchup_reach). The
+ring's side bars abut its top and bottom bars, and each ptap1 centres its own contact array, so the
+side bars grow a grid step at a time until the contacts across each joint keep Cnt_b: the
+attenuator of the chosen architecture (L of 5 um) first gave side bars of 43.16 um, whose contacts
+came 0.16 um from the top bar's (floorplan.contact_end_gap).
 
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
