@@ -644,8 +644,9 @@ moved none of the figures. No Monte Carlo, extraction, noise or transient run wa
        1 mV budget.
      - medium
      - A replica bias: the diode at the cascodes' current density stacked on a triode copy of MW1
-       whose gate is on VC. Drawn by hand in the review it gave 0.16 to 0.64 mV at every corner and
-       both IREF ends. The solver must set its sizes.
+       whose gate is on VC. In an edited copy of the netlist (MC2 7.7/2.5 um in two fingers, MC3
+       0.9/2.5 um) the review measured 0.16 to 0.64 mV at every corner and both IREF ends. The
+       solver must set its sizes.
      - The solver's offset_systematic constraint reads 1.35 to 1.89 mV (aegle:solver:offset_systematic)
        and its saturation margin -75 mV at XN.MW2 (aegle:solver:saturation_margin). Not built yet:
        the replica bias in ota_cascode_n and ota_cascode_p (named in the row

@@ -399,7 +399,8 @@ sources carrying the rest of ID/2. The sink is common to both sides. The solver 
 from the kit's model files) and matches ngspice within 0.1% in value and 2% in capacitance
 (tests/test_resistor.py); eta, Av and gm of the alternatives match ngspice within 1% at tt at both span
 ends (tests/test_alternatives.py). The MOS corners name no resistor corner, so the resistors stay at
-res_typ at every corner, and the +/-10% of the res corners is not in these figures.
+res_typ at every corner, and the +/-10% of the res corners is not in these figures. The resistors'
+own mismatch is not in the solver's offset either, which sums the transistors' terms only.
 
 On lever 1, the search (run L2, doc/feasibility/lever2_resistive.txt) chose VCM 1.3 V, eta 0.42, 187 kOhm
 and k 0.22. The offset sigma falls to 15.5 to 19.2 mV, the lowest of the attempts before it, because the per-side

@@ -28,8 +28,11 @@ from pathlib import Path
 import numpy as np
 
 from . import attenuator, circuit, ota, spice, tables
+from . import constraints as checks
 from . import design as design_inputs
-from .predict import GROUPS, SolverError, Sizing, predict_corner, setup_of
+from .predict import (GRID_UM, GROUPS, IBIAS_TOP_UA, IREF_UA, IREF_WINDOW, Bench, SolverError, Sizing, at_null,
+                      predict, predict_corner, setup_of)
+from .sizing import BOUNDS, quantized, size_at
 
 # ------------------------------------------------------------------------------
 # Attenuator alone, single-ended
@@ -114,22 +117,29 @@ def five_percent(vid, va):
     return reached[side], side, slope
 
 
+def single_ended_transfer(rows, vcm, device_tables, corner, supply_v):
+    """VA_P - VA_N of attenuator legs over the grid, INN at VCM and INP swept."""
+    _, process, temp = corner
+    grid = single_ended_grid()
+    count = len(grid)
+    network = circuit.Network(rows, ATTENUATOR_FIXED, circuit.Models(device_tables, process, temp))
+    fixed = {"VDD": np.full(count, supply_v), "VSS": np.zeros(count), "INP": vcm + grid, "INN": np.full(count, vcm)}
+    # VA sits near the rail of the triode device
+    start = 0.4 if rows[0][1] == "nmos" else supply_v - 0.4
+    voltages = network.solve(fixed, {}, {"VA_P": start, "VA_N": start})
+    return grid, network.voltage(voltages, "VA_P") - network.voltage(voltages, "VA_N")
+
+
 def attenuator_alone(sizes, vcm, device_tables, corners, supply_v):
     """{corner: (5% point in V, side, gain)} of the attenuator alone, INN at VCM, INP swept."""
     rows = attenuator_rows(sizes)
-    grid = single_ended_grid()
-    count = len(grid)
     found = {}
-    for name, process, temp in corners:
+    for corner in corners:
         try:
-            network = circuit.Network(rows, ATTENUATOR_FIXED, circuit.Models(device_tables, process, temp))
-            fixed = {"VDD": np.full(count, supply_v), "VSS": np.zeros(count), "INP": vcm + grid,
-                     "INN": np.full(count, vcm)}
-            voltages = network.solve(fixed, {}, {"VA_P": supply_v - 0.4, "VA_N": supply_v - 0.4})
+            grid, va = single_ended_transfer(rows, vcm, device_tables, corner, supply_v)
         except (circuit.CircuitError, tables.TableError) as error:
-            raise StudyError(f"attenuator at {name}: {error}") from None
-        va = network.voltage(voltages, "VA_P") - network.voltage(voltages, "VA_N")
-        found[name] = five_percent(grid, va)
+            raise StudyError(f"attenuator at {corner[0]}: {error}") from None
+        found[corner[0]] = five_percent(grid, va)
     return found
 
 
@@ -204,14 +214,7 @@ def reach_at(rows, vcm, device_tables, corner, supply_v, limits):
 
     A side that stays within a limit over the whole sweep counts as the sweep's end.
     """
-    _, process, temp = corner
-    grid = single_ended_grid()
-    count = len(grid)
-    network = circuit.Network(rows, ATTENUATOR_FIXED, circuit.Models(device_tables, process, temp))
-    fixed = {"VDD": np.full(count, supply_v), "VSS": np.zeros(count), "INP": vcm + grid, "INN": np.full(count, vcm)}
-    start = 0.4 if rows[0][1] == "nmos" else supply_v - 0.4
-    voltages = network.solve(fixed, {}, {"VA_P": start, "VA_N": start})
-    va = network.voltage(voltages, "VA_P") - network.voltage(voltages, "VA_N")
+    grid, va = single_ended_transfer(rows, vcm, device_tables, corner, supply_v)
     found, slope = departure(grid, va)
     reaches = []
     for limit in limits:
@@ -266,7 +269,7 @@ def grown_pair(devices, growth):
         size = devices[key]
         width = size.finger_um * size.fingers * scale
         fingers = max(1, math.ceil(width / size.finger_um - 1e-9))
-        found[key] = replace(size, fingers=fingers, l_um=round(size.l_um * scale / 0.5) * 0.5 or 0.5)
+        found[key] = replace(size, fingers=fingers, l_um=max(GRID_UM, GRID_UM * round(size.l_um * scale / GRID_UM)))
     return found
 
 
@@ -324,7 +327,6 @@ def pair_share(sizing, device_tables, setup, share_mv, rounds=3):
 # the IREF window, 1 / G(OUT, OUT) with the inputs held.
 def output_resistance(sizing, device_tables, setup, corners):
     """{corner: (least Rout in MOhm, its condition, {condition: Rout})}."""
-    from .predict import IBIAS_TOP_UA, IREF_UA, IREF_WINDOW, Bench, at_null
     vcm = sizing.common_mode_v
     cases = [(span, iref, delta) for span in setup.spans for iref in IREF_WINDOW
              for delta in (-setup.linear_range_v, 0.0, setup.linear_range_v)]
@@ -360,9 +362,6 @@ def output_resistance(sizing, device_tables, setup, corners):
 # ------------------------------------------------------------------------------
 def scan(inputs, device_tables, knobs, name, values, source="design"):
     """The worst figure of every constraint at every corner, for each value of one knob."""
-    from . import constraints as checks
-    from .sizing import BOUNDS, quantized, size_at
-    from .predict import predict
     if name not in BOUNDS:
         raise StudyError(f"no knob {name!r}")
     if not values:
@@ -383,7 +382,6 @@ def read_knobs(path):
     A scan moves a knob away from the searched sizing anyway, so a knob
     file searched before a later field of the design inputs still serves.
     """
-    from .sizing import BOUNDS, quantized
     path = Path(path)
     try:
         knobs = json.loads(path.read_text())["knobs"]

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import attenuator, design, loaded, mismatch, ota, spice
+from . import attenuator, circuit, design, loaded, mismatch, ota, spice
 from .fullscale import TransferError, analyse, read_columns
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -413,7 +413,7 @@ def margin_lines(rows):
     """Control lines printing every transistor's Vds - Vdsat and the DVA load currents."""
     lines = []
     for path, kind, drain, _, source, _, _ in rows:
-        if kind not in ("nmos", "pmos"):
+        if kind not in circuit.KINDS:
             continue
         high, low = (drain, source) if kind == "nmos" else (source, drain)
         lines += [f"let margin = v({probe_node(high)}) - v({probe_node(low)}) - abs({probe_device(path, kind)}[vdss])",
@@ -441,7 +441,7 @@ def margins(record, netlist_path, case, span="top", folder=None):
     if case not in CASES:
         raise BenchError(f"no drive case {case!r}, expected one of {', '.join(CASES)}")
     rows = view(record)
-    paths = [row[0] for row in rows if row[1] in ("nmos", "pmos")]
+    paths = [row[0] for row in rows if row[1] in circuit.KINDS]
 
     folder = Path(folder) if folder else RUNS / "margins" / span / case
     folder.mkdir(parents=True, exist_ok=True)
@@ -607,6 +607,7 @@ def offset_deck(record, netlist, span, copies, seed, sweep=None):
         raise BenchError(f"no offset deck of {copies!r} copies")
     vcm, ibias_ua, iref_ua = conditions(record, span)
     names = [f"v(vid{index})" for index in range(copies)]
+    resistors = spice.has_resistors(Path(netlist).read_text())
 
     # loop gain or open sweep
     if sweep is None:
@@ -626,7 +627,7 @@ def offset_deck(record, netlist, span, copies, seed, sweep=None):
     # left out because its gmin stepping fails on some seeds, after which the
     # transient op can run for many minutes; Sparse 1.3 takes a third longer.
     lines = [f"* ota offset Monte Carlo, {span} of the span, {copies} copies, seed {seed}",
-             *mismatch_header(spice.has_resistors(Path(netlist).read_text())),
+             *mismatch_header(resistors),
              f".options seed={seed} reltol=1e-6 vntol=1e-9 abstol=1e-15",
              f".include {netlist}",
              "",
@@ -643,7 +644,7 @@ def offset_deck(record, netlist, span, copies, seed, sweep=None):
                   f"EINP{index} INP{index} CM VID{index} 0 0.5",
                   f"EINN{index} INN{index} CM VID{index} 0 -0.5",
                   f"X{index} VDD VSS INP{index} INN{index} OUT{index} IBIAS{index} IREF{index} ota"]
-    lines += ["", ".control", *spice.control_preamble(spice.has_resistors(Path(netlist).read_text())),
+    lines += ["", ".control", *spice.control_preamble(resistors),
               "set wr_singlescale", "set wr_vecnames",
               *control, ".endc", ".end", ""]
     return "\n".join(lines)

@@ -12,11 +12,11 @@
 # substrate, with the subcircuit's a and p in um2 and um. Every value is
 # read by name from the kit.
 
-import os
 import re
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from . import spice
+
 TNOM_C = 27.0
 CORNER = "res_typ"
 
@@ -26,10 +26,10 @@ class ResistorError(ValueError):
 
 
 def model_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ResistorError("PDK_ROOT is not set")
-    return Path(root) / KIT / "libs.tech" / "ngspice" / "models"
+    try:
+        return spice.kit_files(resistors=True)["resistors"].parent
+    except spice.SpiceError as error:
+        raise ResistorError(str(error)) from None
 
 
 NUMBER = r"([-+0-9.eE]+)"

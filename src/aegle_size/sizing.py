@@ -186,7 +186,8 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
     devices["ota_bias.MB2"] = bias_device("nmos", BIAS_FINGERS)
     devices["ota_bias.MB3"] = bias_device("pmos", PB_FINGERS, load_finger, load_length)
     devices["ota_bias.MR1"] = bias_device("nmos", BIAS_FINGERS, load_finger, load_length)
-    devices["ota_dva.MA0"] = bias_device("nmos", ratio_fingers(id_ua, IBIAS_TOP_UA, BIAS_FINGERS, "ID"))
+    dva = "ota_dva_r" if setup.dva_load == "resistive" else "ota_dva"
+    devices[f"{dva}.MA0"] = bias_device("nmos", ratio_fingers(id_ua, IBIAS_TOP_UA, BIAS_FINGERS, "ID"))
     devices["ota_pair.MI0"] = bias_device("nmos", ratio_fingers(it_ua, IBIAS_TOP_UA, BIAS_FINGERS, "IT"))
 
     # DVA pair, held to its overdrive floor at the bottom of the span, where
@@ -195,7 +196,7 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
     # rounded down, so the density and with it the overdrive only rise
     pair = sized("nmos", nmos, id_ua / 2 * setup.spans["bottom"] * 1e-6, length, floor, 0.8, 1.5, down=True,
                  widest=widest)
-    devices["ota_dva.MA1"] = devices["ota_dva.MA2"] = pair
+    devices[f"{dva}.MA1"] = devices[f"{dva}.MA2"] = pair
 
     # DVA loads, cancel sources and sinks
     length = knobs["load_l_um"] * scale("dva_load")
@@ -205,20 +206,15 @@ def devices_for(knobs, eta, device_tables, pair_width_um, areas, setup):
         # the diodes beside the resistors carry k ID, drawn for at least
         # LEAST_LOAD_UA; the midpoint diode carries IC3 at the loads' overdrive,
         # so that both sit at about one Vsg and the resistors carry little DC
-        cell = "ota_dva_r"
-        moved = {key.replace("ota_dva.", f"{cell}."): devices.pop(key) for key in list(devices)
-                 if key.startswith("ota_dva.")}
-        devices.update(moved)
         load = sized("pmos", pmos, max(k * id_ua, LEAST_LOAD_UA) * 1e-6, length, knobs["load_vov_v"], widest=widest)
-        devices[f"{cell}.MA9"] = sized("pmos", pmos, ic3_ua * 1e-6, length, knobs["load_vov_v"], widest=widest)
-        devices[f"{cell}.RL1"] = devices[f"{cell}.RL2"] = load_resistor(knobs["load_r_kohm"])
-        devices[f"{cell}.MA7"] = sink
+        devices[f"{dva}.MA9"] = sized("pmos", pmos, ic3_ua * 1e-6, length, knobs["load_vov_v"], widest=widest)
+        devices[f"{dva}.RL1"] = devices[f"{dva}.RL2"] = load_resistor(knobs["load_r_kohm"])
+        devices[f"{dva}.MA7"] = sink
     else:
-        cell = "ota_dva"
         load = sized("pmos", pmos, (ic3_ua + k * id_ua) * 1e-6, length, knobs["load_vov_v"], widest=widest)
-        devices[f"{cell}.MA7"] = devices[f"{cell}.MA8"] = sink
-    devices[f"{cell}.MA3"] = devices[f"{cell}.MA4"] = load
-    devices[f"{cell}.MA5"] = devices[f"{cell}.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
+        devices[f"{dva}.MA7"] = devices[f"{dva}.MA8"] = sink
+    devices[f"{dva}.MA3"] = devices[f"{dva}.MA4"] = load
+    devices[f"{dva}.MA5"] = devices[f"{dva}.MA6"] = bias_device("pmos", cancel, load_finger, load_length)
 
     # transconductance pair
     if pair_width_um is None:
@@ -262,15 +258,15 @@ MAX_RESISTOR_L_UM = 1000.0
 
 
 def load_resistor(kohm):
-    """An rppd of RESISTOR_W_UM whose typical value at 27 C is kohm, L on the 0.5 um grid."""
+    """An rppd of RESISTOR_W_UM whose typical value at 27 C is kohm, L on the grid."""
+    # the value is linear in L, so two lengths give its slope and its ends
     try:
         values = resistor.card()
-        unit = resistor.resistance(RESISTOR_W_UM, 1.0, 27.0, values) - resistor.resistance(RESISTOR_W_UM, 0.5, 27.0,
-                                                                                            values)
-        ends = resistor.resistance(RESISTOR_W_UM, 1.0, 27.0, values) - unit * 2
+        one, two = (resistor.resistance(RESISTOR_W_UM, length, resistor.TNOM_C, values) for length in (1.0, 2.0))
     except resistor.ResistorError as error:
         raise SolverError(str(error)) from None
-    length = GRID_UM * round((1e3 * kohm - ends) / unit / GRID_UM / 2)
+    per_um = two - one
+    length = GRID_UM * round((1e3 * kohm - (one - per_um)) / per_um / GRID_UM)
     if not GRID_UM <= length <= MAX_RESISTOR_L_UM:
         raise SolverError(f"a load resistor of {kohm:g} kohm needs L = {length:g} um, outside "
                           f"{GRID_UM:g} to {MAX_RESISTOR_L_UM:g} um")
