@@ -618,13 +618,15 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
 The feasibility study chose the wide-swing NMOS output, the resistive DVA load and the wide-swing PMOS
 mirrors at the pair's drains, with VCM and the attenuator's eta and leg current searched
 (doc/feasibility.rst, section 6). One fresh reviewer read the specification and the plan with that
-change and ran ngspice on netlist/ota.spice as `make sizes` of the chosen knobs wrote it (VCM 1.5 V),
-at the eleven corners, both span ends, both ends of the IREF window and INP and OUT at VCM and
+change and ran ngspice on netlist/ota.spice of 88131f5, as `make netlist` wrote it from the chosen
+knobs (VCM 1.5 V), at the eleven corners, both span ends, both ends of the IREF window and INP and OUT at VCM and
 0.6 V either side of it. The table gives each finding. Start-up from a 10 us supply ramp, second
 operating points, DC paths, the wells and bodies, output resistance (15 to 116 MOhm), gm at tt
 (50.3 uS), supply current (at most 319 uA), the output swing of both output cascodes, the load
 diodes' swing and the tails' margins showed no fault, and the resistor corners res_bcs and res_wcs
 moved none of the figures. No Monte Carlo, extraction, noise or transient run was part of the review.
+The review's decks were kept outside the repository, so its figures name that netlist and their
+conditions only.
 
 .. list-table::
    :header-rows: 1

@@ -12,7 +12,7 @@ Feasibility study and architecture
 The embedded default is not feasible in any architecture that this study ran. Every attempt meets
 gm error and supply current and keeps the output resistance above 1 MOhm, and at its worst corner
 every attempt misses the offset sigma by a factor of 4 or more and gm bandwidth by a factor of 7.9
-or more.
+or more (runs B0 to L5, section 5).
 Gm linearity, full scale and pair inversion at the bottom of the span miss as well. The analysis of
 architecture section 1.5 expected offset and gm bandwidth out of reach together, and the attempts bear
 it out: no lever brings either row within a factor of four of its limit while the supply stays within
@@ -23,8 +23,8 @@ the wide-swing PMOS mirrors at the pair's drains, with VCM and the attenuator's 
 chosen by the solver (1.5 V, 0.40 and 22.5 uA for the embedded default). Against the baseline it
 lowers the offset sigma from 31.6 to 18.3 mV and brings the loaded gm bandwidth within 3 dB at every
 corner (6.4 MHz at its worst, 31.8 MHz at tt at the top of the span) at 319 uA, and it gives up gm
-linearity (42.9 against 14.4% slope error) and 1.9 mV of systematic offset. netlist/ota.spice is its
-netlist.
+linearity (42.9 against 14.4% slope error) and 1.9 mV of systematic offset (runs B0, L5 and F5).
+netlist/ota.spice is its netlist, written by make netlist from the knobs of run D.
 
 Every figure below names its run, and section 8 lists the runs.
 

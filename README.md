@@ -31,7 +31,7 @@ attenuator, the M2 row's middle lies 20.29 um from its end taps (floorplan.latch
 ring's side bars abut its top and bottom bars, and each ptap1 centres its own contact array, so the
 side bars grow a grid step at a time until the contacts across each joint keep Cnt_b: the
 attenuator of the chosen architecture (L of 5 um) first gave side bars of 43.16 um, whose contacts
-came 0.16 um from the top bar's (floorplan.contact_end_gap).
+came 0.16 um from the top bar's (signoff's DRC in CI at 88131f5, Cnt.b; floorplan.contact_end_gap).
 
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
