@@ -26,12 +26,13 @@ OTA     := build/netlist/ota.spice
 SIZES   := build/netlist/ota_attenuator.json
 NETLIST := build/netlist/ota_attenuator.spice
 PARAMS  := build/netlist/ota_attenuator.param
+BENCH   := build/netlist/ota.param
 PCELLS  := build/gds/ota_attenuator_pcells.gds
 GDS     := build/gds/ota_attenuator.gds
 NOTES   := build/gds/ota_attenuator.plan.json
 PICTURE := build/ota_attenuator.png
 
-.PHONY: all setup tables mismatch search front sizes netlist layout signoff pytest test clean FORCE
+.PHONY: all setup tables mismatch search front sizes netlist layout signoff pytest test bench-full clean FORCE
 
 # A recipe that fails takes its half-written target with it
 .DELETE_ON_ERROR:
@@ -112,7 +113,7 @@ $(WHOLE): $(VENV)/ready $(INPUTS) $(TABLES) $(wildcard $(KNOBS)) signoff/ota.lim
 # ------------------------------------------------------------------------------
 netlist: $(OTA) $(NETLIST)
 
-$(OTA) $(NETLIST) $(SIZES) $(PARAMS) &: $(WHOLE) src/aegle_size/ota.py src/aegle_size/attenuator.py
+$(OTA) $(NETLIST) $(SIZES) $(PARAMS) $(BENCH) &: $(WHOLE) src/aegle_size/ota.py src/aegle_size/attenuator.py
 	time $(PYTHON) -m aegle_size.ota $(WHOLE) build/netlist $(DESIGN)
 
 # ------------------------------------------------------------------------------
@@ -136,10 +137,15 @@ $(PICTURE): $(GDS) $(NOTES) layout/render.py
 pytest: $(TABLES) $(GMLAW) $(ACCURACY) $(MISMATCH) $(OTA) $(NETLIST) $(GDS)
 	time $(PYTHON) -m pytest -q tests
 
-signoff: $(OTA) $(NETLIST) $(PARAMS) $(GDS)
+signoff: $(OTA) $(NETLIST) $(PARAMS) $(BENCH) $(GDS)
 	time signoff run signoff/ota.toml -D views=$(VIEWS)
 
 test: pytest signoff
+
+# The full forms of the whole-OTA testbenches, outside CI: finer sweeps at all
+# eleven corners and 200 offset samples at tt, with pictures in build/bench_full/
+bench-full: $(OTA) $(BENCH)
+	time $(PYTHON) -m aegle_size.benchfull build/bench_full --form full
 
 clean:
 	rm -rf build

@@ -149,7 +149,8 @@ def test_attenuator_alone_against_ngspice(tmp_path, corner):
     assert solver[2] == pytest.approx(ngspice[2], rel=0.03)
 
 
-@pytest.mark.parametrize("argv", [[], ["report", "build"], ["plot", "build"], ["scan", "build", "a", "b", "c"]])
+@pytest.mark.parametrize("argv", [[], ["report", "build"], ["plot", "build"], ["scan", "build", "a", "b", "c"],
+                                  ["move", "build", "a", "b", "c", "1"]])
 def test_wrong_command_line_is_refused(argv, capsys):
     assert feasibility.main(argv) == 2
     assert "usage" in capsys.readouterr().err
@@ -163,6 +164,19 @@ def test_scan_of_no_knob_fails():
 def test_scan_without_values_fails():
     with pytest.raises(feasibility.StudyError, match="no values of ic3_ua"):
         feasibility.scan(None, None, {}, "ic3_ua", [])
+
+
+def test_move_of_no_knob_fails(tmp_path):
+    with pytest.raises(feasibility.StudyError, match="no knob 'ic4_ua'"):
+        feasibility.move(None, None, {}, "ic4_ua", 1.0, "design/ota.toml", tmp_path, "design")
+
+
+@pytest.mark.parametrize("value", [86.5, 201.0])
+def test_move_off_the_knob_step_fails(tmp_path, value):
+    from aegle_size import sizing
+    with pytest.raises(feasibility.StudyError, match="off its range or step"):
+        feasibility.move(None, None, sizing.quantized(sizing.KNOBS), "load_r_kohm", value, "design/ota.toml",
+                         tmp_path, "design")
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from aegle_size.fullscale import FIT_POINTS, TransferError, analyse, read_columns
+from aegle_size.fullscale import FIT_POINTS, TransferError, analyse, interpolated, read_columns
 
 STEP            = 1e-3
 GRID            = np.round(np.arange(-1200, 1201) * STEP, 9)
@@ -289,3 +289,25 @@ def test_read_short_line_fails(tmp_path):
     path.write_text("vid vout\n0 0\n1e-3\n")
     with pytest.raises(TransferError, match=":3: 1 fields, expected 2"):
         read_columns(path, ["vid", "vout"])
+
+
+# ------------------------------------------------------------------------------
+# Interpolated crossing
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("knees", [(0.3005, 0.5), (0.5, 0.3005)])
+def test_interpolated_crossing_between_grid_points_in_both_orders(knees):
+    # half the slope past each knee: 5% below the line at knee / 0.9
+    out = scaled(GRID, *knees, 1.0)
+    for sign, knee in ((1, knees[0]), (-1, knees[1])):
+        side = sign * GRID > knee
+        out[side] = sign * (knee + 0.5 * (sign * GRID[side] - knee))
+    transfer = analyse(GRID, out)
+    assert transfer.full_scale_v == pytest.approx(0.3005 / 0.9 + STEP, abs=STEP)
+    assert interpolated(GRID, out, transfer) == pytest.approx(0.3005 / 0.9, abs=1e-9)
+
+
+def test_interpolated_keeps_a_bound():
+    transfer = analyse(GRID, GRID.copy())
+    assert transfer.bounded
+    assert interpolated(GRID, GRID.copy(), transfer) == transfer.full_scale_v
+

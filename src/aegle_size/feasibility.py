@@ -5,6 +5,7 @@
 # python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml
 # python -m aegle_size.feasibility attenuators OUT_DIR
 # python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...
+# python -m aegle_size.feasibility move OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE TO_DIR
 # python -m aegle_size.feasibility rank NAME=SIZES.json...
 #
 # Two estimates of the architecture's budgets, computed with the solver's
@@ -27,11 +28,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import attenuator, circuit, ota, spice, tables
+from . import attenuator, circuit, ota, solver, spice, tables
 from . import constraints as checks
 from . import design as design_inputs
 from .predict import (GRID_UM, GROUPS, IBIAS_TOP_UA, IREF_UA, IREF_WINDOW, Bench, SolverError, Sizing, at_null,
                       predict, predict_corner, setup_of)
+from .report import table_text as report_table
 from .sizing import BOUNDS, quantized, size_at
 
 # ------------------------------------------------------------------------------
@@ -399,6 +401,33 @@ def read_knobs(path):
     return knobs
 
 
+def move(inputs, device_tables, knobs, name, value, design_path, to_dir, source):
+    """The sizes record, constraint table and netlist of a knob file with one knob moved.
+
+    The attempts of doc/feasibility.rst section 9 run the testbenches on the
+    netlist in to_dir. The moved sizing keeps the sizing's bench drive
+    (common mode, IBIAS_TOP, nominal IREF), so build/netlist/ota.param
+    still serves, or it raises.
+    """
+    if name not in BOUNDS:
+        raise StudyError(f"no knob {name!r}")
+    moved = quantized(dict(knobs, **{name: value}))
+    if moved[name] != value:
+        raise StudyError(f"{name} = {value:g} is off its range or step, the nearest is {moved[name]:g}")
+    base, _ = solver.solve_knobs(inputs, device_tables, knobs, str(design_path), {})
+    record, corner_names = solver.solve_knobs(inputs, device_tables, moved, str(design_path),
+                                              {"run": f"feasibility move {name} {value:g}"})
+    drive = ("common_mode_v", "ibias_top_ua", "iref_ua")
+    if any(record[key] != base[key] for key in drive):
+        raise StudyError(f"moving {name} changes the bench drive {[(key, record[key]) for key in drive]}")
+    to_dir = Path(to_dir)
+    to_dir.mkdir(parents=True, exist_ok=True)
+    (to_dir / solver.OUTPUT).write_text(json.dumps(record, indent=1) + "\n")
+    (to_dir / solver.REPORT).write_text(report_table(record, corner_names) + "\n")
+    ota.write(to_dir / solver.OUTPUT, to_dir / "netlist", design_path)
+    return to_dir / "netlist" / "ota.spice"
+
+
 def scan_text(name, rows):
     names = list(rows[0][1])
     lines = [f"{name:>10s} " + " ".join(f"{item:>17s}" for item in names)]
@@ -495,6 +524,7 @@ def report(record_path, design_path, device_tables, out_dir):
 USAGE = ("usage: python -m aegle_size.feasibility report OUT_DIR SIZES.json DESIGN.toml\n"
          "       python -m aegle_size.feasibility attenuators OUT_DIR\n"
          "       python -m aegle_size.feasibility scan OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE...\n"
+         "       python -m aegle_size.feasibility move OUT_DIR DESIGN.toml KNOBS.json KNOB VALUE TO_DIR\n"
          "       python -m aegle_size.feasibility rank NAME=SIZES.json...")
 GRID_CORNERS = ("tt", "ss_cold", "fs_cold", "sf_cold", "ff_hot")
 
@@ -518,6 +548,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     command, arguments = (argv[0], argv[1:]) if argv else (None, [])
     shapes = {"report": lambda n: n == 3, "attenuators": lambda n: n == 1, "scan": lambda n: n >= 5,
+              "move": lambda n: n == 6,
               "rank": lambda n: n >= 1 and all("=" in item for item in arguments)}
     if command not in shapes or not shapes[command](len(arguments)):
         print(USAGE, file=sys.stderr)
@@ -543,6 +574,15 @@ def main(argv=None):
             text = report(Path(arguments[1]), Path(arguments[2]), device_tables, out_dir)
         elif command == "attenuators":
             text = attenuators_text(device_tables)
+        elif command == "move":
+            design_path, knob_path, name = Path(arguments[1]), Path(arguments[2]), arguments[3]
+            try:
+                value = float(arguments[4])
+            except ValueError as error:
+                raise StudyError(f"move: {error}") from None
+            netlist = move(design_inputs.load(design_path), device_tables, read_knobs(knob_path), name, value,
+                           design_path, arguments[5], str(design_path))
+            text = f"{netlist}\n"
         else:
             design_path, knob_path, name = Path(arguments[1]), Path(arguments[2]), arguments[3]
             try:

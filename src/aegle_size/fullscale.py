@@ -142,3 +142,37 @@ def analyse(vin, out):
     full_scale, bounded = min(candidates)
     return Transfer(null_v=float(null), slope=float(slope),
                     full_scale_v=float(full_scale), bounded=bounded)
+
+
+def interpolated(vin, out, transfer):
+    """Full scale of a transfer that analyse() found, interpolated between the two
+    sweep points that bracket the 5% crossing on its nearer side.
+
+    The excess abs(Io - gm0 dV) - 5% abs(gm0 dV) is negative inside and
+    reaches zero at the crossing; each side's crossing lies between its
+    first tripped point and the point before it, or the null itself.
+    """
+    if transfer.bounded:
+        return transfer.full_scale_v
+    vin, out = _check(vin, out)
+    dv = vin - transfer.null_v
+    line = transfer.slope * dv
+    excess = np.abs(out - line) - DEVIATION * np.abs(line)
+    crossings = []
+    for order in (np.flatnonzero(dv > 0), np.flatnonzero(dv < 0)[::-1]):
+        tripped = np.flatnonzero(excess[order] >= 0)
+        if not tripped.size:
+            continue
+        first = tripped[0]
+        outer = order[first]
+        if first == 0:
+            # the crossing lies between the null, where the excess is zero, and
+            # the first point, so the first point is the nearest bound
+            crossings.append(abs(dv[outer]))
+            continue
+        inner = order[first - 1]
+        fraction = -excess[inner] / (excess[outer] - excess[inner])
+        crossings.append(abs(dv[inner] + fraction * (dv[outer] - dv[inner])))
+    if not crossings:
+        raise TransferError("no 5% crossing on either side of a transfer that is not bounded")
+    return float(min(crossings))

@@ -26,6 +26,13 @@ def solve(inputs, device_tables, source="design", knob_path=None):
     if inputs.common_mode_v is not None:
         attenuator_at(inputs.common_mode_v, inputs, device_tables, str(source))
     knobs, recorded = knobfile.read(knob_path, inputs)
+    search = {key: recorded.get(key) for key in ("generator", "run", "source", "seed", "search")}
+    return solve_knobs(inputs, device_tables, knobs, source, search,
+                       check=lambda checked: knobfile.check_figures(knob_path, recorded, checked))
+
+
+def solve_knobs(inputs, device_tables, knobs, source, search, check=None):
+    """The sizes record of a set of knobs, predicted at every corner; check sees the constraints first."""
     corners = design_inputs.spec_corners()
     setup = setup_of(inputs)
     try:
@@ -37,8 +44,8 @@ def solve(inputs, device_tables, source="design", knob_path=None):
     except (circuit.CircuitError, tables.TableError) as error:
         raise SolverError(f"{source}: {error}") from None
     checked = constraints(found, setup)
-    knobfile.check_figures(knob_path, recorded, checked)
-    search = {key: recorded.get(key) for key in ("generator", "run", "source", "seed", "search")}
+    if check:
+        check(checked)
     record = record_for(sizing, knobs, found, op_figures, checked, search, source, setup)
     return record, [c[0] for c in corners]
 

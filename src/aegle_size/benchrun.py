@@ -1,0 +1,86 @@
+# ==============================================================================
+# benchrun.py : the project's own runs of the whole-OTA testbenches
+# ==============================================================================
+#
+# signoff runs benches/*.sp for the sign-off. The tests that compare each
+# figure with a second calculation, and make bench-full, run the same decks
+# here: the kit's models of one corner, mismatch with a fixed seed if asked,
+# the netlist, and the conditions as .param lines after the deck's own
+# defaults, which ngspice lets the last one win. Lines a caller adds to the
+# control block run after the deck's own.
+
+import re
+from pathlib import Path
+
+from . import benchpost, design, spice
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+NETLIST = ROOT / "build" / "netlist" / "ota.spice"
+NAME = re.compile(r"[a-z_][a-z0-9_]*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def corner(name):
+    corners = {corner_name: (process, temp) for corner_name, process, temp in design.spec_corners()}
+    if name not in corners:
+        raise RunError(f"no corner {name!r} in the specification")
+    return corners[name]
+
+
+def header(process, temp, resistors, seed=None):
+    """The kit's sections of a corner, its mismatch sections when a seed is given."""
+    if seed is None:
+        return spice.header(process, temp, resistors=resistors)
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise RunError(f"seed {seed!r} is not a positive integer")
+    files = spice.kit_files(resistors)
+    lines = [f".lib {files['corners']} mos_{process}_mismatch"]
+    if resistors:
+        lines.append(f".lib {files['resistors']} {spice.RESISTOR_CORNER}_mismatch")
+    plain = [line for line in spice.header(process, temp, resistors=resistors) if not line.startswith(".lib")]
+    return lines + [f".option seed={seed}"] + plain
+
+
+def deck(bench, corner_name, params=None, seed=None, extra=(), netlist=NETLIST):
+    path = BENCHES / f"{bench}.sp"
+    if not path.is_file():
+        raise RunError(f"no bench {path}")
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise RunError(f"{netlist}: no netlist, run make netlist")
+    process, temp = corner(corner_name)
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    title, *body = text.splitlines()
+    for name, value in (params or {}).items():
+        if not NAME.match(name) or not re.search(rf"\b{name}\b", text):
+            raise RunError(f"bench {bench} takes no parameter {name!r}")
+    overrides = [f".param {name} = {value}" for name, value in (params or {}).items()]
+    starts = [k for k, line in enumerate(body) if line.strip().lower() == ".control"]
+    ends = [k for k, line in enumerate(body) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise RunError(f"{path}: expected one .control block")
+    start, end = starts[0], ends[0]
+    resistors = spice.has_resistors(netlist.read_text())
+    lines = [title, *header(process, temp, resistors, seed), f".include {netlist}",
+             *body[:start + 1], *spice.control_preamble(resistors), *body[start + 1:end], *extra,
+             *body[end:]]
+    last = max(k for k, line in enumerate(lines) if line.strip().lower() == ".end")
+    return "\n".join(lines[:last] + overrides + lines[last:]) + "\n"
+
+
+def run(bench, corner_name, folder, params=None, seed=None, extra=(), netlist=NETLIST):
+    """The bench's figures and the run's log; a failed run or figure raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
+    text = deck(bench, corner_name, params, seed, extra, netlist)
+    try:
+        log = spice.run(text, folder, bench)
+        return benchpost.FIGURES[bench](folder), log
+    except (spice.SpiceError, benchpost.PostError) as error:
+        raise RunError(f"{bench} at {corner_name}: {error}") from None
