@@ -10,12 +10,13 @@
 .param input_delta_v  = 0
 .param out_delta_v    = 0
 
-* The sweep of Vid, +-1.5 V at 2 mV; the full form takes a finer step.
-* A single-ended sweep of 1.5 V about a common mode of 1.5 V spans 0 to 3 V.
-.param sweep_end_v  = 1.5
-.param sweep_step_v = 2m
+* The sweep of Vid at 2 mV, the full form at a finer step. It moves INP as
+* far as input_swing_v from the common mode, so Vid spans +-3 V balanced and
+* +-1.5 V single-ended; about 1.5 V INP then runs from 0 to 3 V.
+.param input_swing_v = 1.5
+.param sweep_step_v  = 2m
 
-.csparam sweep_end  = {sweep_end_v}
+.csparam sweep_end  = {input_swing_v / (0.5 + 0.5 * single_ended)}
 .csparam sweep_step = {sweep_step_v}
 
 VDD   VDD   0 {vdd}
@@ -34,11 +35,19 @@ XOTA VDD VSS INP INN OUT IBIAS IREF ota
 .control
 set wr_singlescale
 set wr_vecnames
-let lo = -sweep_end
-dc VID $&lo $&sweep_end $&sweep_step
+
+* Each half starts at Vid = 0 and steps outward, so that no cold start lands
+* with an input near a rail
+dc VID 0 $&sweep_end $&sweep_step
 let vin = v(inp) - v(inn)
 let io = i(vout)
-wrdata transfer.txt vin io
+wrdata transfer_up.txt vin io
+let lo = -sweep_end
+let down = -sweep_step
+dc VID 0 $&lo $&down
+let vin = v(inp) - v(inn)
+let io = i(vout)
+wrdata transfer_down.txt vin io
 print sweep_end sweep_step > transfer_sweep.txt
 .endc
 

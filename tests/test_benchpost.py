@@ -206,11 +206,13 @@ def test_tuning_garbled_points_fails(tmp_path):
 # transfer
 # ------------------------------------------------------------------------------
 def transfer_run(folder, end=1.5, step=2e-3, out=np.tanh, cut=0):
+    """Both halves of the sweep as the transfer deck writes them, each from Vid = 0 outward."""
     folder.mkdir(parents=True, exist_ok=True)
-    vin = np.linspace(-end, end, round(2 * end / step) + 1)
+    up = np.linspace(0, end, round(end / step) + 1)
     if cut:
-        vin = vin[:-cut]
-    table(folder / "transfer.txt", ["v-sweep", "vin", "io"], [[v, v, 1e-5 * out(v)] for v in vin])
+        up = up[:-cut]
+    for name, vin in (("transfer_up.txt", up), ("transfer_down.txt", -np.linspace(0, end, round(end / step) + 1))):
+        table(folder / name, ["v-sweep", "vin", "io"], [[v, v, 1e-5 * out(v)] for v in vin])
     printed(folder / "transfer_sweep.txt", sweep_end=end, sweep_step=step)
     return folder
 
@@ -234,7 +236,7 @@ def test_transfer_step_limit(tmp_path, step, holds):
 
 
 def test_transfer_cut_short_fails(tmp_path):
-    with pytest.raises(PostError, match="stopped after 1500 of 1501"):
+    with pytest.raises(PostError, match="sweep up stopped after 750 of 751"):
         benchpost.transfer_figures(transfer_run(tmp_path, cut=1))
 
 
@@ -265,7 +267,7 @@ def test_transfer_missing_sweep_file_fails(tmp_path):
 
 def test_transfer_garbled_fails(tmp_path):
     folder = transfer_run(tmp_path)
-    with open(folder / "transfer.txt", "a") as handle:
+    with open(folder / "transfer_up.txt", "a") as handle:
         handle.write("1.5 x 2\n")
     with pytest.raises(PostError):
         benchpost.transfer_figures(folder)
@@ -361,3 +363,11 @@ def test_transfer_null_is_the_crossing_nearest_zero_in_both_orders(tmp_path, sig
     figures = benchpost.transfer_figures(transfer_run(tmp_path, out=lambda v: folded(sign * v)))
     assert figures["null_mv"] == pytest.approx(0, abs=1e-6)
     assert figures["full_scale_v"] == pytest.approx(TANH_FULL_SCALE, abs=2e-4)
+
+
+def test_transfer_down_half_cut_short_fails(tmp_path):
+    folder = transfer_run(tmp_path)
+    lines = (folder / "transfer_down.txt").read_text().splitlines()
+    (folder / "transfer_down.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(PostError, match="sweep down stopped after 750 of 751"):
+        benchpost.transfer_figures(folder)

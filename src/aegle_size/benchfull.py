@@ -227,11 +227,11 @@ def pictures(out_dir, results):
     for (row, span), (column, single) in itertools.product(enumerate((1.0, 0.1)), enumerate((0, 1))):
         axes = grid[row][column]
         params = {"ibias_fraction": span, "iref_fraction": 0.85, "out_delta_v": 0.0, "single_ended": single}
-        path = folder("transfer", "tt", params) / "transfer.txt"
-        if not path.is_file():
+        path = folder("transfer", "tt", params)
+        if not (path / "transfer_up.txt").is_file():
             continue
-        vin, io = benchpost.columns(path, ["vin", "io"])
-        found = benchpost.transfer_figures(path.parent)
+        vin, io = benchpost.transfer_sweep(path)
+        found = benchpost.transfer_figures(path)
         gm = 1e-6 * found["gm_us"]
         null = 1e-3 * found["null_mv"]
         line = gm * (vin - null)

@@ -198,16 +198,25 @@ def null_window(vin, io):
     return vin[low:high], io[low:high], int(flips.size)
 
 
-def transfer_figures(folder):
+def transfer_sweep(folder):
+    """Vid and Io over the whole sweep, from the halves that run outward from Vid = 0."""
     folder = Path(folder)
     end = printed_value(folder / "transfer_sweep.txt", "sweep_end")
     step = printed_value(folder / "transfer_sweep.txt", "sweep_step")
     if not (end > 0 and 0 < step <= 5e-3):
         raise PostError(f"{folder}: a sweep to {end:g} V at {step:g} V, the step must be 5 mV or less")
-    vin, io = columns(folder / "transfer.txt", ["vin", "io"])
-    expected = round(2 * end / step) + 1
-    if len(vin) != expected:
-        raise PostError(f"{folder}: the sweep stopped after {len(vin)} of {expected} points")
+    halves = [columns(folder / name, ["vin", "io"]) for name in ("transfer_down.txt", "transfer_up.txt")]
+    expected = round(end / step) + 1
+    for name, (vin, _) in zip(("down", "up"), halves):
+        if len(vin) != expected:
+            raise PostError(f"{folder}: the sweep {name} stopped after {len(vin)} of {expected} points")
+    (down_vin, down_io), (up_vin, up_io) = halves
+    return np.concatenate([down_vin[:0:-1], up_vin]), np.concatenate([down_io[:0:-1], up_io])
+
+
+def transfer_figures(folder):
+    folder = Path(folder)
+    vin, io = transfer_sweep(folder)
     vin, io, crossings = null_window(vin, io)
     try:
         found = analyse(vin, io)
