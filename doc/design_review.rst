@@ -694,5 +694,6 @@ conditions only.
      - low
      - The solver's network holds the overlap capacitances already. The AC bench flags any peaking
        above 0 dB.
-     - Not built yet: the peaking figure of the ac bench (whole-OTA testbench issue,
-       named in the row ota:spec:gm_bandwidth).
+     - The ac bench prints gm_peaking_db against the DC short-circuit gm: at most 2.16 dB, at ss_hot,
+       top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 35a98c6; named
+       in the row ota:spec:gm_bandwidth/schematic). The peaking itself is not fixed.

@@ -26,6 +26,12 @@ corner (6.4 MHz at its worst, 31.8 MHz at tt at the top of the span) at 319 uA, 
 linearity (42.9 against 14.4% slope error) and 1.9 mV of systematic offset (runs B0, L5 and F5).
 netlist/ota.spice is its netlist, written by make netlist from the knobs of run D.
 
+The whole-OTA testbenches bear the solver out on the schematic at every corner (section 9, run S).
+Supply current, output resistance and gm error are met, and gm linearity (42.83%), full scale
+(0.285 V), gm bandwidth (6.41 MHz) and offset (67.3 mV, mean plus 3 sigma) are missed. One attempt
+at each missed row (section 9.3) met none of them, and the attempt at gm linearity came nearest,
+with 10.80% at half the bandwidth.
+
 Every figure below names its run, and section 8 lists the runs.
 
 2. The baseline
@@ -604,3 +610,176 @@ its knob file used a worktree of that commit with the shared tables.
      - make search of the embedded default (design/ota.toml, the choices of L5) at f6854de, which
        found the knobs and figures of L5 again, then make sizes from its knob file
      - design/ota.knobs.json, build/sizes.txt
+   * - S
+     - signoff run signoff/ota.toml -D views=netlist at 4889245, the four whole-OTA testbenches on
+       netlist/ota.spice
+     - build/signoff/ota/spec/values.csv, the worst figures in signoff/pending
+   * - S2
+     - python -m aegle_size.benchfull build/attempts/default/bench --form short at 4889245, the same
+       rows through the project's own runner, which gave the worst figures of S to the printed digit
+     - doc/feasibility/benches_short.txt
+   * - BF
+     - make bench-full at 4889245
+     - doc/feasibility/benches_full.txt, pictures in build/bench_full/
+   * - A1S to A4S
+     - python -m aegle_size.feasibility scan build design/ota.toml design/ota.knobs.json KNOB VALUE...
+       at c521ff4, for the knobs and values in the first line of each attempt's report
+     - doc/feasibility/attempt_gm_linearity.txt, attempt_full_scale.txt, attempt_gm_bandwidth.txt,
+       attempt_offset.txt
+   * - A1 to A4
+     - python -m aegle_size.feasibility move build design/ota.toml design/ota.knobs.json KNOB VALUE DIR
+       at c521ff4, then python -m aegle_size.benchfull DIR/bench --form short --netlist
+       DIR/netlist/ota.spice at 4889245
+     - the same reports, each below its scans
+
+9. The whole-OTA testbenches on the schematic
+=============================================
+
+9.1 Figures at every corner
+---------------------------
+
+The four testbenches of benches/ measure every binding row on netlist/ota.spice at the eleven corners
+and at every condition of the specification (README, section 2.7). The table gives each row's worst
+figure and where it falls, beside the solver's prediction for the same sizing. The benches' figures
+come from run S, the solver's from run D, and the output resistance's from run F5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 34 20 20
+
+   * - Row
+     - Limit
+     - Testbench, worst corner and condition
+     - Solver
+     - Met
+   * - supply_current
+     - <= 400 uA
+     - 318.99 uA, ff_cold, IREF 1.15
+     - 319.0 uA, ff_cold
+     - yes
+   * - gm_linearity
+     - <= 10 %
+     - 42.83 %, ss_hot, IREF 0.85
+     - 42.89 %, ss_hot
+     - no
+   * - full_scale
+     - >= 0.6 V
+     - 0.2853 V, fs_cold, bottom, IREF 0.85, single-ended, OUT at VCM + 0.6 V
+     - 0.2798 V, ff_cold, the same condition
+     - no
+   * - gm_bandwidth
+     - >= 50 MHz
+     - 6.413 MHz, ff_hot, bottom, IREF 0.85, INP at VCM
+     - 6.367 MHz, ff_hot, the same condition
+     - no
+   * - offset
+     - mean +/- 3 sigma within 20 mV
+     - 67.32 mV, ss_hot, bottom (mean 1.16 mV, sigma 22.05 mV of 30 samples)
+     - sigma 18.30 mV, ss_hot, bottom
+     - no
+   * - output_resistance
+     - >= 1 MOhm
+     - 15.26 MOhm, ff_cold, top, IREF 0.85, OUT at VCM - 0.6 V
+     - 15.0 MOhm, ff_cold, the same condition
+     - yes
+   * - gm_error
+     - within 10 %
+     - +0.65 % at tt (50.32 uS)
+     - +0.90 % (50.45 uS)
+     - yes
+
+The benches agree with the solver within 2% on supply, slope error, gm bandwidth, full scale and
+output resistance. Full scale meets its row with balanced drive at the top of the span
+(0.627 to 1.122 V) and misses with single-ended drive at both ends (0.285 to 0.537 V) and with
+balanced drive at the bottom (0.347 to 0.557 V). The nominal offset with OUT at VCM, which the
+solver's systematic offset predicts, spans 0.45 to 2.00 mV over the corners, at its largest at
+ff_hot, bottom, IREF 1.15 (design review finding 40). The ac bench finds the gm response peaking by
+at most 2.16 dB, at ss_hot, top of the span, INP at VCM + 0.6 V (design review finding 44). The 30
+samples of run S give a sigma 20% above the solver's at ss_hot, bottom of the span; 200 samples at tt
+(run BF) give 18.91 mV against the solver's 17.25 mV.
+
+9.2 The full forms
+------------------
+
+`make bench-full` runs the same rows with the transfer at 0.5 mV of Vid, 30 tuning points and 100 AC
+points per decade at every corner, and 200 offset samples at tt (run BF). The table gives the rows
+whose figure the finer sweep can move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - Short form (run S)
+     - Full form (run BF)
+   * - gm_linearity
+     - 42.83 %, ten points, ss_hot, IREF 0.85
+     - 39.15 %, thirty points, ss_hot, IREF 0.85
+   * - full_scale
+     - 0.2853 V
+     - 0.2853 V at 0.5 mV steps, the same corner and condition
+   * - gm_bandwidth
+     - 6.413 MHz
+     - 6.416 MHz at 100 points per decade, the same corner and condition
+   * - offset
+     - 67.32 mV, 30 samples, ss_hot, bottom
+     - 59.26 mV, 200 samples at tt, bottom (mean 2.54 mV, sigma 18.91 mV); 15.38 mV of sigma at the top
+
+The slope error moves with the number of points, because the line through the origin is fitted by
+least squares, which leans on the points at the top of the span, while the largest departure lies
+at the bottom. The row is judged at the ten points of the definition.
+
+9.3 One attempt at each missed row
+----------------------------------
+
+Each missed row got one attempt through the solver's constraints, aimed at the cause found for it. A
+scan of one knob from the embedded default's knob file (runs A1S to A4S) gave the solver's figures at
+every corner. The value that scored best on the row was solved into a sizes record and netlist by
+`python -m aegle_size.feasibility move`, and `python -m aegle_size.benchfull --form short` ran every
+row on that netlist as signoff runs them (runs A1 to A4). The table gives the row's worst figure
+before (run S) and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 27 14 14 32
+
+   * - Row
+     - Knob moved, solver's figure of the row
+     - Before
+     - After
+     - What else moved
+   * - gm_linearity
+     - load_r_kohm 86 to 20 kOhm, the resistor that carries the standing current; the solver's slope
+       error 42.89 to 11.07 %
+     - 42.83 %
+     - 10.80 %
+     - gm bandwidth 6.41 to 3.37 MHz, offset 67.3 to 68.3 mV, full scale 0.285 to 0.316 V, gm error
+       +3.6 %
+   * - full_scale
+     - ai 2 to 4, which lowers the pair's share of gm; the solver's full scale 0.2798 to 0.3594 V
+       (eta and the pair's overdrive moved it by under 0.01 V)
+     - 0.2853 V
+     - 0.3626 V
+     - supply 319.0 to 386.9 uA, slope error 57.0 %, gm bandwidth 2.52 MHz, offset 113.2 mV
+   * - gm_bandwidth
+     - offset_mv 51 to 60 mV, the loosest offset target of the knob, which shrinks the devices on VB;
+       the solver's figure 6.367 to 6.421 MHz (the pair's share of offset moved it no higher)
+     - 6.413 MHz
+     - 6.471 MHz
+     - offset 67.3 to 71.0 mV
+   * - offset
+     - offset_mv 51 to 20 mV, the target that sets every device's area; the solver's sigma 18.30 to
+       10.91 mV
+     - 67.32 mV
+     - 36.52 mV (sigma 11.76 mV)
+     - gm bandwidth 6.41 to 1.82 MHz, output resistance 15.3 to 78.2 MOhm
+
+No attempt meets its row. The resistor of attempt A1 brings the slope error within 0.8 points of its
+limit at half the gm bandwidth, so the DVA's load is the larger part of the cause: with a smaller
+resistor beside the diodes, the DVA's gain follows gmA R, which grows as the square root of ID, as
+the pair's gm does of IT. Full scale rose by 27% at the cost of 68 uA and of every other row, and bandwidth and offset
+moved along the trade of section 4 in opposite directions. The embedded default is kept, because each
+attempt gives up other rows for the one it aims at and the search's ranking still puts it first; the
+repairs of the sizing, with three attempts at gm linearity and full scale, are the next step. The
+testbenches of runs A1 to A4 agree with the solver's figure of the moved row within 3% for slope
+error, full scale and gm bandwidth.

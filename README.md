@@ -36,9 +36,11 @@ came 0.16 um from the top bar's (signoff's DRC in CI at 88131f5, Cnt.b; floorpla
 The attenuator passes signoff's DRC, LVS and extraction, and its testbench runs on the extracted
 netlist at the eleven corners of the specification. Its two rows, attenuation and
 attenuator_full_scale, are stretch rows, which are printed and gate nothing. The binding rows belong
-to the whole OTA, whose testbenches are not built yet, so they stand open in signoff/pending with
-every other unbuilt part, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off
-yet.
+to the whole OTA, cell ota, whose four testbenches (section 2.7) signoff runs on the schematic at every
+corner and condition of the table. Supply current, output resistance and gm error are met there;
+gm linearity, full scale, loaded gm bandwidth and offset are missed. The whole OTA has no layout yet,
+so every row stands open in signoff/pending, with the schematic's worst figure and cause of each
+missed row, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off yet.
 
 ## 1. Commands
 
@@ -50,9 +52,10 @@ Two commands do all the set-up on a fresh machine, from the repository root:
 | `make test` | builds the same, runs pytest, and runs `signoff run signoff/ota.toml` whole, failing when signoff fails |
 
 The steps also run alone as `make setup`, `make tables`, `make mismatch`, `make sizes`,
-`make netlist`, `make layout`, `make pytest` and `make signoff`. Two more run outside CI and take
-tens of minutes: `make search` searches the knobs of the design and writes its knob file, which is
-committed, and `make front` writes build/front.txt and build/front.png (section 2.5). Everything generated is written
+`make netlist`, `make layout`, `make pytest` and `make signoff`. Three more run outside CI:
+`make search` searches the knobs of the design and writes its knob file, which is committed,
+`make front` writes build/front.txt and build/front.png (section 2.5), and `make bench-full` runs
+the full forms of the whole-OTA testbenches (section 2.7). Everything generated is written
 under build/. `make tables` sweeps the devices into build/tables/, one table per device at each
 process and temperature of the specification's corners (section 2.1), and writes two reports:
 build/tables/accuracy.txt, the tables against ngspice at points off every grid line, and
@@ -64,7 +67,7 @@ process may run on, one ngspice thread each. `make sizes` runs the solver (secti
 layout is drawn to build/gds/ota_attenuator.gds with a picture in build/ota_attenuator.png.
 
 Continuous integration runs `.ci/run`, which installs the system packages, calls `make tables`,
-`make mismatch` and `make test`, prints each step's wall time, prints signoff/pending, the
+`make mismatch`, `make pytest` and `make signoff`, prints each step's wall time, prints signoff/pending, the
 accuracy and mismatch reports, the solver's constraint table (build/sizes.txt) and the figures of
 every specification row at each corner (build/signoff/ota/spec/values.csv).
 
@@ -429,6 +432,52 @@ attenuator alone against ngspice, the output resistance from the network, the VB
 grown to a share of offset, the attenuator grid of both polarities, one-knob scans and the ranking
 of sizes records. One fresh review of the change found five faults (doc/design_review.rst, findings
 40 to 44), which stand open in signoff/pending in the rows of the constraints that they move.
+
+### 2.7 Whole-OTA testbenches
+
+Four ngspice decks in benches/ measure the binding rows on cell ota, as architecture section 1.6
+defines them. Each includes build/netlist/ota.param, which `make netlist` writes from the sizing
+(VCM, IBIAS_TOP, the nominal IREF, the target gm and the load), and takes the conditions of
+ota.limits.toml as parameters with their defaults: ibias_fraction 1.0, iref_fraction 1.0,
+single_ended 0, input_delta_v 0 V and out_delta_v 0 V. The deck writes what it measured to files,
+and benches/post.py (src/aegle_size/benchpost.py) prints the figures from them; a file that is
+missing or garbled, a search that has not settled or a sweep cut short prints nothing and fails the
+run.
+
+| Bench | Figures | Drive and measurement |
+|---|---|---|
+| dc | supply_current_ua, offset_mv, gm_error_pct, rout_mohm | OUT held at VCM + out_delta_v; the null by a Newton search of at most 30 DC steps, settled once a step falls under 0.1 uV; gm and Rout from AC at 1 Hz about the null |
+| tuning | slope_error_pct | short-circuit gm at 1 Hz at ten IBIAS points log-spaced over 10:1, a line through the origin by least squares |
+| transfer | full_scale_v | Vid swept at 2 mV, balanced or INP alone, with INP up to 1.5 V either side of VCM (Vid to +-3 V balanced, +-1.5 V single-ended); the 5% point searched outward from the null and interpolated |
+| ac | gm_bandwidth_mhz, gm_peaking_db | INN at VCM, INP at VCM + input_delta_v with the AC drive; 0.5 pF on OUT, held by 1e12 H at DC only; the band edge of loaded.band_edge against the short-circuit gm at 10 Hz |
+
+A single-ended transfer can fold back through zero far out, with INP near a rail. The null is then
+the crossing nearest zero input, and the 5% point always lies before the next crossing, so the figure
+is unchanged; the bench prints the count as zero_crossings. signoff runs the offset row as 30 fixed
+seeds at each of the eleven corners and both ends of the span, 1233 runs in all with the other rows.
+The whole `signoff run` at 4889245 took 3 min 32 s on eight cores, of which the testbenches took
+162 s and the two faults 48 s.
+
+Each kind of figure meets a second calculation in tests/test_benches.py. The table gives them.
+
+| Figure | Second calculation | Agreement asked |
+|---|---|---|
+| gm of the dc bench | the ac bench's short-circuit gm at 10 Hz, top and bottom of the span | 1% |
+| Rout | the two cascodes on OUT from the operating point's gm, gmb and gds of XP1 and XN, MW3 over MW2 | 15% |
+| offset of one sample | the transfer bench's null on the same seed, top and bottom of the span | 0.01 mV |
+| supply current | the drain currents of every PMOS on VDD plus IBIAS and IREF; the solver's figure at tt | 0.01%; 5% |
+| slope error | the dc bench's gm at both ends of the span | 1% on gm |
+| full scale | the solver's own ngspice transfer (otabench.transfer) | two of its 2 mV steps |
+
+The fault triode_width_doubled doubles the finger width of the attenuator's M2 where ota.py writes
+the netlist and the sizes that the layout draws. eta falls from 0.40 to about 0.27, and signoff's
+gm_error row fails with -33.4% at tt (`signoff run` at 35a98c6).
+
+`make bench-full` runs every binding row through the project's own runner (benchrun.py) with finer
+sweeps (0.5 mV of Vid, 30 tuning points, 100 AC points per decade) at all eleven corners and 200
+offset samples at tt, 973 runs in 202 s on eight cores at 4889245. It writes build/bench_full/summary.txt and
+four pictures: gm against IBIAS, the transfer with its 5% band, gm against frequency and the offset
+histogram. doc/feasibility.rst, section 9, gives the figures of both forms.
 
 ## 3. Tools
 
