@@ -38,8 +38,12 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
        ends (tests/test_ota_ngspice.py), except the improved Wilson's B nodes, which sit inside
        the mirror's loop and stand as listed misses. The default sizing misses the sum with 53.6 ns
        at ss_hot, bottom of the span, and the offset with 40.9 mV (aegle:solver:time_constants,
-       aegle:solver:offset_sigma). Not built yet: the
-       30-sample offset and AC runs at ss_hot (ota:spec:offset, ota:spec:gm_bandwidth).
+       aegle:solver:offset_sigma). At ss_hot the dc bench's 30 mismatch samples give a mean plus
+       3 sigma of 67.32 mV at the bottom of the span (sigma 22.05 mV) and 59.50 mV at the top
+       (sigma 19.18 mV) against 20 mV. The ac bench gives 6.668 MHz at the bottom (INP at VCM,
+       IREF 0.85) and 28.56 MHz at the top (INP at VCM - 0.6 V, IREF 0.85) against 50 MHz. Both
+       rows are missed and stand open as ota:spec:offset/schematic and
+       ota:spec:gm_bandwidth/schematic (`signoff run` at 4889245, run S of doc/feasibility.rst).
    * - 2
      - The DVA pair's offset area puts about 350 fF on VA, where the attenuator gives 82 to 87 uS:
        27 to 39 MHz, lower at 125 C. The transconductance pair puts 0.5 to 0.6 pF on VB.
@@ -50,8 +54,13 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
        with 220 fF. These are read from build/tables at the sizes in
        build/netlist/ota_attenuator.json, as `make tables netlist` builds them for the default
        design.
-     - Not built yet: AC probes of VA and VB at tt_hot and ss_hot come with the whole OTA
-       (aegle:benches-full), the supply_current row at ff_cold (ota:spec:supply_current).
+     - The dc bench draws 311.30 uA at ff_cold with IREF 0.85 and 318.99 uA with IREF 1.15, which
+       meets the 400 uA row on the schematic (ota:spec:supply_current stays open for the layout).
+       The ac bench sees the VA and VB poles only through the gm response at OUT. At the bottom of
+       the span it gives 6.537 MHz at tt_hot and 6.668 MHz at ss_hot, and at the top 28.04 and
+       28.56 MHz, each at IREF 0.85, against 50 MHz (ota:spec:gm_bandwidth/schematic). Both come
+       from `signoff run` at 4889245 (run S of doc/feasibility.rst). No bench probes VA or VB
+       on its own.
    * - 3
      - At tt, top of the span, the stacked PMOS Wilson device sees 0.83 V of back bias, so the
        window for VB is empty before any signal.
@@ -71,8 +80,11 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
      - high
      - Vov of the DVA pair at IBIAS_TOP/10 is a solver constraint at every corner.
      - The solver's dva_overdrive constraint at every corner, which the default sizing meets with
-       52 mV to spare at ff_cold (build/sizes.txt). Not built yet: the transfer testbench at
-       ibias_fraction 0.1 at ss_cold and ff_hot (aegle:benches-full, ota:spec:full_scale).
+       52 mV to spare at ff_cold (build/sizes.txt). At ibias_fraction 0.1, over both IREF ends and
+       OUT at VCM and 0.6 V either side, the transfer bench gives a full scale of 0.381 to 0.404 V
+       balanced and 0.299 to 0.315 V single-ended at ss_cold, and 0.478 to 0.505 V balanced and
+       0.382 to 0.401 V single-ended at ff_hot. Every case misses 0.6 V
+       (ota:spec:full_scale/schematic, `signoff run` at 4889245, run S of doc/feasibility.rst).
    * - 5
      - Weak inversion at IBIAS_TOP/10 puts each pair's gm about 19% below the square-root law, so
        the slope error is about 31% against 10%.
@@ -82,8 +94,11 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
      - build/tables/gm_law.txt with tests/test_gmlaw.py, and the solver's slope error at ten IBIAS
        points at every corner and both IREF ends with its inversion floor. The default sizing, with
        k held at 0, misses both (26.3% at ff_cold, an inversion coefficient of 3.4 at ff_hot;
-       aegle:solver:slope_error, aegle:solver:pair_inversion). Not built yet: the tuning testbench
-       at ss_hot and ff_cold (ota:spec:gm_linearity).
+       aegle:solver:slope_error, aegle:solver:pair_inversion). The tuning bench gives a slope
+       error of 42.83% with IREF 0.85 and 37.98% with IREF 1.15 at ss_hot, and 30.46% and 25.84%
+       at ff_cold, against 10%. The row is missed (ota:spec:gm_linearity/schematic, `signoff run`
+       at 4889245, run S of doc/feasibility.rst). With 30 points instead of ten, make bench-full
+       gives 39.15% at ss_hot, IREF 0.85 (run BF).
    * - 6
      - A 5% test against a line through the origin trips at the null, and a systematic offset
        trips it below 20 Vos, so the figure reports the sweep step.
@@ -97,8 +112,12 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
        input against 1 mV.
      - high
      - Improved four-device Wilson mirrors.
-     - Not built yet: the offset testbench with no mismatch at all eleven corners
-       (ota:spec:offset).
+     - The dc bench without mismatch finds the input null at all eleven corners. With OUT at VCM
+       the null lies 0.45 to 0.81 mV from zero at the top of the span and 1.18 to 2.00 mV at the
+       bottom, the largest at ff_hot with IREF 1.15, so the bottom misses the 1 mV budget at every
+       corner. With OUT at VCM + 0.6 V it reaches 2.87 mV at the same corner (`signoff run` at
+       4889245, run S of doc/feasibility.rst). Finding 40 gives the cause, and the budget stands
+       open as aegle:solver:offset_systematic.
    * - 8
      - Sigma 5.9 mV with 2 mV systematic gives mean plus 3 sigma above 20 mV for about 43% of seed
        sets.
@@ -108,7 +127,12 @@ still held. Section 6 gives how they moved with the tables of commit 8c3cdb4, na
      - The solver's sigma of every device, each stage and the total at both span ends and every
        corner, and its systematic offset (build/sizes.json). The default sizing misses both
        (40.9 mV and 4.1 mV, each at ss_cold; aegle:solver:offset_sigma,
-       aegle:solver:offset_systematic). Not built yet: the offset row (ota:spec:offset).
+       aegle:solver:offset_systematic). The offset row, 30 fixed-seed samples at every corner and
+       both span ends, gives a mean plus 3 sigma of 67.32 mV at worst (ss_hot, bottom of the span,
+       mean 1.16 mV, sigma 22.05 mV) against 20 mV, with the mean within 2.01 mV at every corner.
+       The row is missed (ota:spec:offset/schematic, `signoff run` at 4889245, run S of
+       doc/feasibility.rst). Over 200 samples at tt, make bench-full gives a sigma of 18.91 mV at
+       the bottom of the span and 15.38 mV at the top (run BF).
    * - 9
      - The plain nmos and pmos PCells are thin-oxide and fail LVS against sg13_hv_*.
      - medium
@@ -166,9 +190,13 @@ conditions in the fix column.
        iref_fraction 0.85 and 1.15. Only offset and gm_error run at nominal IREF.
      - Not built yet. The bandgap rows are judged once the bandgap schematic, its start-up and
        temperature benches and signoff/bandgap.toml exist (aegle:bandgap). A fault that doubles
-       the IREF mirror ratio comes with them and must fail iref_startup. The OTA rows at both IREF
-       ends come with the whole-OTA benches (ota:spec:supply_current, ota:spec:gm_linearity,
-       ota:spec:full_scale, ota:spec:gm_bandwidth, ota:spec:output_resistance).
+       the IREF mirror ratio comes with them and must fail iref_startup. The OTA rows run at both
+       IREF ends in `signoff run` at 4889245 (run S of doc/feasibility.rst). Supply current meets
+       its row with 318.99 uA at most (ff_cold, IREF 1.15), and output resistance with 15.26 MOhm
+       at least (ff_cold, IREF 0.85). Gm linearity (42.83%), full scale (0.2853 V) and gm
+       bandwidth (6.413 MHz) miss theirs, each at its worst with IREF 0.85
+       (ota:spec:gm_linearity/schematic, ota:spec:full_scale/schematic,
+       ota:spec:gm_bandwidth/schematic).
    * - 14
      - In a filter one input sits at VCM while the other input and OUT swing 0.6 V either side of
        it. Balanced drive at the 0.6 V full scale moves each input only 0.3 V from VCM, and no
@@ -187,9 +215,13 @@ conditions in the fix column.
        attenuation and attenuator_full_scale use balanced drive only and do not cover the case.
        The solver holds its margins, load swing and full scale with INN at VCM and INP 0.6 V
        either side, and with OUT at VCM and 0.6 V either side, at every corner; the default sizing
-       misses them (aegle:solver:saturation_margin, aegle:solver:full_scale). Not built yet: the
-       whole-OTA transfer and dc benches (ota:spec:full_scale, ota:spec:output_resistance,
-       aegle:benches-full).
+       misses them (aegle:solver:saturation_margin, aegle:solver:full_scale). With INN at VCM and
+       OUT at VCM and 0.6 V either side, the transfer bench gives a single-ended full scale of
+       0.2853 V at worst (fs_cold, bottom of the span, IREF 0.85, OUT at VCM + 0.6 V) and 0.537 V
+       at best, so single-ended drive misses 0.6 V at every corner and both span ends
+       (ota:spec:full_scale/schematic). The dc bench gives an output resistance of 15.26 MOhm at
+       least (ff_cold, top of the span, IREF 0.85, OUT at VCM - 0.6 V), which meets 1 MOhm. Both
+       come from `signoff run` at 4889245 (run S of doc/feasibility.rst).
    * - 15
      - Headroom is checked only at tt, ss and ff, where NMOS and PMOS threshold shifts cancel. At
        a skewed corner the DVA pair loses about 115 mV and the transconductance pair about 100 mV.
@@ -199,10 +231,15 @@ conditions in the fix column.
        through its own corner list. The same corners are solver constraints. The attenuator is
        PMOS only, so it has no skew of its own.
      - signoff runs the attenuator bench at the eleven corners, so the stretch rows attenuation
-       and attenuator_full_scale show the attenuator alone at sf and fs. Not built yet: the OTA
-       benches at those corners (ota:spec:supply_current, ota:spec:gm_linearity,
-       ota:spec:full_scale, ota:spec:gm_bandwidth, ota:spec:offset, ota:spec:output_resistance,
-       aegle:benches-full). The solver's constraints are printed at all eleven corners
+       and attenuator_full_scale show the attenuator alone at sf and fs. The four OTA benches run
+       at all eleven corners in `signoff run` at 4889245 (run S of doc/feasibility.rst). At sf and
+       fs their worst figures are 313.15 uA of supply current (sf_cold), 42.37% of slope error
+       (sf_hot), 0.2853 V of full scale (fs_cold, the worst of the run), 6.462 MHz of gm
+       bandwidth (sf_hot), 67.14 mV of offset (sf_hot) and 15.46 MOhm of output resistance
+       (fs_cold). Supply current and output resistance meet their rows, and the other four miss
+       theirs there as at every other corner (ota:spec:gm_linearity/schematic,
+       ota:spec:full_scale/schematic, ota:spec:gm_bandwidth/schematic,
+       ota:spec:offset/schematic). The solver's constraints are printed at all eleven corners
        (build/sizes.txt), and its eta, Av, gm1, AI, gm and supply current are held to ngspice
        within 15% at each of them, both span ends (tests/test_ota_ngspice.py).
 
@@ -235,9 +272,12 @@ table below gives each with the part that will cover it.
      - The solver's load_swing and margin_sum constraints in every case. The default sizing, with
        Av of 0.67 at tt, top of the span, misses the first with 0.60 of the DC current at ff_cold
        (aegle:solver:load_swing) and meets the second with 9 mV to spare at fs_cold. The load currents are
-       held to the operating-point testbench within 15% (tests/test_ota_ngspice.py). Not built
-       yet: the transfer bench with single_ended = 1 at fs_cold (ota:spec:full_scale,
-       aegle:benches-full).
+       held to the operating-point testbench within 15% (tests/test_ota_ngspice.py). Over both
+       IREF ends and OUT at VCM and 0.6 V either side, the transfer bench with single_ended = 1 at
+       fs_cold gives 0.2853 to 0.3021 V at the bottom of the span and 0.396 to 0.404 V at the top.
+       The worst, with IREF 0.85 and OUT at VCM + 0.6 V, is the worst full scale of the run and
+       misses 0.6 V (ota:spec:full_scale/schematic, `signoff run` at 4889245, run S of
+       doc/feasibility.rst).
    * - 17
      - At IBIAS_TOP/10 the multipliers of the transconductance pair and of the DVA load grow by
        sqrt(10). A design with 4.5 mV (1 sigma) at the top reaches about 8.75 mV at the bottom,
@@ -247,8 +287,13 @@ table below gives each with the part that will cover it.
        the stretch row is gone. gm_bandwidth and output_resistance run at both span ends as
        well, and only supply_current names the top. The solver budgets offset at IBIAS_TOP/10.
      - The solver budgets offset at both span ends. For the default sizing the bottom sets it,
-       38.7 mV at tt against 18.2 mV at the top (build/sizes.json). Not built yet: the offset
-       bench, 30 samples at each span end and each of the eleven corners (ota:spec:offset).
+       38.7 mV at tt against 18.2 mV at the top (build/sizes.json). The dc bench's 30 samples at
+       each span end and each of the eleven corners give a sigma of 20.42 to 22.05 mV at the
+       bottom of the span and 14.83 to 19.18 mV at the top. The worst mean plus 3 sigma is
+       67.32 mV at ss_hot, bottom of the span, against 20 mV, so the row is missed
+       (ota:spec:offset/schematic, `signoff run` at 4889245, run S of doc/feasibility.rst). Over
+       200 samples at tt, make bench-full gives 18.91 mV at the bottom and 15.38 mV at the top
+       (run BF).
    * - 18
      - With INP at VCM + 0.6 V the attenuator's conductance at VA_P falls to 0.25 to 0.39 of its
        value at the null (EKV estimate), while the DVA gate capacitance stays. A VA pole at
@@ -256,8 +301,13 @@ table below gives each with the part that will cover it.
      - medium
      - The gm_bandwidth row runs at input_delta_v -0.6, 0 and 0.6 with INN at VCM and the AC
        drive on INP.
-     - Not built yet. The ac bench at the eleven corners (ota:spec:gm_bandwidth,
-       aegle:benches-full). The attenuator bench is DC only and has no AC figure.
+     - The ac bench runs at the eleven corners with INN at VCM, INP at VCM and 0.6 V either side
+       and the AC drive on INP (`signoff run` at 4889245, run S of doc/feasibility.rst). INP at
+       VCM + 0.6 V never gives the lowest figure of a corner and span end. At the top of the span
+       it reads 34.27 to 46.38 MHz against 26.97 to 36.68 MHz with INP at VCM - 0.6 V, and the
+       response peaks there by up to 2.16 dB (finding 44). The row is missed at every drive,
+       worst 6.413 MHz at ff_hot, bottom of the span, INP at VCM, IREF 0.85
+       (ota:spec:gm_bandwidth/schematic). The attenuator bench is DC only and has no AC figure.
    * - 19
      - A core that rings or restarts between 1.15 V and 1.25 V lies inside both windows at any
        single instant.
@@ -320,8 +370,10 @@ single-ended figures were reproduced with a second deck. The table below gives b
        keeps, at the 40.5 mV target, reaches 40.9 mV and 53.6 ns over the eleven corners. The
        feasibility study confirms the case with the solver (doc/feasibility.rst, section 3.2: a
        multiplier of 12.4, 500 um2 per pair device and a VB pole of 7.8 to 8.7 MHz) and gives the
-       constraint table of each lever (section 5). Not built yet: the offset and ac benches at
-       IBIAS_TOP/10 on the chosen sizing (ota:spec:offset, ota:spec:gm_bandwidth).
+       constraint table of each lever (section 5). At IBIAS_TOP/10 on the chosen sizing, over the
+       eleven corners, the dc bench gives a mean plus 3 sigma of 62.03 to 67.32 mV and the ac bench
+       6.413 to 10.91 MHz. Both rows are missed (ota:spec:offset/schematic,
+       ota:spec:gm_bandwidth/schematic, `signoff run` at 4889245, run S of doc/feasibility.rst).
    * - 22
      - With INN at 1.65 V and INP swept alone, both attenuator devices leave strong inversion as
        INP nears VDD - abs(Vtp). The probe put the committed attenuator's 5% point at 0.592 V
@@ -337,10 +389,13 @@ single-ended figures were reproduced with a second deck. The table below gives b
        point. The solver chooses VCM from 1.2, 1.35, 1.5 and 1.65 V by its merit. For the
        default it takes 1.65 V, whose merit before the single moves lies 1% below that of 1.5 V,
        and the least of its predicted full scales over the drive and OUT cases lies between 0 and
-       0.32 V at the eleven corners. Not built yet: the attenuator bench with
-       single_ended = 1 at every corner at the solver's VCM (aegle:benches-full), the whole-OTA
-       transfer bench with single_ended = 1 (ota:spec:full_scale) and the dc bench at
-       out_delta_v -0.6 (ota:spec:output_resistance).
+       0.32 V at the eleven corners. At the sizing's VCM of 1.5 V the transfer bench with
+       single_ended = 1 gives 0.285 to 0.537 V over the eleven corners, both span ends, both IREF
+       ends and OUT at VCM and 0.6 V either side, so the whole OTA still does not reach 0.6 V
+       single-ended (ota:spec:full_scale/schematic). The dc bench at out_delta_v -0.6 gives
+       15.26 MOhm at least (ff_cold, top of the span, IREF 0.85), which meets 1 MOhm. Both come
+       from `signoff run` at 4889245 (run S of doc/feasibility.rst). The attenuator bench still
+       drives balanced only, so the attenuator's own single-ended 5% point is not measured.
 
 5. Cases from the common-mode review
 ====================================
@@ -371,8 +426,12 @@ it.
        departure at 0.6 V (build/sizes.json). Its full scale is held to an ngspice transfer of the
        schematic at tt and ss_cold, both span ends, balanced and single-ended, within 20%
        (tests/test_ota_ngspice.py), one case a listed miss. The shares do not yet set the DVA
-       floor or the areas, which follow fixed rules. Not built yet: the transfer bench in
-       signoff (ota:spec:full_scale, aegle:benches-full).
+       floor or the areas, which follow fixed rules. The transfer bench in signoff meets 0.6 V only
+       with balanced drive at the top of the span (0.627 to 1.122 V). Balanced drive at the bottom
+       gives 0.347 to 0.557 V and single-ended drive 0.285 to 0.537 V at both ends. Single-ended
+       drive gives at worst 0.299 V at ss_cold, bottom of the span, and 0.450 V at tt, top of the
+       span (ota:spec:full_scale/schematic, `signoff run` at 4889245, run S of
+       doc/feasibility.rst).
    * - 24
      - The committed W/L drawn as an NMOS attenuator with M1's bulk on its source reaches its 5%
        point at 0.35 to 0.49 V at tt and the cold corners, for VCM 1.2, 1.4 and 1.65 V. The kit
@@ -393,9 +452,12 @@ it.
      - high
      - The full_scale row runs at out_delta_v -0.6, 0 and 0.6 as well, 264 transfer runs over
        the eleven corners.
-     - Not built yet. The transfer bench at those conditions at every corner
-       (ota:spec:full_scale, aegle:benches-full). The attenuator has no OUT, so its bench does
-       not bear on the case.
+     - The transfer bench runs all 264 cases (`signoff run` at 4889245, run S of
+       doc/feasibility.rst). In each of the 88 drive cases OUT at VCM + 0.6 V gives the lowest
+       full scale, at worst 0.2853 V (fs_cold, bottom of the span, IREF 0.85, single-ended)
+       against 0.2902 V with OUT at VCM and 0.2963 V at VCM - 0.6 V. The row is missed
+       (ota:spec:full_scale/schematic). The attenuator has no OUT, so its bench does not bear on
+       the case.
    * - 26
      - design/ota.toml sets common_mode_v = 1.65 and benches/attenuator.sp fixes the same value.
        The design that CI builds sits at the one VCM shown to fail, and the attenuator's gain is
@@ -407,8 +469,11 @@ it.
        reads VCM from build/netlist/ota_attenuator.param and the whole-OTA runs from
        build/sizes.json, both written from the sizing
        (tests/test_attenuator.py::test_bench_reads_common_mode_of_the_sizing,
-       tests/test_make.py::test_design_content_drives_the_build). The signoff benches of the
-       whole OTA take the same rule (aegle:benches-full).
+       tests/test_make.py::test_design_content_drives_the_build). The four whole-OTA benches of
+       signoff read VCM, IBIAS_TOP, the nominal IREF and the target gm from
+       build/netlist/ota.param, which `make netlist` writes from the sizing (bench_parameters in
+       src/aegle_size/ota.py). `signoff run` at 4889245 (run S of doc/feasibility.rst) ran them
+       at the sizing's VCM of 1.5 V.
    * - 27
      - The grid search of case 21 gave the DVA 200 uA. With the attenuator (68 uA at ff, -40 C,
        VCM 1.65 V and 122 uA at 1.3 V) and the budget's minimum for the other branches, the total
@@ -418,8 +483,11 @@ it.
        from the current that is left.
      - The solver's supply constraint at every corner and both IREF ends, held in every trial of
        its search; the default sizing draws 367 uA at ff_cold (build/sizes.txt), and the predicted
-       supply current is held to ngspice within 15% (tests/test_ota_ngspice.py). Not built yet: the
-       dc bench's supply_current row at both IREF ends (ota:spec:supply_current).
+       supply current is held to ngspice within 15% (tests/test_ota_ngspice.py). The dc bench
+       draws 281.32 to 311.30 uA with IREF 0.85 and 288.86 to 318.99 uA with IREF 1.15, at most
+       318.99 uA at ff_cold, which meets 400 uA (`signoff run` at 4889245, run S of
+       doc/feasibility.rst). At tt, tests/test_benches.py holds the figure within 0.01% to the
+       sum of the branch currents and within 5% to the solver.
 
 6. Cases from the measurements of the first whole-OTA sizing
 =============================================================
@@ -554,8 +622,9 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - The constraint table judges the loaded bandwidth at the bottom of the span at every corner.
        The bottom front of `make front` at 2edcad4 reaches at most 0.77 MHz (100 uS, 45 mV) and no
        trial meets 20 mV there. The feasibility study records six attempts, none above 9.1 MHz at
-       the bottom of the span (doc/feasibility.rst, section 5). Not built yet: the AC bench at the
-       bottom of the span at tt_hot (whole-OTA testbench issue).
+       the bottom of the span (doc/feasibility.rst, section 5). At tt_hot, bottom of the span, the
+       ac bench gives 6.537 to 7.418 MHz over the three drives and both IREF ends, against 50 MHz
+       (ota:spec:gm_bandwidth/schematic, `signoff run` at 4889245, run S of doc/feasibility.rst).
    * - 35
      - With the cancel sources at exactly ID/2 the midpoint diode of the resistive load carries only
        their error, so VB goes to a rail for one sign of it and above the pair's window for the
@@ -566,7 +635,11 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - The solver solves VB_CM and the midpoint from the tables at every corner and both span ends,
        and its eta, Av and gm of the resistive load meet ngspice within 1% at tt
        (tests/test_alternatives.py). Finding 42 shows the midpoint diode carrying 9.4 of 14.1 uA at
-       the bottom of the span. Not built yet: the operating point over 30 mismatch samples.
+       the bottom of the span. The dc bench finds the input null in each of its 30 mismatch
+       samples at every corner and both span ends, 660 in all, and the lowest gm of each set of 30
+       is at least 0.78 of the highest (`signoff run` at 4889245, run S of doc/feasibility.rst).
+       The bench prints neither VB_CM nor the midpoint diode's current, so neither is read over
+       the samples.
    * - 36
      - 1/RL does not follow ID, so the resistive load behaves as k = 0, where the gm-law probe gave a
        34.8% slope error.
@@ -574,8 +647,11 @@ build/sizes.json), and ngspice figures from tests/test_ota_ngspice.py and tests/
      - A diode-connected load carrying k ID sits in parallel with each resistor.
      - The solver's slope error at every corner: the chosen sizing reaches 29 to 43%, and a scan of
        the resistor from the lever 2 sizing shows it falling from 75% at 187 kOhm to 15% at 25 kOhm
-       (doc/feasibility.rst, section 5.2). Not built yet: the tuning bench (whole-OTA testbench
-       issue).
+       (doc/feasibility.rst, section 5.2). The tuning bench gives 25.57 to 42.83% over the eleven
+       corners and both IREF ends, worst at ss_hot with IREF 0.85, against 10%. The row is missed
+       on the chosen sizing (ota:spec:gm_linearity/schematic, `signoff run` at 4889245, run S of
+       doc/feasibility.rst). Attempt A1, a 20 kOhm resistor in place of 86 kOhm, reaches 10.80%
+       with about half the gm bandwidth (doc/feasibility.rst, section 9.3).
    * - 37
      - Misses normalised by their limit stop at 100% for a lower bound but not for an upper one, so a
        sizing with full scale 0 V ranks above one with 0.58 V at almost the same offset.
@@ -695,5 +771,5 @@ conditions only.
      - The solver's network holds the overlap capacitances already. The AC bench flags any peaking
        above 0 dB.
      - The ac bench prints gm_peaking_db against the DC short-circuit gm: at most 2.16 dB, at ss_hot,
-       top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 35a98c6; named
+       top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 4889245, run S; named
        in the row ota:spec:gm_bandwidth/schematic). The peaking itself is not fixed.

@@ -447,7 +447,7 @@ run.
 | Bench | Figures | Drive and measurement |
 |---|---|---|
 | dc | supply_current_ua, offset_mv, gm_error_pct, rout_mohm | OUT held at VCM + out_delta_v; the null by a Newton search of at most 30 DC steps, settled once a step falls under 0.1 uV; gm and Rout from AC at 1 Hz about the null |
-| tuning | slope_error_pct | short-circuit gm at 1 Hz at ten IBIAS points log-spaced over 10:1, a line through the origin by least squares |
+| tuning | slope_error_pct | short-circuit gm at 1 Hz with Vid at zero, at ten IBIAS points log-spaced over 10:1; a line through the origin by least squares |
 | transfer | full_scale_v | Vid swept at 2 mV, balanced or INP alone, with INP up to 1.5 V either side of VCM (Vid to +-3 V balanced, +-1.5 V single-ended); the 5% point searched outward from the null and interpolated |
 | ac | gm_bandwidth_mhz, gm_peaking_db | INN at VCM, INP at VCM + input_delta_v with the AC drive; 0.5 pF on OUT, held by 1e12 H at DC only; the band edge of loaded.band_edge against the short-circuit gm at 10 Hz |
 
@@ -471,7 +471,7 @@ Each kind of figure meets a second calculation in tests/test_benches.py. The tab
 
 The fault triode_width_doubled doubles the finger width of the attenuator's M2 where ota.py writes
 the netlist and the sizes that the layout draws. eta falls from 0.40 to about 0.27, and signoff's
-gm_error row fails with -33.4% at tt (`signoff run` at 35a98c6).
+gm_error row fails with -33.4% at tt (`signoff run` at 4889245).
 
 `make bench-full` runs every binding row through the project's own runner (benchrun.py) with finer
 sweeps (0.5 mV of Vid, 30 tuning points, 100 AC points per decade) at all eleven corners and 200
@@ -502,7 +502,9 @@ signoff/bandgap.limits.toml are copies of the specification's files, made with
 and `signoff lock` compares them with the originals. Faults named by the specification are
 planted by signoff's faults check, each from a patch in tests/faults/ applied to a copy of the
 project. The first, b_inverted, inverts B in the attenuator equation's ratio_b, and the equation's
-tests must then fail on eta against ngspice. Every package that the project names is served
+tests must then fail on eta against ngspice. The second, triode_width_doubled, doubles M2's width
+in the netlist and the attenuator's sizes, and signoff's gm_error row must then fail (section 2.7).
+Every package that the project names is served
 as named.
 
 ## 4. Layout of the repository
@@ -510,9 +512,9 @@ as named.
 | Path | Contents |
 |---|---|
 | design/ | design inputs and the knob file that make search writes for them |
-| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, the table-based network (circuit.py), the predicted figures of a sizing (predict.py, loaded.py), the sizing rules (sizing.py), the constraints and their ranking (constraints.py), the search and the front (search.py), the knob file (knobfile.py), the constraint table (report.py), the solver command (solver.py), the kit's rppd (resistor.py), the feasibility study's figures (feasibility.py), netlist, floorplan and layout, figure extraction, ngspice runs and measurements |
+| src/aegle_size/ | design reader, device tables and their accuracy check, the kit's mismatch terms and their Monte Carlo check, attenuator equation, the table-based network (circuit.py), the predicted figures of a sizing (predict.py, loaded.py), the sizing rules (sizing.py), the constraints and their ranking (constraints.py), the search and the front (search.py), the knob file (knobfile.py), the constraint table (report.py), the solver command (solver.py), the kit's rppd (resistor.py), the feasibility study's figures (feasibility.py), netlist, floorplan and layout, the whole-OTA testbenches' figures (benchpost.py) and the project's own runs of them (benchrun.py, benchfull.py), figure extraction, ngspice runs and measurements |
 | netlist/ | generated netlists, committed with their generator named |
-| benches/ | ngspice testbenches and their post-processing |
+| benches/ | ngspice testbenches (attenuator, dc, tuning, transfer, ac, and the solver's operating point) and their post-processing |
 | layout/ | PCell generation and picture scripts for `klayout -zz` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, with the design inputs they use in tests/cases/ and fault patches in tests/faults/ |
