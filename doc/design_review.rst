@@ -771,5 +771,5 @@ conditions only.
      - The solver's network holds the overlap capacitances already. The AC bench flags any peaking
        above 0 dB.
      - The ac bench prints gm_peaking_db against the DC short-circuit gm: at most 2.16 dB, at ss_hot,
-       top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 4889245, run S; named
-       in the row ota:spec:gm_bandwidth/schematic). The peaking itself is not fixed.
+       top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 4889245,
+       run S; named in the row ota:spec:gm_bandwidth/schematic). The peaking itself is not fixed.
