@@ -209,11 +209,12 @@ def pictures(out_dir, results):
 
     # gm against IBIAS at every corner, with tt's line through the origin
     figure, axes = pyplot.subplots(figsize=(7, 5))
-    for corner, _, _ in design.spec_corners():
+    colours = pyplot.cm.tab20.colors
+    for index, (corner, _, _) in enumerate(design.spec_corners()):
         path = folder("tuning", corner, {"iref_fraction": 0.85}) / "tuning.txt"
         if path.is_file():
             ibias, gm = np.concatenate(benchpost.blocks(path, ["ibias", "gm"])).T
-            axes.plot(1e6 * ibias, 1e6 * gm, marker=".", label=corner)
+            axes.plot(1e6 * ibias, 1e6 * gm, marker=".", color=colours[2 * index % 20], label=corner)
             if corner == "tt":
                 _, slope = benchpost.slope_error(ibias, gm)
                 axes.plot(1e6 * ibias, 1e6 * slope * ibias, "k--", label="tt, line through the origin")
