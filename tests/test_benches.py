@@ -175,3 +175,18 @@ def test_figures_are_the_post_scripts(tmp_path):
     assert set(benchpost.FIGURES) == {path.stem for path in (ROOT / "benches").glob("*.sp")} - {
         "attenuator", "ota_op"}
     assert np.isfinite(list(benchrun.run("tuning", "tt", tmp_path)[0].values())).all()
+
+
+def test_drive_comes_from_beside_the_netlist(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(NETLIST.read_text())
+    with pytest.raises(benchrun.RunError, match="no bench parameters beside the netlist"):
+        benchrun.deck("dc", "tt", netlist=netlist)
+    (tmp_path / "ota.param").write_text(".param vcm = 1.4\n")
+    text = benchrun.deck("dc", "tt", netlist=netlist)
+    assert f".include {tmp_path / 'ota.param'}" in text and "build/netlist/ota.param" not in text
+
+
+def test_mismatch_sections_follow_the_corner():
+    text = "\n".join(benchrun.deck("dc", "ss_hot", seed=3).splitlines()[:8])
+    assert "mos_ss_mismatch" in text and ".option seed=3" in text and ".temp 125" in text

@@ -670,7 +670,7 @@ def test_row_length_follows_the_built_pcell(tech):
 # ------------------------------------------------------------------------------
 # Contacts across the ring's joints
 # ------------------------------------------------------------------------------
-# Worked by hand from the kit's DrawContArray: Cnt_a 0.16, Cnt_b 0.18 and
+# Worked out from the kit's DrawContArray: Cnt_a 0.16, Cnt_b 0.18 and
 # Cnt_c 0.07 um, so a bar holds floor((L - 0.14 + 0.18) / 0.34) contacts and
 # splits the rest between its ends, truncated to the 5 nm grid.
 

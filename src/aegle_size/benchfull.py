@@ -198,8 +198,11 @@ def summary(table, results, form, netlist):
 # ------------------------------------------------------------------------------
 def pictures(out_dir, results):
     import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib.figure import Figure
+
+    def new(*shape, size=(7, 5)):
+        figure = Figure(figsize=size)
+        return figure, figure.subplots(*shape)
 
     out_dir = Path(out_dir)
     written = []
@@ -208,8 +211,8 @@ def pictures(out_dir, results):
         return out_dir / "runs" / bench / label(corner, params, seed)
 
     # gm against IBIAS at every corner, with tt's line through the origin
-    figure, axes = pyplot.subplots(figsize=(7, 5))
-    colours = pyplot.cm.tab20.colors
+    figure, axes = new()
+    colours = matplotlib.colormaps["tab20"].colors
     for index, (corner, _, _) in enumerate(design.spec_corners()):
         path = folder("tuning", corner, {"iref_fraction": 0.85}) / "tuning.txt"
         if path.is_file():
@@ -224,7 +227,7 @@ def pictures(out_dir, results):
     written.append(save(figure, out_dir / "gm_ibias.png"))
 
     # transfer and its 5% line at tt, balanced and single-ended, both ends of the span
-    figure, grid = pyplot.subplots(2, 2, figsize=(10, 7))
+    figure, grid = new(2, 2, size=(10, 7))
     for (row, span), (column, single) in itertools.product(enumerate((1.0, 0.1)), enumerate((0, 1))):
         axes = grid[row][column]
         params = {"ibias_fraction": span, "iref_fraction": 0.85, "out_delta_v": 0.0, "single_ended": single}
@@ -248,7 +251,7 @@ def pictures(out_dir, results):
     written.append(save(figure, out_dir / "transfer.png"))
 
     # load current over gm Vid against frequency at tt
-    figure, axes = pyplot.subplots(figsize=(7, 5))
+    figure, axes = new()
     for span, delta in itertools.product((1.0, 0.1), (-0.6, 0.0, 0.6)):
         params = {"ibias_fraction": span, "input_delta_v": delta, "iref_fraction": 0.85}
         path = folder("ac", "tt", params)
@@ -264,7 +267,7 @@ def pictures(out_dir, results):
     written.append(save(figure, out_dir / "gm_frequency.png"))
 
     # offset histogram at tt
-    figure, axes = pyplot.subplots(figsize=(7, 5))
+    figure, axes = new()
     for span in (1.0, 0.1):
         values = [result["offset_mv"] for (bench, corner, params, seed), result in results.items()
                   if bench == "dc" and corner == "tt" and seed is not None
@@ -284,8 +287,6 @@ def pictures(out_dir, results):
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=110)
-    import matplotlib.pyplot
-    matplotlib.pyplot.close(figure)
     return path
 
 

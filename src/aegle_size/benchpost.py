@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loaded
+from . import loaded, spice
 from .fullscale import TransferError, analyse, interpolated, read_columns
 
 NEWTON_STEPS   = 30         # the dc deck's repeat count
@@ -81,20 +81,14 @@ def blocks(path, names):
 def printed_value(path, name):
     """The number of a line 'name = number' that ngspice's print wrote to a file."""
     try:
-        lines = Path(path).read_text().splitlines()
+        value = spice.printed(Path(path).read_text(), name)
     except OSError as error:
         raise PostError(f"{path}: {error.strerror}") from None
-    values = []
-    for line in lines:
-        left, equals, right = line.partition("=")
-        if equals and left.strip() == name:
-            try:
-                values.append(float(right))
-            except ValueError:
-                raise PostError(f"{path}: {name} is not a number: {right.strip()}") from None
-    if len(values) != 1 or not math.isfinite(values[0]):
-        raise PostError(f"{path}: {name} printed {len(values)} times, expected one finite number")
-    return values[0]
+    except spice.SpiceError as error:
+        raise PostError(f"{path}: {error}") from None
+    if not math.isfinite(value):
+        raise PostError(f"{path}: {name} = {value} is not finite")
+    return value
 
 
 # ------------------------------------------------------------------------------

@@ -5,14 +5,14 @@
 # signoff runs benches/*.sp for the sign-off. The tests that compare each
 # figure with a second calculation, and make bench-full, run the same decks
 # here: the kit's models of one corner, mismatch with a fixed seed if asked,
-# the netlist, and the conditions as .param lines after the deck's own
-# defaults, which ngspice lets the last one win. Lines a caller adds to the
-# control block run after the deck's own.
+# the netlist with the bench parameters written beside it, and the conditions
+# as .param lines after the deck's own defaults, which ngspice lets the last
+# one win. Lines a caller adds to the control block run after the deck's own.
 
 import re
 from pathlib import Path
 
-from . import benchpost, design, spice
+from . import benchpost, otabench, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -24,25 +24,13 @@ class RunError(RuntimeError):
     pass
 
 
-def corner(name):
-    corners = {corner_name: (process, temp) for corner_name, process, temp in design.spec_corners()}
-    if name not in corners:
-        raise RunError(f"no corner {name!r} in the specification")
-    return corners[name]
-
-
 def header(process, temp, resistors, seed=None):
     """The kit's sections of a corner, its mismatch sections when a seed is given."""
     if seed is None:
         return spice.header(process, temp, resistors=resistors)
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise RunError(f"seed {seed!r} is not a positive integer")
-    files = spice.kit_files(resistors)
-    lines = [f".lib {files['corners']} mos_{process}_mismatch"]
-    if resistors:
-        lines.append(f".lib {files['resistors']} {spice.RESISTOR_CORNER}_mismatch")
-    plain = [line for line in spice.header(process, temp, resistors=resistors) if not line.startswith(".lib")]
-    return lines + [f".option seed={seed}"] + plain
+    return [*otabench.mismatch_header(resistors, process, temp), f".option seed={seed}"]
 
 
 def deck(bench, corner_name, params=None, seed=None, extra=(), netlist=NETLIST):
@@ -52,8 +40,16 @@ def deck(bench, corner_name, params=None, seed=None, extra=(), netlist=NETLIST):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise RunError(f"{netlist}: no netlist, run make netlist")
-    process, temp = corner(corner_name)
-    text = path.read_text().replace("$ROOT", str(ROOT))
+    try:
+        process, temp = otabench.corner(corner_name)
+    except otabench.BenchError as error:
+        raise RunError(str(error)) from None
+
+    # the drive of the netlist's own sizing, written beside it by ota.write
+    drive = netlist.with_name("ota.param")
+    if not drive.is_file():
+        raise RunError(f"{drive}: no bench parameters beside the netlist, run make netlist")
+    text = path.read_text().replace("$ROOT/build/netlist/ota.param", str(drive)).replace("$ROOT", str(ROOT))
     title, *body = text.splitlines()
     for name, value in (params or {}).items():
         if not NAME.match(name) or not re.search(rf"\b{name}\b", text):

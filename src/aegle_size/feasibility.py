@@ -405,21 +405,15 @@ def move(inputs, device_tables, knobs, name, value, design_path, to_dir, source)
     """The sizes record, constraint table and netlist of a knob file with one knob moved.
 
     The attempts of doc/feasibility.rst section 9 run the testbenches on the
-    netlist in to_dir. The moved sizing keeps the sizing's bench drive
-    (common mode, IBIAS_TOP, nominal IREF), so build/netlist/ota.param
-    still serves, or it raises.
+    netlist in to_dir, with the bench parameters that ota.write puts beside it.
     """
     if name not in BOUNDS:
         raise StudyError(f"no knob {name!r}")
     moved = quantized(dict(knobs, **{name: value}))
     if moved[name] != value:
         raise StudyError(f"{name} = {value:g} is off its range or step, the nearest is {moved[name]:g}")
-    base, _ = solver.solve_knobs(inputs, device_tables, knobs, str(design_path), {})
     record, corner_names = solver.solve_knobs(inputs, device_tables, moved, str(design_path),
                                               {"run": f"feasibility move {name} {value:g}"})
-    drive = ("common_mode_v", "ibias_top_ua", "iref_ua")
-    if any(record[key] != base[key] for key in drive):
-        raise StudyError(f"moving {name} changes the bench drive {[(key, record[key]) for key in drive]}")
     to_dir = Path(to_dir)
     to_dir.mkdir(parents=True, exist_ok=True)
     (to_dir / solver.OUTPUT).write_text(json.dumps(record, indent=1) + "\n")

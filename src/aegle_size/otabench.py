@@ -588,13 +588,14 @@ SETTLED_V      = 1e-6
 OFFSET_FILE    = "offsets.txt"
 
 
-def mismatch_header(resistors=False):
-    """The kit's mismatch sections in place of the plain tt sections, 27 C."""
+def mismatch_header(resistors=False, process="tt", temp=27):
+    """The kit's mismatch sections in place of the plain sections of a corner."""
     files = spice.kit_files(resistors)
-    lines = [f".lib {files['corners']} {mismatch.SECTION}"]
+    section = mismatch.SECTION if process == "tt" else f"mos_{process}_mismatch"
+    lines = [f".lib {files['corners']} {section}"]
     if resistors:
         lines.append(f".lib {files['resistors']} {spice.RESISTOR_CORNER}_mismatch")
-    return lines + [line for line in spice.header("tt", 27) if not line.startswith(".lib")]
+    return lines + [line for line in spice.header(process, temp) if not line.startswith(".lib")]
 
 
 def offset_deck(record, netlist, span, copies, seed, sweep=None):
