@@ -773,3 +773,8 @@ conditions only.
      - The ac bench prints gm_peaking_db against the DC short-circuit gm: at most 2.16 dB, at ss_hot,
        top of the span, INP at VCM + 0.6 V, inside the 3 dB window (`signoff run` at 4889245,
        run S; named in the row ota:spec:gm_bandwidth/schematic). The peaking itself is not fixed.
+   * - 45
+     - After the review: OUT tied to INN has a second DC state at VDD, with the attenuator cut off.
+     - low
+     - Beyond VCM +- 0.6 V, so no row misses. The README gives the input range.
+     - No testbench closes the loop.

@@ -38,9 +38,13 @@ netlist at the eleven corners of the specification. Its two rows, attenuation an
 attenuator_full_scale, are stretch rows, which are printed and gate nothing. The binding rows belong
 to the whole OTA, cell ota, whose four testbenches (section 2.7) signoff runs on the schematic at every
 corner and condition of the table. Supply current, output resistance and gm error are met there;
-gm linearity, full scale, loaded gm bandwidth and offset are missed. The whole OTA has no layout yet,
-so every row stands open in signoff/pending, with the schematic's worst figure and cause of each
-missed row, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off yet.
+gm linearity, full scale, loaded gm bandwidth and offset are missed. INP, INN and OUT stay within
+VCM +- 0.6 V, the range of those conditions. As an input nears VDD the attenuator cuts off and the
+transfer reverses, so an OTA with OUT tied to INN has a second DC state with OUT at VDD. A source
+that holds that node at VDD can leave it there until the supply is cycled, and a DC operating point
+of that connection can land in it unless OUT is held at VCM. The whole OTA has no layout yet, so
+every row stands open in signoff/pending, with the schematic's worst figure and cause of each missed
+row, and the last line of `signoff run` is SIGNOFF OPEN. Nothing is signed off yet.
 
 ## 1. Commands
 
