@@ -429,7 +429,8 @@ ran every lever of the plan as a full search. The embedded default now takes the
 its lever 5, which ranks first in the solver's exact order: the resistive DVA load, the wide-swing
 PMOS mirrors and the wide-swing NMOS output, at VCM 1.5 V, an attenuator gain of 0.40, IT 35 uA and
 AI 2 (design/ota.knobs.json of `make search` at f6854de, which found the knobs and figures of the
-study's lever 5 again). At its worst corner it reaches 18.3 mV of offset sigma, 6.37 MHz of loaded gm
+study's lever 5 again, and which the same command reproduced exactly at e382991 after the limits'
+text changed). At its worst corner it reaches 18.3 mV of offset sigma, 6.37 MHz of loaded gm
 bandwidth, a slope error of 42.9%, 0.28 V of full scale and 1.89 mV of systematic offset at 319 uA
 (build/sizes.txt of `make sizes` from that knob file). `python -m aegle_size.feasibility` writes the study's own figures: the
 attenuator alone against ngspice, the output resistance from the network, the VB pole with the pair
